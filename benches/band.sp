@@ -1,0 +1,48 @@
+* band: the whole stage at 1.92, 1.95 and 1.98 GHz, 0 dBm from 50 ohm
+
+.include ../netlist/pa_top.spice
+.include ../netlist/package.spice
+.include ../netlist/network.spice
+
+.param vdd=1.8 vdrain=1.35
+.param f0=1.95g pin_avail=1m twopi=6.283185307
+.param amp={2*sqrt(2*50*pin_avail)}
+
+* 50 ohm source, carrier from 1 ns with a 20 ps ramp-in
+bsrc src 0 v = {amp}*sin(twopi*f0*(time-1n))*min(max((time-1n)/20p,0),1)
+rsrc src in_b 50
+
+* board supplies; VDRAIN, the envelope supply, rises after the carrier is present
+vvdrain vdrain_b 0 pwl(0 0 2n 0 7n {vdrain})
+vvdrv vdrv_b 0 {vdd}
+vvdda vdda_b 0 {vdd}
+
+xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
+xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top
+xnet vdrain_c drain out_c pgnd_c network
+rload out_b 0 50
+
+.save v(out_b)
+
+.control
+foreach carrier 1.92g 1.95g 1.98g
+  alterparam f0=$carrier
+  reset
+  tran 1p 20n 0 2p
+  linearize
+  let out = v(out_b)
+  set wr_singlescale
+  set wr_vecnames
+  if $carrier eq '1.92g'
+    wrdata band_1920.dat out
+  end
+  if $carrier eq '1.95g'
+    wrdata band_1950.dat out
+  end
+  if $carrier eq '1.98g'
+    wrdata band_1980.dat out
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+"""Waveform measurements on the ngspice benches, printed as `name = number` lines."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import warnings
+from pathlib import Path
+
+import numpy as np
+
+F0 = 1.95e9
+LOAD_OHM = 50.0
+PIN_AVAILABLE_W = 1e-3
+WINDOW_CYCLES = 10
+MIN_EDGES = 5
+IDLE_WINDOW_S = 100e-9
+BAND_MHZ = (1920, 1950, 1980)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# data files
+
+def load(path, columns):
+    """Read a wrdata file and return the time axis and the named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    text = path.read_text()
+    lines = text.splitlines()
+    if not text.strip():
+        raise MeasureError(f"{path}: file is empty")
+
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line must be a header starting with 'time', "
+                           f"found {lines[0].strip()[:60]!r}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name in header")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)} "
+                           f"(header has {' '.join(names)})")
+
+    # loadtxt is fast but its row numbers are hard to relate to the file, so
+    # a failure is traced again line by line for the message.
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, skiprows=1, ndmin=2, comments=None)
+    except ValueError:
+        raise MeasureError(bad_line_message(path, lines, len(names))) from None
+    if data.size == 0:
+        raise MeasureError(f"{path}: header but no data rows")
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows have {data.shape[1]} values, header names {len(names)}")
+    if not np.all(np.isfinite(data)):
+        row = int(np.argmax(~np.all(np.isfinite(data), axis=1)))
+        raise MeasureError(f"{path}: non-finite value in data row {row + 1}")
+    if len(data) < 2:
+        raise MeasureError(f"{path}: only one data row")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        row = int(np.argmax(np.diff(time) <= 0)) + 2
+        raise MeasureError(f"{path}: time does not increase at data row {row}")
+
+    record = {name: data[:, names.index(name)] for name in columns}
+    record["time"] = time
+    return record
+
+
+def bad_line_message(path, lines, width):
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            return f"{path}: line {number} has {len(fields)} values, header names {width}"
+        try:
+            [float(field) for field in fields]
+        except ValueError:
+            return f"{path}: line {number} is not numeric: {line.strip()[:60]!r}"
+    return f"{path}: unreadable data"
+
+
+# windows and integrals
+
+def last_cycles(time, f0, cycles=WINDOW_CYCLES, skip=0):
+    """Bounds of `cycles` whole carrier periods, ending `skip` periods before the last sample."""
+    stop = time[-1] - skip / f0
+    return stop - cycles / f0, stop
+
+
+def window(time, value, start, stop):
+    """Samples between start and stop, with interpolated end points."""
+    step = time[1] - time[0]
+    if start < time[0] - 1e-3 * step:
+        raise MeasureError(f"record runs {(time[-1] - time[0]) * 1e9:.3f} ns, "
+                           f"too short for a window from {start * 1e9:.3f} ns")
+    start = max(start, time[0])
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, value)
+    return t, v
+
+
+def integral(time, value):
+    return float(np.sum((value[1:] + value[:-1]) * np.diff(time)) / 2)
+
+
+def mean(time, value):
+    return integral(time, value) / (time[-1] - time[0])
+
+
+def fourier(time, value, freq):
+    """Cosine and sine coefficients of value at freq over the span of time."""
+    span = time[-1] - time[0]
+    phase = 2 * np.pi * freq * time
+    a = 2 / span * integral(time, value * np.cos(phase))
+    b = 2 / span * integral(time, value * np.sin(phase))
+    return a, b
+
+
+def amplitude(time, value, freq):
+    return float(np.hypot(*fourier(time, value, freq)))
+
+
+def fundamental_dbm(time, value, f0, load_ohm=LOAD_OHM):
+    a, b = fourier(time, value, f0)
+    return dbm((a * a + b * b) / (2 * load_ohm))
+
+
+def dbm(watts):
+    if not watts > 0:
+        raise MeasureError(f"no power to express in dBm ({watts:g} W)")
+    return 10 * math.log10(watts / 1e-3)
+
+
+# gate edges
+
+def swing_levels(value, *fractions):
+    """Levels at fractions of the swing between the settled low and high.
+
+    The settled levels are the medians of the samples below and above the
+    middle of the range, so an overshoot or undershoot at an edge does not
+    move the 10% and 90% points onto the ringing.
+    """
+    smallest, largest = float(np.min(value)), float(np.max(value))
+    if not largest > smallest:
+        raise MeasureError(f"signal is flat at {smallest:g} V, no levels to measure against")
+    middle = (smallest + largest) / 2
+    low = float(np.median(value[value <= middle]))
+    high = float(np.median(value[value > middle]))
+    return [low + fraction * (high - low) for fraction in fractions]
+
+
+def crossings(time, value, level):
+    """Interpolated times where value passes level, rising and falling."""
+    above = value > level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+
+    def when(index):
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        return time[index] + share * (time[index + 1] - time[index])
+
+    return when(rising), when(falling)
+
+
+def transitions(time, value, low, high):
+    """Durations of every complete fall (high to low) and rise (low to high).
+
+    An edge is timed from the last time the signal left one level to the
+    time it reaches the other, so a glitch or ringing on a plateau does not
+    start an edge early.
+    """
+    low_up, low_down = crossings(time, value, low)
+    high_up, high_down = crossings(time, value, high)
+    events = sorted(
+        [(t, "low_up") for t in low_up] + [(t, "low_down") for t in low_down]
+        + [(t, "high_up") for t in high_up] + [(t, "high_down") for t in high_down])
+
+    # Start with no state unless the window opens on a plateau, so a
+    # half edge at the window start is never counted.
+    state = "high" if value[0] > high else "low" if value[0] <= low else None
+    left_high = left_low = None
+    falls, rises = [], []
+    for t, kind in events:
+        if kind == "high_down":
+            left_high = t
+        elif kind == "low_up":
+            left_low = t
+        elif kind == "low_down":
+            if state == "high":
+                falls.append(t - left_high)
+            state = "low"
+        elif kind == "high_up":
+            if state == "low":
+                rises.append(t - left_low)
+            state = "high"
+    return np.array(falls), np.array(rises)
+
+
+def worst_transition(durations, what):
+    if len(durations) < MIN_EDGES:
+        raise MeasureError(f"found {len(durations)} complete {what} edge(s) in the window, "
+                           f"need at least {MIN_EDGES}")
+    return float(np.max(durations))
+
+
+def gate_times_ps(time, value):
+    low, high = swing_levels(value, 0.1, 0.9)
+    falls, rises = transitions(time, value, low, high)
+    return (worst_transition(falls, "falling") * 1e12,
+            worst_transition(rises, "rising") * 1e12)
+
+
+def duty_pct(time, value):
+    """Share of the span with value above the middle of its swing."""
+    (level,) = swing_levels(value, 0.5)
+    start = value[:-1] - level
+    end = value[1:] - level
+    crossing = (start > 0) != (end > 0)
+    share = np.where(start > 0, 1.0, 0.0)
+    share[crossing] = np.maximum(start, end)[crossing] / np.abs(start - end)[crossing]
+    return 100 * float(np.sum(share * np.diff(time))) / (time[-1] - time[0])
+
+
+# efficiency
+
+def drain_eff_pct(pout_w, pdrain_w):
+    if not pdrain_w > 0:
+        raise MeasureError(f"drain supply power is {pdrain_w * 1e3:g} mW, no efficiency")
+    return 100 * pout_w / pdrain_w
+
+
+def pae_pct(pout_w, pdrain_w, pdrv_w, pdda_w, pin_w=PIN_AVAILABLE_W):
+    pdc_w = pdrain_w + pdrv_w + pdda_w
+    if not pdc_w > 0:
+        raise MeasureError(f"total supply power is {pdc_w * 1e3:g} mW, no efficiency")
+    return 100 * (pout_w - pin_w) / pdc_w
+
+
+# benches
+
+def measure_top(folder, f0=F0):
+    columns = ["out", "vds", "vgate", "pgnd", "vdda", "pdrain", "pdrv", "pdda"]
+    record = load(Path(folder) / "top.dat", columns)
+    time = record["time"]
+    start, stop = last_cycles(time, f0)
+    cut = {name: window(time, record[name], start, stop) for name in columns}
+
+    # output power and settling
+    pout_dbm = fundamental_dbm(*cut["out"], f0)
+    before = window(time, record["out"], *last_cycles(time, f0, skip=WINDOW_CYCLES))
+    settle_db = abs(pout_dbm - fundamental_dbm(*before, f0))
+    pout_w = 1e-3 * 10 ** (pout_dbm / 10)
+
+    # supply power
+    pdrain_w = mean(*cut["pdrain"])
+    pdrv_w = mean(*cut["pdrv"])
+    pdda_w = mean(*cut["pdda"])
+
+    gate_fall_ps, gate_rise_ps = gate_times_ps(*cut["vgate"])
+    pgnd_t, pgnd = cut["pgnd"]
+
+    return {
+        "pout_dbm": pout_dbm,
+        "pdrain_mw": 1e3 * pdrain_w,
+        "pdrv_mw": 1e3 * pdrv_w,
+        "pdda_mw": 1e3 * pdda_w,
+        "pdc_mw": 1e3 * (pdrain_w + pdrv_w + pdda_w),
+        "drain_eff_pct": drain_eff_pct(pout_w, pdrain_w),
+        "pae_pct": pae_pct(pout_w, pdrain_w, pdrv_w, pdda_w),
+        "vds_peak_v": float(np.max(record["vds"])),
+        "vds_peak_settled_v": float(np.max(cut["vds"][1])),
+        "gate_fall_ps": gate_fall_ps,
+        "gate_rise_ps": gate_rise_ps,
+        "duty_pct": duty_pct(*cut["vgate"]),
+        "pgnd_f0_v": amplitude(pgnd_t, pgnd, f0),
+        "pgnd_2f0_v": amplitude(pgnd_t, pgnd, 2 * f0),
+        "vdda_ripple_v": amplitude(*cut["vdda"], f0),
+        "settle_db": settle_db,
+    }
+
+
+def measure_band(folder):
+    figures = {}
+    for mhz in BAND_MHZ:
+        f0 = mhz * 1e6
+        record = load(Path(folder) / f"band_{mhz}.dat", ["out"])
+        time = record["time"]
+        cut = window(time, record["out"], *last_cycles(time, f0))
+        figures[f"pout_{mhz}_dbm"] = fundamental_dbm(*cut, f0)
+    powers = list(figures.values())
+    figures["flatness_db"] = max(powers) - min(powers)
+    return figures
+
+
+def measure_driver(folder, f0=F0):
+    record = load(Path(folder) / "driver.dat", ["vgate"])
+    time = record["time"]
+    cut = window(time, record["vgate"], *last_cycles(time, f0))
+    gate_fall_ps, gate_rise_ps = gate_times_ps(*cut)
+    return {
+        "duty_pct": duty_pct(*cut),
+        "gate_fall_ps": gate_fall_ps,
+        "gate_rise_ps": gate_rise_ps,
+    }
+
+
+def measure_idle(folder):
+    paths = sorted(Path(folder).glob("idle_*.dat"))
+    if not paths:
+        raise MeasureError(f"{folder}: no idle_*.dat files")
+
+    figures = {}
+    settled, peaks, vds_peaks = [], [], []
+    for path in paths:
+        order = path.stem[len("idle_"):]
+        if not re.fullmatch(r"\w+", order):
+            raise MeasureError(f"{path}: supply order {order!r} cannot form a figure name")
+        record = load(path, ["idrain", "vds"])
+        time = record["time"]
+        current = np.abs(record["idrain"])
+        settled_ma = 1e3 * mean(*window(time, current, time[-1] - IDLE_WINDOW_S, time[-1]))
+        figures[f"idle_current_{order}_ma"] = settled_ma
+        settled.append(settled_ma)
+        peaks.append(1e3 * float(np.max(current)))
+        vds_peaks.append(float(np.max(record["vds"])))
+
+    figures["idle_current_ma"] = max(settled)
+    figures["idle_current_peak_ma"] = max(peaks)
+    figures["idle_vds_peak_v"] = max(vds_peaks)
+    return figures
+
+
+# command line
+
+def format_figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} came out as {value}")
+    number = np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
+    return f"{name} = {number}"
+
+
+def measure(bench, folder, f0=F0):
+    if bench == "top":
+        return measure_top(folder, f0)
+    if bench == "band":
+        return measure_band(folder)
+    if bench == "driver":
+        return measure_driver(folder, f0)
+    if bench == "idle":
+        return measure_idle(folder)
+    raise MeasureError(f"unknown bench {bench!r}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
+    parser.add_argument("bench", choices=["top", "band", "driver", "idle"])
+    parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
+    parser.add_argument("--f0", type=float, default=F0,
+                        help="carrier frequency in Hz for top and driver (default: 1.95e9)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: error: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    if not args.f0 > 0:
+        print("measure.py: error: --f0 must be positive", file=sys.stderr)
+        return 2
+
+    # Every figure is computed before any is printed, so a failed bench
+    # leaves no partial set of numbers behind.
+    try:
+        figures = measure(args.bench, folder, args.f0)
+        lines = [format_figure(name, value) for name, value in figures.items()]
+    except MeasureError as error:
+        print(f"measure.py: error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+* top: the whole stage at 1.95 GHz, 0 dBm from 50 ohm, into the 50 ohm port
+
+.include ../netlist/pa_top.spice
+.include ../netlist/package.spice
+.include ../netlist/network.spice
+
+.param vdd=1.8 vdrain=1.35
+.param f0=1.95g pin_avail=1m twopi=6.283185307
+.param amp={2*sqrt(2*50*pin_avail)}
+
+* 50 ohm source, carrier from 1 ns with a 20 ps ramp-in
+bsrc src 0 v = {amp}*sin(twopi*f0*(time-1n))*min(max((time-1n)/20p,0),1)
+rsrc src in_b 50
+
+* board supplies; VDRAIN, the envelope supply, rises after the carrier is present
+vvdrain vdrain_b 0 pwl(0 0 2n 0 7n {vdrain})
+vvdrv vdrv_b 0 {vdd}
+vvdda vdda_b 0 {vdd}
+
+xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
+xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top
+xnet vdrain_c drain out_c pgnd_c network
+rload out_b 0 50
+
+.save v(vdrain_b) v(vdrv_b) v(vdda_b) v(out_b) v(drain) v(pgnd_c) v(xdut.gate) v(vdda_c) v(agnd_c) i(vvdrain) i(vvdrv) i(vvdda)
+
+.control
+tran 1p 20n 0 2p
+linearize
+let out = v(out_b)
+let vds = v(drain) - v(pgnd_c)
+let vgate = v(xdut.gate) - v(pgnd_c)
+let pgnd = v(pgnd_c)
+let vdda = v(vdda_c) - v(agnd_c)
+let pdrain = -v(vdrain_b)*i(vvdrain)
+let pdrv = -v(vdrv_b)*i(vvdrv)
+let pdda = -v(vdda_b)*i(vvdda)
+set wr_singlescale
+set wr_vecnames
+wrdata top.dat out vds vgate pgnd vdda pdrain pdrv pdda
+.endc
+.end

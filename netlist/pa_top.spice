@@ -1,0 +1,16 @@
+* pa_top: class-E driver stage, the five leaf cells and the wires between them
+
+.subckt pa_top IN DRAIN VDRAIN VDRV VDDA PGND AGND
+xinput IN bias inv VDDA AGND pa_input
+xbias bias VDDA AGND pa_bias
+xtaper inv drv VDRV PGND pa_taper
+xcore drv gate DRAIN VDRV PGND pa_core
+xdecap VDRV VDDA VDRAIN PGND AGND pa_decap
+
+* estimated wire loads, until the core is drawn
+cw_inv inv PGND 10f
+cw_bias bias AGND 5f
+cw_drv drv PGND 120f
+cw_gate gate PGND 60f
+cw_drain DRAIN PGND 40f
+.ends pa_top

@@ -1,0 +1,426 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+F0 = 1.95e9
+PERIOD = 1 / F0
+OMEGA = 2 * np.pi * F0
+STEP = 1e-12
+TOP_COLUMNS = ["out", "vds", "vgate", "pgnd", "vdda", "pdrain", "pdrv", "pdda"]
+
+
+# synthetic records
+
+def write(path, time, **columns):
+    """Write columns the way ngspice wrdata does with wr_vecnames and wr_singlescale."""
+    names = ["time", *columns]
+    header = "".join(f" {name:<17}" for name in names)
+    data = np.column_stack([time, *columns.values()])
+    np.savetxt(path, data, fmt="% .10e", delimiter=" ", header=header, comments="")
+    return path
+
+
+def axis(stop, step=STEP):
+    return np.arange(round(stop / step) + 1) * step
+
+
+def sine_for_dbm(power_dbm, time, freq, phase=0.0):
+    volts = math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+    return volts * np.sin(2 * np.pi * freq * time + phase)
+
+
+def gate(time, fall_ps=30, rise_ps=80, duty=0.4, period=PERIOD, low=0.0, high=1.8,
+         slow=None, slow_fall_ps=None, slow_rise_ps=None):
+    """Trapezoid whose 10-90% times and 50% duty are exactly the arguments.
+
+    A cycle listed in `slow` gets the slow fall or rise time instead.
+    """
+    breakpoints, levels = [], []
+    for cycle in range(int(time[-1] / period) + 2):
+        start = cycle * period
+        fall = (slow_fall_ps if slow_fall_ps and cycle in (slow or ()) else fall_ps) * 1e-12 / 0.8
+        rise = (slow_rise_ps if slow_rise_ps and cycle in (slow or ()) else rise_ps) * 1e-12 / 0.8
+        fall_start = start + rise / 2 + duty * period - fall / 2
+        breakpoints += [start, start + rise, fall_start, fall_start + fall]
+        levels += [low, high, high, low]
+    return np.interp(time, breakpoints, levels)
+
+
+def window_cycles(time, period=PERIOD):
+    """Indices of the carrier cycles lying wholly inside the last 10 periods."""
+    start = time[-1] - 10 * period
+    return list(range(math.ceil(start / period), int(time[-1] / period)))
+
+
+def top_columns(time):
+    return {
+        "out": sine_for_dbm(10.0, time, F0, phase=0.3) + 0.2 + 0.3 * np.sin(2 * OMEGA * time),
+        "vds": 1.5 + 1.5 * np.sin(OMEGA * time),
+        "vgate": gate(time),
+        "pgnd": 0.001 + 0.02 * np.cos(OMEGA * time + 0.4) + 0.005 * np.sin(2 * OMEGA * time + 1.0),
+        "vdda": 1.8 + 0.003 * np.sin(OMEGA * time + 0.7) + 0.01 * np.sin(2 * OMEGA * time),
+        "pdrain": 0.030 + 0.01 * np.cos(2 * OMEGA * time),
+        "pdrv": 0.005 + 0.002 * np.sin(OMEGA * time),
+        "pdda": np.full_like(time, 0.002),
+    }
+
+
+def write_top(folder, stop=12e-9, **changes):
+    time = axis(stop)
+    columns = top_columns(time)
+    for name, make in changes.items():
+        columns[name] = make(time)
+    write(folder / "top.dat", time, **columns)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def top(tmp_path_factory):
+    return measure.measure_top(write_top(tmp_path_factory.mktemp("top")))
+
+
+# top bench
+
+def test_pout_of_a_known_sine(top):
+    assert top["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_supply_powers_are_window_means(top):
+    assert top["pdrain_mw"] == pytest.approx(30.0, abs=0.01)
+    assert top["pdrv_mw"] == pytest.approx(5.0, abs=0.01)
+    assert top["pdda_mw"] == pytest.approx(2.0, abs=0.01)
+    assert top["pdc_mw"] == pytest.approx(37.0, abs=0.02)
+
+
+def test_efficiencies(top):
+    assert top["drain_eff_pct"] == pytest.approx(100 * 10 / 30, abs=0.05)
+    assert top["pae_pct"] == pytest.approx(100 * (10 - 1) / 37, abs=0.05)
+
+
+def test_pae_input_power_is_a_keyword():
+    assert measure.pae_pct(0.010, 0.030, 0.005, 0.002, pin_w=0.002) == pytest.approx(100 * 8 / 37)
+
+
+def test_gate_figures_of_top(top):
+    assert top["gate_fall_ps"] == pytest.approx(30.0, abs=0.05)
+    assert top["gate_rise_ps"] == pytest.approx(80.0, abs=0.05)
+    assert top["duty_pct"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_ground_and_supply_ripple(top):
+    assert top["pgnd_f0_v"] == pytest.approx(0.02, abs=1e-5)
+    assert top["pgnd_2f0_v"] == pytest.approx(0.005, abs=1e-5)
+    assert top["vdda_ripple_v"] == pytest.approx(0.003, abs=1e-5)
+
+
+def test_steady_output_has_settled(top):
+    assert top["settle_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_vds_peak_before_the_window_counts_for_the_run_only(tmp_path):
+    def vds(time):
+        return np.where(np.abs(time - 2e-9) < 5e-12, 6.2, 1.5 + 1.5 * np.sin(OMEGA * time))
+
+    figures = measure.measure_top(write_top(tmp_path, vds=vds))
+    assert figures["vds_peak_v"] == pytest.approx(6.2, abs=1e-6)
+    assert figures["vds_peak_settled_v"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_vds_peak_inside_the_window(tmp_path):
+    def vds(time):
+        return np.where(np.abs(time - 11.5e-9) < 5e-12, 4.4, 1.5 + 1.5 * np.sin(OMEGA * time))
+
+    figures = measure.measure_top(write_top(tmp_path, vds=vds))
+    assert figures["vds_peak_v"] == pytest.approx(4.4, abs=1e-6)
+    assert figures["vds_peak_settled_v"] == pytest.approx(4.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("before, after", [(0.8, 1.0), (1.0, 0.8)])
+def test_settle_is_the_step_between_windows(tmp_path, before, after):
+    boundary = 12e-9 - 10 * PERIOD
+
+    def out(time):
+        return np.where(time < boundary, before, after) * np.sin(OMEGA * time)
+
+    figures = measure.measure_top(write_top(tmp_path, out=out))
+    assert figures["settle_db"] == pytest.approx(20 * math.log10(1.0 / 0.8), abs=0.01)
+
+
+def test_no_output_fails_rather_than_minus_infinity(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_top(write_top(tmp_path, out=np.zeros_like))
+
+
+# gate edges
+
+@pytest.mark.parametrize("where", [1, -2])
+def test_worst_fall_whichever_cycle_is_slow(tmp_path, where):
+    time = axis(8e-9)
+    slow = [window_cycles(time)[where]]
+    write(tmp_path / "driver.dat", time, vgate=gate(time, slow=slow, slow_fall_ps=50))
+    figures = measure.measure_driver(tmp_path)
+    assert figures["gate_fall_ps"] == pytest.approx(50.0, abs=0.05)
+    assert figures["gate_rise_ps"] == pytest.approx(80.0, abs=0.05)
+
+
+@pytest.mark.parametrize("where", [1, -2])
+def test_worst_rise_whichever_cycle_is_slow(tmp_path, where):
+    time = axis(8e-9)
+    slow = [window_cycles(time)[where]]
+    write(tmp_path / "driver.dat", time, vgate=gate(time, slow=slow, slow_rise_ps=120))
+    figures = measure.measure_driver(tmp_path)
+    assert figures["gate_rise_ps"] == pytest.approx(120.0, abs=0.05)
+    assert figures["gate_fall_ps"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_square_duty(tmp_path):
+    time = axis(8e-9)
+    write(tmp_path / "driver.dat", time, vgate=gate(time, fall_ps=2, rise_ps=2, duty=0.4))
+    assert measure.measure_driver(tmp_path)["duty_pct"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_driver_at_another_carrier(tmp_path):
+    time = axis(14e-9)
+    write(tmp_path / "driver.dat", time, vgate=gate(time, duty=0.55, period=1e-9))
+    lines = run_main(["driver", "--dir", str(tmp_path), "--f0", "1e9"])
+    assert lines["duty_pct"] == pytest.approx(55.0, abs=0.05)
+    assert lines["gate_fall_ps"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_plateau_glitch_does_not_start_a_fall(tmp_path):
+    time = axis(8e-9)
+    vgate = gate(time)
+    phase = np.mod(time, PERIOD)
+    dip = np.abs(phase - 0.25 * PERIOD) < 10e-12
+    vgate[dip] = 1.5
+    write(tmp_path / "driver.dat", time, vgate=vgate)
+    figures = measure.measure_driver(tmp_path)
+    assert figures["gate_fall_ps"] == pytest.approx(30.0, abs=0.05)
+    assert figures["gate_rise_ps"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_undershoot_after_a_fall_does_not_stretch_it(tmp_path):
+    time = axis(8e-9)
+    vgate = gate(time)
+    phase = np.mod(time, PERIOD)
+    fall_end = 80e-12 / 0.8 / 2 + 0.4 * PERIOD + 30e-12 / 0.8 / 2
+    spike = (phase > fall_end) & (phase < fall_end + 15e-12)
+    vgate[spike] = -0.25
+    write(tmp_path / "driver.dat", time, vgate=vgate)
+    figures = measure.measure_driver(tmp_path)
+    assert figures["gate_fall_ps"] == pytest.approx(30.0, abs=0.05)
+    assert figures["duty_pct"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_too_few_edges_fail(tmp_path):
+    time = axis(8e-9)
+    write(tmp_path / "driver.dat", time, vgate=gate(time, period=4 * PERIOD))
+    with pytest.raises(measure.MeasureError, match="edge"):
+        measure.measure_driver(tmp_path)
+
+
+def test_flat_gate_fails(tmp_path):
+    time = axis(8e-9)
+    write(tmp_path / "driver.dat", time, vgate=np.full_like(time, 1.8))
+    with pytest.raises(measure.MeasureError, match="flat"):
+        measure.measure_driver(tmp_path)
+
+
+# band
+
+def write_band(folder, powers):
+    for mhz, power in zip(measure.BAND_MHZ, powers):
+        time = axis(6e-9)
+        write(folder / f"band_{mhz}.dat", time, out=sine_for_dbm(power, time, mhz * 1e6, phase=0.5))
+    return folder
+
+
+@pytest.mark.parametrize("powers", [(10.0, 10.5, 9.7), (10.5, 9.7, 10.0), (9.7, 10.0, 10.5)])
+def test_band_powers_and_flatness(tmp_path, powers):
+    figures = measure.measure_band(write_band(tmp_path, powers))
+    for mhz, power in zip(measure.BAND_MHZ, powers):
+        assert figures[f"pout_{mhz}_dbm"] == pytest.approx(power, abs=0.01)
+    assert figures["flatness_db"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_band_needs_all_three_files(tmp_path):
+    write_band(tmp_path, (10.0, 10.0, 10.0))
+    (tmp_path / "band_1980.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="band_1980"):
+        measure.measure_band(tmp_path)
+
+
+# idle
+
+def idle_run(settled_ma, peak_ma, vds_peak):
+    """300 ns of idle current: a start-up pulse, a louder early level, then the settled level."""
+    time = axis(300e-9, step=50e-12)
+    idrain = np.where(time < 150e-9, 5e-3, -settled_ma * 1e-3)
+    idrain[np.argmin(np.abs(time - 50e-9))] = -peak_ma * 1e-3
+    vds = np.where(np.abs(time - 80e-9) < 1e-9, vds_peak, 1.35)
+    return time, idrain, vds
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_idle_worst_over_files(tmp_path, swap):
+    runs = {"vdd_first": (2.0, 8.0, 1.6), "vdrain_first": (1.0, 12.0, 2.1)}
+    if swap:
+        runs = dict(zip(runs, reversed(list(runs.values()))))
+    for order, values in runs.items():
+        time, idrain, vds = idle_run(*values)
+        write(tmp_path / f"idle_{order}.dat", time, idrain=idrain, vds=vds)
+
+    figures = measure.measure_idle(tmp_path)
+    for order, (settled_ma, _, _) in runs.items():
+        assert figures[f"idle_current_{order}_ma"] == pytest.approx(settled_ma, abs=1e-6)
+    assert figures["idle_current_ma"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["idle_current_peak_ma"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["idle_vds_peak_v"] == pytest.approx(2.1, abs=1e-6)
+
+
+def test_idle_current_is_mean_of_magnitude(tmp_path):
+    time = axis(300e-9, step=50e-12)
+    idrain = 2e-3 * np.sin(2 * np.pi * time / 10e-9)
+    write(tmp_path / "idle_ramp.dat", time, idrain=idrain, vds=np.full_like(time, 1.35))
+    figures = measure.measure_idle(tmp_path)
+    assert figures["idle_current_ramp_ma"] == pytest.approx(4 / math.pi, abs=1e-3)
+
+
+def test_idle_without_files_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="idle_"):
+        measure.measure_idle(tmp_path)
+
+
+def test_idle_run_shorter_than_100_ns_fails(tmp_path):
+    time = axis(80e-9, step=50e-12)
+    write(tmp_path / "idle_short.dat", time, idrain=np.zeros_like(time), vds=np.zeros_like(time))
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.measure_idle(tmp_path)
+
+
+# broken files
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.measure_top(tmp_path)
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "top.dat").write_text("")
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.measure_top(tmp_path)
+
+
+def test_header_without_rows_fails(tmp_path):
+    (tmp_path / "driver.dat").write_text(" time vgate\n")
+    with pytest.raises(measure.MeasureError, match="no data"):
+        measure.measure_driver(tmp_path)
+
+
+def test_missing_header_fails(tmp_path):
+    time = axis(8e-9)
+    np.savetxt(tmp_path / "driver.dat", np.column_stack([time, gate(time)]))
+    with pytest.raises(measure.MeasureError, match="header"):
+        measure.measure_driver(tmp_path)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda line: line.replace("e", "x", 1),
+    lambda line: line.rsplit(" ", 3)[0],
+    lambda line: line + " 1.0",
+    lambda line: line.replace(line.split()[2], "nan"),
+])
+def test_garbled_line_fails(tmp_path, damage):
+    path = write_top(tmp_path)
+    lines = (path / "top.dat").read_text().splitlines()
+    lines[5000] = damage(lines[5000].rstrip())
+    (path / "top.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="line 5001|row 5000"):
+        measure.measure_top(path)
+
+
+def test_missing_column_fails(tmp_path):
+    time = axis(12e-9)
+    columns = top_columns(time)
+    del columns["pdda"]
+    write(tmp_path / "top.dat", time, **columns)
+    with pytest.raises(measure.MeasureError, match="pdda"):
+        measure.measure_top(tmp_path)
+
+
+@pytest.mark.parametrize("stop", [3e-9, 8e-9])
+def test_record_shorter_than_the_windows_fails(tmp_path, stop):
+    # 8 ns holds the last 10 cycles but not the 10 before them
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.measure_top(write_top(tmp_path, stop=stop))
+
+
+def test_time_going_backwards_fails(tmp_path):
+    time = axis(8e-9)
+    time[100] = time[98]
+    write(tmp_path / "driver.dat", time, vgate=gate(axis(8e-9)))
+    with pytest.raises(measure.MeasureError, match="time"):
+        measure.measure_driver(tmp_path)
+
+
+# command line
+
+FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
+
+
+def run_main(argv, env=None):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), *argv],
+                            capture_output=True, text=True, cwd=ROOT,
+                            env={**os.environ, **(env or {})})
+    assert result.returncode == 0, result.stderr
+    lines = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE_LINE.match(line)
+        assert match, line
+        lines[match[1]] = float(match[2])
+    return lines
+
+
+def test_command_line_prints_every_top_figure(tmp_path):
+    write_top(tmp_path)
+    lines = run_main(["top"], env={"SIGNOFF_DIR": str(tmp_path)})
+    assert list(lines) == [
+        "pout_dbm", "pdrain_mw", "pdrv_mw", "pdda_mw", "pdc_mw", "drain_eff_pct", "pae_pct",
+        "vds_peak_v", "vds_peak_settled_v", "gate_fall_ps", "gate_rise_ps", "duty_pct",
+        "pgnd_f0_v", "pgnd_2f0_v", "vdda_ripple_v", "settle_db"]
+    assert lines["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_command_line_failure_prints_no_figures(tmp_path):
+    write_band(tmp_path, (10.0, 10.0, 10.0))
+    (tmp_path / "band_1950.dat").write_text("")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "band",
+                             "--dir", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "band_1950.dat" in result.stderr and "empty" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_line_needs_a_folder():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "idle"],
+                            capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_figure_format_is_plain():
+    assert measure.format_figure("pgnd_2f0_v", 1.234567e-5) == "pgnd_2f0_v = 0.0000123457"
+    with pytest.raises(measure.MeasureError):
+        measure.format_figure("pout_dbm", float("nan"))
