@@ -1,10 +1,14 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pa_input pa_bias pa_taper pa_core pa_decap
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIG := signoff/pintail.toml
 
-.PHONY: all netlists test clean
+.PHONY: all setup netlists top unit signoff test clean
 
 all: netlists
+
+setup:
+	python3 -m pip install -q -r requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -13,8 +17,19 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/cells -N $*.spice $<
 	@test -s $@
 
-test:
+# the whole stage at the typical corner
+top: netlists
+	signoff sim $(CONFIG) top --corner tt
+
+unit:
 	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: netlists unit signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

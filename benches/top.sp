@@ -13,7 +13,7 @@ bsrc src 0 v = {amp}*sin(twopi*f0*(time-1n))*min(max((time-1n)/20p,0),1)
 rsrc src in_b 50
 
 * board supplies; VDRAIN, the envelope supply, rises after the carrier is present
-vvdrain vdrain_b 0 pwl(0 0 2n 0 7n {vdrain})
+vvdrain vdrain_b 0 pwl(0 0 2n 0 12n {vdrain})
 vvdrv vdrv_b 0 {vdd}
 vvdda vdda_b 0 {vdd}
 
@@ -25,7 +25,7 @@ rload out_b 0 50
 .save v(vdrain_b) v(vdrv_b) v(vdda_b) v(out_b) v(drain) v(pgnd_c) v(xdut.gate) v(vdda_c) v(agnd_c) i(vvdrain) i(vvdrv) i(vvdda)
 
 .control
-tran 1p 20n 0 2p
+tran 1p 24n 0 2p
 linearize
 let out = v(out_b)
 let vds = v(drain) - v(pgnd_c)

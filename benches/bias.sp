@@ -1,0 +1,98 @@
+* bias: replica loop gain and start-up of BIAS after a VDDA ramp
+
+.include ../netlist/pa_top.spice
+.include ../netlist/package.spice
+.include ../netlist/network.spice
+
+.param vdd=1.8 vdrain=1.35
+
+* pa_bias with the replica's gates on their own pin, so the loop can be opened there.
+* Keep it equal to cells/pa_bias.sch: the control block stops if its DC point drifts from the cell's.
+.subckt replica_open GATE REP BIAS VDDA AGND
+xmp1 REP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmn1 REP GATE AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xrx BIAS REP AGND sky130_fd_pr__res_high_po_1p41 l=10 mult=1 m=1
+xrd AGND BIAS AGND sky130_fd_pr__res_high_po_0p35 l=80 mult=1 m=1
+xcu VDDA BIAS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+xcr REP AGND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1 m=1
+.ends replica_open
+
+* loop gain: the open replica loaded by pa_input, pa_taper and pa_decap, through the package
+vloop_drain loop_vdrain_b 0 {vdrain}
+vloop_drv loop_vdrv_b 0 {vdd}
+vloop_dda loop_vdda_b 0 {vdd}
+rloop_src loop_in_b 0 50
+rloop_out loop_out_b 0 50
+xloop_pkg loop_in_b loop_in_c loop_out_c loop_out_b loop_vdrain_b loop_vdrain_c loop_vdrv_b loop_vdrv_c loop_vdda_b loop_vdda_c loop_agnd_c loop_pgnd_c 0 package
+xloop_bias loop_gate loop_rep loop_bias loop_vdda_c loop_agnd_c replica_open
+xloop_input loop_in_c loop_bias loop_inv loop_vdda_c loop_agnd_c pa_input
+xloop_taper loop_inv loop_drv loop_vdrv_c loop_pgnd_c pa_taper
+xloop_decap loop_vdrv_c loop_vdda_c loop_vdrain_c loop_pgnd_c loop_agnd_c pa_decap
+cloop_wire loop_bias loop_agnd_c 5f
+
+* 1 MH closes the loop at DC, 1 F brings in the test signal
+lbreak loop_rep loop_gate 1meg
+cinject loop_test loop_gate 1
+vtest loop_test loop_agnd_c dc 0 ac 1
+
+* start-up: whole stage, VDRV and VDRAIN up, VDDA ramped from 0 V in 100 ns, no carrier
+vsrc src 0 0
+rsrc src in_b 50
+vvdrain vdrain_b 0 {vdrain}
+vvdrv vdrv_b 0 {vdd}
+vvdda vdda_b 0 pwl(0 0 100n {vdd})
+xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
+xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top
+xnet vdrain_c drain out_c pgnd_c network
+rload out_b 0 50
+
+.save v(loop_rep) v(loop_gate) v(loop_bias) v(loop_agnd_c) v(xdut.bias) v(agnd_c)
+
+.control
+op
+let copy_bias = v(loop_bias) - v(loop_agnd_c)
+
+ac dec 50 1k 100g
+let loop_gain = -v(loop_rep)/v(loop_gate)
+let gain_mag = abs(loop_gain)
+let phase_deg = 180/pi*cph(loop_gain)
+let f_unity = -1
+meas ac f_unity when gain_mag=1 fall=1
+if f_unity > 0
+  let phase_unity = -1000
+  meas ac phase_unity find phase_deg at=$&f_unity
+  if phase_unity > -1000
+    let margin = 180 + phase_unity
+  end
+end
+
+* close the loop for the transient: 1 MH and 1 F stall the time step
+alter lbreak = 1n
+alter cinject = 1f
+tran 1n 2u 0 1n
+let vbias = v(xdut.bias) - v(agnd_c)
+let final = vbias[length(vbias)-1]
+let band = abs(vbias - final) - 0.01*final
+let t_settle = -1
+meas tran t_settle when band=0 cross=last
+
+* the copy's DC point must match the real cell's, or the loop gain belongs to another circuit
+let copy_error = abs(op1.copy_bias - final)
+if copy_error > 1e-3
+  echo "error: replica_open is at $&op1.copy_bias V, pa_bias at $&final V; update the copy"
+else
+  if ac1.f_unity > 0
+    if ac1.phase_unity > -1000
+      let phase_margin_deg = ac1.margin
+      print phase_margin_deg
+    end
+  end
+end
+if t_settle > 0
+  let startup_ns = 1e9*t_settle
+  print startup_ns
+end
+.endc
+.end

@@ -1,0 +1,62 @@
+* idle: whole stage with no carrier, supplies ramped up and down in each of the six orders
+
+.include ../netlist/pa_top.spice
+.include ../netlist/package.spice
+.include ../netlist/network.spice
+
+.param vdd=1.8 vdrain=1.35
+.param tramp=100n td_drain=50n td_drv=150n td_dda=250n fall=0
+
+* input held at 0 V behind 50 ohm
+vsrc src 0 0
+rsrc src in_b 50
+
+* board supplies: fall=0 ramps each one up from 0 V at its own start, fall=1 ramps it down
+vvdrain vdrain_b 0 pwl(0 {vdrain*fall} {td_drain} {vdrain*fall} {td_drain+tramp} {vdrain*(1-fall)})
+vvdrv vdrv_b 0 pwl(0 {vdd*fall} {td_drv} {vdd*fall} {td_drv+tramp} {vdd*(1-fall)})
+vvdda vdda_b 0 pwl(0 {vdd*fall} {td_dda} {vdd*fall} {td_dda+tramp} {vdd*(1-fall)})
+
+xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
+xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top
+xnet vdrain_c drain out_c pgnd_c network
+rload out_b 0 50
+
+.save i(vvdrain) v(drain) v(pgnd_c)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ramp starts of each supply, one list entry per order
+set orders = ( drain_drv_dda drain_dda_drv drv_drain_dda drv_dda_drain dda_drain_drv dda_drv_drain )
+set drain_start = ( 50n 50n 150n 250n 150n 250n )
+set drv_start = ( 150n 250n 50n 50n 250n 150n )
+set dda_start = ( 250n 150n 250n 150n 50n 50n )
+
+* power-up runs end with 650 ns at rest, so the last 100 ns give the idle current
+* power-down runs are written as idle_off_<order>.dat, where the order is the one in which the supplies fall
+set prefixes = ( idle_ idle_off_ )
+let direction = 0
+while direction <= 1
+  let slot = direction + 1
+  set slot = "$&slot"
+  set prefix = $prefixes[$slot]
+  alterparam fall = $&direction
+  let i = 1
+  while i <= 6
+    set k = "$&i"
+    alterparam td_drain = $drain_start[$k]
+    alterparam td_drv = $drv_start[$k]
+    alterparam td_dda = $dda_start[$k]
+    reset
+    tran 20p 1u
+    linearize
+    let idrain = -i(vvdrain)
+    let vds = v(drain) - v(pgnd_c)
+    wrdata {$prefix}$orders[$k].dat idrain vds
+    let i = i + 1
+  end
+  let direction = direction + 1
+end
+.endc
+.end

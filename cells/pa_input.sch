@@ -1,0 +1,64 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Two inverters, so OUT rests at AGND with no carrier instead of near mid-rail, and the taper reads it as a low at any VDRV.} -1400 -240 0 0 0.3 0.3 {}
+T {GIN rests below the first inverter's trip by the offset that pa_bias builds in.} -1400 -210 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_generic_po.sym} -1000 0 0 0 {name=RT W=10 L=10.4 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} -1000 -30 0 1 {name=pRT lab=IN}
+C {lab_pin.sym} -1000 30 0 1 {name=mRT lab=AGND}
+T {50 ohm termination on AGND} -980 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 0 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} -700 -30 0 1 {name=tCC lab=GIN}
+C {lab_pin.sym} -700 30 0 1 {name=uCC lab=IN}
+T {1 pF: 82 ohm at f0 against about 60 fF of gate} -680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} -400 0 0 0 {name=RB L=5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} -400 -30 0 1 {name=pRB lab=BIAS}
+C {lab_pin.sym} -400 30 0 1 {name=mRB lab=GIN}
+C {lab_pin.sym} -420 0 0 0 {name=bRB lab=AGND}
+T {about 1.4 kohm: with CC a 1.4 ns lag, under 15 mV behind BIAS during a 100 ns VDDA ramp} -380 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -40 0 0 {name=MP1 W=24 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 40 0 0 {name=MN1 W=12 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 -40 0 0 {name=a1 lab=GIN}
+C {lab_pin.sym} 80 40 0 0 {name=b1 lab=GIN}
+C {lab_pin.sym} 120 -10 0 1 {name=c1 lab=MID}
+C {lab_pin.sym} 120 10 0 1 {name=d1 lab=MID}
+C {lab_pin.sym} 120 -70 0 1 {name=e1 lab=VDDA}
+C {lab_pin.sym} 120 -40 0 1 {name=f1 lab=VDDA}
+C {lab_pin.sym} 120 40 0 1 {name=g1 lab=AGND}
+C {lab_pin.sym} 120 70 0 1 {name=h1 lab=AGND}
+T {Wn/Wp 12/24 in 6 um fingers, the same as the replica: twice the area of 6/12 for a 3.6 mV offset sigma} 140 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -40 0 0 {name=MP2 W=12 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 40 0 0 {name=MN2 W=6 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 -40 0 0 {name=a2 lab=MID}
+C {lab_pin.sym} 680 40 0 0 {name=b2 lab=MID}
+C {lab_pin.sym} 720 -10 0 1 {name=c2 lab=OUT}
+C {lab_pin.sym} 720 10 0 1 {name=d2 lab=OUT}
+C {lab_pin.sym} 720 -70 0 1 {name=e2 lab=VDDA}
+C {lab_pin.sym} 720 -40 0 1 {name=f2 lab=VDDA}
+C {lab_pin.sym} 720 40 0 1 {name=g2 lab=AGND}
+C {lab_pin.sym} 720 70 0 1 {name=h2 lab=AGND}
+T {Wn/Wp 6/12: light load on the first inverter, enough to drive the taper's first stage at f0} 740 80 0 0 0.2 0.2 {}
+C {ipin.sym} -1400 -100 0 0 {name=p1 lab=IN}
+C {ipin.sym} -1400 -80 0 0 {name=p2 lab=BIAS}
+C {opin.sym} -1360 -60 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -1400 -40 0 0 {name=p4 lab=VDDA}
+C {iopin.sym} -1400 -20 0 0 {name=p5 lab=AGND}
