@@ -25,7 +25,7 @@ unit:
 	python3 -m pytest -q tests
 
 signoff: netlists
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 
 test: netlists unit signoff
 	@echo "signoff/pending:"

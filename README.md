@@ -16,7 +16,29 @@ pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at
 
 ## Results
 
-RESULTS_TABLE
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Pout at 1.95 GHz into 50 ohm (dBm) | at least 10 | 11.57 | 10.45 | 12.16 |
+| drain efficiency (%) | at least 35 | 65.3 | 62.6 | 65.3 |
+| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.043 | 0.022 | 0.050 |
+| switch gate fall, 10-90% (ps) | at most 60 | 36.4 | 42.7 | 37.7 |
+| peak switch drain voltage, whole run (V) | at most 5.5 | 5.01 | 4.44 | 5.38 |
+| total DC power (mW) | at most 65 | 57.8 | | |
+| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 49.5 to 50.8 | | |
+| bias loop phase margin (deg) | at least 60 | 97.7 | 123.0 | 99.8 |
+| bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.3 | 121.6 | 98.0 |
+| model against transistors (dB) | at most 1 | not built | not built | not built |
+| PAE (%), stretch | at least 30 | 23.1 | 22.4 | 20.8 |
+| idle VDRAIN current, worst supply order (mA) | at most 1 | 1.4e-5 | 1.0e-5 | 5.8e-5 |
+| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 1.4e-5 at most | | |
+| idle peak drain voltage, every supply order (V) | at most 5.5 | 1.38 | 1.35 | 1.43 |
+| VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 3.70 | 3.37 | 4.17 |
+| PGND bounce at f0 (V peak) | at most 0.12 | 0.040 | 0.035 | 0.039 |
+| PGND bounce at 2f0 (V peak) | printed | 0.021 | 0.017 | 0.024 |
+| VDDA ripple at f0 (V peak) | printed | 0.0089 | 0.0091 | 0.0091 |
+| switch gate duty cycle, whole stage (%) | printed | 50.2 | 51.5 | 48.9 |
+
+Every figure above is from the CI run of this revision (`make test`, which runs `signoff run -v signoff/pintail.toml`), simulated on the schematic with estimated wire loads, since the core is not drawn yet. The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C). The whole CI run takes about 2.5 minutes on 8 cores, of which the idle bench, at about 80 s a run for 13 runs, is the longest; a top run takes about 3 s and a band run about 8 s. What is not built or not met yet is listed in `signoff/pending`: the model, the drawn core and its extraction, the planted faults, the runs at the crossings of the corner ranges and the datasheet.
 
 ## Running it
 
