@@ -11,19 +11,19 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-T {weak pull-up: turn-on is at zero VDS, so a slow rise costs little} 60 -60 0 0 0.2 0.2 {}
+T {700 um pull-up: turn-on is at zero VDS, but a weaker one cut the duty cycle to 36% at ss, -40 C} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MNF W=400 L=0.15 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-T {pulls about 3.5 pC off the switch gate in 50 ps at ss, -40 C} 60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MSW W=1200 L=0.5 nf=160 mult=1
+T {pulls about 4 pC off the switch gate in 45 ps at ss, -40 C} 60 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MSW W=1440 L=0.5 nf=192 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5 spiceprefix=X}
-T {7.5 um fingers; drain C plus routing is the whole shunt C} 360 20 0 0 0.2 0.2 {}
+T {7.5 um fingers, 1.44 mm: drain C plus routing is the whole shunt C for a 100 ohm load} 360 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=VDRV}
 C {lab_pin.sym} 20 -40 0 1 {name=l2 lab=VDRV}
 C {lab_pin.sym} -20 -40 0 0 {name=l3 lab=DRV}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Each rail has an undamped local part and a larger damped bulk, which keeps its resonance with the 1 nH wire below 1.1 GHz at a Q near 2.} -100 -200 0 0 0.3 0.3 {}
+T {Each rail has an undamped local part and a larger damped bulk, which keeps its resonance with the 1 nH wire below 1.1 GHz and damps it with about 4 ohm.} -100 -200 0 0 0.3 0.3 {}
 T {VDRAIN is MIM, so it keeps its value at a 0.3 V envelope.} -100 -170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MDRV1 W=1000 L=4 nf=200 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -16,10 +16,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=dMDRV1 lab=PGND}
 C {lab_pin.sym} 20 0 0 1 {name=bMDRV1 lab=PGND}
 C {lab_pin.sym} 20 30 0 1 {name=sMDRV1 lab=PGND}
 T {VDRV local, 40 pF: the driver draws about 7 pC a cycle} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 100 0 0 0 {name=RDRV W=36 L=1 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 100 0 0 0 {name=RDRV W=12 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 0 1 {name=pRDRV lab=VDRV}
 C {lab_pin.sym} 100 30 0 1 {name=mRDRV lab=drv_damp}
-T {1.3 ohm} 110 40 0 0 0.2 0.2 {}
+T {4 ohm, near the bulk branch impedance} 110 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MDRV2 W=1500 L=4 nf=300 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -40,10 +40,10 @@ C {lab_pin.sym} 20 170 0 1 {name=dMDDA1 lab=AGND}
 C {lab_pin.sym} 20 200 0 1 {name=bMDDA1 lab=AGND}
 C {lab_pin.sym} 20 230 0 1 {name=sMDDA1 lab=AGND}
 T {VDDA local, 5 pF} 40 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 100 200 0 0 {name=RDDA W=24 L=1 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 100 200 0 0 {name=RDDA W=12 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 170 0 1 {name=pRDDA lab=VDDA}
 C {lab_pin.sym} 100 230 0 1 {name=mRDDA lab=dda_damp}
-T {2 ohm} 110 240 0 0 0.2 0.2 {}
+T {4 ohm} 110 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MDDA2 W=1100 L=4 nf=220 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -58,10 +58,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CDRN1 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 0 370 0 1 {name=tCDRN1 lab=VDRAIN}
 C {lab_pin.sym} 0 430 0 1 {name=uCDRN1 lab=PGND}
 T {VDRAIN local, 9 pF} 40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 100 400 0 0 {name=RDRN W=24 L=1 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 100 400 0 0 {name=RDRN W=12 L=1 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 370 0 1 {name=pRDRN lab=VDRAIN}
 C {lab_pin.sym} 100 430 0 1 {name=mRDRN lab=drn_damp}
-T {2 ohm} 110 440 0 0 0.2 0.2 {}
+T {4 ohm} 110 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CDRN2 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 1 {name=tCDRN2 lab=drn_damp}
 C {lab_pin.sym} 200 430 0 1 {name=uCDRN2 lab=PGND}

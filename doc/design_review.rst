@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the class-E stage was reviewed twice before and during the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). Each case below held for the plan. The last column names the run that covers it; the figures are those of the CI run quoted in the README.
+The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). Each case below held for the plan. The last column names the run that covers it; the figures are those of the CI run quoted in the README.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan of the class-E stage was reviewed twice before and during the first cut
    * - DR2
      - high
      - The switch's drain capacitance is about 0.4 fF/um, so a narrow switch leaves the shunt capacitance short and the drain peak above 6 V.
-     - Switch 1.2 mm in 7.5 um fingers. The design load was raised to 110 ohm so that this width fills the 0.508 pF it needs.
+     - Switch 1.44 mm in 7.5 um fingers for the 100 ohm design load (see AR2).
      - Row vds_peak at every corner. The model bench, which will print the switch's C(V), is not built yet.
    * - DR3
      - high
@@ -35,7 +35,7 @@ The plan of the class-E stage was reviewed twice before and during the first cut
    * - DR5
      - high
      - 5 pF on VDDA resonates with its 1 nH wire at 2.2 GHz.
-     - Each rail has an undamped local part and a larger damped bulk (VDDA 5 pF plus 45 pF behind 2 ohm), resonating well below 1.1 GHz.
+     - Each rail has an undamped local part and a larger damped bulk (VDDA 5 pF plus 45 pF behind 4 ohm), resonating well below 1.1 GHz (see AR4).
      - The top bench prints vdda_ripple_v. Every bench carries the package model.
    * - DR6
      - high
@@ -71,14 +71,39 @@ The plan of the class-E stage was reviewed twice before and during the first cut
      - high
      - VDRV and VDRAIN are up and VDDA ramps in 100 ns. If the input gate lags the trip point, the gate goes high, Lfeed reaches 170-200 mA, and at turn-off the drain flies far past 5.5 V. No row looked at the drain during idle.
      - BIAS is decoupled to VDDA and the replica node to AGND, so BIAS follows about 0.4 of a VDDA ramp against 0.47 for the trip and errs to the switch-off side. The bias resistor and coupling capacitor lag by about 1.4 ns. The idle bench ramps the supplies down as well as up.
-     - Row idle_vds_peak, the peak drain voltage over every supply order at every corner.
+     - Row idle_vds_peak, the peak drain voltage over every supply order, rising and falling, at every corner. Faster falls are covered by AR1.
    * - SR2
      - high
      - With VDRAIN settled and an abrupt carrier, the first turn-off drives the drain higher than the steady state, and a peak taken over the last cycles misses it.
-     - The peak is taken over the whole run. VDRAIN, the envelope supply, must rise only once the carrier is present, and the benches ramp it that way.
+     - The peak is taken over the whole run. VDRAIN, the envelope supply, must rise only once the carrier, VDDA and VDRV are present, and the benches ramp it that way (see AR3).
      - Row vds_peak (top bench, whole run). With an abrupt carrier and VDRAIN settled, ff_hot gave 5.58 V, recorded in doc/notes/carrier-start-peak.md.
    * - SR3
      - high
      - MOS decoupling on VDRAIN loses most of its capacitance at a 0.3 V envelope and resonates with its wire near f0.
      - VDRAIN is decoupled with MIM capacitors (9 pF local and 20 pF behind 2 ohm), which hold their value at any voltage.
      - Row supply_impedance, the VDRAIN node impedance at 1.95 GHz with VDRAIN at 0.3 V. The model is to carry the same decoupling.
+   * - AR1
+     - high
+     - With VDRV and VDRAIN up, VDDA falling in 3-15 ns leaves GIN above the falling trip (RB with CC lags, and BIAS follows only 0.4 of the step against 0.47 for the trip). The switch draws 110-153 mA for about 5 ns and the drain flies to 9.7-14 V.
+     - The supply sequence forbids it: VDRAIN falls first, and while VDRAIN is up VDDA and VDRV move no faster than 0.02 V/ns. A hold in the VDRV domain that would remove the rule is not built and is listed in signoff/pending.
+     - Row idle_vds_peak covers 100 ns ramps in every order. The fast falls were simulated once in the review, outside CI.
+   * - AR2
+     - medium
+     - With a 1.2 mm switch and a 110 ohm load, the ff, -40 C crossing peaks at 5.63 V, and the ss, 85 C crossing gives only 10.2 dBm.
+     - Switch widened to 1.44 mm with the load back at 100 ohm: 5.27 V and 10.54 dBm at those crossings.
+     - Rows vds_peak_ff_cold, pout_ss_hot and gate_fall_ss_hot.
+   * - AR3
+     - medium
+     - The first sequence rule let VDRV and VDDA come up in any order with VDRAIN up, but a late VDRV is an abrupt start on a settled VDRAIN (6.09 V at ff_hot for a 1 ns VDRV rise), and an abrupt carrier at ff, -40 C gives 5.74 V.
+     - VDRAIN rises only once the carrier, VDDA and VDRV are present, and falls first.
+     - The top and band benches run that sequence. The abrupt starts were simulated once in the review, outside CI.
+   * - AR4
+     - low
+     - Damping of 1.3-2 ohm is well below each decoupling network's characteristic impedance, so the VDRV and VDRAIN resonances have a Q near 6.
+     - Damping raised to 4 ohm on every rail. The VDRAIN node then shows about 5 ohm at f0.
+     - Row supply_impedance at VDRAIN 0.3 V.
+   * - AR5
+     - low
+     - The input stage and bias draw 1.2 mW at tt and 3.2 mW at ff against a budget of 1 mW, and the driver 38 mW at tt against 30 mW, so PAE is 20-24%. At VDRAIN 0.3 V the drain swings to -0.6 V, so the drain-body diode conducts into the substrate.
+     - Budgets noted. Total DC power at tt is still under 65 mW. The layout needs a guard ring around the switch, and the model must carry the drain-body diode (DR9).
+     - Rows dc_power and pae (stretch). The guard ring and the model are listed in signoff/pending.

@@ -1,7 +1,7 @@
 * network: DC feed, series resonator and output match of the class-E stage
 * Inductors carry the series resistance of Q 30 and capacitors that of Q 100, both at 1.95 GHz.
 
-.subckt network vdrain drain out pgnd lfeed=6.57n l0=17.96n c0=0.371p lm=3.584n cm=0.770p w0=12.2522e9
+.subckt network vdrain drain out pgnd lfeed=5.974n l0=16.32n c0=0.4081p lm=3.172n cm=0.769p w0=12.2522e9
 
 * finite DC feed, parallel-circuit case
 lfd vdrain fd1 {lfeed}

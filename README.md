@@ -5,40 +5,43 @@ pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at
 ```
  IN (0 dBm, 50 ohm)                         VDRAIN 1.28-1.42 V (MIM decoupling on chip)
    |                                                 |
- [pad+wire]                                        Lfeed 6.57 nH
+ [pad+wire]                                        Lfeed 5.97 nH
    |                                                 |
  pa_input --> pa_taper --> pa_core: final inverter -GATE-> switch -DRAIN-+- L0 C0 -+- match -[pad+wire]- 50 ohm port
- (AGND)       (5 stages,   Wn/Wp 400/700 um         1.2 mm, nf 160   |  series   |  Lm, Cm
-   ^           PGND)                                                 |  resonator
- pa_bias (replica, AGND)                                           PGND -[8 coupled bond wires]- board
- pa_decap: VDRV, VDDA (MOS) and VDRAIN (MIM), each damped            AGND -[own wire]- board
+ (2 inverters, (5 stages,  Wn/Wp 400/700 um         1.44 mm, nf 192  |  series   |  Cm, Lm
+  AGND)         PGND)                                                |  resonator
+   ^                                                               PGND -[8 coupled bond wires]- board
+ pa_bias (replica, AGND)                                           AGND -[own wire]- board
+ pa_decap: VDRV, VDDA (MOS) and VDRAIN (MIM), each with a damped bulk
 ```
 
 ## Results
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Pout at 1.95 GHz into 50 ohm (dBm) | at least 10 | 11.57 | 10.45 | 12.16 |
-| drain efficiency (%) | at least 35 | 65.3 | 62.6 | 65.3 |
-| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.043 | 0.022 | 0.050 |
-| switch gate fall, 10-90% (ps) | at most 60 | 36.4 | 42.7 | 37.7 |
-| peak switch drain voltage, whole run (V) | at most 5.5 | 5.01 | 4.44 | 5.38 |
-| total DC power (mW) | at most 65 | 57.8 | | |
-| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 49.5 to 50.8 | | |
-| bias loop phase margin (deg) | at least 60 | 97.7 | 123.0 | 99.8 |
+| Pout at 1.95 GHz into 50 ohm (dBm) | at least 10 | 11.84 | 10.66 | 12.42 |
+| drain efficiency (%) | at least 35 | 64.6 | 62.2 | 64.4 |
+| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.045 | 0.020 | 0.047 |
+| switch gate fall, 10-90% (ps) | at most 60 | 38.8 | 44.6 | 40.6 |
+| peak switch drain voltage, whole run (V) | at most 5.5 | 4.70 | 4.13 | 5.05 |
+| total DC power (mW) | at most 65 | 62.6 | | |
+| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 50.2 to 51.5 | | |
+| bias loop phase margin (deg) | at least 60 | 97.8 | 123.0 | 99.9 |
 | bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.3 | 121.6 | 98.0 |
 | model against transistors (dB) | at most 1 | not built | not built | not built |
-| PAE (%), stretch | at least 30 | 23.1 | 22.4 | 20.8 |
-| idle VDRAIN current, worst supply order (mA) | at most 1 | 1.4e-5 | 1.0e-5 | 5.8e-5 |
-| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 1.4e-5 at most | | |
+| PAE (%), stretch | at least 30 | 22.8 | 21.9 | 20.6 |
+| idle VDRAIN current, worst supply order (mA) | at most 1 | 1.7e-5 | 1.3e-5 | 6.5e-5 |
+| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 1.7e-5 at most | | |
 | idle peak drain voltage, every supply order (V) | at most 5.5 | 1.38 | 1.35 | 1.43 |
-| VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 3.70 | 3.37 | 4.17 |
-| PGND bounce at f0 (V peak) | at most 0.12 | 0.040 | 0.035 | 0.039 |
-| PGND bounce at 2f0 (V peak) | printed | 0.021 | 0.017 | 0.024 |
-| VDDA ripple at f0 (V peak) | printed | 0.0089 | 0.0091 | 0.0091 |
-| switch gate duty cycle, whole stage (%) | printed | 50.2 | 51.5 | 48.9 |
+| VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.52 | 4.34 | 4.83 |
+| PGND bounce at f0 (V peak) | at most 0.12 | 0.037 | 0.032 | 0.036 |
+| PGND bounce at 2f0 (V peak) | printed | 0.024 | 0.018 | 0.027 |
+| VDDA ripple at f0 (V peak) | printed | 0.013 | 0.014 | 0.013 |
+| switch gate duty cycle, whole stage (%) | printed | 50.8 | 52.0 | 49.4 |
 
-Every figure above is from the CI run of this revision (`make test`, which runs `signoff run -v signoff/pintail.toml`), simulated on the schematic with estimated wire loads, since the core is not drawn yet. The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C). The whole CI run takes about 2.5 minutes on 8 cores, of which the idle bench, at about 80 s a run for 13 runs, is the longest; a top run takes about 3 s and a band run about 8 s. What is not built or not met yet is listed in `signoff/pending`: the model, the drawn core and its extraction, the planted faults, the runs at the crossings of the corner ranges and the datasheet.
+Three crossings of the corner ranges are rows as well, run with the top bench: the drain peak at ff, -40 C is 5.27 V (at most 5.5), and at ss, 85 C Pout is 10.54 dBm (at least 10) and the gate fall 52.0 ps (at most 60).
+
+Every figure above is from the CI run of this revision (`make test`, which runs `signoff run -v signoff/pintail.toml`), simulated on the schematic with estimated wire loads, since the core is not drawn yet. The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C). The whole CI run takes about 2.5 minutes on 8 cores, of which the idle bench, at about 80 s a run for 13 runs, is the longest; a top run takes about 3 s and a band run about 8 s. What is not built or not met yet is listed in `signoff/pending`: the model, the drawn core and its extraction, the planted faults, the other benches at the crossings, the datasheet and a hold that would lift the VDDA fall-rate rule.
 
 ## Running it
 
@@ -71,13 +74,13 @@ which is what CI runs (`.ci/run`).
 | PGND | ground | | switch source, taper, final inverter, substrate; eight bond wires |
 | AGND | ground | | termination, input stage and bias; own pad and wire |
 
-VDRV and VDDA may come up in any order, with VDRAIN up or down, and the switch stays off with no carrier. VDRAIN is an envelope supply: it must rise only once the carrier is present, because an abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off (doc/notes/carrier-start-peak.md). The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts.
+VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before any of them goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDDA and VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because a faster VDDA fall leaves the gate input above the falling trip point and turns the switch on (doc/notes/vdda-fast-fall.md). With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts, and the idle bench ramps every supply up and down in each order over 100 ns.
 
 ## Design
 
-The lumped network around the core is solved with the package inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. For a design load of 110 ohm the values are Lfeed 6.57 nH, L0 17.96 nH with C0 0.371 pF (loaded Q 2), and an L match of Cm 0.770 pF to PGND and Lm 3.584 nH to the pad. Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
+The lumped network around the core is solved with the package inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. For the design load of 100 ohm the values are Lfeed 5.97 nH, L0 16.32 nH with C0 0.408 pF (loaded Q 2), and an L match of Cm 0.769 pF to PGND and Lm 3.172 nH to the pad. The switch is 1.44 mm wide in 7.5 um fingers, so that its drain capacitance and the drain routing fill the 0.559 pF of class-E shunt capacitance that 100 ohm needs; a narrower switch let the drain peak pass 5.5 V at ff and -40 C. Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
 
-The input inverter works as a linear amplifier on the 0.32 V peak carrier, so the first taper stage is kept small. The replica bias rests slightly above the input inverter's trip point, which together with the odd inverter count keeps the switch off with no carrier. The taper has five stages of fan-out 2.4-2.7. The final inverter is skewed to its 400 um pull-down, which sets the switch gate fall time.
+The input stage works as a linear amplifier on the 0.32 V peak carrier. Its first inverter (12/24 um) is followed by a second (6/12 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 28-35 mV below its trip point, which keeps the switch off with no carrier. The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7. The final inverter is skewed to its 400 um pull-down, which sets the switch gate fall time.
 
 | folder | contents |
 |---|---|
