@@ -1,8 +1,6 @@
 * bias: replica loop gain and start-up of BIAS after a VDDA ramp
 
-.include ../netlist/pa_top.spice
-.include ../netlist/package.spice
-.include ../netlist/network.spice
+.include stage.spice
 
 .param vdd=1.8 vdrain=1.35
 
@@ -43,10 +41,6 @@ rsrc src in_b 50
 vvdrain vdrain_b 0 {vdrain}
 vvdrv vdrv_b 0 {vdd}
 vvdda vdda_b 0 pwl(0 0 100n {vdd})
-xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
-xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top
-xnet vdrain_c drain out_c pgnd_c network
-rload out_b 0 50
 
 .save v(loop_rep) v(loop_gate) v(loop_bias) v(loop_agnd_c) v(xdut.bias) v(agnd_c)
 

@@ -1,8 +1,6 @@
 * idle: whole stage with no carrier, supplies ramped up and down in each of the six orders
 
-.include ../netlist/pa_top.spice
-.include ../netlist/package.spice
-.include ../netlist/network.spice
+.include stage.spice
 
 .param vdd=1.8 vdrain=1.35
 .param tramp=100n td_drain=50n td_drv=150n td_dda=250n fall=0
@@ -15,11 +13,6 @@ rsrc src in_b 50
 vvdrain vdrain_b 0 pwl(0 {vdrain*fall} {td_drain} {vdrain*fall} {td_drain+tramp} {vdrain*(1-fall)})
 vvdrv vdrv_b 0 pwl(0 {vdd*fall} {td_drv} {vdd*fall} {td_drv+tramp} {vdd*(1-fall)})
 vvdda vdda_b 0 pwl(0 {vdd*fall} {td_dda} {vdd*fall} {td_dda+tramp} {vdd*(1-fall)})
-
-xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
-xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top
-xnet vdrain_c drain out_c pgnd_c network
-rload out_b 0 50
 
 .save i(vvdrain) v(drain) v(pgnd_c)
 

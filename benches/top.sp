@@ -1,8 +1,6 @@
 * top: the whole stage at 1.95 GHz, 0 dBm from 50 ohm, into the 50 ohm port
 
-.include ../netlist/pa_top.spice
-.include ../netlist/package.spice
-.include ../netlist/network.spice
+.include stage.spice
 
 .param vdd=1.8 vdrain=1.35
 .param f0=1.95g pin_avail=1m twopi=6.283185307
@@ -16,11 +14,6 @@ rsrc src in_b 50
 vvdrain vdrain_b 0 pwl(0 0 2n 0 12n {vdrain})
 vvdrv vdrv_b 0 {vdd}
 vvdda vdda_b 0 {vdd}
-
-xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
-xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top
-xnet vdrain_c drain out_c pgnd_c network
-rload out_b 0 50
 
 .save v(vdrain_b) v(vdrv_b) v(vdda_b) v(out_b) v(drain) v(pgnd_c) v(xdut.gate) v(vdda_c) v(agnd_c) i(vvdrain) i(vvdrv) i(vvdda)
 
