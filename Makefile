@@ -8,7 +8,7 @@ CONFIG := signoff/pintail.toml
 all: netlists
 
 setup:
-	python3 -m pip install -q -r requirements.txt
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 netlists: $(NETLISTS)
 
