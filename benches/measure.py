@@ -222,6 +222,11 @@ def gate_times_ps(time, value):
             worst_transition(rises, "rising") * 1e12)
 
 
+def gate_figures(time, value):
+    fall_ps, rise_ps = gate_times_ps(time, value)
+    return {"gate_fall_ps": fall_ps, "gate_rise_ps": rise_ps, "duty_pct": duty_pct(time, value)}
+
+
 def duty_pct(time, value):
     """Share of the span with value above the middle of its swing."""
     (level,) = swing_levels(value, 0.5)
@@ -268,7 +273,6 @@ def measure_top(folder, f0=F0):
     pdrv_w = mean(*cut["pdrv"])
     pdda_w = mean(*cut["pdda"])
 
-    gate_fall_ps, gate_rise_ps = gate_times_ps(*cut["vgate"])
     pgnd_t, pgnd = cut["pgnd"]
 
     return {
@@ -281,9 +285,7 @@ def measure_top(folder, f0=F0):
         "pae_pct": pae_pct(pout_w, pdrain_w, pdrv_w, pdda_w),
         "vds_peak_v": float(np.max(record["vds"])),
         "vds_peak_settled_v": float(np.max(cut["vds"][1])),
-        "gate_fall_ps": gate_fall_ps,
-        "gate_rise_ps": gate_rise_ps,
-        "duty_pct": duty_pct(*cut["vgate"]),
+        **gate_figures(*cut["vgate"]),
         "pgnd_f0_v": amplitude(pgnd_t, pgnd, f0),
         "pgnd_2f0_v": amplitude(pgnd_t, pgnd, 2 * f0),
         "vdda_ripple_v": amplitude(*cut["vdda"], f0),
@@ -307,13 +309,7 @@ def measure_band(folder):
 def measure_driver(folder, f0=F0):
     record = load(Path(folder) / "driver.dat", ["vgate"])
     time = record["time"]
-    cut = window(time, record["vgate"], *last_cycles(time, f0))
-    gate_fall_ps, gate_rise_ps = gate_times_ps(*cut)
-    return {
-        "duty_pct": duty_pct(*cut),
-        "gate_fall_ps": gate_fall_ps,
-        "gate_rise_ps": gate_rise_ps,
-    }
+    return gate_figures(*window(time, record["vgate"], *last_cycles(time, f0)))
 
 
 def measure_idle(folder):
