@@ -7,9 +7,9 @@
 * pa_bias with the replica's gates on their own pin, so the loop can be opened there.
 * Keep it equal to cells/pa_bias.sch: the control block stops if its DC point drifts from the cell's.
 .subckt replica_open GATE REP BIAS VDDA AGND
-xmp1 REP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmp1 REP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmn1 REP GATE AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmn1 REP GATE AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xrx BIAS REP AGND sky130_fd_pr__res_high_po_1p41 l=10 mult=1 m=1
 xrd AGND BIAS AGND sky130_fd_pr__res_high_po_0p35 l=80 mult=1 m=1

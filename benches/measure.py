@@ -238,6 +238,16 @@ def duty_pct(time, value):
     return 100 * float(np.sum(share * np.diff(time))) / (time[-1] - time[0])
 
 
+def vds_at_turn_on(time, vgate, vds):
+    """Highest drain voltage at a rising 50% crossing of the gate."""
+    (level,) = swing_levels(vgate, 0.5)
+    rising, _ = crossings(time, vgate, level)
+    if len(rising) < MIN_EDGES:
+        raise MeasureError(f"found {len(rising)} rising gate crossing(s) in the window, "
+                           f"need at least {MIN_EDGES}")
+    return float(np.max(np.interp(rising, time, vds)))
+
+
 # efficiency
 
 def drain_eff_pct(pout_w, pdrain_w):
@@ -286,6 +296,7 @@ def measure_top(folder, f0=F0):
         "vds_peak_v": float(np.max(record["vds"])),
         "vds_peak_settled_v": float(np.max(cut["vds"][1])),
         **gate_figures(*cut["vgate"]),
+        "vds_turn_on_v": vds_at_turn_on(*cut["vgate"], cut["vds"][1]),
         "pgnd_f0_v": amplitude(pgnd_t, pgnd, f0),
         "pgnd_2f0_v": amplitude(pgnd_t, pgnd, 2 * f0),
         "vdda_ripple_v": amplitude(*cut["vdda"], f0),

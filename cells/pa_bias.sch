@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {Replica of the first input inverter with input tied to output. A small current drawn from BIAS through RX sets BIAS below the replica's trip.} -200 -300 0 0 0.3 0.3 {}
-T {The offset is 28 to 35 mV over the corners, near 8 sigma of replica-to-input mismatch at tt.} -200 -270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MP1 W=24 L=0.15 nf=4 mult=1
+T {The offset is 27 to 31 mV over the corners, about 12 sigma of replica-to-input mismatch.} -200 -270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MP1 W=36 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MN1 W=12 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MN1 W=18 L=0.15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

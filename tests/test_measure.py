@@ -157,6 +157,38 @@ def test_settle_is_the_step_between_windows(tmp_path, before, after):
     assert figures["settle_db"] == pytest.approx(20 * math.log10(1.0 / 0.8), abs=0.01)
 
 
+def drain_against_gate(time, at_turn_on=0.4):
+    """Drain sine that passes at_turn_on at the gate's rising 50% points and 1.105 V at its falling ones."""
+    rising_50 = 80e-12 / 0.8 / 2
+    return at_turn_on + 1.2 * np.sin(OMEGA * (time - rising_50))
+
+
+def test_vds_at_turn_on_reads_the_rising_gate(tmp_path):
+    figures = measure.measure_top(write_top(tmp_path, vds=drain_against_gate))
+    assert figures["vds_turn_on_v"] == pytest.approx(0.4, abs=2e-3)
+
+
+@pytest.mark.parametrize("where", [1, -2])
+def test_vds_at_turn_on_is_the_worst_cycle(tmp_path, where):
+    time = axis(12e-9)
+    late = window_cycles(time)[where] * PERIOD + 80e-12 / 0.8 / 2
+
+    def vds(time):
+        bump = np.where(np.abs(time - late) < 20e-12, 0.5, 0.0)
+        return drain_against_gate(time) + bump
+
+    figures = measure.measure_top(write_top(tmp_path, vds=vds))
+    assert figures["vds_turn_on_v"] == pytest.approx(0.9, abs=2e-3)
+
+
+def test_vds_at_turn_on_needs_gate_edges():
+    time = axis(2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.vds_at_turn_on(time, gate(time), np.zeros_like(time))
+    with pytest.raises(measure.MeasureError):
+        measure.vds_at_turn_on(time, np.full_like(time, 1.8), np.zeros_like(time))
+
+
 def test_no_output_fails_rather_than_minus_infinity(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.measure_top(write_top(tmp_path, out=np.zeros_like))
@@ -398,6 +430,7 @@ def test_command_line_prints_every_top_figure(tmp_path):
     assert list(lines) == [
         "pout_dbm", "pdrain_mw", "pdrv_mw", "pdda_mw", "pdc_mw", "drain_eff_pct", "pae_pct",
         "vds_peak_v", "vds_peak_settled_v", "gate_fall_ps", "gate_rise_ps", "duty_pct",
+        "vds_turn_on_v",
         "pgnd_f0_v", "pgnd_2f0_v", "vdda_ripple_v", "settle_db"]
     assert lines["pout_dbm"] == pytest.approx(10.0, abs=0.01)
 
