@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Run every bench once at the crossings of the corner ranges and print one table."""
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = "signoff/pintail.toml"
+OUT = Path("build/crossings")
+
+# ff with res and cap high is no corner of the configuration, so it gets one here
+EXTRA_CORNER = """
+[[corner]]
+name = "ff_hot_rc_high"
+process = "ff"
+vdd = 1.98
+temp = 85
+res = "high"
+cap = "high"
+params = {vdrain = 1.42}
+"""
+
+# name, corner, --at settings, words for the table
+CROSSINGS = [
+    ("slow_cold", "ss_cold", [], "ss, -40 C, 1.62 V, VDRAIN 1.28 V, R and C high"),
+    ("fast_hot_low", "ff_hot", ["vdd=1.62", "vdrain=1.28"], "ff, 85 C, 1.62 V, VDRAIN 1.28 V, R and C low"),
+    ("slow_hot", "ss_cold", ["temp=85"], "ss, 85 C, 1.62 V, VDRAIN 1.28 V, R and C high"),
+    ("fast_cold", "ff_hot", ["temp=-40"], "ff, -40 C, 1.98 V, VDRAIN 1.42 V, R and C low"),
+    ("slow_rc_low", "ss_cold_rc_low", [], "ss, -40 C, 1.62 V, VDRAIN 1.28 V, R and C low"),
+    ("fast_rc_high", "ff_hot_rc_high", [], "ff, 85 C, 1.98 V, VDRAIN 1.42 V, R and C high"),
+]
+
+# bench, figure, words, limit
+FIGURES = [
+    ("top", "pout_dbm", "Pout (dBm)", "at least 10"),
+    ("top", "drain_eff_pct", "drain efficiency (%)", "at least 35"),
+    ("top", "gate_fall_ps", "switch gate fall (ps)", "at most 60"),
+    ("top", "vds_peak_v", "drain peak, whole run (V)", "at most 5.5"),
+    ("top", "vds_turn_on_v", "drain at turn-on (V)", "printed"),
+    ("top", "duty_pct", "gate duty, whole stage (%)", "printed"),
+    ("top", "pdc_mw", "DC power (mW)", "at most 65 at tt"),
+    ("top", "pae_pct", "PAE (%)", "stretch, at least 30"),
+    ("band", "flatness_db", "flatness 1.92-1.98 GHz (dB)", "at most 1"),
+    ("driver", "duty_pct", "gate duty, driver bench (%)", "40 to 60"),
+    ("idle", "idle_current_ma", "idle VDRAIN current (mA)", "at most 1"),
+    ("idle", "idle_vds_peak_v", "idle drain peak (V)", "at most 5.5"),
+    ("bias", "phase_margin_deg", "bias phase margin (deg)", "at least 60"),
+    ("bias", "startup_ns", "bias start-up (ns)", "at most 500"),
+    ("supply", "vdrain_z_ohm", "VDRAIN node at f0 (ohm)", "at most 10"),
+    ("offset", "offset_mv", "bias offset (mV)", "at least 15"),
+]
+
+FIGURE_LINE = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")
+
+
+def config_file():
+    OUT.mkdir(parents=True, exist_ok=True)
+    path = OUT / "crossings.toml"
+    path.write_text(f'include = "{CONFIG}"\n{EXTRA_CORNER}')
+    return path
+
+
+def run(config, bench, crossing):
+    name, corner, settings, _ = crossing
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
+               "--out", str(OUT / f"{name}.{bench}")]
+    for setting in settings:
+        command += ["--at", setting]
+    result = subprocess.run(command, capture_output=True, text=True)
+    # a missed row exits 1 and still prints its figures, so only a missing line fails here
+    figures = parse(result.stdout, bench)
+    if not figures:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise RuntimeError(f"{bench} at {name}: no figures ({' / '.join(tail)})")
+    return figures
+
+
+def parse(text, bench):
+    """Figures of the first result line of bench, as a dict of floats."""
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) != bench or "mismatch" in line.split(":")[0]:
+            continue
+        figures = {}
+        for pair in match.group(3).split(", "):
+            key, _, value = pair.partition("=")
+            figures[key.strip()] = float(value)
+        return figures
+    return {}
+
+
+def table(results):
+    names = [crossing[0] for crossing in CROSSINGS]
+    lines = ["| figure | limit | " + " | ".join(names) + " |",
+             "|---|---|" + "---|" * len(names)]
+    for bench, figure, words, limit in FIGURES:
+        cells = []
+        for name in names:
+            value = results.get((bench, name), {}).get(figure)
+            cells.append("not printed" if value is None else f"{value:.4g}")
+        lines.append(f"| {words} | {limit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at once (default 3)")
+    parser.add_argument("--bench", action="append", help="only these benches")
+    args = parser.parse_args(argv)
+
+    benches = args.bench or sorted({bench for bench, *_ in FIGURES})
+    config = config_file()
+    work = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {pool.submit(run, config, bench, crossing): (bench, crossing[0])
+                   for bench, crossing in work}
+        for future, key in futures.items():
+            try:
+                results[key] = future.result()
+            except RuntimeError as error:
+                failures.append(str(error))
+
+    print("| crossing | conditions |\n|---|---|")
+    for name, _, _, words in CROSSINGS:
+        print(f"| {name} | {words} |")
+    print()
+    print(table(results))
+    for failure in failures:
+        print(f"\nfailed: {failure}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
