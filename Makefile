@@ -3,7 +3,7 @@ CELLS := pa_input pa_bias pa_taper pa_core pa_decap
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
 
-.PHONY: all setup netlists top unit signoff test clean
+.PHONY: all setup netlists top unit signoff test crossings clean
 
 all: netlists
 
@@ -20,6 +20,10 @@ build/cells/%.spice: cells/%.sch
 # the whole stage at the typical corner
 top: netlists
 	signoff sim $(CONFIG) top --corner tt
+
+# every bench once at the crossings of the corner ranges, outside CI
+crossings: netlists
+	python3 benches/crossings.py > doc/crossings.md
 
 unit:
 	python3 -m pytest -q tests

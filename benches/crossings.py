@@ -70,12 +70,13 @@ def run(config, bench, crossing):
     for setting in settings:
         command += ["--at", setting]
     result = subprocess.run(command, capture_output=True, text=True)
+    views = next((line for line in result.stdout.splitlines() if line.startswith("Not a sign-off")), "")
     # a missed row exits 1 and still prints its figures, so only a missing line fails here
     figures = parse(result.stdout, bench)
     if not figures:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise RuntimeError(f"{bench} at {name}: no figures ({' / '.join(tail)})")
-    return figures
+    return figures, views
 
 
 def parse(text, bench):
@@ -114,16 +115,21 @@ def main(argv=None):
     benches = args.bench or sorted({bench for bench, *_ in FIGURES})
     config = config_file()
     work = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
-    results, failures = {}, []
+    results, views, failures = {}, set(), []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(run, config, bench, crossing): (bench, crossing[0])
                    for bench, crossing in work}
         for future, key in futures.items():
             try:
-                results[key] = future.result()
+                results[key], seen = future.result()
+                views.add(seen.split(";")[0].removeprefix("Not a sign-off. "))
             except RuntimeError as error:
                 failures.append(str(error))
 
+    print("# Crossings of the corner ranges\n")
+    print("Written by `make crossings` (benches/crossings.py), which runs each bench once at each "
+          "crossing with `signoff sim` and no mismatch samples. Views simulated: "
+          + "; ".join(sorted(views)) + ".\n")
     print("| crossing | conditions |\n|---|---|")
     for name, _, _, words in CROSSINGS:
         print(f"| {name} | {words} |")
