@@ -26,8 +26,8 @@ class MeasureError(Exception):
 
 # data files
 
-def load(path, columns):
-    """Read a wrdata file and return the time axis and the named columns."""
+def load(path, columns, scale="time"):
+    """Read a wrdata file and return its scale (time or frequency) and the named columns."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file not found")
@@ -37,8 +37,8 @@ def load(path, columns):
         raise MeasureError(f"{path}: file is empty")
 
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: first line must be a header starting with 'time', "
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: first line must be a header starting with '{scale}', "
                            f"found {lines[0].strip()[:60]!r}")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column name in header")
@@ -65,13 +65,13 @@ def load(path, columns):
     if len(data) < 2:
         raise MeasureError(f"{path}: only one data row")
 
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        row = int(np.argmax(np.diff(time) <= 0)) + 2
-        raise MeasureError(f"{path}: time does not increase at data row {row}")
+    axis = data[:, 0]
+    if np.any(np.diff(axis) <= 0):
+        row = int(np.argmax(np.diff(axis) <= 0)) + 2
+        raise MeasureError(f"{path}: {scale} does not increase at data row {row}")
 
     record = {name: data[:, names.index(name)] for name in columns}
-    record["time"] = time
+    record[scale] = axis
     return record
 
 
@@ -256,7 +256,7 @@ def pae_pct(pout_w, pdrain_w, pdrv_w, pdda_w, pin_w=PIN_AVAILABLE_W):
 # benches
 
 def measure_top(folder, f0=F0):
-    columns = ["out", "vds", "vgate", "pgnd", "vdda", "pdrain", "pdrv", "pdda"]
+    columns = ["out", "vds", "vgate", "pgnd", "vdda", "vdrv", "pdrain", "pdrv", "pdda"]
     record = load(Path(folder) / "top.dat", columns)
     time = record["time"]
     start, stop = last_cycles(time, f0)
@@ -289,6 +289,7 @@ def measure_top(folder, f0=F0):
         "pgnd_f0_v": amplitude(pgnd_t, pgnd, f0),
         "pgnd_2f0_v": amplitude(pgnd_t, pgnd, 2 * f0),
         "vdda_ripple_v": amplitude(*cut["vdda"], f0),
+        "vdrv_min_v": float(np.min(cut["vdrv"][1])),
         "settle_db": settle_db,
     }
 
@@ -310,6 +311,22 @@ def measure_driver(folder, f0=F0):
     record = load(Path(folder) / "driver.dat", ["vgate"])
     time = record["time"]
     return gate_figures(*window(time, record["vgate"], *last_cycles(time, f0)))
+
+
+def measure_supply(folder, f0=F0):
+    """Largest VDRAIN node impedance below the carrier, and where it is."""
+    record = load(Path(folder) / "supply.dat", ["zvdrain"], scale="frequency")
+    below = record["frequency"] < f0
+    if np.count_nonzero(below) < 2:
+        raise MeasureError(f"sweep has {np.count_nonzero(below)} point(s) below "
+                           f"{f0 / 1e6:g} MHz, need at least 2")
+    frequency = record["frequency"][below]
+    impedance = record["zvdrain"][below]
+    if np.any(impedance < 0):
+        raise MeasureError("negative impedance magnitude in the sweep")
+    peak = int(np.argmax(impedance))
+    return {"vdrain_zpeak_ohm": float(impedance[peak]),
+            "vdrain_zpeak_mhz": float(frequency[peak]) / 1e6}
 
 
 def measure_idle(folder):
@@ -356,15 +373,17 @@ def measure(bench, folder, f0=F0):
         return measure_driver(folder, f0)
     if bench == "idle":
         return measure_idle(folder)
+    if bench == "supply":
+        return measure_supply(folder, f0)
     raise MeasureError(f"unknown bench {bench!r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
-    parser.add_argument("bench", choices=["top", "band", "driver", "idle"])
+    parser.add_argument("bench", choices=["top", "band", "driver", "idle", "supply"])
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
-                        help="carrier frequency in Hz for top and driver (default: 1.95e9)")
+                        help="carrier frequency in Hz for top, driver and supply (default: 1.95e9)")
     args = parser.parse_args(argv)
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR")

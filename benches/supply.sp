@@ -1,4 +1,4 @@
-* supply: impedance of the on-chip VDRAIN node at the carrier, switch at rest
+* supply: impedance of the on-chip VDRAIN node at the carrier and below, switch at rest
 
 .include stage.spice
 
@@ -16,5 +16,12 @@ itest pgnd_c vdrain_c dc 0 ac 1
 ac lin 3 1.9g 2g
 let zvdrain = abs(v(vdrain_c) - v(pgnd_c))
 meas ac vdrain_z_ohm find zvdrain at=1.95g
+
+* below f0, for the wire resonance
+ac dec 200 1meg 1.95g
+let zvdrain = abs(v(vdrain_c) - v(pgnd_c))
+set wr_singlescale
+set wr_vecnames
+wrdata supply.dat zvdrain
 .endc
 .end

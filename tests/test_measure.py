@@ -17,7 +17,6 @@ F0 = 1.95e9
 PERIOD = 1 / F0
 OMEGA = 2 * np.pi * F0
 STEP = 1e-12
-TOP_COLUMNS = ["out", "vds", "vgate", "pgnd", "vdda", "pdrain", "pdrv", "pdda"]
 
 
 # synthetic records
@@ -70,6 +69,7 @@ def top_columns(time):
         "vgate": gate(time),
         "pgnd": 0.001 + 0.02 * np.cos(OMEGA * time + 0.4) + 0.005 * np.sin(2 * OMEGA * time + 1.0),
         "vdda": 1.8 + 0.003 * np.sin(OMEGA * time + 0.7) + 0.01 * np.sin(2 * OMEGA * time),
+        "vdrv": 1.6 + 0.03 * np.cos(OMEGA * time),
         "pdrain": 0.030 + 0.01 * np.cos(2 * OMEGA * time),
         "pdrv": 0.005 + 0.002 * np.sin(OMEGA * time),
         "pdda": np.full_like(time, 0.002),
@@ -122,6 +122,30 @@ def test_ground_and_supply_ripple(top):
     assert top["pgnd_f0_v"] == pytest.approx(0.02, abs=1e-5)
     assert top["pgnd_2f0_v"] == pytest.approx(0.005, abs=1e-5)
     assert top["vdda_ripple_v"] == pytest.approx(0.003, abs=1e-5)
+
+
+def test_least_vdrv_of_a_known_ripple(top):
+    assert top["vdrv_min_v"] == pytest.approx(1.57, abs=1e-4)
+
+
+def test_vdrv_dip_before_the_window_does_not_count(tmp_path):
+    def vdrv(time):
+        return np.where(np.abs(time - 2e-9) < 20e-12, 1.2, 1.6 + 0.03 * np.cos(OMEGA * time))
+
+    figures = measure.measure_top(write_top(tmp_path, vdrv=vdrv))
+    assert figures["vdrv_min_v"] == pytest.approx(1.57, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(1.50, 1.45), (1.45, 1.50)])
+def test_deepest_vdrv_dip_in_the_window(tmp_path, first, second):
+    def vdrv(time):
+        level = np.full_like(time, 1.6)
+        level[np.abs(time - 10.0e-9) < 10e-12] = first
+        level[np.abs(time - 11.5e-9) < 10e-12] = second
+        return level
+
+    figures = measure.measure_top(write_top(tmp_path, vdrv=vdrv))
+    assert figures["vdrv_min_v"] == pytest.approx(1.45, abs=1e-6)
 
 
 def test_steady_output_has_settled(top):
@@ -261,6 +285,90 @@ def test_band_needs_all_three_files(tmp_path):
         measure.measure_band(tmp_path)
 
 
+# supply impedance
+
+def parallel_rlc(frequency, ohms, henries, farads):
+    omega = 2 * np.pi * frequency
+    return 1 / np.abs(1 / ohms + 1j * (omega * farads - 1 / (omega * henries)))
+
+
+def sweep(start=1e6, stop=4e9, per_decade=200):
+    return np.logspace(math.log10(start), math.log10(stop),
+                       round(per_decade * math.log10(stop / start)) + 1)
+
+
+def write_supply(folder, frequency, impedance):
+    names = ["frequency", "zvdrain"]
+    header = "".join(f" {name:<17}" for name in names)
+    np.savetxt(folder / "supply.dat", np.column_stack([frequency, impedance]),
+               fmt="% .10e", header=header, comments="")
+    return folder
+
+
+def test_supply_peak_of_a_known_resonance(tmp_path):
+    # 20 ohm across 1 nH and 35 pF resonates at 850.7 MHz; a taller one at 3 GHz lies above f0
+    frequency = sweep()
+    impedance = np.maximum(parallel_rlc(frequency, 20, 1e-9, 35e-12),
+                           parallel_rlc(frequency, 50, 0.2e-9, 1 / ((2 * np.pi * 3e9) ** 2 * 0.2e-9)))
+    figures = measure.measure_supply(write_supply(tmp_path, frequency, impedance))
+    assert figures["vdrain_zpeak_ohm"] == pytest.approx(20.0, rel=0.01)
+    assert figures["vdrain_zpeak_mhz"] == pytest.approx(850.7, rel=0.012)
+
+
+@pytest.mark.parametrize("low, high", [(15.0, 25.0), (25.0, 15.0)])
+def test_supply_picks_the_taller_of_two_peaks(tmp_path, low, high):
+    frequency = sweep()
+    impedance = np.maximum(parallel_rlc(frequency, low, 1e-9, 1 / ((2 * np.pi * 300e6) ** 2 * 1e-9)),
+                           parallel_rlc(frequency, high, 1e-9, 1 / ((2 * np.pi * 1200e6) ** 2 * 1e-9)))
+    figures = measure.measure_supply(write_supply(tmp_path, frequency, impedance))
+    assert figures["vdrain_zpeak_ohm"] == pytest.approx(max(low, high), rel=0.02)
+    assert figures["vdrain_zpeak_mhz"] == pytest.approx(300 if low > high else 1200, rel=0.012)
+
+
+def test_supply_rising_to_f0_peaks_at_the_last_point_below(tmp_path):
+    frequency = sweep(stop=3e9)
+    figures = measure.measure_supply(write_supply(tmp_path, frequency, frequency / 1e9))
+    below = frequency[frequency < F0]
+    assert figures["vdrain_zpeak_mhz"] == pytest.approx(below[-1] / 1e6, rel=1e-9)
+    assert figures["vdrain_zpeak_ohm"] == pytest.approx(below[-1] / 1e9, rel=1e-9)
+
+
+def test_supply_sweep_above_f0_only_fails(tmp_path):
+    frequency = sweep(start=2e9, stop=4e9)
+    with pytest.raises(measure.MeasureError, match="below"):
+        measure.measure_supply(write_supply(tmp_path, frequency, np.ones_like(frequency)))
+
+
+def test_supply_record_of_time_fails(tmp_path):
+    time = axis(2e-9)
+    write(tmp_path / "supply.dat", time, zvdrain=np.ones_like(time))
+    with pytest.raises(measure.MeasureError, match="frequency"):
+        measure.measure_supply(tmp_path)
+
+
+def test_supply_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="supply.dat"):
+        measure.measure_supply(tmp_path)
+
+
+def test_supply_garbled_line_fails(tmp_path):
+    frequency = sweep()
+    write_supply(tmp_path, frequency, parallel_rlc(frequency, 20, 1e-9, 35e-12))
+    lines = (tmp_path / "supply.dat").read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    (tmp_path / "supply.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="line 301"):
+        measure.measure_supply(tmp_path)
+
+
+def test_supply_command_line(tmp_path):
+    frequency = sweep()
+    write_supply(tmp_path, frequency, parallel_rlc(frequency, 20, 1e-9, 35e-12))
+    lines = run_main(["supply", "--dir", str(tmp_path)])
+    assert list(lines) == ["vdrain_zpeak_ohm", "vdrain_zpeak_mhz"]
+    assert lines["vdrain_zpeak_mhz"] == pytest.approx(850.7, rel=0.012)
+
+
 # idle
 
 def idle_run(settled_ma, peak_ma, vds_peak):
@@ -350,12 +458,13 @@ def test_garbled_line_fails(tmp_path, damage):
         measure.measure_top(path)
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("column", ["pdda", "vdrv"])
+def test_missing_column_fails(tmp_path, column):
     time = axis(12e-9)
     columns = top_columns(time)
-    del columns["pdda"]
+    del columns[column]
     write(tmp_path / "top.dat", time, **columns)
-    with pytest.raises(measure.MeasureError, match="pdda"):
+    with pytest.raises(measure.MeasureError, match=column):
         measure.measure_top(tmp_path)
 
 
@@ -398,7 +507,7 @@ def test_command_line_prints_every_top_figure(tmp_path):
     assert list(lines) == [
         "pout_dbm", "pdrain_mw", "pdrv_mw", "pdda_mw", "pdc_mw", "drain_eff_pct", "pae_pct",
         "vds_peak_v", "vds_peak_settled_v", "gate_fall_ps", "gate_rise_ps", "duty_pct",
-        "pgnd_f0_v", "pgnd_2f0_v", "vdda_ripple_v", "settle_db"]
+        "pgnd_f0_v", "pgnd_2f0_v", "vdda_ripple_v", "vdrv_min_v", "settle_db"]
     assert lines["pout_dbm"] == pytest.approx(10.0, abs=0.01)
 
 
