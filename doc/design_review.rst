@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). Each case below held for the plan. The last column names the run that covers it; the figures are those of the CI run quoted in the README.
+The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). The landed first cut was then read as built, with its netlists, decks and waveforms (FC rows). Each case below held for the design it was found in. The last column names the run that covers it; the figures are those quoted in the README.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - The input stage and bias draw 1.2 mW at tt and 3.2 mW at ff against a budget of 1 mW, and the driver 38 mW at tt against 30 mW, so PAE is 20-24%. At VDRAIN 0.3 V the drain swings to -0.6 V, so the drain-body diode conducts into the substrate.
      - Budgets noted. Total DC power at tt is still under 65 mW. The layout needs a guard ring around the switch, and the model must carry the drain-body diode (DR9).
      - Rows dc_power and pae (stretch). The guard ring and the model are listed in signoff/pending.
+   * - FC3
+     - medium
+     - Nothing bounded how fast VDRAIN may move. At ff, -40 C a 1 ns step from a settled 0.3 V to 1.42 V peaks the drain at 5.61 V and a 0.5 ns step at 6.33 V. The VDRAIN node also resonates with its wire at 0.81-0.89 GHz (18-27 ohm at VDRAIN 0.3 V, a Q of 4 to 5), which row supply_impedance, read at 1.95 GHz, does not see.
+     - VDRAIN never moves faster than 0.2 V/ns, envelope steps included (the supply sequence in the README). A 20 MHz envelope path, four W-CDMA channels, needs at most 0.14 V/ns. The decoupling is not damped further, because RC damping that brought the peak to 10 ohm also raised the PGND bounce and the overshoot of faster edges (design note "Drain overshoot on a fast VDRAIN edge").
+     - Rows vds_peak_vdrain_rise (0 to 1.42 V in 7.1 ns, 5.22 V) and vds_peak_envelope_step (0.3 to 1.42 V in 5.6 ns, 5.28 V), top bench at ff, -40 C. Rows supply_impedance_peak and supply_impedance_peak_freq print the peak (supply bench, VDRAIN 0.3 V, every corner).
+   * - FC4
+     - low
+     - The local VDRV decoupling was 1000 by 4 um MOS and the local VDDA one 125 by 4 um. Their channels put about 1.2 ohm and 10 ohm in series in silicon, which the quasi-static model leaves out. With each channel split into four series segments, Pout at ss_cold fell by 0.06 dB, while the least VDRV moved by 2 mV only (the dip per cycle stayed near 0.07 V).
+     - Local parts in 1 um fingers (VDRV 4000 by 1 um, VDDA 500 by 1 um), bulks kept in 4 um fingers. The VDRV bulk grew from 48 to 79 pF and both damping resistors went from 4 to 3 ohm, which with the bulks' own channel is 3.5-4 ohm in silicon and gives back what the change cost in simulation.
+     - Row vdrv_min, the least on-chip VDRV at ss_cold (top bench): 1.587 V. The segmented-channel runs were made once outside CI (design note "Local decoupling in long MOS fingers").
