@@ -361,6 +361,14 @@ def test_supply_garbled_line_fails(tmp_path):
         measure.measure_supply(tmp_path)
 
 
+def test_supply_negative_magnitude_fails(tmp_path):
+    frequency = sweep()
+    impedance = parallel_rlc(frequency, 20, 1e-9, 35e-12)
+    impedance[100] = -impedance[100]
+    with pytest.raises(measure.MeasureError, match="negative"):
+        measure.measure_supply(write_supply(tmp_path, frequency, impedance))
+
+
 def test_supply_command_line(tmp_path):
     frequency = sweep()
     write_supply(tmp_path, frequency, parallel_rlc(frequency, 20, 1e-9, 35e-12))
