@@ -115,5 +115,5 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - FC4
      - low
      - The local VDRV decoupling was 1000 by 4 um MOS and the local VDDA one 125 by 4 um. Their channels put about 1.2 ohm and 10 ohm in series in silicon, which the quasi-static model leaves out. With each channel split into four series segments, Pout at ss_cold fell by 0.06 dB, while the least VDRV moved by 2 mV only (the dip per cycle stayed near 0.07 V).
-     - Local parts in 1 um fingers (VDRV 4000 by 1 um, VDDA 500 by 1 um), bulks kept in 4 um fingers. The VDRV bulk grew from 48 to 79 pF and both damping resistors went from 4 to 3 ohm, which with the bulks' own channel is 3.5-4 ohm in silicon and gives back what the change cost in simulation.
+     - Local parts in 1 um fingers (VDRV 4000 by 1 um, VDDA 500 by 1 um), bulks kept in 4 um fingers. The VDRV bulk grew from 48 to 79 pF and both damping resistors went from 4 to 3 ohm, which with the bulks' own channel is 3.5-4 ohm in silicon. In simulation this gives back what the shorter fingers cost, and the bias loop's phase margin at tt drops by 0.05 degrees.
      - Row vdrv_min, the least on-chip VDRV at ss_cold (top bench): 1.587 V. The segmented-channel runs were made once outside CI (design note "Local decoupling in long MOS fingers").
