@@ -1,9 +1,11 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pa_input pa_bias pa_taper pa_core pa_decap
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
+CORE_CONFIG := signoff/pa_core.toml
 
-.PHONY: all setup netlists top unit signoff test clean
+.PHONY: all setup netlists layout top unit signoff test clean
 
 all: netlists
 
@@ -17,6 +19,14 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/cells -N $*.spice $<
 	@test -s $@
 
+# The GDS is always rebuilt (under a second), so that a patched script never
+# leaves an older layout in place.
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/pa_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl </dev/null >pa_core.log 2>&1
+	@test -s build/layout/pa_core.gds || { tail -20 build/layout/pa_core.log; exit 1; }
+
 # the whole stage at the typical corner
 top: netlists
 	signoff sim $(CONFIG) top --corner tt
@@ -24,10 +34,11 @@ top: netlists
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run -v $(CORE_CONFIG)
 	signoff run -v $(CONFIG)
 
-test: netlists unit signoff
+test: netlists layout unit signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

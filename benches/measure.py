@@ -306,10 +306,14 @@ def measure_band(folder):
     return figures
 
 
-def measure_driver(folder, f0=F0):
-    record = load(Path(folder) / "driver.dat", ["vgate"])
+def measure_driver(folder, f0=F0, name="driver"):
+    record = load(Path(folder) / f"{name}.dat", ["vgate"])
     time = record["time"]
     return gate_figures(*window(time, record["vgate"], *last_cycles(time, f0)))
+
+
+def measure_core(folder, f0=F0):
+    return measure_driver(folder, f0, "core")
 
 
 def measure_idle(folder):
@@ -354,6 +358,8 @@ def measure(bench, folder, f0=F0):
         return measure_band(folder)
     if bench == "driver":
         return measure_driver(folder, f0)
+    if bench == "core":
+        return measure_core(folder, f0)
     if bench == "idle":
         return measure_idle(folder)
     raise MeasureError(f"unknown bench {bench!r}")
@@ -361,10 +367,10 @@ def measure(bench, folder, f0=F0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
-    parser.add_argument("bench", choices=["top", "band", "driver", "idle"])
+    parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle"])
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
-                        help="carrier frequency in Hz for top and driver (default: 1.95e9)")
+                        help="carrier frequency in Hz for top, driver and core (default: 1.95e9)")
     args = parser.parse_args(argv)
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR")

@@ -198,6 +198,22 @@ def test_driver_at_another_carrier(tmp_path):
     assert lines["gate_fall_ps"] == pytest.approx(30.0, abs=0.05)
 
 
+def test_core_reads_its_own_file(tmp_path):
+    time = axis(8e-9)
+    write(tmp_path / "core.dat", time, vgate=gate(time, slow_fall_ps=45, slow=window_cycles(time)[1:2]))
+    write(tmp_path / "driver.dat", time, vgate=gate(time))
+    lines = run_main(["core", "--dir", str(tmp_path)])
+    assert lines["gate_fall_ps"] == pytest.approx(45.0, abs=0.05)
+    assert lines["gate_rise_ps"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_core_without_its_file_fails(tmp_path):
+    time = axis(8e-9)
+    write(tmp_path / "driver.dat", time, vgate=gate(time))
+    with pytest.raises(measure.MeasureError, match="core.dat"):
+        measure.measure_core(tmp_path)
+
+
 def test_plateau_glitch_does_not_start_a_fall(tmp_path):
     time = axis(8e-9)
     vgate = gate(time)
