@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
 CORE_CONFIG := signoff/pa_core.toml
 
-.PHONY: all setup netlists layout top unit signoff test clean
+.PHONY: all setup netlists layout top rc unit signoff test clean
 
 all: netlists
 
@@ -30,6 +30,14 @@ layout:
 # the whole stage at the typical corner
 top: netlists
 	signoff sim $(CONFIG) top --corner tt
+
+# One RC extraction of the core, outside CI: the top bench at ss_cold on a copy
+# of the configuration that asks for wire resistance in pa_core.
+rc: netlists layout
+	@mkdir -p build/rc
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $(CONFIG) > build/rc/pintail_rc.toml
+	grep -q '^parasitics = "rc"$$' build/rc/pintail_rc.toml
+	signoff sim build/rc/pintail_rc.toml top --corner ss_cold | tee build/rc/top_ss_cold.log
 
 unit:
 	python3 -m pytest -q tests

@@ -7,10 +7,8 @@ xtaper inv drv VDRV PGND pa_taper
 xcore drv gate DRAIN VDRV PGND pa_core
 xdecap VDRV VDDA VDRAIN PGND AGND pa_decap
 
-* estimated wire loads, until the core is drawn
+* estimated wire loads of the nets outside the drawn core (drv: the taper side only)
 cw_inv inv PGND 10f
 cw_bias bias AGND 5f
 cw_drv drv PGND 120f
-cw_gate gate PGND 60f
-cw_drain DRAIN PGND 40f
 .ends pa_top

@@ -41,11 +41,13 @@ pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at
 
 Three crossings of the corner ranges are rows as well, run with the top bench: the drain peak at ff, -40 C is 5.27 V (at most 5.5), and at ss, 85 C Pout is 10.54 dBm (at least 10) and the gate fall 52.0 ps (at most 60).
 
-Every figure above is from the CI run of this revision (`make test`, which runs `signoff run -v signoff/pintail.toml`), simulated on the schematic with estimated wire loads, since the core is not drawn yet. The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C). The whole CI run takes about 2.5 minutes on 8 cores, of which the idle bench, at about 80 s a run for 13 runs, is the longest; a top run takes about 3 s and a band run about 8 s. What is not built or not met yet is listed in `signoff/pending`: the model, the drawn core and its extraction, the planted faults, the other benches at the crossings, the datasheet and a hold that would lift the VDDA fall-rate rule.
+Every figure above is from the CI run made before the core was drawn (`make test`), simulated on the schematic with estimated wire loads. The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C). That CI run took about 2.5 minutes on 8 cores, of which the idle bench, at about 80 s a run for 13 runs, was the longest; a top run took about 3 s and a band run about 8 s.
+
+The core is now drawn (doc/layout.md) and signed off on its own (`signoff/pa_core.toml`), and the stage's configuration simulates it from its extraction with capacitance only. With it the top bench gives 11.61, 10.40 and 12.18 dBm, 70.8, 69.5 and 69.9% drain efficiency, a gate fall of 39.5, 44.5 and 40.5 ps and a drain peak of 4.10, 3.58 and 4.40 V at tt, ss_cold and ff_hot. The total DC power at tt is 65.78 mW, over the 65 mW row (doc/notes/extracted-core-dc-power.md). The extracted core makes each run slower: a top run takes about 30 s and an idle run about 16 minutes at tt. What is not built or not met yet is listed in `signoff/pending`: the model, the planted circuit faults, the other benches at the crossings, the datasheet, a hold that would lift the VDDA fall-rate rule, and the margin that wire and contact resistance in the core take away (doc/notes/rc-contact-resistance.md).
 
 ## Running it
 
-The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice and `signoff`, the project's sign-off command. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off; a last line of `SIGNOFF OPEN` means that every failure is one of the open items listed in `signoff/pending`.
+The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic and `signoff`, the project's sign-off command, which runs Magic, Netgen and KLayout itself. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off; a last line of `SIGNOFF OPEN` means that every failure is one of the open items listed in `signoff/pending`.
 
 Set up once, then run the whole stage at the typical corner:
 
@@ -54,13 +56,13 @@ make setup
 make top
 ```
 
-The tests (the unit tests of the measurements and the whole `signoff run`, then the list of open items) are run by
+The tests (the unit tests of the measurements, the layout of the core, the `signoff run` of the drawn core and the whole `signoff run` of the stage, then the list of open items) are run by
 
 ```
 make test
 ```
 
-which is what CI runs (`.ci/run`).
+which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (build/layout/pa_core.gds), and `make rc`, which CI does not run, simulates the stage at ss_cold with the core's wire and contact resistance.
 
 ## Ports
 
@@ -78,17 +80,18 @@ VDRAIN is an envelope supply and the last to come up. It must rise only once VDD
 
 ## Design
 
-The lumped network around the core is solved with the package inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. For the design load of 100 ohm the values are Lfeed 5.97 nH, L0 16.32 nH with C0 0.408 pF (loaded Q 2), and an L match of Cm 0.769 pF to PGND and Lm 3.172 nH to the pad. The switch is 1.44 mm wide in 7.5 um fingers, so that its drain capacitance and the drain routing fill the 0.559 pF of class-E shunt capacitance that 100 ohm needs; a narrower switch let the drain peak pass 5.5 V at ff and -40 C. Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
+The lumped network around the core is solved with the package inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. For the design load of 100 ohm the values are Lfeed 5.97 nH, L0 16.32 nH with C0 0.408 pF (loaded Q 2), and an L match of Cm 0.769 pF to PGND and Lm 3.172 nH to the pad. The switch is 1.44 mm wide in 7.5 um fingers, so that its drain capacitance and the drain routing fill the 0.559 pF of class-E shunt capacitance that 100 ohm needs; a narrower switch let the drain peak pass 5.5 V at ff and -40 C. In the drawn core the devices alone give 564 fF and the wiring 179 fF more (doc/layout.md). Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
 
 The input stage works as a linear amplifier on the 0.32 V peak carrier. Its first inverter (12/24 um) is followed by a second (6/12 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 28-35 mV below its trip point, which keeps the switch off with no carrier. The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7. The final inverter is skewed to its 400 um pull-down, which sets the switch gate fall time.
 
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap |
+| layout/ | Magic script of the drawn core, pa_core |
 | netlist/ | SPICE above the leaves: pa_top, package, network |
-| benches/ | ngspice benches (top, band, driver, idle, bias, supply) and the waveform measurements |
-| signoff/ | sign-off configuration, the locked limits and the open items |
-| tests/ | unit tests of the measurements |
-| doc/ | design review and notes on the design failures met |
+| benches/ | ngspice benches (top, band, driver, idle, bias, supply, and core and core_cap on the drawn core alone) and the waveform measurements |
+| signoff/ | sign-off configurations of the stage and of the drawn core, the locked limits and the open items |
+| tests/ | unit tests of the measurements, and the planted faults |
+| doc/ | design review, the drawn core and notes on the design failures met |
 
 Figures are measured by `benches/measure.py` from the waveforms that each bench writes: Pout is the 1.95 GHz Fourier component in the 50 ohm load over the last 10 cycles, drain efficiency divides it by the mean VDRAIN power, and PAE subtracts the 1 mW available input and divides by the power of all three supplies.
