@@ -51,7 +51,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - medium
      - A C-only extraction leaves gate-poly RC out, and a long finger contacted at one end adds 15-25 ps of fall time.
      - Fingers at most 8 um (7.5 um), poly contacted at both ends in the layout.
-     - One RC extraction of the drawn core. The core is not drawn yet, so this is listed in signoff/pending.
+     - One RC extraction of the drawn core (``make rc``, doc/layout.md). The poly fingers add about 1 ps, but contact and wiring resistance take the gate fall at ss_cold from 44.5 ps to 56.9 ps (doc/notes/rc-contact-resistance.md).
    * - DR9
      - medium
      - At VDRAIN 0.3 V, the gate-drain charge injected at each edge is comparable with the load current, so a model of Ron and C(V) alone departs by 1.4-4 dB.
@@ -106,4 +106,4 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - low
      - The input stage and bias draw 1.2 mW at tt and 3.2 mW at ff against a budget of 1 mW, and the driver 38 mW at tt against 30 mW, so PAE is 20-24%. At VDRAIN 0.3 V the drain swings to -0.6 V, so the drain-body diode conducts into the substrate.
      - Budgets noted. Total DC power at tt is still under 65 mW. The layout needs a guard ring around the switch, and the model must carry the drain-body diode (DR9).
-     - Rows dc_power and pae (stretch). The guard ring and the model are listed in signoff/pending.
+     - Rows dc_power and pae (stretch). The guard ring is drawn (doc/layout.md). The model is listed in signoff/pending.

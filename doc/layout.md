@@ -1,0 +1,130 @@
+# The drawn core (pa_core)
+
+pa_core holds the final inverter and the class-E switch, the two parts that set the stage's speed and efficiency. It is drawn by `layout/pa_core.tcl`, a Magic script that places the kit's device generators (sky130::nfet_g5v0d10v5, nfet_01v8 and pfet_01v8 through `magic::gencell_makecell`) and paints the wiring between them. `make layout` runs it through the kit's magicrc and writes `build/layout/pa_core.gds` in under a second. The device sizes are those of `cells/pa_core.sch`, and each device is drawn as four parallel pieces, one for each slice of the floorplan.
+
+| device | schematic | drawn |
+|---|---|---|
+| MSW, nfet_g5v0d10v5, switch | W 1440, L 0.5, nf 192 | 4 rows of 48 fingers of 7.5 um |
+| MNF, nfet_01v8, pull-down | W 400, L 0.15, nf 80 | 4 pieces of 20 fingers of 5 um |
+| MPF, pfet_01v8, pull-up | W 700, L 0.15, nf 140 | 4 pieces of 35 fingers of 5 um |
+
+## Floorplan
+
+The cell is 79.6 um wide and 41.3 um tall (3,284 um2). It is built from four slices at a 9.5 um pitch. Each slice holds one switch row and, beside it on the same centre line, one pull-up piece and one pull-down piece, so that each inverter piece drives the row next to it over about 10 um of m2. Seen from left to right:
+
+```
+ x (um)  0   1.9   3.4          20.5 21.5       31.4 32.1 32.8   35.3 35.4 37.9           76.1 77.0 77.6   79.6
+         |DRV|VDRV |  pull-up     |   | pull-down |ptap|  PGND  |ring|   switch row,    |ring|  | DRAIN |
+         |m2 |m3   |  35 fingers  |   | 20 fingers|    | m3+m4  |    |   48 fingers     |    |  | m3+m4 |
+         |   |ntap |  (n-well)    |   |           |    |        |    |   38.2 x 7.5 um  |    |  |       |
+```
+
+The switch sits inside its PGND guard ring, with the inverter on the left and the DRAIN bus on the right, outside the ring. Every finger runs vertically, and every horizontal strip of metal serves one slice.
+
+## Switch
+
+Each finger is 7.5 um long, under the 8 um that the plan allows, and its poly is contacted at both ends. The poly contacts lie under m1 gate strips that run the length of the rows: one above the top row, one below the bottom row, and one 1.7 um strip between each two rows, shared by both. A 1.5 um m1 spine joins the strips at the inverter end of the rows, and each slice's GATE strip (m2) lands on the spine through a via1 of 20 cuts.
+
+The S/D strips alternate between source and drain, with sources on the outer strips, so the drain area and perimeter are exactly those of the schematic (208.8 um2, 1,496 um). Each drain strip is strapped in m1 over its upper half only, and each source strip over its lower half, so that drain and source m1 face each other only where the straps meet at the middle of the fingers, not along their 7.5 um. The drain straps rise by via1 to a DRAIN strip of m2 and m3, 2 um high, on the upper part of the row. The source straps reach a PGND strip of m2 and m3, 3.1 um high, on the lower part. DRAIN strips leave the row on the right into the DRAIN bus, and PGND strips on the left into the PGND bus. Both buses are m3 and m4 with via3 along their length, 2 um (DRAIN) and 2.5 um (PGND) wide.
+
+The plan sizes the drain path for about 60 mA peak. Each row's strips carry a quarter of it, and the DRAIN bus is 30.5 um long, from the top row's DRAIN strip to the bottom row's. Nothing but the drain strips and this bus is on DRAIN, because every femtofarad there is part of the class-E shunt capacitance (see below).
+
+## Final inverter
+
+The pull-up and pull-down pieces are strapped in m1 over their whole finger length, since their resistance is in the gate-fall path. Drains rise by via1 to the slice's GATE strip (m2, 2 um high, upper half), and sources fall to a VDRV strip or a PGND strip (m2, lower half). DRV reaches the alternating poly contacts through two m1 strips per slice, 0.94 um wide, and the DRV bus (m2) on the far left. The n-well holds the pull-up pieces with an n-tap column under the VDRV bus and an n-tap row above and below every piece. A p-tap column stands between the pull-down and the PGND bus.
+
+## Guard ring and taps
+
+An MV p-tap ring (mvpsd) surrounds the switch, with licon, mcon and m1 on every side, and is tied to each slice's PGND strip on its left side by via1. It holds the substrate around the switch at PGND when the drain swings below it at a low envelope supply and the drain junction conducts. A p-tap strip also runs between every two switch rows, under the gate strip, and reaches the ring in li at both ends. These strips keep every drain finger within 15 um of a tap, as the latch-up rules require.
+
+## Ports
+
+| port | layer | place (um) |
+|---|---|---|
+| DRV | m2 | DRV bus, x 0-1.5 |
+| GATE | m1 | top of the gate spine, x 36.0-37.5 |
+| DRAIN | m4 | DRAIN bus, x 77.6-79.6 |
+| VDRV | m3 | VDRV bus, x 1.9-3.4 |
+| PGND | m4 | PGND bus, x 32.8-35.3 |
+
+GATE is labelled so that the switch gate can be probed (`v(xdut.gate)` in the benches). The substrate is PGND.
+
+## Sign-off
+
+`signoff run -v signoff/pa_core.toml` (configuration of kind analog, the three corners of the locked pintail configuration) ends in SIGNOFF PASS in 16-21 s. The layout has no violation in the kit's KLayout deck or in Magic's full rules, matches the schematic (3 device classes, 5 ports), and gives 743 fF of wiring capacitance in all. The lock check wants no locked limits file for this configuration: it notes that the configuration's limits are its own.
+
+The configuration has one row on the core alone, from `benches/core.sp`. DRV is driven at 1.95 GHz through 10 ohm by a source with 115 ps rising and 55 ps falling edges, which gives DRV the 10-90% times that it has in the whole stage at ss_cold (92 ps and 49 ps against 92 ps and 51 ps). The drain sits on the lumped network with the output pad and wire into 50 ohm, and the supplies are ideal. The same source is used at every corner, so the ff_hot figure is slower than in the stage, where the taper is faster too.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| core_gate_fall (ps) | at most 60 | 40.2 | 37.9 | 45.7 |
+| drain_shunt_c (fF), printed | - | 743 | 747 | 738 |
+
+The planted layout fault (`tests/faults/drain_finger_on_source.patch`) straps the first drain strip of the top row down to the PGND strip. LVS finds two switch devices where the schematic has one, with a source and drain on PGND, and the fault check passes.
+
+## Extracted capacitance
+
+The capacitances below are from the C-only extraction that the sign-off simulates (`signoff extract signoff/pa_core.toml pa_core`, build/extracted/pa_core.spice). The device part of DRAIN was measured with `benches/core_cap.sp`, which ramps DRAIN from 0 V to 3.65 x VDRAIN with the switch held off and divides the charge by the swing, once on the schematic (`signoff sim signoff/pa_core.toml core_cap --corner tt --schematic`) and once on the extraction.
+
+| DRAIN net, tt | fF |
+|---|---|
+| wiring to PGND | 103.6 |
+| wiring to GATE | 75.4 |
+| devices: drain junction (208.8 um2, 1,496 um) and gate-drain capacitance, large-signal | 564 |
+| total, large-signal over 0-4.9 V | 743 |
+| class-E shunt budget at 100 ohm | 559 |
+| schematic total (devices and the 40 fF estimate) | 604 |
+
+The drain is 184 fF (33%) over the shunt budget. The devices alone fill it, so the budget's 40 fF of routing was never available, and the wiring of a 192-finger switch costs 179 fF even with half-length straps. Most of it lies inside the rows: the li strips of drain and source face each other over 7.5 um at 0.62 um, and every drain strip faces two poly gates at 0.06 um.
+
+| GATE net, tt | fF |
+|---|---|
+| wiring to PGND | 232.3 |
+| wiring to VDRV | 144.7 |
+| wiring to DRAIN | 75.4 |
+| wiring to DRV | 28.6 |
+| wiring in all (the schematic estimated 60) | 481 |
+| inverter drain junctions, area and perimeter | 184.4 um2, 1,194 um (schematic 159.5 um2) |
+
+Most of GATE's wiring is again inside the devices: the S/D strips of the inverter's 220 fingers, and the poly of the 192 switch fingers against their source strips.
+
+## The stage with the drawn core
+
+With pa_core given its layout and `parasitics = "c"` in signoff/pintail.toml, and cw_gate and cw_drain taken out of netlist/pa_top.spice (cw_drv stays for the taper's side), the top bench gives the figures below (`signoff sim signoff/pintail.toml top --corner CORNER`, run one corner after another). The schematic figures are those of the README.
+
+| figure | limit | tt schematic | tt drawn | ss_cold schematic | ss_cold drawn | ff_hot schematic | ff_hot drawn |
+|---|---|---|---|---|---|---|---|
+| Pout (dBm) | at least 10 | 11.84 | 11.61 | 10.66 | 10.40 | 12.42 | 12.18 |
+| drain efficiency (%) | at least 35 | 64.6 | 70.8 | 62.2 | 69.5 | 64.4 | 69.9 |
+| gate fall (ps) | at most 60 | 38.8 | 39.5 | 44.6 | 44.5 | 40.6 | 40.5 |
+| drain peak (V) | at most 5.5 | 4.70 | 4.10 | 4.13 | 3.58 | 5.05 | 4.40 |
+| total DC power (mW) | at most 65 | 62.6 | **65.78** | | 50.77 | | 83.43 |
+| PAE (%), stretch | at least 30 | 22.8 | 20.5 | 21.9 | 19.6 | 20.6 | 18.6 |
+
+At the crossings the drawn core gives 10.39 dBm and a 51.1 ps gate fall at ss, 85 C (schematic 10.54 dBm and 52.0 ps), and a 4.54 V drain peak at ff, -40 C (schematic 5.27 V).
+
+The total DC power at tt misses the dc_power row by 0.78 mW. The driver power rose from 37.8 to 44.1 mW. The schematic core with the nine extracted wiring capacitors added to pa_top gives 43.7 mW, so nearly all of the rise is wiring, mostly GATE's 481 fF charged at 1.95 GHz and the Miller charge of its 75 fF to DRAIN. The specification states total DC power on schematic transistors, but the locked row is judged on whatever netlist the configuration gives, so it now sees the extraction. The network was solved for 604 fF of shunt capacitance and was not retuned. The extra 139 fF lowers the drain peak by about 0.6 V and Pout by about 0.25 dB, and the drain efficiency rose by 5-7 points at every corner, which was not analysed further.
+
+## RC extraction
+
+`make rc` runs the top bench at ss_cold on a copy of the configuration (build/rc/pintail_rc.toml) in which pa_core has `parasitics = "rc"`. Magic then extracts the resistance of every wire, via and contact of the core, including the licon contacts (185 ohm each on diffusion and 152 ohm on poly in the kit's tech file). It does not give the poly over each channel a resistance. By hand, a 7.5 um by 0.5 um finger of about 48 ohm/sq poly, contacted at both ends, has about 60 ohm seen from its contacts and about 14 fF of gate, so that part adds about 1 ps to the fall.
+
+| figure at ss_cold | C only | RC | schematic |
+|---|---|---|---|
+| switch gate fall (ps) | 44.5 | 56.9 | 44.6 |
+| Pout (dBm) | 10.40 | **9.36** | 10.66 |
+| drain efficiency (%) | 69.5 | 62.3 | 62.2 |
+| drain peak (V) | 3.58 | 3.25 | 4.13 |
+| total DC power (mW) | 50.8 | 47.3 | |
+| gate fall at ss, 85 C (ps) | 51.1 | **64.7** | 52.0 |
+| Pout at ss, 85 C (dBm) | 10.39 | **9.56** | 10.54 |
+
+With resistance, the gate fall at ss_cold grows by 12.4 ps, to 56.9 ps, still under 60 ps. The resistance is not in the poly fingers, which add about 1 ps, but in the path around the pull-down. The RC netlist has 2.3 ohm between the switch gates and the pull-down drains and 0.84 ohm between the pull-down sources and the switch sources, against about 2 ohm of pull-down channel (its DC resistance at ss_cold in the C-only netlist). By count, the 384 poly contacts of the switch and the licons of the pull-down drains account for about 0.7 ohm of the 2.3 ohm.
+
+The switch's on-resistance at ss_cold (VGS 1.62 V, 20 mA, a DC run on the core alone) is 2.88 ohm in the C-only netlist and 4.28 ohm with resistance. The DRAIN and PGND networks from the ports to the 192 fingers add 0.77 and 0.58 ohm. The fingers' drain terminals lie within 0.11 ohm of each other, so nearly all of it is in the stack of licon, li, mcon and via1 of each strip, not in the m2 and m3 strips or the buses. That costs 1 dB of Pout, which falls to 9.36 dBm, under the 10 dBm row, and 7 points of drain efficiency. At the ss, 85 C crossing the gate fall is 64.7 ps, over the 60 ps row. The half-length straps of the switch add 0.26 ohm of the 1.4 ohm (a full-length variant gave 4.03 ohm, see doc/notes/drain-strap-capacitance.md).
+
+The C-only extraction that the sign-off simulates does not see any of this, so the CI figures for Pout and the gate fall at ss_cold are optimistic by about 1 dB and 12 ps. `make rc` took 9 minutes, nearly all of it in the three runs of the top bench (ss_cold and its two temperature crossings, in parallel) on a netlist of about 10,000 resistors. The extraction itself takes seconds.
+
+## What was run and what was not
+
+Run here: `make layout`, `signoff run -v signoff/pa_core.toml`, the top bench at tt, ss_cold and ff_hot with the extracted core (C only), the core_cap bench on the schematic and the extraction at all three corners, and `make rc` once. Not run with the drawn core: the band, driver, idle, bias and supply benches and the whole `signoff run` of signoff/pintail.toml, which CI runs. The RC extraction was run at ss_cold only. The idle bench was run once at tt with the extracted core, from a copy of the configuration that held only that bench, and took 16 minutes, where a run on the schematic takes about 80 s, so the whole CI run will take much longer than before. The extraction has no inductance, so the 30.5 um DRAIN bus and the PGND strips are modelled as capacitance only.
