@@ -1,9 +1,11 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pa_input pa_bias pa_taper pa_core pa_decap
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
+CORE_CONFIG := signoff/pa_core.toml
 
-.PHONY: all setup netlists top unit signoff test crossings clean
+.PHONY: all setup netlists layout extracted top rc unit signoff test crossings clean
 
 all: netlists
 
@@ -17,21 +19,44 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/cells -N $*.spice $<
 	@test -s $@
 
+# The GDS is always rebuilt (under a second), so that a patched script never
+# leaves an older layout in place.
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/pa_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl </dev/null >pa_core.log 2>&1
+	@test -s build/layout/pa_core.gds || { tail -20 build/layout/pa_core.log; exit 1; }
+
+# The stage simulates the core's C-only extraction with its parallel fingers
+# merged into one device each, which is the same circuit and ten times faster.
+extracted: netlists layout
+	signoff extract $(CORE_CONFIG) pa_core
+	python3 layout/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core.merged.spice
+
 # the whole stage at the typical corner
-top: netlists
+top: extracted
 	signoff sim $(CONFIG) top --corner tt
 
 # every bench once at the crossings of the corner ranges, outside CI
-crossings: netlists
+crossings: extracted
 	python3 benches/crossings.py > doc/crossings.md
+
+# One RC extraction of the core, outside CI: the top bench at ss_cold on a copy
+# of the configuration that asks for wire resistance in pa_core.
+rc: netlists layout
+	@mkdir -p build/rc
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/; /^extracted = /d' $(CONFIG) > build/rc/pintail_rc.toml
+	grep -q '^parasitics = "rc"$$' build/rc/pintail_rc.toml
+	signoff sim build/rc/pintail_rc.toml top --corner ss_cold | tee build/rc/top_ss_cold.log
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: extracted
+	signoff run -v $(CORE_CONFIG)
 	signoff run -v $(CONFIG)
 
-test: netlists unit signoff
+test: extracted unit signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

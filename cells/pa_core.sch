@@ -18,12 +18,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {pulls about 4 pC off the switch gate in 45 ps at ss, -40 C} 60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MSW W=1440 L=0.5 nf=192 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MSW W=1200 L=0.5 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5 spiceprefix=X}
-T {7.5 um fingers, 1.44 mm: drain C plus routing is the whole shunt C for a 100 ohm load} 360 20 0 0 0.2 0.2 {}
+T {1.2 mm in 7.5 um fingers: drawn, its drain junction, gate-drain and wiring C come to about 0.63 pF, the shunt C of the network} 360 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 lab=VDRV}
 C {lab_pin.sym} 20 -40 0 1 {name=l2 lab=VDRV}
 C {lab_pin.sym} -20 -40 0 0 {name=l3 lab=DRV}
