@@ -84,11 +84,12 @@ set pull_up_x [expr {3.4 + ($pull_up_fingers - 1) * $thin_pitch / 2 + 0.385}]
 set pull_down_x [expr {21.5 + ($pull_down_fingers - 1) * $thin_pitch / 2 + 0.385}]
 set ptap_x 32.1
 set pgnd_bus {32.8 35.3}
-set switch_x [expr {35.3 + 2.6 + 19.105}]  ;# row diffusion 2.6 um past the PGND bus
-set spine [list [expr {$switch_x - 21.0}] [expr {$switch_x - 19.5}]]
-set ring_left [expr {$switch_x - 21.6}]
-set ring_right [expr {$switch_x + 20.0}]
-set drain_bus [list [expr {$switch_x + 20.6}] [expr {$switch_x + 22.6}]]  ;# 2 um, outside the ring
+set row_half [expr {$switch_fingers * $switch_pitch / 2 + 0.145}]  ;# centre to diffusion edge
+set switch_x [expr {35.3 + 2.6 + $row_half}]  ;# row diffusion 2.6 um past the PGND bus
+set spine [list [expr {$switch_x - $row_half - 1.895}] [expr {$switch_x - $row_half - 0.395}]]
+set ring_left [expr {$switch_x - $row_half - 2.495}]
+set ring_right [expr {$switch_x + $row_half + 0.895}]
+set drain_bus [list [expr {$switch_x + $row_half + 1.495}] [expr {$switch_x + $row_half + 3.495}]]  ;# 2 um, outside the ring
 
 set top_y 0.0
 set bottom_y [expr {-($rows - 1) * $pitch}]
@@ -119,25 +120,25 @@ for {set row 0} {$row < $rows} {incr row} {
 
     # DRAIN strip: 2 um of m2 and m3 for a quarter of the 60 mA peak, no more,
     # since every um faces the source straps and adds shunt capacitance
-    set left [expr {$switch_x - 18.6}]
+    set left [expr {$switch_x - $row_half + 0.505}]
     set right [lindex $drain_bus 1]
     foreach layer {m2 m3} {
         rect $layer $left [expr {$y + 1.55}] $right [expr {$y + 3.55}]
     }
-    via via2 [expr {$switch_x - 18.4}] [expr {$y + 1.7}] [expr {$switch_x + 18.4}] [expr {$y + 3.4}]
+    via via2 [expr {$switch_x - $row_half + 0.705}] [expr {$y + 1.7}] [expr {$switch_x + $row_half - 0.705}] [expr {$y + 3.4}]
 
     # PGND strip, 3.1 um of m2 and m3 out to the bus
     set left [lindex $pgnd_bus 0]
-    set right [expr {$switch_x + 19.2}]
+    set right [expr {$switch_x + $row_half + 0.095}]
     foreach layer {m2 m3} {
         rect $layer $left [expr {$y - 3.55}] $right [expr {$y - 0.45}]
     }
-    via via2 [expr {$switch_x - 19.2}] [expr {$y - 3.4}] [expr {$switch_x + 19.2}] [expr {$y - 0.6}]
+    via via2 [expr {$switch_x - $row_half - 0.095}] [expr {$y - 3.4}] [expr {$switch_x + $row_half + 0.095}] [expr {$y - 0.6}]
 }
 
 # switch gate: m1 strips over the poly contacts at both finger ends, each
 # shared by two rows, joined by a spine on the inverter side
-set gate_right [expr {$switch_x + 18.8}]
+set gate_right [expr {$switch_x + $row_half - 0.305}]
 rect m1 [lindex $spine 0] [expr {$top_y + 3.91}] $gate_right [expr {$top_y + 5.4}]
 rect m1 [lindex $spine 0] [expr {$bottom_y - 5.4}] $gate_right [expr {$bottom_y - 3.91}]
 for {set row 1} {$row < $rows} {incr row} {
