@@ -47,7 +47,7 @@ rc: netlists layout
 	@mkdir -p build/rc
 	sed 's/^parasitics = "c"$$/parasitics = "rc"/; /^extracted = /d' $(CONFIG) > build/rc/pintail_rc.toml
 	grep -q '^parasitics = "rc"$$' build/rc/pintail_rc.toml
-	signoff sim build/rc/pintail_rc.toml top --corner ss_cold | tee build/rc/top_ss_cold.log
+	signoff sim build/rc/pintail_rc.toml top --corner ss_cold --samples 0 | tee build/rc/top_ss_cold.log
 
 unit:
 	python3 -m pytest -q tests

@@ -93,6 +93,14 @@ def parse(text, bench):
     return {}
 
 
+def schematic_cells(line):
+    """Cells that a 'Not a sign-off. Schematic of a, b; runs in ...' line names."""
+    words = line.split(";")[0].removeprefix("Not a sign-off.").strip()
+    if not words.startswith("Schematic of "):
+        return set()
+    return {cell.strip() for cell in words.removeprefix("Schematic of ").split(",")}
+
+
 def table(results):
     names = [crossing[0] for crossing in CROSSINGS]
     lines = ["| figure | limit | " + " | ".join(names) + " |",
@@ -122,14 +130,15 @@ def main(argv=None):
         for future, key in futures.items():
             try:
                 results[key], seen = future.result()
-                views.add(seen.split(";")[0].removeprefix("Not a sign-off. "))
+                views.update(schematic_cells(seen))
             except RuntimeError as error:
                 failures.append(str(error))
 
     print("# Crossings of the corner ranges\n")
     print("Written by `make crossings` (benches/crossings.py), which runs each bench once at each "
-          "crossing with `signoff sim` and no mismatch samples. Views simulated: "
-          + "; ".join(sorted(views)) + ".\n")
+          "crossing with `signoff sim` and no mismatch samples. Cells simulated from their "
+          "schematics: " + ", ".join(sorted(views)) + ". The other cells are simulated from "
+          "their extraction.\n")
     print("| crossing | conditions |\n|---|---|")
     for name, _, _, words in CROSSINGS:
         print(f"| {name} | {words} |")

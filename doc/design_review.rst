@@ -20,13 +20,13 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - DR2
      - high
      - The switch's drain capacitance is about 0.4 fF/um, so a narrow switch leaves the shunt capacitance short and the drain peak above 6 V.
-     - Switch 1.44 mm in 7.5 um fingers for the 100 ohm design load (see AR2).
-     - Row vds_peak at every corner. The model bench, which will print the switch's C(V), is not built yet.
+     - Switch 1.44 mm in 7.5 um fingers for the 100 ohm design load in the first cut (see AR2). Once drawn, the drain wiring added 151 fF, so the switch is 1.2 mm and its drawn drain (621 fF) is the shunt capacitance (doc/notes/extracted-core-dc-power.md).
+     - Row vds_peak at every corner and the ff, -40 C rows, on the extracted core. Row drain_shunt_c of signoff/pa_core.toml prints the drawn drain's large-signal capacitance. The model bench, which will print the switch's C(V), is not built yet.
    * - DR3
      - high
      - With no carrier, the replica holds the input inverter at its trip point, and the chain can resolve the offset to a high gate, so the switch draws 170-200 mA through Lfeed.
-     - The replica is an exact copy of the first input inverter, and a resistor pair sets BIAS 28-35 mV below its trip, on the switch-off side (about 8 sigma at tt). A second input inverter makes the input stage rest at AGND, and the odd taper count keeps the gate low while VDDA is off.
-     - Rows idle_current (every corner), idle_current_mismatch (10 samples) and idle_vds_peak (idle bench, six supply orders).
+     - The replica is an exact copy of the first input inverter, and a resistor pair sets BIAS 27-31 mV below its trip, on the switch-off side (about 12 sigma of replica-to-input mismatch with the 18/36 um inverters). A second input inverter makes the input stage rest at AGND, and the odd taper count keeps the gate low while VDDA is off.
+     - Rows idle_current (every corner), idle_current_mismatch (10 samples) and idle_vds_peak (idle bench, six supply orders). Row bias_offset holds the offset to at least 15 mV over 10 samples at tt, ss_cold and ff_hot (offset bench), and the planted fault replica_offset_removed fails it.
    * - DR4
      - high
      - Termination, input stage and replica on PGND see 0.2-0.27 V of ground bounce against the board, which moves the duty cycle.
@@ -107,6 +107,16 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - The input stage and bias draw 1.2 mW at tt and 3.2 mW at ff against a budget of 1 mW, and the driver 38 mW at tt against 30 mW, so PAE is 20-24%. At VDRAIN 0.3 V the drain swings to -0.6 V, so the drain-body diode conducts into the substrate.
      - Budgets noted. Total DC power at tt is still under 65 mW. The layout needs a guard ring around the switch, and the model must carry the drain-body diode (DR9).
      - Rows dc_power and pae (stretch). The guard ring is drawn (doc/layout.md). The model is listed in signoff/pending.
+   * - FC1
+     - high
+     - At ss, -40 C, 1.62 V and VDRAIN 1.28 V with resistors and capacitors at their low end, Pout was 9.53 dBm and the gate duty 46.5%. The 50 ohm poly termination sits about 10% low there, the carrier at the input pad fell from 0.326 to 0.282 V peak, and the linear first inverter passed the smaller swing on as a late, short gate pulse. The replica's offset moved by only 4 mV.
+     - The input stage tolerates the spread: first inverter and replica 18/36 um (from 12/24), second inverter 4/8 um (from 6/12). On the schematic the crossing then gave 10.27 dBm and a 49.5% duty (doc/notes/termination-spread.md).
+     - Project corner ss_cold_rc_low, at which every row runs, with the extracted core (10.30 dBm in single runs).
+   * - FC2
+     - medium
+     - At tt the drain bottomed at about 0.6 V before the gate rose and the gate kicked it to 1.3 V. With the drawn core the drain at the gate's 10% rise was 1.34 V at ss_cold.
+     - Switch narrowed to 1.2 mm and the network solved again with the package and the extracted core inside it (series branch 105 + j30 ohm, feed 6.24 nH). The drain at the gate's 50% rise fell from 1.21-1.35 V to 0.75-0.82 V. Zero before the gate rises at ss_cold (0.35 V remains) would raise the ff, -40 C drain peak to 5.45-5.9 V, so it is not met in full (doc/notes/drain-at-turn-on.md).
+     - Row vds_turn_on prints the drain at the gate's 50% rise at every corner (top bench). The sweep behind the choice was run once outside CI.
    * - FC3
      - medium
      - Nothing bounded how fast VDRAIN may move. At ff, -40 C a 1 ns step from a settled 0.3 V to 1.42 V peaks the drain at 5.61 V and a 0.5 ns step at 6.33 V. The VDRAIN node also resonates with its wire at 0.81-0.89 GHz (18-27 ohm at VDRAIN 0.3 V, a Q of 4 to 5), which row supply_impedance, read at 1.95 GHz, does not see.

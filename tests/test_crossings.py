@@ -34,3 +34,9 @@ def test_table_says_what_was_not_printed():
     cells = [cell.strip() for cell in row.strip("|").split("|")]
     assert cells[2] == "10.57"
     assert cells[3:] == ["not printed"] * (len(crossings.CROSSINGS) - 1)
+
+
+def test_schematic_cells_are_read_in_any_order():
+    line = "Not a sign-off. Schematic of pa_input, pa_taper, pa_bias; runs in build/x/spec"
+    assert crossings.schematic_cells(line) == {"pa_bias", "pa_input", "pa_taper"}
+    assert crossings.schematic_cells("Not a sign-off. Layout of everything") == set()

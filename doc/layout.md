@@ -10,13 +10,13 @@ pa_core holds the final inverter and the class-E switch, the two parts that set 
 
 ## Floorplan
 
-The cell is 79.6 um wide and 41.3 um tall (3,284 um2). It is built from four slices at a 9.5 um pitch. Each slice holds one switch row and, beside it on the same centre line, one pull-up piece and one pull-down piece, so that each inverter piece drives the row next to it over about 10 um of m2. Seen from left to right:
+The cell is 73.3 um wide and 41.3 um tall (3,023 um2). It is built from four slices at a 9.5 um pitch. Each slice holds one switch row and, beside it on the same centre line, one pull-up piece and one pull-down piece, so that each inverter piece drives the row next to it over about 10 um of m2. Seen from left to right:
 
 ```
- x (um)  0   1.9   3.4          20.5 21.5       31.4 32.1 32.8   35.3 35.4 37.9           76.1 77.0 77.6   79.6
+ x (um)  0   1.9   3.4          20.5 21.5       31.4 32.1 32.8   35.3 35.4 37.9           69.8 70.7 71.3   73.3
          |DRV|VDRV |  pull-up     |   | pull-down |ptap|  PGND  |ring|   switch row,    |ring|  | DRAIN |
-         |m2 |m3   |  35 fingers  |   | 20 fingers|    | m3+m4  |    |   48 fingers     |    |  | m3+m4 |
-         |   |ntap |  (n-well)    |   |           |    |        |    |   38.2 x 7.5 um  |    |  |       |
+         |m2 |m3   |  35 fingers  |   | 20 fingers|    | m3+m4  |    |   40 fingers     |    |  | m3+m4 |
+         |   |ntap |  (n-well)    |   |           |    |        |    |   31.9 x 7.5 um  |    |  |       |
 ```
 
 The switch sits inside its PGND guard ring, with the inverter on the left and the DRAIN bus on the right, outside the ring. Every finger runs vertically, and every horizontal strip of metal serves one slice.
@@ -25,7 +25,7 @@ The switch sits inside its PGND guard ring, with the inverter on the left and th
 
 Each finger is 7.5 um long, under the 8 um that the plan allows, and its poly is contacted at both ends. The poly contacts lie under m1 gate strips that run the length of the rows: one above the top row, one below the bottom row, and one 1.7 um strip between each two rows, shared by both. A 1.5 um m1 spine joins the strips at the inverter end of the rows, and each slice's GATE strip (m2) lands on the spine through a via1 of 20 cuts.
 
-The S/D strips alternate between source and drain, with sources on the outer strips, so the drain area and perimeter are exactly those of the schematic (208.8 um2, 1,496 um). Each drain strip is strapped in m1 over its upper half only, and each source strip over its lower half, so that drain and source m1 face each other only where the straps meet at the middle of the fingers, not along their 7.5 um. The drain straps rise by via1 to a DRAIN strip of m2 and m3, 2 um high, on the upper part of the row. The source straps reach a PGND strip of m2 and m3, 3.1 um high, on the lower part. DRAIN strips leave the row on the right into the DRAIN bus, and PGND strips on the left into the PGND bus. Both buses are m3 and m4 with via3 along their length, 2 um (DRAIN) and 2.5 um (PGND) wide.
+The S/D strips alternate between source and drain, with sources on the outer strips, so the drain area and perimeter are exactly those of the schematic (174 um2, 1,246 um). The row length, the ring and the DRAIN bus follow from the finger count in the script. Each drain strip is strapped in m1 over its upper half only, and each source strip over its lower half, so that drain and source m1 face each other only where the straps meet at the middle of the fingers, not along their 7.5 um. The drain straps rise by via1 to a DRAIN strip of m2 and m3, 2 um high, on the upper part of the row. The source straps reach a PGND strip of m2 and m3, 3.1 um high, on the lower part. DRAIN strips leave the row on the right into the DRAIN bus, and PGND strips on the left into the PGND bus. Both buses are m3 and m4 with via3 along their length, 2 um (DRAIN) and 2.5 um (PGND) wide.
 
 The plan sizes the drain path for about 60 mA peak. Each row's strips carry a quarter of it, and the DRAIN bus is 30.5 um long, from the top row's DRAIN strip to the bottom row's. Nothing but the drain strips and this bus is on DRAIN, because every femtofarad there is part of the class-E shunt capacitance (see below).
 
@@ -43,7 +43,7 @@ An MV p-tap ring (mvpsd) surrounds the switch, with licon, mcon and m1 on every 
 |---|---|---|
 | DRV | m2 | DRV bus, x 0-1.5 |
 | GATE | m1 | top of the gate spine, x 36.0-37.5 |
-| DRAIN | m4 | DRAIN bus, x 77.6-79.6 |
+| DRAIN | m4 | DRAIN bus, x 71.3-73.3 |
 | VDRV | m3 | VDRV bus, x 1.9-3.4 |
 | PGND | m4 | PGND bus, x 32.8-35.3 |
 
@@ -51,14 +51,14 @@ GATE is labelled so that the switch gate can be probed (`v(xdut.gate)` in the be
 
 ## Sign-off
 
-`signoff run -v signoff/pa_core.toml` (configuration of kind analog, the three corners of the locked pintail configuration) ends in SIGNOFF PASS in 16-21 s. The layout has no violation in the kit's KLayout deck or in Magic's full rules, matches the schematic (3 device classes, 5 ports), and gives 743 fF of wiring capacitance in all. The lock check wants no locked limits file for this configuration: it notes that the configuration's limits are its own.
+`signoff run -v signoff/pa_core.toml` (configuration of kind analog, the three corners of the locked pintail configuration) ends in SIGNOFF PASS in about 15 s. The layout has no violation in the kit's KLayout deck or in Magic's full rules, matches the schematic (3 device classes, 5 ports), and gives 693 fF of wiring capacitance in all. The lock check wants no locked limits file for this configuration: it notes that the configuration's limits are its own.
 
 The configuration has one row on the core alone, from `benches/core.sp`. DRV is driven at 1.95 GHz through 10 ohm by a source with 115 ps rising and 55 ps falling edges, which gives DRV the 10-90% times that it has in the whole stage at ss_cold (92 ps and 49 ps against 92 ps and 51 ps). The drain sits on the lumped network with the output pad and wire into 50 ohm, and the supplies are ideal. The same source is used at every corner, so the ff_hot figure is slower than in the stage, where the taper is faster too.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_gate_fall (ps) | at most 60 | 40.2 | 37.9 | 45.7 |
-| drain_shunt_c (fF), printed | - | 743 | 747 | 738 |
+| core_gate_fall (ps) | at most 60 | 39.6 | 38.7 | 45.0 |
+| drain_shunt_c (fF), printed | - | 621 | 625 | 617 |
 
 The planted layout fault (`tests/faults/drain_finger_on_source.patch`) straps the first drain strip of the top row down to the PGND strip. LVS finds two switch devices where the schematic has one, with a source and drain on PGND, and the fault check passes.
 
@@ -68,42 +68,30 @@ The capacitances below are from the C-only extraction that the sign-off simulate
 
 | DRAIN net, tt | fF |
 |---|---|
-| wiring to PGND | 103.6 |
-| wiring to GATE | 75.4 |
-| devices: drain junction (208.8 um2, 1,496 um) and gate-drain capacitance, large-signal | 564 |
-| total, large-signal over 0-4.9 V | 743 |
+| wiring to PGND | 87.9 |
+| wiring to GATE | 63.0 |
+| devices: drain junction (174 um2, 1,246 um) and gate-drain capacitance, large-signal | 470 |
+| total, large-signal over 0-4.9 V | 621 |
 | class-E shunt budget at 100 ohm | 559 |
-| schematic total (devices and the 40 fF estimate) | 604 |
 
-The drain is 184 fF (33%) over the shunt budget. The devices alone fill it, so the budget's 40 fF of routing was never available, and the wiring of a 192-finger switch costs 179 fF even with half-length straps. Most of it lies inside the rows: the li strips of drain and source face each other over 7.5 um at 0.62 um, and every drain strip faces two poly gates at 0.06 um.
+The first drawing had the 1.44 mm switch of the first cut, 192 fingers, and its drain came to 743 fF: 564 fF of devices and 179 fF of wiring, 184 fF over the budget, with the devices alone filling it. Most of the wiring lies inside the rows, where the li strips of drain and source face each other over 7.5 um at 0.62 um and every drain strip faces two poly gates at 0.06 um, so it scales with the finger count. The switch is now 1.2 mm, and the network is solved for the 621 fF that it carries (doc/notes/extracted-core-dc-power.md, doc/notes/drain-at-turn-on.md).
 
 | GATE net, tt | fF |
 |---|---|
-| wiring to PGND | 232.3 |
+| wiring to PGND | 210.6 |
 | wiring to VDRV | 144.7 |
-| wiring to DRAIN | 75.4 |
+| wiring to DRAIN | 63.0 |
 | wiring to DRV | 28.6 |
-| wiring in all (the schematic estimated 60) | 481 |
+| wiring in all (the schematic estimated 60) | 447 |
 | inverter drain junctions, area and perimeter | 184.4 um2, 1,194 um (schematic 159.5 um2) |
 
-Most of GATE's wiring is again inside the devices: the S/D strips of the inverter's 220 fingers, and the poly of the 192 switch fingers against their source strips.
+Most of GATE's wiring is again inside the devices: the S/D strips of the inverter's 220 fingers, and the poly of the 160 switch fingers against their source strips.
 
 ## The stage with the drawn core
 
-With pa_core given its layout and `parasitics = "c"` in signoff/pintail.toml, and cw_gate and cw_drain taken out of netlist/pa_top.spice (cw_drv stays for the taper's side), the top bench gives the figures below (`signoff sim signoff/pintail.toml top --corner CORNER`, run one corner after another). The schematic figures are those of the README.
+signoff/pintail.toml gives pa_core its layout with `parasitics = "c"`, and cw_gate and cw_drain are gone from netlist/pa_top.spice (cw_drv stays for the taper's side). Magic writes each of the core's 380 fingers as a transistor of its own, which made a top run take about 30 s and an idle run 16 minutes, against 3 s and 80 s on the schematic. With capacitance only, fingers on the same nets are one device with the summed width, finger count and junctions, so `make extracted` takes the extraction of `signoff extract` and merges them (layout/merge_fingers.py), keeping every wiring capacitor. The configuration simulates that netlist (`extracted` in its [[cell]] entry). A top run at tt on both netlists gave 11.56 and 11.61 dBm, 63.04 and 63.14 mW of DC power, and a gate fall of 38.9 and 38.1 ps, which is within the bench's 2 ps time step. A DC and AC check of a merged switch against 160 single fingers, run once outside the repository, gave the same on-current and the same off-state drain admittance to within 0.02%.
 
-| figure | limit | tt schematic | tt drawn | ss_cold schematic | ss_cold drawn | ff_hot schematic | ff_hot drawn |
-|---|---|---|---|---|---|---|---|
-| Pout (dBm) | at least 10 | 11.84 | 11.61 | 10.66 | 10.40 | 12.42 | 12.18 |
-| drain efficiency (%) | at least 35 | 64.6 | 70.8 | 62.2 | 69.5 | 64.4 | 69.9 |
-| gate fall (ps) | at most 60 | 38.8 | 39.5 | 44.6 | 44.5 | 40.6 | 40.5 |
-| drain peak (V) | at most 5.5 | 4.70 | 4.10 | 4.13 | 3.58 | 5.05 | 4.40 |
-| total DC power (mW) | at most 65 | 62.6 | **65.78** | | 50.77 | | 83.43 |
-| PAE (%), stretch | at least 30 | 22.8 | 20.5 | 21.9 | 19.6 | 20.6 | 18.6 |
-
-At the crossings the drawn core gives 10.39 dBm and a 51.1 ps gate fall at ss, 85 C (schematic 10.54 dBm and 52.0 ps), and a 4.54 V drain peak at ff, -40 C (schematic 5.27 V).
-
-The total DC power at tt misses the dc_power row by 0.78 mW. The driver power rose from 37.8 to 44.1 mW. The schematic core with the nine extracted wiring capacitors added to pa_top gives 43.7 mW, so nearly all of the rise is wiring, mostly GATE's 481 fF charged at 1.95 GHz and the Miller charge of its 75 fF to DRAIN. The specification states total DC power on schematic transistors, but the locked row is judged on whatever netlist the configuration gives, so it now sees the extraction. The network was solved for 604 fF of shunt capacitance and was not retuned. The extra 139 fF lowers the drain peak by about 0.6 V and Pout by about 0.25 dB, and the drain efficiency rose by 5-7 points at every corner, which was not analysed further.
+With the first drawing (1.44 mm switch) the top bench gave 65.78 mW of DC power at tt, over the dc_power row, because GATE's wiring raised the driver power from 37.8 to 44.1 mW, and the drain carried 184 fF more than the network was solved for. The switch is now 1.2 mm and the network is solved for the drawn drain (doc/notes/extracted-core-dc-power.md and doc/notes/drain-at-turn-on.md). The README's results table gives the stage's figures with this core at every corner.
 
 ## RC extraction
 

@@ -6,4 +6,4 @@
 
 **Fix.** The switch's drain straps cover only the upper half of their strips, where the DRAIN strip (m2 and m3, now 2 um instead of 3.1 um high) collects them, and the source straps only the lower half. DRAIN wiring fell to 104 fF to PGND and 75 fF to GATE. The li halves raise the switch's on-resistance in an RC extraction at ss_cold from 4.03 to 4.28 ohm. The same half straps on the final inverter took GATE down by a further 120 fF but made the RC gate fall at ss_cold 1.1 ps slower, so the inverter keeps full-length straps, since its resistance is in the gate-fall path.
 
-The drain is still 184 fF over the shunt budget (743 fF large-signal at tt, printed by the core_cap bench). The devices alone fill the budget, so it cannot be met by routing.
+The drain was then still 184 fF over the shunt budget (743 fF large-signal at tt, printed by the core_cap bench), and the devices alone filled it, so it could not be met by routing. The switch was narrowed to 1.2 mm instead (extracted-core-dc-power.md), which gives 621 fF.
