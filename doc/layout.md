@@ -97,22 +97,22 @@ With the first drawing (1.44 mm switch) the top bench gave 65.78 mW of DC power 
 
 `make rc` runs the top bench at ss_cold on a copy of the configuration (build/rc/pintail_rc.toml) in which pa_core has `parasitics = "rc"`. Magic then extracts the resistance of every wire, via and contact of the core, including the licon contacts (185 ohm each on diffusion and 152 ohm on poly in the kit's tech file). It does not give the poly over each channel a resistance. By hand, a 7.5 um by 0.5 um finger of about 48 ohm/sq poly, contacted at both ends, has about 60 ohm seen from its contacts and about 14 fF of gate, so that part adds about 1 ps to the fall.
 
-| figure at ss_cold | C only | RC | schematic |
-|---|---|---|---|
-| switch gate fall (ps) | 44.5 | 56.9 | 44.6 |
-| Pout (dBm) | 10.40 | **9.36** | 10.66 |
-| drain efficiency (%) | 69.5 | 62.3 | 62.2 |
-| drain peak (V) | 3.58 | 3.25 | 4.13 |
-| total DC power (mW) | 50.8 | 47.3 | |
-| gate fall at ss, 85 C (ps) | 51.1 | **64.7** | 52.0 |
-| Pout at ss, 85 C (dBm) | 10.39 | **9.56** | 10.54 |
+| figure at ss_cold | 1.44 mm, C only | 1.44 mm, RC | 1.2 mm, C only | 1.2 mm, RC |
+|---|---|---|---|---|
+| switch gate fall (ps) | 44.5 | 56.9 | 46.8 | **62.1** |
+| Pout (dBm) | 10.40 | **9.36** | 10.52 | **9.45** |
+| drain efficiency (%) | 69.5 | 62.3 | 58.7 | 51.8 |
+| drain peak (V) | 3.58 | 3.25 | 4.24 | 3.88 |
+| total DC power (mW) | 50.8 | 47.3 | 49.9 | 47.1 |
+| gate fall at ss, 85 C (ps) | 51.1 | **64.7** | 53.9 | **69.6** |
+| Pout at ss, 85 C (dBm) | 10.39 | **9.56** | 10.14 | **9.26** |
 
-With resistance, the gate fall at ss_cold grows by 12.4 ps, to 56.9 ps, still under 60 ps. The resistance is not in the poly fingers, which add about 1 ps, but in the path around the pull-down. The RC netlist has 2.3 ohm between the switch gates and the pull-down drains and 0.84 ohm between the pull-down sources and the switch sources, against about 2 ohm of pull-down channel (its DC resistance at ss_cold in the C-only netlist). By count, the 384 poly contacts of the switch and the licons of the pull-down drains account for about 0.7 ohm of the 2.3 ohm.
+The 1.44 mm columns are the first drawing with the first cut's network, and the 1.2 mm columns the present core and network (C only from `make test`, RC from `make rc`). With resistance the gate fall at ss_cold grows by 12 to 15 ps and passes 60 ps with the present core, and Pout falls by about 1 dB, under the 10 dBm row. The resistance is not in the poly fingers, which add about 1 ps, but in the path around the pull-down and in the switch's contacts. For the 1.44 mm drawing, the RC netlist had 2.3 ohm between the switch gates and the pull-down drains and 0.84 ohm between the pull-down sources and the switch sources, against about 2 ohm of pull-down channel (its DC resistance at ss_cold in the C-only netlist). By count, the 384 poly contacts of the switch and the licons of the pull-down drains account for about 0.7 ohm of the 2.3 ohm. These resistances were not measured again for the 1.2 mm drawing.
 
-The switch's on-resistance at ss_cold (VGS 1.62 V, 20 mA, a DC run on the core alone) is 2.88 ohm in the C-only netlist and 4.28 ohm with resistance. The DRAIN and PGND networks from the ports to the 192 fingers add 0.77 and 0.58 ohm. The fingers' drain terminals lie within 0.11 ohm of each other, so nearly all of it is in the stack of licon, li, mcon and via1 of each strip, not in the m2 and m3 strips or the buses. That costs 1 dB of Pout, which falls to 9.36 dBm, under the 10 dBm row, and 7 points of drain efficiency. At the ss, 85 C crossing the gate fall is 64.7 ps, over the 60 ps row. The half-length straps of the switch add 0.26 ohm of the 1.4 ohm (a full-length variant gave 4.03 ohm, see doc/notes/drain-strap-capacitance.md).
+The 1.44 mm switch's on-resistance at ss_cold (VGS 1.62 V, 20 mA, a DC run on the core alone) was 2.88 ohm in the C-only netlist and 4.28 ohm with resistance. The DRAIN and PGND networks from the ports to the 192 fingers added 0.77 and 0.58 ohm. The fingers' drain terminals lay within 0.11 ohm of each other, so nearly all of it is in the stack of licon, li, mcon and via1 of each strip, not in the m2 and m3 strips or the buses. The half-length straps of the switch add 0.26 ohm of the 1.4 ohm (a full-length variant gave 4.03 ohm, see doc/notes/drain-strap-capacitance.md).
 
-The C-only extraction that the sign-off simulates does not see any of this, so the CI figures for Pout and the gate fall at ss_cold are optimistic by about 1 dB and 12 ps. `make rc` took 9 minutes, nearly all of it in the three runs of the top bench (ss_cold and its two temperature crossings, in parallel) on a netlist of about 10,000 resistors. The extraction itself takes seconds.
+The C-only extraction that the sign-off simulates does not see any of this, so the CI figures for Pout and the gate fall at ss_cold are optimistic by about 1 dB and 15 ps. This is listed in signoff/pending. The remedies are in the layout (more contacts and wider straps on the pull-down's drain and source paths, and on the switch strips) and in the sizes of the final inverter, and they trade against GATE's wiring capacitance, which already sets most of the driver power. `make rc` runs the top bench at ss_cold without mismatch samples (the temperature and VDRAIN-edge rows run there too, in parallel) on a netlist of about 10,000 resistors and took about 15 minutes. The extraction itself takes seconds.
 
 ## What was run and what was not
 
-Run here: `make layout`, `signoff run -v signoff/pa_core.toml`, the top bench at tt, ss_cold and ff_hot with the extracted core (C only), the core_cap bench on the schematic and the extraction at all three corners, and `make rc` once. Not run with the drawn core: the band, driver, idle, bias and supply benches and the whole `signoff run` of signoff/pintail.toml, which CI runs. The RC extraction was run at ss_cold only. The idle bench was run once at tt with the extracted core, from a copy of the configuration that held only that bench, and took 16 minutes, where a run on the schematic takes about 80 s, so the whole CI run will take much longer than before. The extraction has no inductance, so the 30.5 um DRAIN bus and the PGND strips are modelled as capacitance only.
+Run here: `make layout`, `signoff run -v signoff/pa_core.toml`, the whole `make test` (both configurations, every bench at every corner with the merged extraction of the 1.2 mm core), `make crossings` (every bench at six crossings, doc/crossings.md), the core_cap bench on the schematic and the extraction at all three corners, and `make rc` once for each drawing. The RC extraction was run at ss_cold and its crossings only, with the top bench only. The 1.44 mm drawing was run with the top bench at three corners and the idle bench once at tt (16 minutes on Magic's unmerged netlist). The extraction has no inductance, so the 30.5 um DRAIN bus and the PGND strips are modelled as capacitance only.
