@@ -42,6 +42,10 @@ def parse_device(line, where):
     for key in ("w", "l", *SIZE_KEYS):
         if key not in sizes:
             raise MergeError(f"{where}: device has no {key}")
+    # a multiplier or any other size would be lost in the sum, so it stops the merge
+    others = sorted(set(sizes) - {"w", "l", *SIZE_KEYS})
+    if others:
+        raise MergeError(f"{where}: cannot merge a device with {', '.join(others)}")
     return drain, gate, source, body, model, sizes
 
 

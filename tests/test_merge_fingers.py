@@ -42,6 +42,7 @@ def test_other_length_stays_apart_and_capacitors_are_kept():
 
 @pytest.mark.parametrize("bad", ["X0 D G S S nmos w=5 l=0.5 ad=1 pd=2 as=3",
                                  "X0 D G S S nmos w=five l=0.5 ad=1 pd=2 as=3 ps=4",
+                                 "X0 D G S S nmos w=5 l=0.5 ad=1 pd=2 as=3 ps=4 m=2",
                                  "R0 D S 10"])
 def test_garbled_or_unknown_line_fails(bad):
     with pytest.raises(merge_fingers.MergeError):
