@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+"""Write the row tables of doc/datasheet.md from the last sign-off run and the configurations."""
+
+import argparse
+import csv
+import itertools
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+STAGE_CONFIG = Path("signoff/pintail.toml")
+CORE_CONFIG = Path("signoff/pa_core.toml")
+STAGE_VALUES = Path("build/signoff/pintail/spec/values.csv")
+CORE_VALUES = Path("build/signoff/pa_core/spec/values.csv")
+DATASHEET = Path("doc/datasheet.md")
+
+BEGIN = "<!-- row tables: written by `make datasheet` (benches/datasheet.py) from the last sign-off run; do not edit by hand -->"
+END = "<!-- end of the row tables -->"
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# The bias bench opens the loop on its own copy of pa_bias, loaded by pa_input,
+# pa_taper and pa_decap. The core is in the deck (start-up) but not in that loop.
+FIGURE_SOURCES = {"bias.phase_margin_deg": "schematic"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# configurations
+
+def load_config(path):
+    """A configuration with its includes, as corners, specs, benches and cells."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+    includes = data.pop("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    parts = [load_config(include) for include in includes]
+
+    config = {"path": path, "kind": data.get("kind"), "library": data.get("library", {}),
+              "corners": [], "specs": [], "benches": {}, "cells": {}}
+    for part in parts:
+        config["kind"] = config["kind"] or part["kind"]
+        config["library"] = config["library"] or part["library"]
+        config["corners"] += part["corners"]
+        config["specs"] += part["specs"]
+        config["benches"].update(part["benches"])
+        config["cells"].update(part["cells"])
+    config["corners"] += [corner["name"] for corner in data.get("corner", [])]
+    config["specs"] += data.get("spec", [])
+    config["benches"].update({bench["name"]: bench for bench in data.get("bench", [])})
+    config["cells"].update({cell["name"]: cell for cell in data.get("cell", [])})
+    return config
+
+
+def canonical(text):
+    """A setting as text, so that 0.30 and 0.3 or -40 and -40.0 compare equal."""
+    text = str(text)
+    try:
+        return format(float(text), "g")
+    except ValueError:
+        return text
+
+
+def expected_places(spec, corners):
+    """Every (corner, sample, settings) at which the row must have a value."""
+    samples = spec.get("samples", 0)
+    names = spec.get("corners") or (["tt"] if samples else corners)
+    settings = spec.get("at", {})
+    keys = sorted(settings)
+    choices = [settings[key] if isinstance(settings[key], list) else [settings[key]] for key in keys]
+    places = set()
+    for corner in names:
+        for combination in itertools.product(*choices):
+            at = tuple((key, canonical(value)) for key, value in zip(keys, combination))
+            for sample in (range(1, samples + 1) if samples else [None]):
+                places.add((corner, sample, at))
+    return places
+
+
+def parse_where(where):
+    """'tt sample 3 temp=-40' as ('tt', 3, (('temp', '-40'),))."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise DatasheetError(f"no corner in {where!r}")
+    corner, rest, sample = words[0], words[1:], None
+    if rest[:1] == ["sample"]:
+        if len(rest) < 2 or not rest[1].isdigit():
+            raise DatasheetError(f"no sample number in {where!r}")
+        sample, rest = int(rest[1]), rest[2:]
+    settings = []
+    for word in rest:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise DatasheetError(f"cannot read {word!r} in {where!r}")
+        settings.append((key, canonical(value)))
+    return corner, sample, tuple(sorted(settings))
+
+
+# sources
+
+def included_lines(path, seen=None):
+    """Lines of a deck and of every file it .includes, relative to each file."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    lines = []
+    for line in path.read_text().splitlines():
+        lines.append(line)
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc"):
+            lines += included_lines(path.parent / words[1].strip("'\""), seen)
+    return lines
+
+
+def instantiated(lines):
+    """Subcircuit names of every X line."""
+    names = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX":
+            names.add(words[-1].lower())
+    return names
+
+
+def bench_source(config, bench_name):
+    if bench_name == "model":
+        return "model"
+    if config["kind"] == "analog":
+        return "extracted"
+    bench = config["benches"].get(bench_name)
+    if bench is None:
+        raise DatasheetError(f"{config['path']}: no bench {bench_name!r}")
+    if "deck" not in bench:
+        raise DatasheetError(f"{config['path']}: bench {bench_name!r} has no deck, so its source is unknown")
+    if "pa_core" not in instantiated(included_lines(bench["deck"])):
+        return "schematic"
+    core = config["cells"].get("pa_core", {})
+    return "extracted core" if core.get("extracted") or core.get("layout") else "schematic"
+
+
+def row_source(config, spec):
+    figure = spec["figure"]
+    if figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[figure]
+    return bench_source(config, figure.split(".")[0])
+
+
+def is_model_row(spec):
+    return spec["figure"].split(".")[0] == "model"
+
+
+# values
+
+def read_values(path, config):
+    """Values of a values.csv as {row: {place: value}}, checked against the configuration."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    specs = {spec["name"]: spec for spec in config["specs"]}
+    places = {name: expected_places(spec, config["corners"]) for name, spec in specs.items()}
+
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != HEADER:
+        found = ",".join(rows[0]) if rows else "nothing"
+        raise DatasheetError(f"{path}: header must be {','.join(HEADER)}, found {found}")
+
+    values = {name: {} for name in specs}
+    for number, fields in enumerate(rows[1:], start=2):
+        if not fields:
+            continue
+        if len(fields) != len(HEADER):
+            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields, not {len(HEADER)}")
+        name, where, text, unit, netlist = fields
+        if name not in specs:
+            raise DatasheetError(f"{path}: line {number}: unknown row {name!r}")
+        spec = specs[name]
+        place = parse_where(where)
+        if place not in places[name]:
+            raise DatasheetError(f"{path}: line {number}: row {name} does not run at {where!r}")
+        if place in values[name]:
+            raise DatasheetError(f"{path}: line {number}: second value of {name} at {where!r}")
+        if spec.get("unit") and unit != spec["unit"]:
+            raise DatasheetError(f"{path}: line {number}: {name} in {unit!r}, the row says {spec['unit']!r}")
+        if config["kind"] == "analog" and netlist != "layout":
+            raise DatasheetError(f"{path}: line {number}: {name} was not simulated on the layout")
+        if not text.strip() and is_model_row(spec):
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number}: value {text!r} of {name} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: line {number}: value of {name} is {text}")
+        values[name][place] = value
+
+    for name, spec in specs.items():
+        if is_model_row(spec):
+            continue
+        missing = places[name] - set(values[name])
+        if missing:
+            shown = ", ".join(sorted(place_text(place) for place in missing)[:4])
+            raise DatasheetError(f"{path}: row {name} has no value at {shown}")
+    return values
+
+
+# margins and worst cases
+
+def margin(spec, value):
+    """Distance to the limit in the row's unit, positive when met; None with no limit."""
+    distances = []
+    if "min" in spec:
+        distances.append(value - spec["min"])
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    return min(distances) if distances else None
+
+
+def worst(spec, values):
+    """The (place, value) with the least margin."""
+    if not values:
+        raise DatasheetError(f"row {spec['name']}: no values to pick from")
+    if "min" not in spec and "max" not in spec:
+        raise DatasheetError(f"row {spec['name']} has no limit, so it has no worst value")
+    return min(values.items(), key=lambda item: margin(spec, item[1]))
+
+
+# table
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def place_text(place):
+    corner, sample, settings = place
+    words = [corner] + ([f"sample {sample}"] if sample else []) + [f"{key}={value}" for key, value in settings]
+    return " ".join(words)
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        text = f"{number(spec['min'])} to {number(spec['max'])}"
+    elif "min" in spec:
+        text = f"at least {number(spec['min'])}"
+    elif "max" in spec:
+        text = f"at most {number(spec['max'])}"
+    else:
+        text = "none"
+    return f"{text} (stretch)" if spec.get("stretch") else text
+
+
+def figure_text(spec):
+    text = spec.get("about", spec["name"]).split(";")[0]
+    settings = spec.get("at", {})
+    if settings:
+        text += ", at " + ", ".join(f"{key}={value}" for key, value in sorted(settings.items()))
+    return text
+
+
+def cell_text(spec, values):
+    """One corner's cell: the value and its margin, or the worst of several places."""
+    if len(values) == 1:
+        value = next(iter(values.values()))
+        distance = margin(spec, value)
+        return number(value) if distance is None else f"{number(value)} ({distance:+.3g})"
+    if "min" not in spec and "max" not in spec:
+        return f"{number(min(values.values()))} to {number(max(values.values()))}"
+    place, value = worst(spec, values)
+    corner, sample, settings = place
+    which = f"sample {sample}" if sample else " ".join(f"{key}={value}" for key, value in settings)
+    return f"{number(value)} ({margin(spec, value):+.3g}), {which}"
+
+
+def table(config, values):
+    corners = config["corners"]
+    lines = ["| row | figure | unit | limit | " + " | ".join(corners) + " | source |",
+             "|---|---|---|---|" + "---|" * len(corners) + "---|"]
+    for spec in config["specs"]:
+        name = spec["name"]
+        places = expected_places(spec, corners)
+        cells = []
+        for corner in corners:
+            here = {place: value for place, value in values[name].items() if place[0] == corner}
+            if here:
+                cells.append(cell_text(spec, here))
+            elif any(place[0] == corner for place in places):
+                cells.append("not measured")
+            else:
+                cells.append("")
+        lines.append(f"| {name} | {figure_text(spec)} | {spec.get('unit', '')} | {limit_text(spec)} | "
+                     + " | ".join(cells) + f" | {row_source(config, spec)} |")
+    return "\n".join(lines)
+
+
+def summary(config, values):
+    """A sentence on the rows that are missed or not measured."""
+    missed, unmeasured = [], []
+    for spec in config["specs"]:
+        name = spec["name"]
+        if not values[name]:
+            unmeasured.append(name)
+            continue
+        if "min" not in spec and "max" not in spec:
+            continue
+        corners = sorted({place[0] for place, value in values[name].items() if margin(spec, value) < 0},
+                         key=config["corners"].index)
+        if corners:
+            missed.append(f"{name} at {', '.join(corners)}" + (" (stretch)" if spec.get("stretch") else ""))
+    words = []
+    if missed:
+        words.append("Missed: " + "; ".join(missed) + ".")
+    if unmeasured:
+        words.append("Not measured: " + ", ".join(unmeasured) + ".")
+    return " ".join(words) or "Every row with a limit is met."
+
+
+def section(config, values, values_path):
+    folder = Path(values_path).parent.parent
+    return (f"Made by `make signoff`, which runs `signoff run -v {config['path']}`, "
+            f"and read from {values_path} in the run folder {folder}. "
+            f"{summary(config, values)}\n\n{table(config, values)}")
+
+
+def generated(stage, stage_values, core, core_values, stage_path, core_path):
+    return "\n\n".join([
+        BEGIN,
+        "### The whole stage",
+        section(stage, stage_values, stage_path),
+        "### The drawn core alone",
+        section(core, core_values, core_path),
+        END])
+
+
+def replace_section(text, body):
+    """text with everything from BEGIN to END replaced by body, which carries both markers."""
+    lines = text.splitlines()
+    begins = [index for index, line in enumerate(lines) if line.strip() == BEGIN]
+    ends = [index for index, line in enumerate(lines) if line.strip() == END]
+    if len(begins) != 1 or len(ends) != 1 or begins[0] > ends[0]:
+        raise DatasheetError(f"need one begin marker and one end marker after it, "
+                             f"found {len(begins)} and {len(ends)}")
+    return "\n".join(lines[:begins[0]] + body.splitlines() + lines[ends[0] + 1:]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage-values", type=Path, default=STAGE_VALUES)
+    parser.add_argument("--core-values", type=Path, default=CORE_VALUES)
+    parser.add_argument("--datasheet", type=Path, default=DATASHEET)
+    args = parser.parse_args(argv)
+
+    try:
+        stage = load_config(STAGE_CONFIG)
+        core = load_config(CORE_CONFIG)
+        stage_values = read_values(args.stage_values, stage)
+        core_values = read_values(args.core_values, core)
+        if not args.datasheet.is_file():
+            raise DatasheetError(f"{args.datasheet}: file not found")
+        body = generated(stage, stage_values, core, core_values, args.stage_values, args.core_values)
+        text = replace_section(args.datasheet.read_text(), body)
+    except DatasheetError as error:
+        print(f"datasheet.py: error: {error}", file=sys.stderr)
+        return 1
+    args.datasheet.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,227 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import datasheet  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+STAGE_VALUES = CASES / "pintail_values.csv"
+CORE_VALUES = CASES / "pa_core_values.csv"
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+@pytest.fixture
+def stage():
+    return datasheet.load_config(datasheet.STAGE_CONFIG)
+
+
+@pytest.fixture
+def core():
+    return datasheet.load_config(datasheet.CORE_CONFIG)
+
+
+def edited(tmp_path, change, source=STAGE_VALUES):
+    """A copy of the project's values file with change applied to its lines."""
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(change(source.read_text().splitlines())) + "\n")
+    return path
+
+
+def row_cells(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+# the project's own run
+
+def test_project_values_give_both_tables(stage, core):
+    stage_values = datasheet.read_values(STAGE_VALUES, stage)
+    core_values = datasheet.read_values(CORE_VALUES, core)
+    text = datasheet.generated(stage, stage_values, core, core_values, STAGE_VALUES, CORE_VALUES)
+
+    # row, figure, unit, limit, tt, ss_cold, ff_hot, ss_cold_rc_low, source
+    pout = row_cells(text, "pout")
+    assert pout[2:8] == ["dBm", "at least 10", "11.64 (+1.64)", "10.52 (+0.516)", "12.25 (+2.25)", "10.3 (+0.299)"]
+    assert pout[8] == "extracted core"
+    assert row_cells(text, "vds_peak")[4:8] == ["4.778 (+0.722)", "4.236 (+1.26)", "5.125 (+0.375)", "4.207 (+1.29)"]
+    assert row_cells(text, "bias_offset")[4:8] == [
+        "22.66 (+7.66), sample 5", "25.44 (+10.4), sample 5", "25.86 (+10.9), sample 5", ""]
+    assert row_cells(text, "pae")[3] == "at least 30 (stretch)"
+    assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.589", "", ""]
+    assert row_cells(text, "core_gate_fall")[4:] == ["39.63 (+20.4)", "38.69 (+21.3)", "44.99 (+15)", "extracted"]
+    assert "Missed: pae at tt, ss_cold, ff_hot, ss_cold_rc_low (stretch)." in text
+
+
+def test_model_row_without_values_is_not_measured(stage):
+    values = datasheet.read_values(STAGE_VALUES, stage)
+    cells = row_cells(datasheet.table(stage, values), "model_agreement")
+    assert cells[4:] == ["not measured"] * 4 + ["model"]
+
+
+def test_model_row_with_values_is_printed(stage, tmp_path):
+    extra = ["model_agreement,tt,0.42,dB,schematic", "model_agreement,ss_cold,1.3,dB,schematic"]
+    path = edited(tmp_path, lambda lines: lines + extra)
+    cells = row_cells(datasheet.table(stage, datasheet.read_values(path, stage)), "model_agreement")
+    assert cells[4:] == ["0.42 (+0.58)", "1.3 (-0.3)", "not measured", "not measured", "model"]
+
+
+# sources
+
+def test_every_stage_bench_simulates_the_extracted_core(stage):
+    for bench in ("top", "band", "driver", "idle", "supply", "offset", "bias"):
+        assert datasheet.bench_source(stage, bench) == "extracted core"
+
+
+def test_bias_loop_copy_holds_no_core(stage):
+    loop = [line for line in (ROOT / "benches" / "bias.sp").read_text().splitlines()
+            if line.lower().startswith("xloop_")]
+    assert loop
+    assert not datasheet.instantiated(loop) & {"pa_core", "pa_top"}
+    spec = {"figure": "bias.phase_margin_deg"}
+    assert datasheet.row_source(stage, spec) == "schematic"
+    assert datasheet.row_source(stage, {"figure": "bias.startup_ns"}) == "extracted core"
+
+
+def test_core_without_layout_is_schematic(stage):
+    stage["cells"] = {}
+    assert datasheet.bench_source(stage, "top") == "schematic"
+
+
+def test_deck_without_core_is_schematic(stage, tmp_path):
+    deck = tmp_path / "alone.sp"
+    deck.write_text("* alone\nxbias bias vdda agnd pa_bias\n.end\n")
+    stage["benches"]["alone"] = {"name": "alone", "deck": str(deck)}
+    assert datasheet.bench_source(stage, "alone") == "schematic"
+
+
+# margins and worst picks
+
+def test_margin_of_a_min_and_a_max_limit():
+    assert datasheet.margin({"min": 10}, 11.645) == pytest.approx(1.645)
+    assert datasheet.margin({"min": 10}, 9.5) == pytest.approx(-0.5)
+    assert datasheet.margin({"max": 60}, 47.0) == pytest.approx(13.0)
+    assert datasheet.margin({"max": 5.5}, 5.61) == pytest.approx(-0.11)
+    assert datasheet.margin({"min": 40, "max": 60}, 52.2) == pytest.approx(7.8)
+    assert datasheet.margin({"min": 40, "max": 60}, 44.0) == pytest.approx(4.0)
+    assert datasheet.margin({}, 3.0) is None
+
+
+@pytest.mark.parametrize("spec, low, high, expected", [
+    ({"name": "a", "min": 10}, 10.39, 10.68, 10.39),
+    ({"name": "b", "max": 1}, 1.65e-5, 1.70e-5, 1.70e-5),
+    ({"name": "c", "min": 40, "max": 60}, 49.1, 52.2, 52.2),
+    ({"name": "d", "min": 40, "max": 60}, 47.9, 51.0, 47.9),
+])
+def test_worst_pick_in_both_orders(spec, low, high, expected):
+    first = {("tt", 1, ()): low, ("tt", 2, ()): high}
+    second = {("tt", 1, ()): high, ("tt", 2, ()): low}
+    assert datasheet.worst(spec, first)[1] == expected
+    assert datasheet.worst(spec, second)[1] == expected
+
+
+def test_cell_names_the_worst_sample():
+    spec = {"name": "duty", "min": 40, "max": 60}
+    values = {("ss_cold", 1, ()): 50.8, ("ss_cold", 5, ()): 52.2, ("ss_cold", 9, ()): 49.7}
+    assert datasheet.cell_text(spec, values) == "52.2 (+7.8), sample 5"
+
+
+# places
+
+def test_places_of_a_crossing_and_of_samples():
+    crossing = {"corners": ["ff_hot"], "at": {"temp": -40, "vdrain_rise": "7.1n"}}
+    assert datasheet.expected_places(crossing, ["tt", "ff_hot"]) == {
+        ("ff_hot", None, (("temp", "-40"), ("vdrain_rise", "7.1n")))}
+    mismatch = {"samples": 2}
+    assert datasheet.expected_places(mismatch, ["tt", "ff_hot"]) == {("tt", 1, ()), ("tt", 2, ())}
+    assert datasheet.parse_where("ff_hot temp=-40 vdrain_rise=7.1n") == (
+        "ff_hot", None, (("temp", "-40"), ("vdrain_rise", "7.1n")))
+    assert datasheet.parse_where("tt sample 3 vdrain=0.30") == ("tt", 3, (("vdrain", "0.3"),))
+
+
+# inputs that must fail
+
+def test_missing_values_file_fails(stage, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not found"):
+        datasheet.read_values(tmp_path / "values.csv", stage)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: ["row;where;value;unit;netlist"] + lines[1:], "header"),
+    (lambda lines: [], "header"),
+    (lambda lines: [line.replace("pout,tt,11.645", "pout,tt,eleven") for line in lines], "not a number"),
+    (lambda lines: lines + ["pout,tt,11.6,dBm"], "fields"),
+    (lambda lines: [line.replace("pout,ss_cold,10.5164", "pout,ss_cold,nan") for line in lines], "nan"),
+    (lambda lines: [line.replace("pout,ss_cold,10.5164", "pout,ss_cold,") for line in lines], "not a number"),
+])
+def test_garbled_values_file_fails(stage, tmp_path, change, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(edited(tmp_path, change), stage)
+
+
+def test_unknown_row_fails(stage, tmp_path):
+    path = edited(tmp_path, lambda lines: lines + ["pout_extra,tt,11.6,dBm,schematic"])
+    with pytest.raises(datasheet.DatasheetError, match="unknown row 'pout_extra'"):
+        datasheet.read_values(path, stage)
+
+
+def test_row_without_its_value_fails(stage, tmp_path):
+    path = edited(tmp_path, lambda lines: [line for line in lines if not line.startswith("gate_fall,ss_cold,")])
+    with pytest.raises(datasheet.DatasheetError, match="gate_fall has no value at ss_cold"):
+        datasheet.read_values(path, stage)
+
+
+def test_missing_sample_fails(stage, tmp_path):
+    path = edited(tmp_path, lambda lines: [line for line in lines
+                                           if not line.startswith("bias_offset,ff_hot sample 7,")])
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot sample 7"):
+        datasheet.read_values(path, stage)
+
+
+def test_value_at_a_corner_the_row_skips_fails(stage, tmp_path):
+    path = edited(tmp_path, lambda lines: lines + ["dc_power,ff_hot,70,mW,schematic"])
+    with pytest.raises(datasheet.DatasheetError, match="does not run"):
+        datasheet.read_values(path, stage)
+
+
+def test_core_row_off_the_layout_fails(core, tmp_path):
+    path = edited(tmp_path, lambda lines: [line.replace(",layout", ",schematic") for line in lines], CORE_VALUES)
+    with pytest.raises(datasheet.DatasheetError, match="layout"):
+        datasheet.read_values(path, core)
+
+
+# the datasheet file
+
+def test_only_the_marked_section_is_replaced():
+    text = f"# sheet\n\nhand text\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n\nplots\n"
+    body = f"{datasheet.BEGIN}\nnew table\n{datasheet.END}"
+    assert datasheet.replace_section(text, body) == (
+        f"# sheet\n\nhand text\n\n{datasheet.BEGIN}\nnew table\n{datasheet.END}\n\nplots\n")
+
+
+@pytest.mark.parametrize("text", [
+    "no markers\n",
+    f"{datasheet.END}\n{datasheet.BEGIN}\n",
+    f"{datasheet.BEGIN}\n{datasheet.BEGIN}\n{datasheet.END}\n",
+])
+def test_missing_or_misplaced_markers_fail(text):
+    with pytest.raises(datasheet.DatasheetError, match="marker"):
+        datasheet.replace_section(text, "")
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(f"{datasheet.BEGIN}\n{datasheet.END}\n")
+    code = datasheet.main(["--stage-values", str(tmp_path / "none.csv"), "--core-values", str(CORE_VALUES),
+                           "--datasheet", str(sheet)])
+    assert code == 1
+    assert "not found" in capsys.readouterr().err
+    assert sheet.read_text() == f"{datasheet.BEGIN}\n{datasheet.END}\n"
