@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
 CORE_CONFIG := signoff/pa_core.toml
 
-.PHONY: all setup netlists layout extracted top rc unit signoff test crossings clean
+.PHONY: all setup netlists layout extracted top rc unit signoff test crossings plots plot-model datasheet clean
 
 all: netlists
 
@@ -48,6 +48,19 @@ rc: netlists layout
 	sed 's/^parasitics = "c"$$/parasitics = "rc"/; /^extracted = /d' $(CONFIG) > build/rc/pintail_rc.toml
 	grep -q '^parasitics = "rc"$$' build/rc/pintail_rc.toml
 	signoff sim build/rc/pintail_rc.toml top --corner ss_cold --samples 0 | tee build/rc/top_ss_cold.log
+
+# Datasheet plots, outside CI. The top bench runs once at tt and at seven
+# carriers at three corners, one signoff sim at a time.
+plots: extracted
+	python3 benches/plots.py waveforms band layout
+
+# Pout and efficiency against VDRAIN; fails until the model's files are in build/model
+plot-model:
+	python3 benches/plots.py model
+
+# the datasheet's row tables, from the last make signoff
+datasheet:
+	python3 benches/datasheet.py
 
 unit:
 	python3 -m pytest -q tests

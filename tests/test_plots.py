@@ -1,0 +1,151 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import plots  # noqa: E402
+
+MODEL_CASE = ROOT / "tests" / "cases" / "model"
+
+PRINTED = """top tt f0=1.92g: pout_dbm=11.472, drain_eff_pct=57.233, gate_fall_ps=40.3
+top tt f0=1.92g temp=-40: pout_dbm=11.762, drain_eff_pct=59.214
+row pout, met on the schematic: 11.4723 dBm (at least 10) at tt f0=1.92g
+"""
+
+
+def write_top(path, freq, power_dbm, cycles=40, step=1e-12):
+    """A top.dat whose out column is a sine of known power into 50 ohm."""
+    time = np.arange(round(cycles / freq / step) + 1) * step
+    volts = math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+    out = volts * np.sin(2 * np.pi * freq * time + 0.3)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, np.column_stack([time, out]), fmt="% .10e", header=" time out", comments="")
+    return path
+
+
+# band
+
+@pytest.mark.parametrize("carrier", ["1.92g", "1.98g"])
+def test_pout_is_taken_at_the_carrier(tmp_path, carrier):
+    f0 = plots.carrier_hz(carrier)
+    write_top(tmp_path / "top.dat", f0, 11.0)
+    assert plots.pout_at_carrier_dbm(tmp_path, f0) == pytest.approx(11.0, abs=0.01)
+    # the 1.95 GHz measure of the same record is what the bench's post step prints
+    assert abs(plots.pout_at_carrier_dbm(tmp_path, 1.95e9) - 11.0) > 0.1
+
+
+def test_pout_of_half_the_power_is_3_db_lower(tmp_path):
+    write_top(tmp_path / "a" / "top.dat", 1.95e9, 12.0)
+    write_top(tmp_path / "b" / "top.dat", 1.95e9, 12.0 - 10 * math.log10(2))
+    difference = plots.pout_at_carrier_dbm(tmp_path / "a", 1.95e9) - plots.pout_at_carrier_dbm(tmp_path / "b", 1.95e9)
+    assert difference == pytest.approx(3.0103, abs=0.01)
+
+
+def test_carrier_text():
+    assert plots.carrier_hz("1.92g") == 1.92e9
+    with pytest.raises(plots.PlotError):
+        plots.carrier_hz("1920m")
+
+
+def test_printed_line_of_the_plain_run_is_read():
+    figures = plots.printed_figures(PRINTED, "tt", "1.92g")
+    assert figures == {"pout_dbm": 11.472, "drain_eff_pct": 57.233, "gate_fall_ps": 40.3}
+
+
+def test_missing_or_garbled_printed_line_fails():
+    with pytest.raises(plots.PlotError, match="no figures"):
+        plots.printed_figures(PRINTED, "ss_cold", "1.92g")
+    with pytest.raises(plots.PlotError, match="no figures"):
+        plots.printed_figures(PRINTED, "tt")
+    with pytest.raises(ValueError):
+        plots.printed_figures("top tt: pout_dbm=eleven\n", "tt")
+    with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.printed_figures("top tt: pout_dbm 11.6\n", "tt")
+
+
+def test_run_folder_needs_its_waveforms(tmp_path):
+    write_top(tmp_path / "spec" / "top" / "tt_f0_1.93g" / "top.dat", 1.93e9, 11.0, cycles=2)
+    assert plots.run_folder(tmp_path, "tt", "1.93g") == tmp_path / "spec" / "top" / "tt_f0_1.93g"
+    with pytest.raises(plots.PlotError, match="not found"):
+        plots.run_folder(tmp_path, "tt")
+
+
+def test_sim_command_runs_one_simulation_at_a_time():
+    command = plots.sim_command("ss_cold", "build/x", "1.95g")
+    assert command[:4] == ["signoff", "sim", "-j", "1"]
+    assert command[-2:] == ["--at", "f0=1.95g"]
+    assert plots.command_text("tt") == "signoff sim signoff/pintail.toml top --corner tt --samples 0"
+
+
+# model
+
+def model_copy(tmp_path):
+    folder = tmp_path / "model"
+    shutil.copytree(MODEL_CASE, folder)
+    return folder
+
+
+def test_model_plot_from_the_case_files(tmp_path):
+    png = tmp_path / "model.png"
+    plots.plot_model(MODEL_CASE, png, "case")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 10_000 < png.stat().st_size < 200_000
+
+
+def test_model_is_read_by_corner():
+    model = plots.read_model(MODEL_CASE)
+    assert list(model) == ["tt", "ss_cold"]
+    assert model["tt"]["fit"]["pout_mw"] == (0.2, 0.5, 7.6)
+    assert [row["vdrain"] for row in model["ss_cold"]["stage"]] == [0.3, 0.8, 1.35]
+    assert plots.parabola(model["tt"]["fit"]["pout_mw"], 1.0) == pytest.approx(8.3)
+    assert plots.milliwatts(10.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("name", ["fit.csv", "compare.csv", "sweep_ss_cold.csv"])
+def test_model_file_missing_fails(tmp_path, name):
+    folder = model_copy(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(plots.PlotError, match="not found"):
+        plots.read_model(folder)
+
+
+@pytest.mark.parametrize("name, column", [
+    ("fit.csv", "a2"), ("compare.csv", "eff_stage_pct"), ("sweep_tt.csv", "pout_dbm")])
+def test_model_column_missing_fails(tmp_path, name, column):
+    folder = model_copy(tmp_path)
+    path = folder / name
+    lines = path.read_text().splitlines()
+    index = lines[0].split(",").index(column)
+    path.write_text("\n".join(",".join(field for position, field in enumerate(line.split(","))
+                                       if position != index) for line in lines) + "\n")
+    with pytest.raises(plots.PlotError, match=f"missing column.*{column}"):
+        plots.read_model(folder)
+
+
+def test_model_garbled_value_fails(tmp_path):
+    folder = model_copy(tmp_path)
+    path = folder / "sweep_tt.csv"
+    path.write_text(path.read_text().replace("0.30,0.350", "0.30,low"))
+    with pytest.raises(plots.PlotError, match="not a number"):
+        plots.read_model(folder)
+
+
+def test_model_fit_of_one_quantity_missing_fails(tmp_path):
+    folder = model_copy(tmp_path)
+    path = folder / "fit.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("ss_cold,eff_pct")))
+    with pytest.raises(plots.PlotError, match="no eff_pct fit at ss_cold"):
+        plots.read_model(folder)
+
+
+def test_model_target_says_what_is_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "MODEL", tmp_path / "model")
+    with pytest.raises(plots.PlotError, match="build the model first"):
+        plots.make_model()
