@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
 CORE_CONFIG := signoff/pa_core.toml
 
-.PHONY: all setup netlists layout extracted top rc unit signoff test crossings plots plot-model datasheet clean
+.PHONY: all setup netlists layout extracted top rc unit signoff test crossings model plots plot-model datasheet clean
 
 all: netlists
 
@@ -40,6 +40,12 @@ top: extracted
 # every bench once at the crossings of the corner ranges, outside CI
 crossings: extracted
 	python3 benches/crossings.py > doc/crossings.md
+
+# the model against the transistors at VDRAIN 0.3, 0.8 and 1.35 V, outside CI
+model: extracted
+	@mkdir -p build/model
+	python3 model/compare.py > build/model/check.md
+	cp build/model/check.md doc/model-check.md
 
 # One RC extraction of the core, outside CI: the top bench at ss_cold on a copy
 # of the configuration that asks for wire resistance in pa_core.

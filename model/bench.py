@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+"""Command bench `model`: the switch of pa_core in block runs, the whole stage once, and the model."""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model.classe import (F0, VDRAIN_RANGE, Decoupling, Gate, ModelError, Network,  # noqa: E402
+                          Stage, Switch, parabola, sweep)
+import measure  # noqa: E402
+
+CHANNEL_VDS = 0.05
+SATURATION_VDS = 2.0
+CDS_RANGE = (0.0, 5.5)
+CDS_STEP = 0.1
+SWEEP_POINTS = 7
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+BLOCKS_DECK = """* model blocks: pa_core for the switch tables, pa_decap for the VDRAIN decoupling
+.include {header}
+.include {netlist}
+
+* channel against gate voltage: DRV low, so GATE follows the swept VDRV pin
+vgate vg 0 {{vdd}}
+vchan dchan 0 {channel_vds}
+xchan 0 gchan dchan vg 0 pa_core
+
+* switch held off: DRV and VDRV at the rail
+voff off 0 {{vdd}}
+
+* drain capacitance: drain ramped from 0 to 5.5 V in 20 ns
+vcap dcap 0 pwl(0 0 1n 0 21n {cds_top})
+xcap off gcap dcap off 0 pa_core
+
+* body diode: drain swept below 0 V
+vdiode ddio 0 0
+xdiode off gdio ddio off 0 pa_core
+
+* gate edges with the drain held at 0 V, DRV edges as the taper gives them at ss_cold
+vedge esrc 0 pulse({{vdd}} 0 2n 115p 55p 2n 40n)
+redge esrc edrv 10
+vedgedrain dedge 0 0
+xedge edrv gedge dedge off 0 pa_core
+
+* VDRAIN decoupling at the corner's drain supply
+vdec vdec 0 dc {{vdrain}} ac 1
+xdec off off vdec 0 0 pa_decap
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vgate 0 {gate_top} 0.02
+let ichan = -i(vchan)
+wrdata channel.dat ichan
+alter vchan dc={saturation_vds}
+dc vgate 0 {gate_top} 0.02
+let isat = -i(vchan)
+wrdata saturation.dat isat
+dc vdiode -0.8 0 0.02
+let idiode = i(vdiode)
+wrdata diode.dat idiode
+tran 2p 22n
+let vcap = v(dcap)
+let icap = -i(vcap)
+let iedge = i(vedgedrain)
+let vedge = v(gedge)
+wrdata transient.dat vcap icap iedge vedge
+ac dec 20 1meg 10g
+let yreal = real(-i(vdec))
+let yimag = imag(-i(vdec))
+wrdata decap.dat yreal yimag
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+# measurements on the block runs
+
+def channel_table(gate_v, current_a, vdd, vds=CHANNEL_VDS):
+    """On-resistance at the driver rail, and the channel's conductance against it below and above."""
+    if not gate_v[0] <= vdd <= gate_v[-1]:
+        raise BenchError(f"gate sweep {gate_v[0]:g}-{gate_v[-1]:g} V does not reach the rail {vdd:g} V")
+    on_a = float(np.interp(vdd, gate_v, current_a))
+    if not on_a > 0:
+        raise BenchError(f"channel current at the rail is {on_a:g} A")
+    return vds / on_a, np.clip(current_a / on_a, 0, None)
+
+
+def capacitance_table(time, volts, current, low=CDS_RANGE[0], high=CDS_RANGE[1], step=CDS_STEP):
+    """Drain capacitance from a slow ramp: the charge taken between each pair of levels over their step."""
+    levels = np.arange(low, high + step / 2, step)
+    if volts.max() < high - 1e-6 or volts.min() > low + 1e-6:
+        raise BenchError(f"ramp covers {volts.min():g}-{volts.max():g} V, not {low:g}-{high:g} V")
+    rising = np.maximum.accumulate(volts)
+    charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) * np.diff(time) / 2)))
+    first = np.searchsorted(rising, levels - 1e-12)
+    first = np.minimum(first, len(volts) - 1)
+    charge_at = np.interp(levels, rising[first[0]:], charge[first[0]:])
+    capacitance = np.diff(charge_at) / step
+    if np.any(capacitance <= 0):
+        raise BenchError("drain capacitance is at or below zero somewhere on the ramp")
+    centres = (levels[1:] + levels[:-1]) / 2
+    return centres, capacitance
+
+
+def edge_charge(time, current, vgate):
+    """Charge that the gate's rising and falling edges push through the drain, and the gate swing."""
+    low, high = float(vgate.min()), float(vgate.max())
+    swing = high - low
+    if swing <= 0:
+        raise BenchError("gate does not move in the edge run")
+    middle = low + swing / 2
+    rising, falling = measure.crossings(time, vgate, middle)
+    if len(rising) != 1 or len(falling) != 1:
+        raise BenchError(f"edge run has {len(rising)} rising and {len(falling)} falling gate edges, want one each")
+    half = (falling[0] - rising[0]) / 2
+    if half <= 0:
+        raise BenchError("edge run falls before it rises")
+    charges = []
+    for centre in (rising[0], falling[0]):
+        t, i = measure.window(time, current, centre - half, centre + half)
+        charges.append(measure.integral(t, i))
+    return charges[0], charges[1], swing
+
+
+def decoupling_fit(freq, admittance):
+    """Local C, bulk C and its series R of the VDRAIN node from its admittance."""
+    omega = 2 * np.pi * freq
+    total = float(np.median(admittance.imag[:3] / omega[:3]))
+    if not total > 0:
+        raise BenchError("VDRAIN decoupling shows no capacitance at low frequency")
+
+    def model(params):
+        local, bulk, ohm = params
+        return 1j * omega * local + 1 / (ohm + 1 / (1j * omega * bulk))
+
+    def residual(params):
+        error = (model(params) - admittance) / np.abs(admittance)
+        return np.concatenate((error.real, error.imag))
+
+    fit = least_squares(residual, [total / 3, 2 * total / 3, 3.0],
+                        bounds=([total * 1e-3, total * 1e-3, 0.01], [total, total, 1e3]), x_scale=[total, total, 1.0])
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.05:
+        raise BenchError(f"VDRAIN decoupling does not fit one local and one damped bulk capacitor "
+                         f"(worst error {np.max(np.abs(fit.fun)):.3f})")
+    return Decoupling(*fit.x)
+
+
+def gate_period(time, vgate, f0=F0, samples=1024):
+    """The last whole carrier period of the gate waveform, on an even grid."""
+    period = 1 / f0
+    if time[-1] - time[0] < period:
+        raise BenchError("gate record is shorter than one period")
+    grid = np.linspace(time[-1] - period, time[-1], samples)
+    return Gate(grid, np.interp(grid, time, vgate), period)
+
+
+# the runs
+
+def ngspice(folder, deck_name, text):
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / deck_name).write_text(text)
+    log = folder / (Path(deck_name).stem + ".log")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    words = log.read_text()
+    if status != 0 or re.search(r"^\s*error", words, re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck_name} (exit {status}), see {log}")
+
+
+def stage_deck(header, netlist):
+    """The top bench, with the corner's header and cells in place of its own parameters."""
+    text = (ROOT / "benches" / "top.sp").read_text()
+    include = "\n".join([f".include {header}", f".include {netlist}",
+                         f".include {ROOT / 'benches' / 'stage.spice'}"])
+    text, found = re.subn(r"(?m)^\.include stage\.spice$", include, text)
+    if found != 1:
+        raise BenchError("benches/top.sp has no single '.include stage.spice' line")
+    text, found = re.subn(r"(?m)^\.param vdd=\S+ vdrain=\S+\n", "", text)
+    if found != 1:
+        raise BenchError("benches/top.sp has no single '.param vdd=... vdrain=...' line")
+    return text
+
+
+def block_tables(folder, vdd):
+    gate = measure.load(folder / "channel.dat", ["ichan"], scale="v-sweep")
+    ron, share = channel_table(gate["v-sweep"], gate["ichan"], vdd)
+    saturation = measure.load(folder / "saturation.dat", ["isat"], scale="v-sweep")
+    if not np.allclose(saturation["v-sweep"], gate["v-sweep"]):
+        raise BenchError("saturation and channel sweeps are on different gate voltages")
+    diode = measure.load(folder / "diode.dat", ["idiode"], scale="v-sweep")
+    ramp = measure.load(folder / "transient.dat", ["vcap", "icap", "iedge", "vedge"])
+    in_ramp = (ramp["time"] >= 1e-9) & (ramp["time"] <= 21.001e-9)
+    cds_v, cds_f = capacitance_table(ramp["time"][in_ramp], ramp["vcap"][in_ramp], ramp["icap"][in_ramp])
+    rise_c, fall_c, swing = edge_charge(ramp["time"], ramp["iedge"], ramp["vedge"])
+    switch = Switch(ron, gate["v-sweep"], share, np.clip(saturation["isat"], 0, None), cds_v, cds_f,
+                    diode["v-sweep"], diode["idiode"], (abs(rise_c) + abs(fall_c)) / 2 / swing)
+    decap = measure.load(folder / "decap.dat", ["yreal", "yimag"], scale="frequency")
+    decoupling = decoupling_fit(decap["frequency"], decap["yreal"] + 1j * decap["yimag"])
+    return switch, decoupling
+
+
+def save_tables(folder, switch, decoupling, gate):
+    np.savez(folder / "model_tables.npz", ron_ohm=switch.ron_ohm, gate_v=switch.gate_v,
+             conductance_share=switch.conductance_share, saturation_a=switch.saturation_a, cds_v=switch.cds_v, cds_f=switch.cds_f,
+             diode_v=switch.diode_v, diode_a=switch.diode_a, cgd_f=switch.cgd_f,
+             decoupling=[decoupling.local_f, decoupling.bulk_f, decoupling.bulk_ohm],
+             gate_time=gate.time_s, gate_volts=gate.volts, period=gate.period_s)
+
+
+def load_stage(folder):
+    """The model as a run of this bench left it."""
+    path = Path(folder) / "model_tables.npz"
+    if not path.is_file():
+        raise BenchError(f"{path}: not found")
+    tables = np.load(path)
+    switch = Switch(float(tables["ron_ohm"]), tables["gate_v"], tables["conductance_share"],
+                    tables["saturation_a"], tables["cds_v"], tables["cds_f"], tables["diode_v"], tables["diode_a"],
+                    float(tables["cgd_f"]))
+    gate = Gate(tables["gate_time"], tables["gate_volts"], float(tables["period"]))
+    return Stage(switch, gate, Network.from_spice(), Decoupling(*tables["decoupling"]))
+
+
+def run(folder, header, netlist, vdd, vdrain):
+    ngspice(folder, "blocks.sp", BLOCKS_DECK.format(header=header, netlist=netlist,
+                                                   channel_vds=CHANNEL_VDS, saturation_vds=SATURATION_VDS,
+                                                   cds_top=CDS_RANGE[1],
+                                                   gate_top=round(vdd + 0.2, 2)))
+    switch, decoupling = block_tables(folder, vdd)
+
+    ngspice(folder, "stage.sp", stage_deck(header, netlist))
+    transistors = measure.measure_top(folder)
+    record = measure.load(folder / "top.dat", ["vgate"])
+    gate = gate_period(record["time"], record["vgate"])
+    save_tables(folder, switch, decoupling, gate)
+
+    stage = Stage(switch, gate, Network.from_spice(), decoupling)
+    point = stage.run(vdrain)
+    if point.settle_db() > 0.05:
+        raise BenchError(f"model not settled at VDRAIN {vdrain} V ({point.settle_db():.3f} dB)")
+
+    vdrains = np.linspace(*VDRAIN_RANGE, SWEEP_POINTS)
+    table = sweep(stage, vdrains)
+    with open(folder / "model_sweep.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["vdrain", "pout_dbm", "eff_pct"])
+        writer.writerows(table.round(5).tolist())
+    pout_fit = parabola(vdrains, 10 ** (table[:, 1] / 10))
+    eff_fit = parabola(vdrains, table[:, 2])
+
+    difference = point.pout_dbm() - transistors["pout_dbm"]
+    figures = {
+        "pout_error_db": abs(difference),
+        "pout_model_less_stage_db": difference,
+        "model_pout_dbm": point.pout_dbm(),
+        "stage_pout_dbm": transistors["pout_dbm"],
+        "model_eff_pct": point.drain_eff_pct(),
+        "stage_eff_pct": transistors["drain_eff_pct"],
+        "model_vds_peak_v": point.vds_peak_v(),
+        "stage_vds_peak_v": transistors["vds_peak_settled_v"],
+        "ron_ohm": switch.ron_ohm,
+        "isat_ma": 1e3 * float(np.interp(vdd, switch.gate_v, switch.saturation_a)),
+        "cds_0v_ff": 1e15 * switch.capacitance_f(0.0),
+        "cds_5v_ff": 1e15 * switch.capacitance_f(5.0),
+        "cgd_edge_ff": 1e15 * switch.cgd_f,
+        "vdrain_local_pf": 1e12 * decoupling.local_f,
+        "vdrain_bulk_pf": 1e12 * decoupling.bulk_f,
+        "vdrain_bulk_ohm": decoupling.bulk_ohm,
+    }
+    for name, fit in (("pout_mw", pout_fit), ("eff_pct", eff_fit)):
+        for order, value in enumerate(fit):
+            figures[f"{name}_a{order}"] = value
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Switch tables, the whole stage and the model at one corner.")
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdrain = float(os.environ["SIGNOFF_VDRAIN"])
+    except KeyError as missing:
+        print(f"model/bench.py: error: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = run(folder, header, netlist, vdd, vdrain)
+    except (BenchError, ModelError, measure.MeasureError) as error:
+        print(f"model/bench.py: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
