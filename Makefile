@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
 CORE_CONFIG := signoff/pa_core.toml
 
-.PHONY: all setup netlists layout extracted top rc unit signoff test crossings clean
+.PHONY: all setup netlists layout extracted top rc power unit signoff test crossings clean
 
 all: netlists
 
@@ -40,6 +40,14 @@ top: extracted
 # every bench once at the crossings of the corner ranges, outside CI
 crossings: extracted
 	python3 benches/crossings.py > doc/crossings.md
+
+# Driver power by stage at tt, ss_cold and ff_hot, outside CI: the power bench
+# simulates copies of the taper and the merged core with ammeters in them.
+power: extracted
+	@mkdir -p build/power
+	python3 benches/probe.py build/cells/pa_taper.spice build/extracted/pa_core.merged.spice > build/power/probe.spice
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "power"\ndeck = "benches/power.sp"\n' > build/power/power.toml
+	signoff sim build/power/power.toml power --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/power/runs
 
 # One RC extraction of the core, outside CI: the top bench at ss_cold on a copy
 # of the configuration that asks for wire resistance in pa_core.

@@ -81,7 +81,9 @@ set drv_bus {0 1.5}
 set vdrv_bus {1.9 3.4}
 set ntap_x 2.65
 set pull_up_x [expr {3.4 + ($pull_up_fingers - 1) * $thin_pitch / 2 + 0.385}]
+set pull_up_half [expr {$pull_up_fingers * $thin_pitch / 2}]
 set pull_down_x [expr {21.5 + ($pull_down_fingers - 1) * $thin_pitch / 2 + 0.385}]
+set pull_down_half [expr {$pull_down_fingers * $thin_pitch / 2}]
 set ptap_x 32.1
 set pgnd_bus {32.8 35.3}
 set row_half [expr {$switch_fingers * $switch_pitch / 2 + 0.145}]  ;# centre to diffusion edge
@@ -193,19 +195,19 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 
     # GATE, from both drains to the switch spine
-    rect m2 [expr {$pull_up_x - 8.6}] [expr {$y + 0.35}] [lindex $spine 1] [expr {$y + 2.35}]
+    rect m2 [expr {$pull_up_x - $pull_up_half - 0.2}] [expr {$y + 0.35}] [lindex $spine 1] [expr {$y + 2.35}]
     via via1 [expr {[lindex $spine 0] + 0.1}] [expr {$y + 0.5}] [expr {[lindex $spine 1] - 0.1}] [expr {$y + 2.2}]
 
     # VDRV and PGND
-    rect m2 [lindex $vdrv_bus 0] [expr {$y - 2.35}] [expr {$pull_up_x + 8.6}] [expr {$y - 0.35}]
+    rect m2 [lindex $vdrv_bus 0] [expr {$y - 2.35}] [expr {$pull_up_x + $pull_up_half + 0.2}] [expr {$y - 0.35}]
     via via2 [expr {[lindex $vdrv_bus 0] + 0.1}] [expr {$y - 2.2}] [expr {[lindex $vdrv_bus 1] - 0.1}] [expr {$y - 0.5}]
-    rect m2 [expr {$pull_down_x - 5.0}] [expr {$y - 2.35}] [lindex $pgnd_bus 1] [expr {$y - 0.35}]
+    rect m2 [expr {$pull_down_x - $pull_down_half - 0.2}] [expr {$y - 2.35}] [lindex $pgnd_bus 1] [expr {$y - 0.35}]
     via via2 [expr {[lindex $pgnd_bus 0] + 0.1}] [expr {$y - 2.2}] [expr {[lindex $pgnd_bus 1] - 0.1}] [expr {$y - 0.5}]
 }
 
 # DRV: m1 strips over the alternating poly contacts, out to the DRV bus. Each
 # strip stays under 3 um wide, since wide m1 needs 0.28 um to the S/D straps.
-set drv_right [expr {$pull_down_x + 5.0}]
+set drv_right [expr {$pull_down_x + $pull_down_half + 0.2}]
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {-$row * $pitch}]
     foreach {low high} {2.66 3.6 -3.6 -2.66} {
@@ -217,11 +219,11 @@ rect m2 [lindex $drv_bus 0] [expr {$bottom_y - 3.6}] [lindex $drv_bus 1] [expr {
 
 # n-well for the pull-up, with a tap column under the VDRV bus and a tap row
 # above and below every slice, so that no p-diffusion is 15 um from a tap
-rect nwell [expr {[lindex $vdrv_bus 0] + 0.1}] [expr {$bottom_y - 5.3}] [expr {$pull_up_x + 8.8}] [expr {$top_y + 5.3}]
+rect nwell [expr {[lindex $vdrv_bus 0] + 0.1}] [expr {$bottom_y - 5.3}] [expr {$pull_up_x + $pull_up_half + 0.4}] [expr {$top_y + 5.3}]
 tap nsc nsd [expr {$ntap_x - 0.085}] [expr {$bottom_y - 4.75}] [expr {$ntap_x + 0.085}] [expr {$top_y + 4.75}]
 for {set row 0} {$row <= $rows} {incr row} {
     set y [expr {$top_y + $pitch / 2 - $row * $pitch}]
-    tap nsc nsd $ntap_x [expr {$y - 0.085}] [expr {$pull_up_x + 8.5}] [expr {$y + 0.085}]
+    tap nsc nsd $ntap_x [expr {$y - 0.085}] [expr {$pull_up_x + $pull_up_half + 0.1}] [expr {$y + 0.085}]
 }
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {-$row * $pitch}]

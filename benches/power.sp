@@ -1,0 +1,83 @@
+* power: where the driver supply goes, from ammeters in the taper, the final inverter and the switch gate
+
+.include ../netlist/pa_top.spice
+.include ../netlist/package.spice
+.include ../netlist/network.spice
+.include ../build/power/probe.spice
+
+* pa_top with the probed copies of the taper and the core (make power writes them)
+.subckt pa_top_probe IN DRAIN VDRAIN VDRV VDDA PGND AGND
+xinput IN bias inv VDDA AGND pa_input
+xbias bias VDDA AGND pa_bias
+xtaper inv drv VDRV PGND pa_taper_probe
+xcore drv gate DRAIN VDRV PGND pa_core_probe
+xdecap VDRV VDDA VDRAIN PGND AGND pa_decap
+cw_inv inv PGND 10f
+cw_bias bias AGND 5f
+cw_drv drv PGND 120f
+.ends pa_top_probe
+
+xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
+xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top_probe
+xnet vdrain_c drain out_c pgnd_c network
+rload out_b 0 50
+
+.param vdd=1.8 vdrain=1.35
+.param f0=1.95g pin_avail=1m twopi=6.283185307
+.param amp={2*sqrt(2*50*pin_avail)}
+
+* carrier from 1 ns, VDRAIN up from 2 ns over 10 ns, as in the top bench
+bsrc src 0 v = {amp}*sin(twopi*f0*(time-1n))*min(max((time-1n)/20p,0),1)
+rsrc src in_b 50
+vvdrain vdrain_b 0 pwl(0 0 2n 0 12n {vdrain})
+vvdrv vdrv_b 0 {vdd}
+vvdda vdda_b 0 {vdd}
+
+.save v(vdrv_b) v(vdrv_c) v(pgnd_c) v(xdut.gate) i(vvdrv)
++ i(v.xdut.xtaper.vxmp1) i(v.xdut.xtaper.vxmp2) i(v.xdut.xtaper.vxmp3) i(v.xdut.xtaper.vxmp4) i(v.xdut.xtaper.vxmp5)
++ i(v.xdut.xcore.vpu) i(v.xdut.xcore.vpd) i(v.xdut.xcore.vgate)
+
+.control
+tran 1p 24n 0 2p
+linearize
+
+* last ten cycles
+let from = 24n - 10/1.95g
+let vrail = v(vdrv_c) - v(pgnd_c)
+meas tran vrail_v avg vrail from=from to=24n
+let pdrv = -1000*v(vdrv_b)*i(vvdrv)
+meas tran pdrv_mw avg pdrv from=from to=24n
+
+* taper stages: each pull-up carries all that its stage draws from VDRV
+let pstage1 = 1000*vrail*i(v.xdut.xtaper.vxmp1)
+let pstage2 = 1000*vrail*i(v.xdut.xtaper.vxmp2)
+let pstage3 = 1000*vrail*i(v.xdut.xtaper.vxmp3)
+let pstage4 = 1000*vrail*i(v.xdut.xtaper.vxmp4)
+let pstage5 = 1000*vrail*i(v.xdut.xtaper.vxmp5)
+meas tran stage1_mw avg pstage1 from=from to=24n
+meas tran stage2_mw avg pstage2 from=from to=24n
+meas tran stage3_mw avg pstage3 from=from to=24n
+meas tran stage4_mw avg pstage4 from=from to=24n
+meas tran stage5_mw avg pstage5 from=from to=24n
+
+* final inverter, and the current that flows through both of its halves at once
+let ipu = i(v.xdut.xcore.vpu)
+let ipd = -i(v.xdut.xcore.vpd)
+let pfinal = 1000*vrail*ipu
+meas tran final_mw avg pfinal from=from to=24n
+let ipu_on = ipu*(ipu gt 0)
+let ipd_on = ipd*(ipd gt 0)
+let pboth = 1000*vrail*(ipu_on*(ipu_on lt ipd_on) + ipd_on*(ipu_on ge ipd_on))
+meas tran crowbar_mw avg pboth from=from to=24n
+
+* charge into the switch gate while GATE rises, per cycle, and its share of the final inverter
+let vgate = v(xdut.gate) - v(pgnd_c)
+let rising = deriv(vgate) gt 0
+let igate_rise = i(v.xdut.xcore.vgate)*rising
+meas tran igate_rise_a avg igate_rise from=from to=24n
+let switch_gate_pc = 1e12*igate_rise_a/1.95e9
+let switch_gate_mw = 1000*igate_rise_a*vrail_v
+let gate_other_mw = final_mw - switch_gate_mw
+print switch_gate_pc switch_gate_mw gate_other_mw
+.endc
+.end

@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import probe  # noqa: E402
+
+TAPER = """** sch_path: pa_taper.sch
+**.subckt pa_taper IN OUT VDRV PGND
+XMP1 OUT IN VDRV VDRV sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
++ mult=1 m=1
+XMN1 OUT IN PGND PGND sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
+**.ends
+"""
+
+CORE = """.subckt pa_core DRV GATE DRAIN VDRV PGND
+X0 GATE DRV PGND PGND sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
+X1 GATE DRV VDRV VDRV sky130_fd_pr__pfet_01v8 w=700 l=0.15 nf=140
+X2 DRAIN GATE PGND PGND sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=0.5 nf=160
+Cw6 GATE PGND 2.1e-13
+.ends pa_core
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_taper_meters_every_source_by_name(tmp_path):
+    lines = probe.probed("pa_taper", write(tmp_path, "t.spice", TAPER), by_model=False)
+    assert lines[0] == ".subckt pa_taper_probe IN OUT VDRV PGND"
+    assert "vxmp1 VDRV VDRV_xmp1 0" in lines
+    assert "vxmn1 PGND PGND_xmn1 0" in lines
+    assert any(line.startswith("XMP1 OUT IN VDRV_xmp1 VDRV ") and "mult=1" in line for line in lines)
+
+
+def test_core_meters_by_model_in_any_order(tmp_path):
+    lines = probe.probed("pa_core", write(tmp_path, "c.spice", CORE), by_model=True)
+    assert "vpu VDRV VDRV_pu 0" in lines
+    assert "vpd PGND PGND_pd 0" in lines
+    assert "vgate GATE GATE_sw 0" in lines
+    assert any(line.startswith("X2 DRAIN GATE_sw PGND_sw PGND ") for line in lines)
+    assert "Cw6 GATE PGND 2.1e-13" in lines
+
+
+def test_unmerged_core_fails(tmp_path):
+    text = CORE.replace("Cw6", "X3 GATE DRV PGND PGND sky130_fd_pr__nfet_01v8 w=5 l=0.15\nCw6")
+    with pytest.raises(ValueError, match="merge"):
+        probe.probed("pa_core", write(tmp_path, "c.spice", text), by_model=True)
+
+
+def test_netlist_without_transistors_fails(tmp_path):
+    with pytest.raises(ValueError):
+        probe.probed("pa_taper", write(tmp_path, "e.spice", "* empty\n"), by_model=False)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        probe.probed("pa_taper", str(tmp_path / "none.spice"), by_model=False)
