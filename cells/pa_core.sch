@@ -6,7 +6,7 @@ S {}
 E {}
 T {final inverter, skewed to its pull-down} -120 -160 0 0 0.3 0.3 {}
 T {class-E switch} 260 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPF W=360 L=0.15 nf=72 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPF W=700 L=0.15 nf=140 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -82,7 +82,7 @@ C {lab_pin.sym} 620 -40 0 1 {name=f4 lab=VDRV}
 C {lab_pin.sym} 620 40 0 1 {name=g4 lab=PGND}
 C {lab_pin.sym} 620 70 0 1 {name=h4 lab=PGND}
 T {fan-out 2.5} 580 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=MP5 W=150 L=0.15 nf=30 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=MP5 W=300 L=0.15 nf=60 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

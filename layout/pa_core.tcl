@@ -61,7 +61,7 @@ set pitch 9.5                   ;# leaves a 1.7 um gate strip between switch row
 set switch_fingers 40           ;# 4 x 40 x 7.5 um = 1200 um
 set switch_pitch 0.79
 set pull_down_fingers 20        ;# 4 x 20 x 5 um = 400 um
-set pull_up_fingers 18          ;# 4 x 18 x 5 um = 360 um
+set pull_up_fingers 35          ;# 4 x 35 x 5 um = 700 um
 set thin_pitch 0.48
 
 # devices, with li only on their S/D strips (strap draws the m1)
