@@ -25,6 +25,25 @@ C {lab_pin.sym} 20 -40 0 1 {name=f1 lab=VDRV}
 C {lab_pin.sym} 20 40 0 1 {name=g1 lab=PGND}
 C {lab_pin.sym} 20 70 0 1 {name=h1 lab=PGND}
 T {light load on the input inverter} -20 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 0 {name=MP2 W=16 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MN2 W=8 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 -40 0 0 {name=a2 lab=N1}
+C {lab_pin.sym} 180 40 0 0 {name=b2 lab=N1}
+C {lab_pin.sym} 220 -10 0 1 {name=c2 lab=N2}
+C {lab_pin.sym} 220 10 0 1 {name=d2 lab=N2}
+C {lab_pin.sym} 220 -70 0 1 {name=e2 lab=VDRV}
+C {lab_pin.sym} 220 -40 0 1 {name=f2 lab=VDRV}
+C {lab_pin.sym} 220 40 0 1 {name=g2 lab=PGND}
+C {lab_pin.sym} 220 70 0 1 {name=h2 lab=PGND}
+T {fan-out 2.7} 180 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -40 0 0 {name=MP3 W=44 L=0.15 nf=11 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -35,8 +54,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -40 0 0 {name=a3 lab=N1}
-C {lab_pin.sym} 380 40 0 0 {name=b3 lab=N1}
+C {lab_pin.sym} 380 -40 0 0 {name=a3 lab=N2}
+C {lab_pin.sym} 380 40 0 0 {name=b3 lab=N2}
 C {lab_pin.sym} 420 -10 0 1 {name=c3 lab=N3}
 C {lab_pin.sym} 420 10 0 1 {name=d3 lab=N3}
 C {lab_pin.sym} 420 -70 0 1 {name=e3 lab=VDRV}
@@ -44,6 +63,25 @@ C {lab_pin.sym} 420 -40 0 1 {name=f3 lab=VDRV}
 C {lab_pin.sym} 420 40 0 1 {name=g3 lab=PGND}
 C {lab_pin.sym} 420 70 0 1 {name=h3 lab=PGND}
 T {fan-out 2.7} 380 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -40 0 0 {name=MP4 W=120 L=0.15 nf=24 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 40 0 0 {name=MN4 W=60 L=0.15 nf=12 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -40 0 0 {name=a4 lab=N3}
+C {lab_pin.sym} 580 40 0 0 {name=b4 lab=N3}
+C {lab_pin.sym} 620 -10 0 1 {name=c4 lab=N4}
+C {lab_pin.sym} 620 10 0 1 {name=d4 lab=N4}
+C {lab_pin.sym} 620 -70 0 1 {name=e4 lab=VDRV}
+C {lab_pin.sym} 620 -40 0 1 {name=f4 lab=VDRV}
+C {lab_pin.sym} 620 40 0 1 {name=g4 lab=PGND}
+C {lab_pin.sym} 620 70 0 1 {name=h4 lab=PGND}
+T {fan-out 2.5} 580 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=MP5 W=300 L=0.15 nf=60 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,8 +92,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -40 0 0 {name=a5 lab=N3}
-C {lab_pin.sym} 780 40 0 0 {name=b5 lab=N3}
+C {lab_pin.sym} 780 -40 0 0 {name=a5 lab=N4}
+C {lab_pin.sym} 780 40 0 0 {name=b5 lab=N4}
 C {lab_pin.sym} 820 -10 0 1 {name=c5 lab=OUT}
 C {lab_pin.sym} 820 10 0 1 {name=d5 lab=OUT}
 C {lab_pin.sym} 820 -70 0 1 {name=e5 lab=VDRV}
