@@ -51,7 +51,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - medium
      - A C-only extraction leaves gate-poly RC out, and a long finger contacted at one end adds 15-25 ps of fall time.
      - Fingers at most 8 um (7.5 um), poly contacted at both ends in the layout.
-     - One RC extraction of the drawn core (``make rc``, doc/layout.md). The poly fingers add about 1 ps, but contact and wiring resistance take the gate fall at ss_cold from 45.6 ps to 62.9 ps with the 1.2 mm core and its low-Vt pull-down, past the 60 ps row, and Pout to 9.47 dBm. This is open in signoff/pending (doc/notes/rc-contact-resistance.md).
+     - One RC extraction of the drawn core (``make rc``, doc/layout.md). The poly fingers add about 1 ps, but contact and wiring resistance take the gate fall at ss_cold from 46.8 ps to 62.1 ps with the 1.2 mm core, past the 60 ps row, and Pout to 9.45 dBm. This is open in signoff/pending (doc/notes/rc-contact-resistance.md).
    * - DR9
      - medium
      - At VDRAIN 0.3 V, the gate-drain charge injected at each edge is comparable with the load current, so a model of Ron and C(V) alone departs by 1.4-4 dB.
@@ -130,5 +130,5 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - FC5
      - low
      - With the drawn core, PAE was 19.2% at ff_hot against the 30% stretch row. DR10 named non-overlapping drive of the final inverter as the lever, but the current through both of its halves at once is under 0.03 mW at every corner. Of 38.4 mW of driver power at tt, the switch gate takes 12.2 mW and the final inverter's input 12.5 mW.
-     - Final pull-down of 320 um of low-Vt nfet in place of 400 um of the standard device (19.7% at ff_hot). A weaker final pull-up and a three-stage taper were tried and not kept, because Pout at ss fell below 10 dBm. A driver that charged the switch gate alone would give 32.0% at ff_hot, so 30% is out of reach with this switch (design note "Power-added efficiency: three attempts").
+     - None kept. A weaker final pull-up and a three-stage taper took Pout at ss below 10 dBm. A final pull-down of 320 um of low-Vt nfet gave 19.7% at ff_hot but cost margin on the gate fall and Pout at ss, 85 C, and on the RC gate fall. A driver that charged the switch gate alone would give 32.0% at ff_hot, so 30% is out of reach with this switch (design note "Power-added efficiency: three attempts").
      - Row pae (stretch) at every corner (top bench). ``make power`` splits the driver power by stage at tt, ss_cold and ff_hot, outside CI.

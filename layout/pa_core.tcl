@@ -60,7 +60,7 @@ set rows 4                      ;# one switch row and one inverter slice each
 set pitch 9.5                   ;# leaves a 1.7 um gate strip between switch rows
 set switch_fingers 40           ;# 4 x 40 x 7.5 um = 1200 um
 set switch_pitch 0.79
-set pull_down_fingers 16        ;# 4 x 16 x 5 um = 320 um, low Vt
+set pull_down_fingers 20        ;# 4 x 20 x 5 um = 400 um
 set pull_up_fingers 35          ;# 4 x 35 x 5 um = 700 um
 set thin_pitch 0.48
 
@@ -70,7 +70,7 @@ cellname create pa_core_placed
 load pa_core_placed
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
     w 7.5 l 0.5 nf $switch_fingers guard 0 viasrc 0 viadrn 0]
-set pull_down [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+set pull_down [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 5 l 0.15 nf $pull_down_fingers guard 0 viasrc 0 viadrn 0]
 set pull_up [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 5 l 0.15 nf $pull_up_fingers guard 0 viasrc 0 viadrn 0]

@@ -8,7 +8,7 @@ pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at
  [pad+wire]                                        Lfeed 6.24 nH
    |                                                 |
  pa_input --> pa_taper --> pa_core: final inverter -GATE-> switch -DRAIN-+- L0 C0 -+- match -[pad+wire]- 50 ohm port
- (2 inverters, (5 stages,  Wn/Wp 320/700 um         1.2 mm, nf 160   |  series   |  Cm, Lm
+ (2 inverters, (5 stages,  Wn/Wp 400/700 um         1.2 mm, nf 160   |  series   |  Cm, Lm
   AGND)         PGND)                                                |  resonator
    ^                                                               PGND -[8 coupled bond wires]- board
  pa_bias (replica, AGND)                                           AGND -[own wire]- board
@@ -19,36 +19,36 @@ pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at
 
 | figure | limit | tt | ss_cold | ff_hot | ss_cold_rc_low |
 |---|---|---|---|---|---|
-| Pout at 1.95 GHz into 50 ohm (dBm) | at least 10 | 11.64 | 10.51 | 12.28 | 10.28 |
-| Pout, 10 mismatch samples (dBm) | at least 10 | 11.62 to 11.68 | 10.38 to 10.68 | 12.26 to 12.30 | |
-| drain efficiency (%) | at least 35 | 61.6 | 58.6 | 62.2 | 57.1 |
-| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.218 | 0.126 | 0.237 | 0.073 |
-| switch gate fall, 10-90% (ps) | at most 60 | 40.8 | 45.6 | 38.1 | 45.8 |
-| peak switch drain voltage, whole run (V) | at most 5.5 | 4.77 | 4.24 | 5.15 | 4.21 |
-| total DC power (mW) | at most 65 | 62.2 | | | |
-| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 49.1 to 50.2 | 49.2 to 51.6 | 48.1 to 49.1 | |
+| Pout at 1.95 GHz into 50 ohm (dBm) | at least 10 | 11.65 | 10.52 | 12.25 | 10.30 |
+| Pout, 10 mismatch samples (dBm) | at least 10 | 11.61 to 11.69 | 10.39 to 10.68 | 12.22 to 12.27 | |
+| drain efficiency (%) | at least 35 | 61.8 | 58.7 | 61.9 | 57.2 |
+| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.220 | 0.142 | 0.233 | 0.095 |
+| switch gate fall, 10-90% (ps) | at most 60 | 40.0 | 46.8 | 40.9 | 47.0 |
+| peak switch drain voltage, whole run (V) | at most 5.5 | 4.78 | 4.24 | 5.12 | 4.21 |
+| total DC power (mW) | at most 65 | 63.6 | | | |
+| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 49.1 to 50.3 | 49.7 to 52.2 | 47.9 to 49.0 | |
 | bias loop phase margin (deg) | at least 60 | 95.6 | 113.0 | 97.8 | 118.9 |
 | bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.2 | 117.7 | 98.0 | 110.1 |
 | BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 22.7 to 30.6 | 25.4 to 33.4 | 25.9 to 33.1 | |
 | model against transistors (dB) | at most 1 | not built | not built | not built | not built |
-| PAE (%), stretch | at least 30 | 21.8 | 21.2 | 19.7 | 20.4 |
-| idle VDRAIN current, worst supply order (mA) | at most 1 | 1.7e-5 | 1.2e-5 | 5.6e-5 | 1.2e-5 |
+| PAE (%), stretch | at least 30 | 21.4 | 20.6 | 19.2 | 19.9 |
+| idle VDRAIN current, worst supply order (mA) | at most 1 | 1.6e-5 | 1.2e-5 | 6.0e-5 | 1.2e-5 |
 | idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 1.7e-5 at most | | | |
-| idle peak drain voltage, every supply order (V) | at most 5.5 | 1.39 | 1.38 | 1.43 | 1.38 |
+| idle peak drain voltage, every supply order (V) | at most 5.5 | 1.38 | 1.37 | 1.42 | 1.37 |
 | VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.54 | 4.37 | 4.85 | 4.69 |
 | VDRAIN node impedance peak below f0, VDRAIN 0.3 V (ohm at MHz) | printed | 22.4 at 851 | 18.7 at 813 | 27.0 at 891 | 29.5 at 881 |
 | PGND bounce at f0 (V peak) | at most 0.12 | 0.038 | 0.032 | 0.037 | 0.028 |
 | PGND bounce at 2f0 (V peak) | printed | 0.023 | 0.019 | 0.027 | 0.019 |
 | VDDA ripple at f0 (V peak) | printed | 0.011 | 0.011 | 0.012 | 0.011 |
 | least on-chip VDRV over the last ten cycles (V) | printed | | 1.589 | | |
-| switch gate duty cycle, whole stage (%) | printed | 49.6 | 50.4 | 48.6 | 48.5 |
-| drain voltage at the gate's 50% rise (V) | printed | 0.80 | 0.75 | 0.81 | 0.80 |
-| drawn core alone: switch gate fall (ps) | at most 60 | 42.9 | 40.7 | 44.4 | |
+| switch gate duty cycle, whole stage (%) | printed | 49.7 | 50.9 | 48.4 | 49.0 |
+| drain voltage at the gate's 50% rise (V) | printed | 0.78 | 0.75 | 0.81 | 0.78 |
+| drawn core alone: switch gate fall (ps) | at most 60 | 39.6 | 38.7 | 45.0 | |
 | drawn core alone: large-signal drain capacitance (fF) | printed | 621 | 625 | 617 | |
 
-Five more rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.37 V, at 5.35 V for a VDRAIN rise from 0 V in 7.1 ns, and at 5.37 V for a step from a settled 0.3 V in 5.6 ns (all at most 5.5). At ss, 85 C Pout is 10.11 dBm (at least 10) and the gate fall 56.0 ps (at most 60). Every bench was also run once at six crossings, passives against transistors included, with the earlier 400 um pull-down, and every row held there (doc/crossings.md). With the present pull-down the top bench was run again at the six crossings (doc/notes/pae-attempts.md).
+Five more rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.38 V, at 5.36 V for a VDRAIN rise from 0 V in 7.1 ns, and at 5.38 V for a step from a settled 0.3 V in 5.6 ns (all at most 5.5). At ss, 85 C Pout is 10.14 dBm (at least 10) and the gate fall 53.9 ps (at most 60). Every bench was also run once at six crossings, passives against transistors included, and every row held there (doc/crossings.md).
 
-The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). The figures were last taken from `make test`, which is what CI runs (4.6 minutes on 8 cores), before the final pull-down became a low-Vt device. Every bench of the table was then run again at its corners with `signoff sim`, and the table shows those runs. The core pa_core is simulated from its C-only extraction with its parallel fingers merged (`make extracted`), and the other cells from their schematics with estimated wire loads. The last two rows are from the drawn core's own configuration, signoff/pa_core.toml. Wire and contact resistance in the core are not in these figures: one RC extraction (`make rc`, outside CI) takes Pout at ss_cold below 10 dBm (doc/layout.md), which is listed in `signoff/pending` with the other open items: the model and its row, the circuit fault that moves a figure of the model, the datasheet and a hold that would lift the VDDA fall-rate rule.
+The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make test` on this revision, which is what CI runs: it took 4.6 minutes on 8 cores. The core pa_core is simulated from its C-only extraction with its parallel fingers merged (`make extracted`), and the other cells from their schematics with estimated wire loads. The last two rows are from the drawn core's own configuration, signoff/pa_core.toml. Wire and contact resistance in the core are not in these figures: one RC extraction (`make rc`, outside CI) takes Pout at ss_cold below 10 dBm (doc/layout.md), which is listed in `signoff/pending` with the other open items: the model and its row, the circuit fault that moves a figure of the model, the datasheet and a hold that would lift the VDDA fall-rate rule.
 
 ## Running it
 
@@ -67,7 +67,7 @@ The tests (the unit tests of the measurements, the layout of the core, the `sign
 make test
 ```
 
-which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (build/layout/pa_core.gds), and `make extracted` its C-only extraction with the fingers merged, which the stage's benches simulate. Three targets are not run in CI: `make rc` simulates the stage at ss_cold with the core's wire and contact resistance, `make crossings` runs every bench once at the crossings of the corner ranges and writes doc/crossings.md, and `make power` splits the driver supply by stage at tt, ss_cold and ff_hot (benches/power.sp).
+which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (build/layout/pa_core.gds), and `make extracted` its C-only extraction with the fingers merged, which the stage's benches simulate. Several targets are not run in CI: `make rc` simulates the stage at ss_cold with the core's wire and contact resistance, `make crossings` runs every bench once at the crossings of the corner ranges and writes doc/crossings.md, `make power` splits the driver supply by stage at tt, ss_cold and ff_hot (benches/power.sp), `make model` compares the model with the transistors at VDRAIN 0.3, 0.8 and 1.35 V and writes doc/model-check.md, and `make plots` and `make plot-model` draw the datasheet's plots. `make datasheet` writes the datasheet's row tables from the last `make signoff`.
 
 ## Ports
 
@@ -89,7 +89,7 @@ VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes do
 
 The lumped network around the core is solved with the package and the extracted core inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. The switch is 1.2 mm wide in 160 fingers of 7.5 um. Drawn, its drain carries 621 fF at tt, large-signal over the drain swing, of which 470 fF are the devices and 151 fF the wiring (doc/layout.md). The network is solved for that drain: Lfeed 6.24 nH, L0 18.77 nH with C0 0.408 pF, and an L match of Cm 0.746 pF to PGND and Lm 2.976 nH to the pad, so that the series branch shows 105 + j30 ohm at f0. The excess reactance brings the drain down before the switch turns on, as far as the drain peak at ff, -40 C allows (doc/notes/drain-at-turn-on.md). Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
 
-The input stage works as a linear amplifier on the 0.28-0.33 V peak carrier, whose level follows the poly termination's spread. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The first inverter has enough gain at f0 that the gate timing moves little when the termination sits at its low end (doc/notes/termination-spread.md). The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7. The final inverter is skewed to its pull-down, which sets the switch gate fall time. The pull-down is 320 um of low-Vt nfet, which falls about as fast as 400 um of the standard device and loads DRV less. The stretch row for PAE is not met (21.8% at tt, 19.7% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only 32% at ff_hot, so 30% is out of reach with this switch (doc/notes/pae-attempts.md).
+The input stage works as a linear amplifier on the 0.28-0.33 V peak carrier, whose level follows the poly termination's spread. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The first inverter has enough gain at f0 that the gate timing moves little when the termination sits at its low end (doc/notes/termination-spread.md). The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7. The final inverter is skewed to its 400 um pull-down, which sets the switch gate fall time. The stretch row for PAE is not met (19.2% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only 32% at ff_hot, so 30% is out of reach with this switch. Three attempts are recorded in doc/notes/pae-attempts.md.
 
 Every supply has an undamped local decoupling and a larger bulk behind a damping resistor, which keeps its resonance with the 1 nH wire below 1.1 GHz. VDRV has 33 pF local and 79 pF behind 3 ohm, and VDDA 4 pF local and 35 pF behind 3 ohm, all of them MOS. The local parts are drawn in 1 um fingers, because the channel under a long finger is a distributed resistance that the kit's quasi-static model leaves out: 1000 by 4 um would put about 1.2 ohm in series with its 33 pF at ss_cold, a time constant as long as the gate edges it supplies. The bulks keep 4 um fingers, whose channel adds 0.5 to 1 ohm to the damping in silicon. VDRAIN is decoupled with MIM capacitors (9 pF local and 20 pF behind 4 ohm), which hold their value at a 0.3 V envelope. The VDRAIN node resonates with its wire at 0.81 to 0.89 GHz with a Q of 4 to 5. We keep it that way, because RC damping that lowers the peak also changes the node's impedance at f0 and its harmonics, which is part of the class-E feed, and the slew limit above bounds how hard an edge can ring it (design note "Drain overshoot on a fast VDRAIN edge").
 
@@ -98,9 +98,10 @@ Every supply has an undamped local decoupling and a larger bulk behind a damping
 | cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap |
 | layout/ | Magic script of the drawn core, pa_core, and the finger merge of its extraction |
 | netlist/ | SPICE above the leaves: pa_top, package, network |
-| benches/ | ngspice benches (top, band, driver, idle, bias, supply, offset, and core and core_cap on the drawn core alone), the driver power bench, the waveform measurements and the crossings runner |
+| benches/ | ngspice benches (top, band, driver, idle, bias, supply, offset, and core and core_cap on the drawn core alone), the driver power bench, the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
+| model/ | the Python model of the stage, its command bench and the comparison with the transistors |
 | signoff/ | sign-off configurations of the stage and of the drawn core, the locked limits and the open items |
 | tests/ | unit tests of the measurements, and the planted faults |
-| doc/ | design review, the drawn core, the crossings table and notes on the design failures met |
+| doc/ | datasheet, design review, the drawn core, the model, the crossings table and notes on the design failures met |
 
 Figures are measured by `benches/measure.py` from the waveforms that each bench writes: Pout is the 1.95 GHz Fourier component in the 50 ohm load over the last 10 cycles, drain efficiency divides it by the mean VDRAIN power, and PAE subtracts the 1 mW available input and divides by the power of all three supplies. The least VDRV is the lowest on-chip VDRV against PGND in the same 10 cycles, which falls at the gate edges. The VDRAIN impedance peak is the largest value of the supply bench's sweep from 1 MHz up to f0, with its frequency.

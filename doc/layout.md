@@ -1,11 +1,11 @@
 # The drawn core (pa_core)
 
-pa_core holds the final inverter and the class-E switch, the two parts that set the stage's speed and efficiency. It is drawn by `layout/pa_core.tcl`, a Magic script that places the kit's device generators (sky130::nfet_g5v0d10v5, nfet_01v8_lvt and pfet_01v8 through `magic::gencell_makecell`) and paints the wiring between them. `make layout` runs it through the kit's magicrc and writes `build/layout/pa_core.gds` in under a second. The device sizes are those of `cells/pa_core.sch`, and each device is drawn as four parallel pieces, one for each slice of the floorplan.
+pa_core holds the final inverter and the class-E switch, the two parts that set the stage's speed and efficiency. It is drawn by `layout/pa_core.tcl`, a Magic script that places the kit's device generators (sky130::nfet_g5v0d10v5, nfet_01v8 and pfet_01v8 through `magic::gencell_makecell`) and paints the wiring between them. `make layout` runs it through the kit's magicrc and writes `build/layout/pa_core.gds` in under a second. The device sizes are those of `cells/pa_core.sch`, and each device is drawn as four parallel pieces, one for each slice of the floorplan.
 
 | device | schematic | drawn |
 |---|---|---|
-| MSW, nfet_g5v0d10v5, switch | W 1200, L 0.5, nf 160 | 4 rows of 40 fingers of 7.5 um |
-| MNF, nfet_01v8_lvt, pull-down | W 320, L 0.15, nf 64 | 4 pieces of 16 fingers of 5 um |
+| MSW, nfet_g5v0d10v5, switch | W 1440, L 0.5, nf 192 | 4 rows of 48 fingers of 7.5 um |
+| MNF, nfet_01v8, pull-down | W 400, L 0.15, nf 80 | 4 pieces of 20 fingers of 5 um |
 | MPF, pfet_01v8, pull-up | W 700, L 0.15, nf 140 | 4 pieces of 35 fingers of 5 um |
 
 ## Floorplan
@@ -13,9 +13,9 @@ pa_core holds the final inverter and the class-E switch, the two parts that set 
 The cell is 73.3 um wide and 41.3 um tall (3,023 um2). It is built from four slices at a 9.5 um pitch. Each slice holds one switch row and, beside it on the same centre line, one pull-up piece and one pull-down piece, so that each inverter piece drives the row next to it over about 10 um of m2. Seen from left to right:
 
 ```
- x (um)  0   1.9   3.4          20.5 21.5       29.5 32.1 32.8   35.3 35.4 37.9           69.8 70.7 71.3   73.3
+ x (um)  0   1.9   3.4          20.5 21.5       31.4 32.1 32.8   35.3 35.4 37.9           69.8 70.7 71.3   73.3
          |DRV|VDRV |  pull-up     |   | pull-down |ptap|  PGND  |ring|   switch row,    |ring|  | DRAIN |
-         |m2 |m3   |  35 fingers  |   | 16 fingers|    | m3+m4  |    |   40 fingers     |    |  | m3+m4 |
+         |m2 |m3   |  35 fingers  |   | 20 fingers|    | m3+m4  |    |   40 fingers     |    |  | m3+m4 |
          |   |ntap |  (n-well)    |   |           |    |        |    |   31.9 x 7.5 um  |    |  |       |
 ```
 
@@ -31,7 +31,7 @@ The plan sizes the drain path for about 60 mA peak. Each row's strips carry a qu
 
 ## Final inverter
 
-The pull-up and pull-down pieces are strapped in m1 over their whole finger length, since their resistance is in the gate-fall path. Drains rise by via1 to the slice's GATE strip (m2, 2 um high, upper half), and sources fall to a VDRV strip or a PGND strip (m2, lower half). DRV reaches the alternating poly contacts through two m1 strips per slice, 0.94 um wide, and the DRV bus (m2) on the far left. The n-well holds the pull-up pieces with an n-tap column under the VDRV bus and an n-tap row above and below every piece. A p-tap column stands between the pull-down and the PGND bus. The pull-down is the kit's low-Vt nfet, whose generator draws the LVT implant over each piece. It ends about 2 um short of the p-tap column, where the earlier 400 um device of standard Vt reached, because the columns to its right stay where they were (doc/notes/pae-attempts.md).
+The pull-up and pull-down pieces are strapped in m1 over their whole finger length, since their resistance is in the gate-fall path. Drains rise by via1 to the slice's GATE strip (m2, 2 um high, upper half), and sources fall to a VDRV strip or a PGND strip (m2, lower half). DRV reaches the alternating poly contacts through two m1 strips per slice, 0.94 um wide, and the DRV bus (m2) on the far left. The n-well holds the pull-up pieces with an n-tap column under the VDRV bus and an n-tap row above and below every piece. A p-tap column stands between the pull-down and the PGND bus.
 
 ## Guard ring and taps
 
@@ -51,13 +51,13 @@ GATE is labelled so that the switch gate can be probed (`v(xdut.gate)` in the be
 
 ## Sign-off
 
-`signoff run -v signoff/pa_core.toml` (configuration of kind analog, the three corners of the locked pintail configuration) ends in SIGNOFF PASS in about 15 s. The layout has no violation in the kit's KLayout deck or in Magic's full rules, matches the schematic (3 device classes, 5 ports), and gives 672 fF of wiring capacitance in all. The lock check wants no locked limits file for this configuration: it notes that the configuration's limits are its own.
+`signoff run -v signoff/pa_core.toml` (configuration of kind analog, the three corners of the locked pintail configuration) ends in SIGNOFF PASS in about 15 s. The layout has no violation in the kit's KLayout deck or in Magic's full rules, matches the schematic (3 device classes, 5 ports), and gives 693 fF of wiring capacitance in all. The lock check wants no locked limits file for this configuration: it notes that the configuration's limits are its own.
 
 The configuration has one row on the core alone, from `benches/core.sp`. DRV is driven at 1.95 GHz through 10 ohm by a source with 115 ps rising and 55 ps falling edges, which gives DRV the 10-90% times that it has in the whole stage at ss_cold (92 ps and 49 ps against 92 ps and 51 ps). The drain sits on the lumped network with the output pad and wire into 50 ohm, and the supplies are ideal. The same source is used at every corner, so the ff_hot figure is slower than in the stage, where the taper is faster too.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_gate_fall (ps) | at most 60 | 42.9 | 40.7 | 44.4 |
+| core_gate_fall (ps) | at most 60 | 39.6 | 38.7 | 45.0 |
 | drain_shunt_c (fF), printed | - | 621 | 625 | 617 |
 
 The planted layout fault (`tests/faults/drain_finger_on_source.patch`) straps the first drain strip of the top row down to the PGND strip. LVS finds two switch devices where the schematic has one, with a source and drain on PGND, and the fault check passes.
@@ -78,14 +78,14 @@ The first drawing had the 1.44 mm switch of the first cut, 192 fingers, and its 
 
 | GATE net, tt | fF |
 |---|---|
-| wiring to PGND | 195.8 |
+| wiring to PGND | 210.6 |
 | wiring to VDRV | 144.7 |
 | wiring to DRAIN | 63.0 |
-| wiring to DRV | 26.6 |
-| wiring in all (the schematic estimated 60) | 430 |
-| inverter drain junctions, area and perimeter | 171.2 um2, 1,109 um (schematic 147.9 um2) |
+| wiring to DRV | 28.6 |
+| wiring in all (the schematic estimated 60) | 447 |
+| inverter drain junctions, area and perimeter | 184.4 um2, 1,194 um (schematic 159.5 um2) |
 
-Most of GATE's wiring is again inside the devices: the S/D strips of the inverter's 204 fingers, and the poly of the 160 switch fingers against their source strips.
+Most of GATE's wiring is again inside the devices: the S/D strips of the inverter's 220 fingers, and the poly of the 160 switch fingers against their source strips.
 
 ## The stage with the drawn core
 
@@ -97,17 +97,17 @@ With the first drawing (1.44 mm switch) the top bench gave 65.78 mW of DC power 
 
 `make rc` runs the top bench at ss_cold on a copy of the configuration (build/rc/pintail_rc.toml) in which pa_core has `parasitics = "rc"`. Magic then extracts the resistance of every wire, via and contact of the core, including the licon contacts (185 ohm each on diffusion and 152 ohm on poly in the kit's tech file). It does not give the poly over each channel a resistance. By hand, a 7.5 um by 0.5 um finger of about 48 ohm/sq poly, contacted at both ends, has about 60 ohm seen from its contacts and about 14 fF of gate, so that part adds about 1 ps to the fall.
 
-| figure at ss_cold | 1.44 mm, C only | 1.44 mm, RC | 1.2 mm, C only | 1.2 mm, RC | low-Vt pull-down, C only | low-Vt pull-down, RC |
-|---|---|---|---|---|---|---|
-| switch gate fall (ps) | 44.5 | 56.9 | 46.8 | **62.1** | 45.6 | **62.9** |
-| Pout (dBm) | 10.40 | **9.36** | 10.52 | **9.45** | 10.51 | **9.47** |
-| drain efficiency (%) | 69.5 | 62.3 | 58.7 | 51.8 | 58.6 | 51.8 |
-| drain peak (V) | 3.58 | 3.25 | 4.24 | 3.88 | 4.24 | 3.90 |
-| total DC power (mW) | 50.8 | 47.3 | 49.9 | 47.1 | 48.4 | 45.8 |
-| gate fall at ss, 85 C (ps) | 51.1 | **64.7** | 53.9 | **69.6** | 56.0 | **74.2** |
-| Pout at ss, 85 C (dBm) | 10.39 | **9.56** | 10.14 | **9.26** | 10.11 | **9.23** |
+| figure at ss_cold | 1.44 mm, C only | 1.44 mm, RC | 1.2 mm, C only | 1.2 mm, RC |
+|---|---|---|---|---|
+| switch gate fall (ps) | 44.5 | 56.9 | 46.8 | **62.1** |
+| Pout (dBm) | 10.40 | **9.36** | 10.52 | **9.45** |
+| drain efficiency (%) | 69.5 | 62.3 | 58.7 | 51.8 |
+| drain peak (V) | 3.58 | 3.25 | 4.24 | 3.88 |
+| total DC power (mW) | 50.8 | 47.3 | 49.9 | 47.1 |
+| gate fall at ss, 85 C (ps) | 51.1 | **64.7** | 53.9 | **69.6** |
+| Pout at ss, 85 C (dBm) | 10.39 | **9.56** | 10.14 | **9.26** |
 
-The 1.44 mm columns are the first drawing with the first cut's network, and the 1.2 mm columns the 1.2 mm core with its 400 um pull-down of standard Vt and the present network (C only from `make test`, RC from `make rc`). The last two columns are the present core, whose pull-down is 320 um of low-Vt nfet (C only from `signoff sim signoff/pintail.toml top --corner ss_cold`, RC from `signoff sim build/rc/pintail_rc.toml top --corner ss_cold --at temp=-40,85` on the configuration that `make rc` writes). With resistance the gate fall at ss_cold grows by 12 to 17 ps and passes 60 ps with the 1.2 mm core, and Pout falls by about 1 dB, under the 10 dBm row. The resistance is not in the poly fingers, which add about 1 ps, but in the path around the pull-down and in the switch's contacts. For the 1.44 mm drawing, the RC netlist had 2.3 ohm between the switch gates and the pull-down drains and 0.84 ohm between the pull-down sources and the switch sources, against about 2 ohm of pull-down channel (its DC resistance at ss_cold in the C-only netlist). By count, the 384 poly contacts of the switch and the licons of the pull-down drains account for about 0.7 ohm of the 2.3 ohm. These resistances were not measured again for the 1.2 mm drawing. The narrower low-Vt pull-down has fewer contacts on the same path, and at ss, 85 C the resistance costs it 18 ps of gate fall against 16 ps for the 400 um device.
+The 1.44 mm columns are the first drawing with the first cut's network, and the 1.2 mm columns the present core and network (C only from `make test`, RC from `make rc`). With resistance the gate fall at ss_cold grows by 12 to 15 ps and passes 60 ps with the present core, and Pout falls by about 1 dB, under the 10 dBm row. The resistance is not in the poly fingers, which add about 1 ps, but in the path around the pull-down and in the switch's contacts. For the 1.44 mm drawing, the RC netlist had 2.3 ohm between the switch gates and the pull-down drains and 0.84 ohm between the pull-down sources and the switch sources, against about 2 ohm of pull-down channel (its DC resistance at ss_cold in the C-only netlist). By count, the 384 poly contacts of the switch and the licons of the pull-down drains account for about 0.7 ohm of the 2.3 ohm. These resistances were not measured again for the 1.2 mm drawing.
 
 The 1.44 mm switch's on-resistance at ss_cold (VGS 1.62 V, 20 mA, a DC run on the core alone) was 2.88 ohm in the C-only netlist and 4.28 ohm with resistance. The DRAIN and PGND networks from the ports to the 192 fingers added 0.77 and 0.58 ohm. The fingers' drain terminals lay within 0.11 ohm of each other, so nearly all of it is in the stack of licon, li, mcon and via1 of each strip, not in the m2 and m3 strips or the buses. The half-length straps of the switch add 0.26 ohm of the 1.4 ohm (a full-length variant gave 4.03 ohm, see doc/notes/drain-strap-capacitance.md).
 

@@ -15,7 +15,7 @@
 
 With an ideal driver that charges the switch gate and nothing else, PAE would be 36.3% at tt, 34.6% at ss_cold and 32.0% at ff_hot. To reach 30% at ff_hot, the whole driver would have to fit in 19.9 mW, which leaves 3.3 mW for the taper and the final inverter after the switch gate's 16.6 mW, against 33 mW today. At ss_cold it leaves 4.5 mW against 20 mW. VDDA, which feeds the input stage and the replica at their trip point, adds 5.6 mW at ff_hot and is not part of the driver. The 30% row is out of reach with this switch, whose width is fixed by the class-E shunt capacitance (doc/notes/extracted-core-dc-power.md).
 
-**Fix.** Three attempts were made, each judged on the re-extracted core at the four corners and on the top bench at the six crossings of benches/crossings.py. Attempt 2 is kept. It raises the worst-corner PAE from 19.2% to 19.7% (ff_hot). The best single figure reached was 20.9% at ff_hot (attempt 1), whose Pout at ss fell below 10 dBm.
+**Fix.** Three attempts were made, each judged on the re-extracted core at the four corners and on the top bench at the six crossings of benches/crossings.py. None is kept, so the design is the one that gave the figures under Seen, and the row stays printed as a stretch at 19.2% (ff_hot). The best worst-corner figure reached was 19.7% (attempt 2, ff_hot), which costs margin on two other rows. The best single figure was 20.9% at ff_hot (attempt 1), whose Pout at ss fell below 10 dBm.
 
 ## Attempt 1: a weaker final pull-up
 
@@ -23,11 +23,11 @@ The switch turns on after its drain has rung down (0.75-0.82 V at the gate's 50%
 
 The driver power fell by 4.6 mW at tt and 7.2 mW at ff_hot, and PAE at ff_hot rose to 20.9%. Pout at ss_cold fell to 10.05 dBm, at ss_cold_rc_low to 9.83 dBm and at ss, 85 C to 9.96 dBm, so the attempt is not kept. The gate rise at ss_cold stretched from 79 to 106 ps, and at 1.62 V the thick-oxide switch spends that time in its high-resistance region. A milder step (MPF 500 um, MP5 250 um) still gave 9.95 dBm at ss, 85 C. Raising the duty cycle with the first taper stage (MN1 from 3 to 4 um, with MP5 at 200 um) did not bring it back either (9.89 dBm at ss_cold). At ss the gate rise cannot be traded for driver power.
 
-## Attempt 2: a low-Vt final pull-down (kept)
+## Attempt 2: a low-Vt final pull-down
 
-Driving the final inverter's pull-up and pull-down apart, from two skewed taper outputs, would stop any current crossing it (design review, DR10). The power bench shows that this current is already below 0.03 mW, so driving them apart can save no more than that, and it would need a second taper output and a split DRV in the layout. We replaced it with an attempt on the largest load that the measurement points to, the final inverter's input. The pull-down sets the gate fall, and a low-Vt device gives the same fall from less gate width: MNF is now nfet_01v8_lvt, 320 um (4 slices of 16 fingers of 5 um), in place of 400 um of nfet_01v8. The kit's device generator draws the LVT implant, and `signoff run signoff/pa_core.toml` passes DRC and LVS (core_gate_fall 42.9, 40.7 and 44.4 ps at tt, ss_cold and ff_hot).
+Driving the final inverter's pull-up and pull-down apart, from two skewed taper outputs, would stop any current crossing it (design review, DR10). The power bench shows that this current is already below 0.03 mW, so driving them apart can save no more than that, and it would need a second taper output and a split DRV in the layout. We replaced it with an attempt on the largest load that the measurement points to, the final inverter's input. The pull-down sets the gate fall, and a low-Vt device gives the same fall from less gate width: MNF became nfet_01v8_lvt, 320 um (4 slices of 16 fingers of 5 um), in place of 400 um of nfet_01v8. The kit's device generator draws the LVT implant, and `signoff run signoff/pa_core.toml` passes DRC and LVS (core_gate_fall 42.9, 40.7 and 44.4 ps at tt, ss_cold and ff_hot).
 
-The driver power falls by 1.5 mW at tt and 1.6 mW at ff_hot, and PAE rises by 0.4 to 0.6 points at every corner. A 300 um device, tried first with the wiring of the 400 um drawing, gave 58.7 ps of gate fall at ss, 85 C, so 320 um was chosen. Every row keeps its limit.
+The driver power falls by 1.5 mW at tt and 1.6 mW at ff_hot, and PAE rises by 0.4 to 0.6 points at every corner. A 300 um device, tried first with the wiring of the 400 um drawing, gave 58.7 ps of gate fall at ss, 85 C, so 320 um was chosen. Every row keeps its limit, but two lose margin: the gate fall at ss, 85 C goes from 53.9 to 56.0 ps and Pout there from 10.14 to 10.11 dBm. With wire and contact resistance (`make rc`) the gate fall at ss, 85 C grows from 69.6 to 74.2 ps, which makes the open rc_margin item harder. The attempt is therefore not kept (reverted), for half a point of PAE.
 
 | row | limit | before | attempt 2 |
 |---|---|---|---|
@@ -115,4 +115,4 @@ With attempt 2 the driver splits as follows (`make power`).
 | taper stages 1 to 4 | 7.0 | 5.2 | 9.1 |
 | whole VDRV supply | 36.9 | 28.8 | 47.9 |
 
-With attempt 2 in place, the bias, offset and supply benches were run again at their corners (offset over 10 samples) and gave the README's figures unchanged, and the idle bench at the four corners and over 10 samples at tt. `make crossings` was not run again, so doc/crossings.md still shows the 400 um pull-down.
+With attempt 2 in place, the bias, offset and supply benches were run again at their corners (offset over 10 samples) and gave the README's figures unchanged, and the idle bench at the four corners and over 10 samples at tt.

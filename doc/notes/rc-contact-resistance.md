@@ -4,4 +4,4 @@
 
 **Cause.** Magic's tech file gives each licon 185 ohm on diffusion and 152 ohm on poly, and the kit's transistor models carry no contact resistance. The switch's on-resistance at ss_cold rises from 2.88 to 4.28 ohm, almost all of it in the contact and strap stack of each S/D strip. The pull-down sees 2.3 ohm of wiring between the switch gates and its drains and 0.84 ohm between its sources and the switch sources, against about 2 ohm of channel. The poly of the fingers, contacted at both ends, adds only about 1 ps.
 
-**Fix.** None yet. With the present 1.2 mm core and network, `make rc` gave 9.45 dBm and a 62.1 ps gate fall at ss_cold, and 9.26 dBm and 69.6 ps at ss, 85 C (doc/layout.md). With the 320 um low-Vt pull-down that replaced the 400 um one, the same run gives 9.47 dBm and 62.9 ps at ss_cold, and 9.23 dBm and 74.2 ps at ss, 85 C. The sign-off simulates the C-only extraction, which is about 1 dB and 12 ps optimistic at ss_cold. A wider switch, more contacts per finger or a stronger pull-down would change sizes that are fixed for this cut.
+**Fix.** None yet. With the present 1.2 mm core and network, `make rc` gives 9.45 dBm and a 62.1 ps gate fall at ss_cold, and 9.26 dBm and 69.6 ps at ss, 85 C (doc/layout.md). The sign-off simulates the C-only extraction, which is about 1 dB and 12 ps optimistic at ss_cold. A wider switch, more contacts per finger or a stronger pull-down would change sizes that are fixed for this cut.
