@@ -51,6 +51,7 @@ FIGURES = [
     ("bias", "startup_ns", "bias start-up (ns)", "at most 500"),
     ("supply", "vdrain_z_ohm", "VDRAIN node at f0 (ohm)", "at most 10"),
     ("offset", "offset_mv", "bias offset (mV)", "at least 15"),
+    ("model", "pout_error_db", "model against transistors (dB)", "at most 1"),
 ]
 
 FIGURE_LINE = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")

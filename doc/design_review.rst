@@ -21,7 +21,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - high
      - The switch's drain capacitance is about 0.4 fF/um, so a narrow switch leaves the shunt capacitance short and the drain peak above 6 V.
      - Switch 1.44 mm in 7.5 um fingers for the 100 ohm design load in the first cut (see AR2). Once drawn, the drain wiring added 151 fF, so the switch is 1.2 mm and its drawn drain (621 fF) is the shunt capacitance (doc/notes/extracted-core-dc-power.md).
-     - Row vds_peak at every corner and the ff, -40 C rows, on the extracted core. Row drain_shunt_c of signoff/pa_core.toml prints the drawn drain's large-signal capacitance. The model bench, which will print the switch's C(V), is not built yet.
+     - Row vds_peak at every corner and the ff, -40 C rows, on the extracted core. Row drain_shunt_c of signoff/pa_core.toml prints the drawn drain's large-signal capacitance, and the model bench prints C(V) of the extracted core at every corner (735 fF at 0 V, 583 fF at 5 V at tt).
    * - DR3
      - high
      - With no carrier, the replica holds the input inverter at its trip point, and the chain can resolve the offset to a high gate, so the switch draws 170-200 mA through Lfeed.
@@ -41,7 +41,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - high
      - The class-E load was tuned without the output pad, its wire and the 0.32 nH ground, so the drain sees about 134 ohm and Pout drops 1.2 dB.
      - The match is solved with the pad, the wire and the ground inductance inside it.
-     - Rows pout and vds_peak at every corner. Row model_agreement waits for the model and is listed in signoff/pending.
+     - Rows pout and vds_peak at every corner. The model carries the same package and network and is held to the transistors by row model_agreement.
    * - DR7
      - medium
      - Lfeed's Q-30 resistance costs about 8% of the DC power, not 3%.
@@ -55,8 +55,8 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - DR9
      - medium
      - At VDRAIN 0.3 V, the gate-drain charge injected at each edge is comparable with the load current, so a model of Ron and C(V) alone departs by 1.4-4 dB.
-     - The model drives Cgd from the gate waveform and includes the drain-body diode.
-     - Model against transistors at 0.3, 0.8 and 1.35 V. The model is not built yet (signoff/pending).
+     - The model injects the gate edges' charge into the drain from the gate waveform (an effective 750-940 fF of the gate swing, measured on the extracted core with the drain held at 0 V) and includes the drain-body diode and reverse conduction.
+     - Row model_agreement at every corner. ``make model`` compares model and transistors at VDRAIN 0.3, 0.8 and 1.35 V at three corners (doc/model-check.md): Pout within 0.34 dB at every point, but drain efficiency at 0.3 V reads 60-160 points high in the model (doc/model.md).
    * - DR10
      - low
      - Driver power is about 30 mW at tt, so PAE is under 30%.
@@ -81,7 +81,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - high
      - MOS decoupling on VDRAIN loses most of its capacitance at a 0.3 V envelope and resonates with its wire near f0.
      - VDRAIN is decoupled with MIM capacitors (9 pF local and 20 pF behind 2 ohm), which hold their value at any voltage.
-     - Row supply_impedance, the VDRAIN node impedance at 1.95 GHz with VDRAIN at 0.3 V. The model is to carry the same decoupling.
+     - Row supply_impedance, the VDRAIN node impedance at 1.95 GHz with VDRAIN at 0.3 V. The model fits the same decoupling from an AC run of pa_decap at each corner (9.1 pF, and 20.0 pF behind 4.0 ohm at tt).
    * - AR1
      - high
      - With VDRV and VDRAIN up, VDDA falling in 3-15 ns leaves GIN above the falling trip (RB with CC lags, and BIAS follows only 0.4 of the step against 0.47 for the trip). The switch draws 110-153 mA for about 5 ns and the drain flies to 9.7-14 V.
@@ -106,7 +106,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - low
      - The input stage and bias draw 1.2 mW at tt and 3.2 mW at ff against a budget of 1 mW, and the driver 38 mW at tt against 30 mW, so PAE is 20-24%. At VDRAIN 0.3 V the drain swings to -0.6 V, so the drain-body diode conducts into the substrate.
      - Budgets noted. Total DC power at tt is still under 65 mW. The layout needs a guard ring around the switch, and the model must carry the drain-body diode (DR9).
-     - Rows dc_power and pae (stretch). The guard ring is drawn (doc/layout.md). The model is listed in signoff/pending.
+     - Rows dc_power and pae (stretch). The guard ring is drawn (doc/layout.md). The model carries the diode (doc/model.md).
    * - FC1
      - high
      - At ss, -40 C, 1.62 V and VDRAIN 1.28 V with resistors and capacitors at their low end, Pout was 9.53 dBm and the gate duty 46.5%. The 50 ohm poly termination sits about 10% low there, the carrier at the input pad fell from 0.326 to 0.282 V peak, and the linear first inverter passed the smaller swing on as a late, short gate pulse. The replica's offset moved by only 4 mV.
