@@ -1,4 +1,4 @@
-* pa_top: class-E driver stage, the five leaf cells and the wires between them
+* pa_top: class-E driver stage, the six leaf cells and the wires between them
 
 .subckt pa_top IN DRAIN VDRAIN VDRV VDDA PGND AGND
 xinput IN bias inv VDDA AGND pa_input
@@ -6,6 +6,7 @@ xbias bias VDDA AGND pa_bias
 xtaper inv drv VDRV PGND pa_taper
 xcore drv gate DRAIN VDRV PGND pa_core
 xdecap VDRV VDDA VDRAIN PGND AGND pa_decap
+xhold inv VDDA VDRV PGND pa_hold
 
 * estimated wire loads of the nets outside the drawn core (drv: the taper side only)
 cw_inv inv PGND 10f
