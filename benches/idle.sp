@@ -1,20 +1,23 @@
-* idle: whole stage with no carrier, supplies ramped up and down in each of the six orders
+* idle: whole stage with no carrier, supplies ramped up and down in each of the six orders, then a fast VDDA fall
 
 .include stage.spice
 
 .param vdd=1.8 vdrain=1.35
 .param tramp=100n td_drain=50n td_drv=150n td_dda=250n fall=0
+.param vdda_cut=2u vdda_fall=5n
 
 * input held at 0 V behind 50 ohm
 vsrc src 0 0
 rsrc src in_b 50
 
 * board supplies: fall=0 ramps each one up from 0 V at its own start, fall=1 ramps it down
+* VDDA also drops to 0 V in vdda_fall from vdda_cut, which the ramp runs leave past their end
 vvdrain vdrain_b 0 pwl(0 {vdrain*fall} {td_drain} {vdrain*fall} {td_drain+tramp} {vdrain*(1-fall)})
 vvdrv vdrv_b 0 pwl(0 {vdd*fall} {td_drv} {vdd*fall} {td_drv+tramp} {vdd*(1-fall)})
-vvdda vdda_b 0 pwl(0 {vdd*fall} {td_dda} {vdd*fall} {td_dda+tramp} {vdd*(1-fall)})
+vvdda vdda_b 0 pwl(0 {vdd*fall} {td_dda} {vdd*fall} {td_dda+tramp} {vdd*(1-fall)}
++ {vdda_cut} {vdd*(1-fall)} {vdda_cut+vdda_fall} 0)
 
-.save i(vvdrain) v(drain) v(pgnd_c)
+.save i(vvdrain) v(drain) v(pgnd_c) v(vdda_c) v(agnd_c)
 
 .control
 set wr_singlescale
@@ -51,5 +54,20 @@ while direction <= 1
   end
   let direction = direction + 1
 end
+
+* fast VDDA fall with VDRV and VDRAIN settled: the normal power-up order, then VDDA drops at 450 ns
+* The record starts at 400 ns, so it opens with every supply up.
+alterparam fall = 0
+alterparam td_dda = 50n
+alterparam td_drv = 150n
+alterparam td_drain = 250n
+alterparam vdda_cut = 450n
+reset
+tran 20p 650n 400n
+linearize
+let idrain = -i(vvdrain)
+let vds = v(drain) - v(pgnd_c)
+let vdda = v(vdda_c) - v(agnd_c)
+wrdata vdda_fall.dat idrain vds vdda
 .endc
 .end

@@ -17,6 +17,7 @@ PIN_AVAILABLE_W = 1e-3
 WINDOW_CYCLES = 10
 MIN_EDGES = 5
 IDLE_WINDOW_S = 100e-9
+AFTER_FALL_S = 100e-9
 BAND_MHZ = (1920, 1950, 1980)
 
 
@@ -370,6 +371,40 @@ def measure_idle(folder):
     return figures
 
 
+def measure_vdda_fall(folder):
+    """Peak drain voltage and VDRAIN current during and after a fast VDDA fall.
+
+    The record must open with VDDA up and close with it down, with at least
+    AFTER_FALL_S of record once it is below 10%, so that a turn-off at the end
+    of the fall is inside it.
+    """
+    path = Path(folder) / "vdda_fall.dat"
+    record = load(path, ["idrain", "vds", "vdda"])
+    time, vdda = record["time"], record["vdda"]
+    top = float(np.max(vdda))
+    if not top > 0:
+        raise MeasureError(f"{path}: VDDA never rises above 0 V")
+    if vdda[0] < 0.9 * top:
+        raise MeasureError(f"{path}: record opens with VDDA at {vdda[0]:.3f} V, "
+                           f"not up near its {top:.3f} V")
+    if vdda[-1] > 0.1 * top:
+        raise MeasureError(f"{path}: record ends with VDDA still at {vdda[-1]:.3f} V")
+
+    _, high_down = crossings(time, vdda, 0.9 * top)
+    _, low_down = crossings(time, vdda, 0.1 * top)
+    if not len(high_down) or not len(low_down):
+        raise MeasureError(f"{path}: no VDDA fall through 90% and 10% of {top:.3f} V")
+    if time[-1] - low_down[-1] < AFTER_FALL_S:
+        raise MeasureError(f"{path}: record ends {(time[-1] - low_down[-1]) * 1e9:.1f} ns "
+                           f"after the fall, need {AFTER_FALL_S * 1e9:g} ns")
+
+    return {
+        "vdda_fall_ns": 1e9 * float(low_down[-1] - high_down[-1]),
+        "vdda_fall_vds_peak_v": float(np.max(record["vds"])),
+        "vdda_fall_current_peak_ma": 1e3 * float(np.max(np.abs(record["idrain"]))),
+    }
+
+
 # command line
 
 def format_figure(name, value):
@@ -389,7 +424,7 @@ def measure(bench, folder, f0=F0):
     if bench == "core":
         return measure_core(folder, f0)
     if bench == "idle":
-        return measure_idle(folder)
+        return {**measure_idle(folder), **measure_vdda_fall(folder)}
     if bench == "supply":
         return measure_supply(folder, f0)
     raise MeasureError(f"unknown bench {bench!r}")

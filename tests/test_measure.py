@@ -473,6 +473,100 @@ def test_idle_run_shorter_than_100_ns_fails(tmp_path):
         measure.measure_idle(tmp_path)
 
 
+# fast VDDA fall
+
+def vdda_fall_run(start=50e-9, fall=5e-9, stop=250e-9, top=1.8, bumps=((120e-9, 2.3),),
+                  pulses=((60e-9, -3e-3),)):
+    """VDDA falling linearly from top to 0 V, with drain bumps and VDRAIN current pulses."""
+    time = axis(stop, step=50e-12)
+    vdda = np.interp(time, [0, start, start + fall, stop], [top, top, 0, 0])
+    vds = np.full_like(time, 1.35)
+    for when, level in bumps:
+        vds[np.abs(time - when) < 1e-9] = level
+    idrain = np.full_like(time, 1e-8)
+    for when, level in pulses:
+        idrain[np.abs(time - when) < 1e-9] = level
+    return time, idrain, vds, vdda
+
+
+def write_vdda_fall(folder, **changes):
+    time, idrain, vds, vdda = vdda_fall_run(**changes)
+    return write(folder / "vdda_fall.dat", time, idrain=idrain, vds=vds, vdda=vdda)
+
+
+def test_vdda_fall_of_a_known_record(tmp_path):
+    write_vdda_fall(tmp_path)
+    figures = measure.measure_vdda_fall(tmp_path)
+    assert figures["vdda_fall_ns"] == pytest.approx(4.0, abs=0.01)
+    assert figures["vdda_fall_vds_peak_v"] == pytest.approx(2.3, abs=1e-6)
+    assert figures["vdda_fall_current_peak_ma"] == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(2.1, 2.4), (2.4, 2.1)])
+def test_vdda_fall_drain_peak_is_the_highest(tmp_path, first, second):
+    write_vdda_fall(tmp_path, bumps=((70e-9, first), (200e-9, second)))
+    assert measure.measure_vdda_fall(tmp_path)["vdda_fall_vds_peak_v"] == pytest.approx(2.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(-4e-3, 2e-3), (2e-3, -4e-3), (4e-3, -2e-3)])
+def test_vdda_fall_current_peak_is_the_largest_magnitude(tmp_path, first, second):
+    write_vdda_fall(tmp_path, pulses=((52e-9, first), (150e-9, second)))
+    figures = measure.measure_vdda_fall(tmp_path)
+    assert figures["vdda_fall_current_peak_ma"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_vdda_fall_without_its_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="vdda_fall.dat.*not found"):
+        measure.measure_vdda_fall(tmp_path)
+
+
+def test_vdda_fall_without_vdda_fails(tmp_path):
+    time, idrain, vds, _ = vdda_fall_run()
+    write(tmp_path / "vdda_fall.dat", time, idrain=idrain, vds=vds)
+    with pytest.raises(measure.MeasureError, match="missing column.*vdda"):
+        measure.measure_vdda_fall(tmp_path)
+
+
+def test_vdda_fall_opening_with_vdda_down_fails(tmp_path):
+    time, idrain, vds, vdda = vdda_fall_run()
+    vdda[time < 20e-9] = 0.0
+    write(tmp_path / "vdda_fall.dat", time, idrain=idrain, vds=vds, vdda=vdda)
+    with pytest.raises(measure.MeasureError, match="opens with VDDA"):
+        measure.measure_vdda_fall(tmp_path)
+
+
+def test_vdda_fall_that_never_ends_fails(tmp_path):
+    write_vdda_fall(tmp_path, start=200e-9, fall=100e-9)
+    with pytest.raises(measure.MeasureError, match="still at"):
+        measure.measure_vdda_fall(tmp_path)
+
+
+def test_vdda_fall_too_close_to_the_end_fails(tmp_path):
+    write_vdda_fall(tmp_path, start=180e-9)
+    with pytest.raises(measure.MeasureError, match="after the fall"):
+        measure.measure_vdda_fall(tmp_path)
+
+
+def test_idle_command_line_prints_the_vdda_fall(tmp_path):
+    time, idrain, vds = idle_run(2.0, 8.0, 1.6)
+    write(tmp_path / "idle_vdd_first.dat", time, idrain=idrain, vds=vds)
+    write_vdda_fall(tmp_path)
+    lines = run_main(["idle", "--dir", str(tmp_path)])
+    assert lines["idle_current_ma"] == pytest.approx(2.0, abs=1e-6)
+    assert lines["vdda_fall_vds_peak_v"] == pytest.approx(2.3, abs=1e-6)
+    assert lines["vdda_fall_current_peak_ma"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_idle_command_line_without_the_vdda_fall_fails(tmp_path):
+    time, idrain, vds = idle_run(2.0, 8.0, 1.6)
+    write(tmp_path / "idle_vdd_first.dat", time, idrain=idrain, vds=vds)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "idle",
+                             "--dir", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "vdda_fall.dat" in result.stderr
+    assert result.stdout == ""
+
+
 # broken files
 
 def test_missing_file_fails(tmp_path):
