@@ -12,6 +12,7 @@ pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at
   AGND)         PGND)                                                |  resonator
    ^                                                               PGND -[8 coupled bond wires]- board
  pa_bias (replica, AGND)                                           AGND -[own wire]- board
+ pa_hold (VDRV, PGND): pulls inv low while VDDA falls
  pa_decap: VDRV, VDDA (MOS) and VDRAIN (MIM), each with a damped bulk
 ```
 
@@ -35,6 +36,8 @@ pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at
 | idle VDRAIN current, worst supply order (mA) | at most 1 | 1.6e-5 | 1.2e-5 | 6.0e-5 | 1.2e-5 |
 | idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 1.7e-5 at most | | | |
 | idle peak drain voltage, every supply order (V) | at most 5.5 | 1.38 | 1.37 | 1.42 | 1.37 |
+| peak drain voltage, VDDA falling to 0 V in 5 ns under VDRV and VDRAIN (V) | at most 5.5 | 1.35 | 1.28 | 1.42 | 1.28 |
+| peak VDRAIN current over that fall (mA) | at most 1 | 0.21 | 0.22 | 0.17 | 0.22 |
 | VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.54 | 4.37 | 4.85 | 4.69 |
 | VDRAIN node impedance peak below f0, VDRAIN 0.3 V (ohm at MHz) | printed | 22.4 at 851 | 18.7 at 813 | 27.0 at 891 | 29.5 at 881 |
 | PGND bounce at f0 (V peak) | at most 0.12 | 0.038 | 0.032 | 0.037 | 0.028 |
@@ -48,7 +51,7 @@ pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at
 
 Five more rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.38 V, at 5.36 V for a VDRAIN rise from 0 V in 7.1 ns, and at 5.38 V for a step from a settled 0.3 V in 5.6 ns (all at most 5.5). At ss, 85 C Pout is 10.14 dBm (at least 10) and the gate fall 53.9 ps (at most 60). Every bench was also run once at six crossings, passives against transistors included, and every row held there (doc/crossings.md).
 
-The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make test` on this revision, which is what CI runs: it took 4.6 minutes on 8 cores. The core pa_core is simulated from its C-only extraction with its parallel fingers merged (`make extracted`), and the other cells from their schematics with estimated wire loads. The last two rows are from the drawn core's own configuration, signoff/pa_core.toml. Wire and contact resistance in the core are not in these figures: one RC extraction (`make rc`, outside CI) takes Pout at ss_cold below 10 dBm (doc/layout.md), which is listed in `signoff/pending` with the other open items: the model and its row, the circuit fault that moves a figure of the model, the datasheet and a hold that would lift the VDDA fall-rate rule.
+The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). The figures are from `make test` on the revision before pa_hold was added, which is what CI runs: it took 4.6 minutes on 8 cores. The two VDDA-fall rows are from `signoff sim signoff/pintail.toml idle --corner CORNER --samples 0` with pa_hold in place. In single runs of the top bench (`signoff sim signoff/pintail.toml top --corner CORNER --samples 0`), pa_hold lowered Pout by 0.014, 0.060 and 0.008 dB at tt, ss_cold and ff_hot and the duty cycle by 0.27, 0.47 and 0.20 points, and moved the gate fall by less than 0.05 ps and the DC power by less than 0.3 mW. The rest of the table has not been rerun with it, and CI has not been timed with it. pa_hold makes the idle bench slower, 89 s at tt against 54 s before (`signoff sim` on one core). The core pa_core is simulated from its C-only extraction with its parallel fingers merged (`make extracted`), and the other cells from their schematics with estimated wire loads. The last two rows are from the drawn core's own configuration, signoff/pa_core.toml. Wire and contact resistance in the core are not in these figures: one RC extraction (`make rc`, outside CI) takes Pout at ss_cold below 10 dBm (doc/layout.md), which is listed in `signoff/pending` with the other open items: the model and its row, the circuit fault that moves a figure of the model, and the datasheet.
 
 ## Running it
 
@@ -76,12 +79,12 @@ which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (bu
 | IN | RF input | 0 dBm available from 50 ohm, 1.92-1.98 GHz | 50 ohm poly termination to AGND, AC coupled to the input inverter |
 | DRAIN | RF output | swings to about 3.7 x VDRAIN | switch drain, to the lumped network only |
 | VDRAIN | supply | 1.28-1.42 V, later 0.3-1.42 V from an envelope modulator | must rise only once the carrier is present, and never moves faster than 0.2 V/ns (see below) |
-| VDRV | supply | 1.62-1.98 V | taper and final inverter |
-| VDDA | supply | 1.62-1.98 V | input stage and bias |
+| VDRV | supply | 1.62-1.98 V | taper, final inverter and pa_hold; never faster than 0.02 V/ns while VDRAIN is up |
+| VDDA | supply | 1.62-1.98 V | input stage and bias; may fall at any rate (see below) |
 | PGND | ground | | switch source, taper, final inverter, substrate; eight bond wires |
 | AGND | ground | | termination, input stage and bias; own pad and wire |
 
-VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before any of them goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDDA and VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because a faster VDDA fall leaves the gate input above the falling trip point and turns the switch on (doc/notes/vdda-fast-fall.md). With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts, and the idle bench ramps every supply up and down in each order over 100 ns.
+VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time and at any rate, also with VDRAIN up: the input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner. A 2 ns fall still turns it partly on at tt, 85 C (18 mA), though the drain stays at 3.5 V (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN.
 
 VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes down or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. A faster edge overshoots the drain: at ff and -40 C, a 1 ns step from a settled 0.3 V reaches 5.61 V (design note "Drain overshoot on a fast VDRAIN edge"). The limit still gives the envelope path the bandwidth it needs. The envelope of a W-CDMA carrier (3.84 Mcps in a 5 MHz channel) is several times wider than the channel, so we budget the envelope modulator at four channels, 20 MHz. A single-pole path of 20 MHz has a time constant of 8 ns and a 10-90% rise of 17.5 ns, and on the largest step (0.3 to 1.42 V) its steepest slope is 1.12 V / 8 ns = 0.14 V/ns. The limit leaves room for a path of up to about 28 MHz, and its 5.6 ns step is far inside the 17.5 ns rise that 20 MHz asks for. The top bench can hold VDRAIN at a starting level with the carrier on and then move it at any rate (the parameters vdrain_start, vdrain_edge and vdrain_rise), and two rows hold the drain peak at the fastest allowed rise and step at ff, -40 C.
 
@@ -91,11 +94,13 @@ The lumped network around the core is solved with the package and the extracted 
 
 The input stage works as a linear amplifier on the 0.28-0.33 V peak carrier, whose level follows the poly termination's spread. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The first inverter has enough gain at f0 that the gate timing moves little when the termination sits at its low end (doc/notes/termination-spread.md). The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7. The final inverter is skewed to its 400 um pull-down, which sets the switch gate fall time.
 
+While VDDA falls, the input stage's output rises for a few nanoseconds, because the gate input lags the falling trip point, and with VDRV up the taper passes that on to the switch. The hold pa_hold, in the VDRV domain, catches this. It couples VDDA through 0.5 pF onto the gate of a pfet mirror that rests one pfet drop below VDRV, so a quick drop of about 50 mV on VDDA multiplies the mirror's output current. Once that current passes 1.5 times its rest value, two inverters turn on a 4 um nfet that pulls net inv to PGND, where the input stage holds it anyway with no carrier. The hold looks at how fast VDDA moves and not at its level, since VDDA may sit 0.36 V below VDRV in normal operation. It draws 25 uA from VDRV at tt (5 uA at ss_cold, 53 uA at ff_hot) and nothing from VDDA.
+
 Every supply has an undamped local decoupling and a larger bulk behind a damping resistor, which keeps its resonance with the 1 nH wire below 1.1 GHz. VDRV has 33 pF local and 79 pF behind 3 ohm, and VDDA 4 pF local and 35 pF behind 3 ohm, all of them MOS. The local parts are drawn in 1 um fingers, because the channel under a long finger is a distributed resistance that the kit's quasi-static model leaves out: 1000 by 4 um would put about 1.2 ohm in series with its 33 pF at ss_cold, a time constant as long as the gate edges it supplies. The bulks keep 4 um fingers, whose channel adds 0.5 to 1 ohm to the damping in silicon. VDRAIN is decoupled with MIM capacitors (9 pF local and 20 pF behind 4 ohm), which hold their value at a 0.3 V envelope. The VDRAIN node resonates with its wire at 0.81 to 0.89 GHz with a Q of 4 to 5. We keep it that way, because RC damping that lowers the peak also changes the node's impedance at f0 and its harmonics, which is part of the class-E feed, and the slew limit above bounds how hard an edge can ring it (design note "Drain overshoot on a fast VDRAIN edge").
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap |
+| cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap, pa_hold |
 | layout/ | Magic script of the drawn core, pa_core, and the finger merge of its extraction |
 | netlist/ | SPICE above the leaves: pa_top, package, network |
 | benches/ | ngspice benches (top, band, driver, idle, bias, supply, offset, and core and core_cap on the drawn core alone), the waveform measurements and the crossings runner |

@@ -1,7 +1,23 @@
 # Switch on during a fast VDDA fall
 
-**Seen.** With VDRV and VDRAIN up and no carrier, VDDA falling to 0 V in 3 to 15 ns turned the switch on for about 5 ns at tt, drawing 110-127 mA, and at turn-off the drain flew to 12.2-12.4 V (14.0 V at ff_hot with a 3 ns fall). A 20 ns fall at tt and falls of 15 ns or more at ff_hot were safe, and ss_cold was safe down to 3 ns. These runs were made in a review outside the repository.
+**Seen.** With VDRV and VDRAIN up and no carrier, VDDA falling to 0 V in 3 to 15 ns turned the switch on for about 5 ns at tt, drawing 110-127 mA, and at turn-off the drain flew to 12.2-12.4 V (14.0 V at ff_hot with a 3 ns fall). A 20 ns fall at tt and falls of 15 ns or more at ff_hot were safe, and ss_cold was safe down to 3 ns. These runs were made in a review outside the repository. The idle bench now has the case as its last run (VDDA to 0 V in 5 ns at 450 ns, the other supplies settled). Without the hold, `signoff sim signoff/pintail.toml idle --corner tt --samples 0` gives a drain peak of 11.26 V and 123 mA, and `--corner ff_hot` 13.34 V and 150 mA.
 
-**Cause.** The gate input GIN follows BIAS through RB (about 1.4 kohm) while CC (1 pF) holds it to the grounded input, and BIAS follows only about 0.4 of a VDDA step against 0.47 for the trip point. During a fall both lags leave GIN above the falling trip, which is the switch-on side since the stage has eight inversions.
+**Cause.** The gate input GIN follows BIAS through RB (about 1.4 kohm) while CC (1 pF) holds it to the grounded input, and BIAS follows only about 0.4 of a VDDA step against 0.47 for the trip point. During a fall both lags leave GIN above the falling trip, which is the switch-on side since the stage has eight inversions. The input stage flips after about 50 mV of the fall, so in a 5 ns fall net inv starts to rise about 0.15 ns after VDDA starts to move, and the gate follows about 0.3 ns later.
 
-**Fix.** The supply sequence in the README forbids it: VDRAIN falls before VDDA or VDRV goes away, and while VDRAIN is up neither may move faster than 0.02 V/ns. The idle bench covers ramps of 100 ns in every order, rising and falling. A circuit hold that keeps the taper input low while VDDA falls (in the VDRV domain) would remove the rule. It is not built yet and is listed in signoff/pending, because a capacitor from GIN to VDDA large enough to track the trip (about 0.9 pF) would halve the carrier at GIN, which ss_cold cannot afford.
+**Fix.** A capacitor from GIN to VDDA that tracks the trip (about 0.9 pF) would halve the carrier at GIN, which ss_cold cannot afford, so the fix is a hold in the VDRV domain, pa_hold, on net inv. CD couples VDDA onto SENSE, the gate of the mirror MPD and MPO, which rests one pfet drop below VDRV with 10 uA at tt. A fall pulls SENSE down with VDDA, MPO's current grows nearly exponentially, and once it passes the 1.5 times its rest current that MS can sink, FALL rises, two inverters raise HOLD and MH pulls net inv to PGND. The hold stays on until SENSE is back at its rest level, after VDDA is down. A VDDA rise does not blind it, because CK and MK hold SENSE down while VDDA rises (design note "Hold blind after a VDDA rise"). The hold never looks at the level of VDDA, so VDDA may sit anywhere in its range against VDRV.
+
+With the hold, the idle bench (`signoff sim signoff/pintail.toml idle --corner CORNER --samples 0`, with `--at temp=...` for the crossings) gives:
+
+| corner | tt | ss_cold | ff_hot | ss_cold_rc_low | ff, -40 C | ss, 85 C | tt, 85 C |
+|---|---|---|---|---|---|---|---|
+| drain peak, 5 ns fall (V) | 1.352 | 1.282 | 1.422 | 1.282 | 1.422 | 1.282 | 1.352 |
+| VDRAIN current peak, 5 ns fall (mA) | 0.21 | 0.22 | 0.17 | 0.22 | 0.20 | 0.22 | 0.29 |
+| idle drain peak, every order (V) | 1.379 | 1.337 | 1.425 | 1.344 | 1.484 | 1.289 | 1.357 |
+
+The switch no longer conducts, and what is left of the VDRAIN current is the decoupling answering the fall through the package. The bound of 1 mA in row vdda_fall_current lies more than three times above what the decoupling draws and well below what a switch that turns on draws (a few to tens of milliamperes for a partial turn-on, over 100 mA without the hold). The idle current and the idle drain peak of the twelve ramp runs hardly move (1.38 V at tt before and after). The hold does not fight the input stage: the input stage rests at AGND with no carrier, which is where the hold pulls net inv, and with the carrier on HOLD stays below 0.09 V (a scratch copy of the top bench at ss_cold that saves it).
+
+A faster fall is harder, because the input stage then flips sooner. With `--at vdda_fall=2n` the switch turns partly on: 18.3 mA and a drain peak of 3.50 V at tt, 85 C, and 2.5 mA and 1.80 V at ff_hot. The drain stays well below 5.5 V, but the current row fails there. Slower falls inside the range that failed without the hold are clean: 20 ns at tt gives 1.351 V and 0.06 mA, and 12 ns at ff_hot 1.421 V and 0.13 mA. Falls of 100 ns are covered by the twelve ramp runs. In a scratch copy of the top bench outside the repository, with the carrier on and VDDA falling to 0 V in 5 ns at 16 ns, the drain stayed at its running peak (4.78 V at tt, 5.12 V at ff_hot, 4.24 V at ss_cold), where the stage without the hold reached 10.96 V at tt.
+
+The hold draws 25 uA from VDRV at tt (5 uA at ss_cold, 53 uA at ff_hot). Its drain on net inv lowers the duty cycle by 0.2-0.5 points and Pout by up to 0.06 dB (ss_cold, top bench), and the idle bench now takes 89 s at tt instead of 54 s. The new run adds about 2 s of that (56 s without the hold), and the hold's own nodes the rest.
+
+The README's supply sequence no longer limits how fast VDDA may fall. VDRV still must not move faster than 0.02 V/ns while VDRAIN is up, and VDDA must not come back while VDRAIN is up, since neither case has been simulated.
