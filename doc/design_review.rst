@@ -85,7 +85,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - AR1
      - high
      - With VDRV and VDRAIN up, VDDA falling in 3-15 ns leaves GIN above the falling trip (RB with CC lags, and BIAS follows only 0.4 of the step against 0.47 for the trip). The switch draws 110-153 mA for about 5 ns and the drain flies to 9.7-14 V.
-     - A hold in the VDRV domain, pa_hold, pulls net inv low while VDDA falls, so VDDA may fall at any rate. VDRV still moves no faster than 0.02 V/ns while VDRAIN is up.
+     - A hold in the VDRV domain, pa_hold, pulls net inv low while VDDA falls, so VDDA may fall in 5 ns or more with VDRAIN up (a 2 ns fall still turns the switch partly on). VDRV still moves no faster than 0.02 V/ns while VDRAIN is up.
      - Rows vdda_fall_vds_peak and vdda_fall_current (idle bench, VDDA to 0 V in 5 ns under settled VDRV and VDRAIN) at every corner: at most 1.42 V and 0.22 mA, where the stage without the hold gave 11.3 V and 123 mA at tt. Row idle_vds_peak covers 100 ns ramps in every order. A 2 ns fall still turns the switch partly on at tt, 85 C (18 mA, 3.50 V), outside CI (design note "Switch on during a fast VDDA fall").
    * - AR2
      - medium

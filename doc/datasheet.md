@@ -10,7 +10,7 @@ pintail is the class-E driver stage of a UMTS transmit path on SKY130. It takes 
 | DRAIN | RF output | swings to about 3.7 x VDRAIN | switch drain, into the lumped network and the 50 ohm port |
 | VDRAIN | supply | 1.28-1.42 V, later 0.3-1.42 V from an envelope modulator | MIM decoupling on chip |
 | VDRV | supply | 1.62-1.98 V | taper and final inverter |
-| VDDA | supply | 1.62-1.98 V | input stage and bias |
+| VDDA | supply | 1.62-1.98 V | input stage and bias; may fall in 5 ns or more, also with VDRAIN up |
 | PGND | ground | | switch source, taper, final inverter, substrate; eight bond wires |
 | AGND | ground | | termination, input stage and bias; own pad and wire |
 
@@ -43,9 +43,9 @@ VDRAIN is the envelope supply and comes up last:
 1. VDDA and VDRV come up, in either order. With VDRAIN at 0 V they may come and go in any order and at any rate.
 2. The carrier is applied.
 3. VDRAIN rises once VDDA, VDRV and the carrier are present.
-4. To power down, VDRAIN falls first, before the carrier, VDDA or VDRV goes away.
+4. To power down, VDRAIN falls first, before the carrier or VDRV goes away.
 
-VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. While VDRAIN is up, VDDA and VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns). A faster VDDA fall turns the switch on, and an abrupt carrier or a late VDRV on a settled VDRAIN overshoots the drain at the first turn-off (design notes "Switch on during a fast VDDA fall", "Drain overshoot when the carrier starts" and "Drain overshoot on a fast VDRAIN edge"). The benches start the carrier at 1 ns and ramp VDRAIN up over 10 ns from 2 ns.
+VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns). VDDA may fall at any time, also with VDRAIN up, if the fall takes 5 ns or more: the hold pa_hold keeps the switch off while the input stage loses its supply, where a 2 ns fall still turns it partly on. Once VDDA has gone with VDRAIN up, VDRAIN must fall before VDDA returns. An abrupt carrier or a late VDRV on a settled VDRAIN overshoots the drain at the first turn-off (design notes "Switch on during a fast VDDA fall", "Drain overshoot when the carrier starts" and "Drain overshoot on a fast VDRAIN edge"). The benches start the carrier at 1 ns and ramp VDRAIN up over 10 ns from 2 ns.
 
 ## Performance
 

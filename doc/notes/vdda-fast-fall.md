@@ -20,4 +20,4 @@ A faster fall is harder, because the input stage then flips sooner. With `--at v
 
 The hold draws 25 uA from VDRV at tt (5 uA at ss_cold, 53 uA at ff_hot). Its drain on net inv lowers the duty cycle by 0.2-0.5 points and Pout by up to 0.06 dB (ss_cold, top bench), and the idle bench now takes 89 s at tt instead of 54 s. The new run adds about 2 s of that (56 s without the hold), and the hold's own nodes the rest.
 
-The README's supply sequence no longer limits how fast VDDA may fall. VDRV still must not move faster than 0.02 V/ns while VDRAIN is up, and VDDA must not come back while VDRAIN is up, since neither case has been simulated.
+The README's supply sequence now lets VDDA fall in 5 ns or more with VDRAIN up, where it asked for 100 ns before. VDRV still must not move faster than 0.02 V/ns while VDRAIN is up, and VDDA must not come back while VDRAIN is up, since neither case has been simulated.
