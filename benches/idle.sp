@@ -45,7 +45,9 @@ while direction <= 1
     alterparam td_drv = $drv_start[$k]
     alterparam td_dda = $dda_start[$k]
     reset
-    tran 20p 1u
+    * The step is held to 0.5 ns: with an open step one mismatch sample at tt
+    * lost its timestep at the 150 ns ramp corner with pa_hold in place.
+    tran 20p 1u 0 0.5n
     linearize
     let idrain = -i(vvdrain)
     let vds = v(drain) - v(pgnd_c)

@@ -50,9 +50,9 @@ def test_project_values_give_both_tables(stage, core):
 
     # row, figure, unit, limit, tt, ss_cold, ff_hot, ss_cold_rc_low, source
     pout = row_cells(text, "pout")
-    assert pout[2:8] == ["dBm", "at least 10", "11.64 (+1.64)", "10.52 (+0.516)", "12.25 (+2.25)", "10.3 (+0.299)"]
+    assert pout[2:8] == ["dBm", "at least 10", "11.63 (+1.63)", "10.46 (+0.456)", "12.24 (+2.24)", "10.22 (+0.217)"]
     assert pout[8] == "extracted core"
-    assert row_cells(text, "vds_peak")[4:8] == ["4.778 (+0.722)", "4.236 (+1.26)", "5.125 (+0.375)", "4.207 (+1.29)"]
+    assert row_cells(text, "vds_peak")[4:8] == ["4.776 (+0.724)", "4.224 (+1.28)", "5.124 (+0.376)", "4.19 (+1.31)"]
     assert row_cells(text, "bias_offset")[4:8] == [
         "22.66 (+7.66), sample 5", "25.44 (+10.4), sample 5", "25.86 (+10.9), sample 5", ""]
     assert row_cells(text, "pae")[3] == "at least 30 (stretch)"
@@ -61,15 +61,24 @@ def test_project_values_give_both_tables(stage, core):
     assert "Missed: pae at tt, ss_cold, ff_hot, ss_cold_rc_low (stretch)." in text
 
 
-def test_model_row_without_values_is_not_measured(stage):
-    values = datasheet.read_values(STAGE_VALUES, stage)
+def without_model(lines):
+    return [line for line in lines if not line.startswith("model_agreement,")]
+
+
+def test_model_row_of_the_run(stage):
+    cells = row_cells(datasheet.table(stage, datasheet.read_values(STAGE_VALUES, stage)), "model_agreement")
+    assert cells[4:] == ["0.166 (+0.834)", "0.2105 (+0.79)", "0.1784 (+0.822)", "0.2302 (+0.77)", "model"]
+
+
+def test_model_row_without_values_is_not_measured(stage, tmp_path):
+    values = datasheet.read_values(edited(tmp_path, without_model), stage)
     cells = row_cells(datasheet.table(stage, values), "model_agreement")
     assert cells[4:] == ["not measured"] * 4 + ["model"]
 
 
 def test_model_row_with_values_is_printed(stage, tmp_path):
     extra = ["model_agreement,tt,0.42,dB,schematic", "model_agreement,ss_cold,1.3,dB,schematic"]
-    path = edited(tmp_path, lambda lines: lines + extra)
+    path = edited(tmp_path, lambda lines: without_model(lines) + extra)
     cells = row_cells(datasheet.table(stage, datasheet.read_values(path, stage)), "model_agreement")
     assert cells[4:] == ["0.42 (+0.58)", "1.3 (-0.3)", "not measured", "not measured", "model"]
 
@@ -157,10 +166,10 @@ def test_missing_values_file_fails(stage, tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda lines: ["row;where;value;unit;netlist"] + lines[1:], "header"),
     (lambda lines: [], "header"),
-    (lambda lines: [line.replace("pout,tt,11.645", "pout,tt,eleven") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,tt,11.6309", "pout,tt,eleven") for line in lines], "not a number"),
     (lambda lines: lines + ["pout,tt,11.6,dBm"], "fields"),
-    (lambda lines: [line.replace("pout,ss_cold,10.5164", "pout,ss_cold,nan") for line in lines], "nan"),
-    (lambda lines: [line.replace("pout,ss_cold,10.5164", "pout,ss_cold,") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,ss_cold,10.4563", "pout,ss_cold,nan") for line in lines], "nan"),
+    (lambda lines: [line.replace("pout,ss_cold,10.4563", "pout,ss_cold,") for line in lines], "not a number"),
 ])
 def test_garbled_values_file_fails(stage, tmp_path, change, message):
     with pytest.raises(datasheet.DatasheetError, match=message):

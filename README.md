@@ -98,6 +98,10 @@ While VDDA falls, the input stage's output rises for a few nanoseconds, because 
 
 Every supply has an undamped local decoupling and a larger bulk behind a damping resistor, which keeps its resonance with the 1 nH wire below 1.1 GHz. VDRV has 33 pF local and 79 pF behind 3 ohm, and VDDA 4 pF local and 35 pF behind 3 ohm, all of them MOS. The local parts are drawn in 1 um fingers, because the channel under a long finger is a distributed resistance that the kit's quasi-static model leaves out: 1000 by 4 um would put about 1.2 ohm in series with its 33 pF at ss_cold, a time constant as long as the gate edges it supplies. The bulks keep 4 um fingers, whose channel adds 0.5 to 1 ohm to the damping in silicon. VDRAIN is decoupled with MIM capacitors (9 pF local and 20 pF behind 4 ohm), which hold their value at a 0.3 V envelope. The VDRAIN node resonates with its wire at 0.81 to 0.89 GHz with a Q of 4 to 5. We keep it that way, because RC damping that lowers the peak also changes the node's impedance at f0 and its harmonics, which is part of the class-E feed, and the slew limit above bounds how hard an edge can ring it (design note "Drain overshoot on a fast VDRAIN edge").
 
+The Python model (model/classe.py, doc/model.md) gives Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V for the envelope restoration that comes later, and fits each as a parabola. It integrates the class-E loop in time: the switch as a channel that follows its on-resistance and saturates, with its drain capacitance against voltage, its body diode and the charge that the gate edges push into the drain, then the DC feed, the resonator and the match with their Q, the package with the shared ground wires, and the MIM decoupling of VDRAIN. The command bench `model` takes all of the switch's and the decoupling's parts from block runs of the extracted pa_core and of pa_decap at the same corner, takes the gate waveform from one run of the whole stage at the corner's VDRAIN, and prints the model's Pout less the transistors'. At 0.3 V the gate edges supply more power to the load than VDRAIN does, so the drain efficiency there is above 100% in both, and the model reads it 60 to 160 points high (doc/model-check.md).
+
+The stage has three planted faults, each a patch in tests/faults/ that the sign-off applies to a copy: the replica's offset resistor shorted (row bias_offset), the switch drawn and netlisted with half its fingers (row pout, and the model's on-resistance doubles), and a drain finger wired to the source in the layout (LVS of signoff/pa_core.toml).
+
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap, pa_hold |
