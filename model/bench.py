@@ -37,10 +37,12 @@ BLOCKS_DECK = """* model blocks: pa_core for the switch tables, pa_decap for the
 .include {header}
 .include {netlist}
 
-* channel against gate voltage: DRV low, so GATE follows the swept VDRV pin
+* channel against gate voltage: DRV low, so GATE follows the swept VDRV pin.
+* With VDRV below the pull-up's threshold GATE would float, so 10 Mohm holds it.
 vgate vg 0 {{vdd}}
 vchan dchan 0 {channel_vds}
 xchan 0 gchan dchan vg 0 pa_core
+rgchan gchan 0 10meg
 
 * switch held off: DRV and VDRV at the rail
 voff off 0 {{vdd}}
@@ -53,8 +55,10 @@ xcap off gcap dcap off 0 pa_core
 vdiode ddio 0 0
 xdiode off gdio ddio off 0 pa_core
 
-* gate edges with the drain held at 0 V, DRV edges as the taper gives them at ss_cold
-vedge esrc 0 pulse({{vdd}} 0 2n 115p 55p 2n 40n)
+* gate edges with the drain held at 0 V, DRV edges as the taper gives them at ss_cold.
+* The DC value is given, because the operating point would otherwise take 0 V
+* for DRV, and at ff, -40 C it then failed to converge.
+vedge esrc 0 dc {{vdd}} pulse({{vdd}} 0 2n 115p 55p 2n 40n)
 redge esrc edrv 10
 vedgedrain dedge 0 0
 xedge edrv gedge dedge off 0 pa_core
@@ -144,6 +148,19 @@ def edge_charge(time, current, vgate):
     return charges[0], charges[1], swing
 
 
+def diode_table(volts, current, rest_limit=1e-6):
+    """Forward current of the drain-body diode, which must end at zero at 0 V."""
+    if volts[-1] < -1e-9 or volts[-1] > 1e-9:
+        raise BenchError(f"diode sweep ends at {volts[-1]:g} V, not at 0 V")
+    if abs(current[-1]) > rest_limit:
+        raise BenchError(f"diode run draws {current[-1] * 1e3:.3g} mA at 0 V, so its operating point is wrong")
+    if current[0] <= 0:
+        raise BenchError("diode run gives no forward current at its lowest drain voltage")
+    volts = volts.copy()
+    volts[-1] = 0.0
+    return volts, current - current[-1]
+
+
 def decoupling_fit(freq, admittance):
     """Local C, bulk C and its series R of the VDRAIN node from its admittance."""
     omega = 2 * np.pi * freq
@@ -185,9 +202,18 @@ def ngspice(folder, deck_name, text):
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
-    words = log.read_text()
+    problem = log_problem(status, log.read_text())
+    if problem:
+        raise BenchError(f"ngspice {problem} on {deck_name}, see {log}")
+
+
+def log_problem(status, words):
+    """What went wrong in an ngspice run, from its exit status and log, or None."""
     if status != 0 or re.search(r"^\s*error", words, re.M | re.I):
-        raise BenchError(f"ngspice failed on {deck_name} (exit {status}), see {log}")
+        return f"failed (exit {status})"
+    if re.search(r"source stepping failed|timestep too small", words, re.I):
+        return "did not converge"
+    return None
 
 
 def stage_deck(header, netlist):
@@ -211,12 +237,13 @@ def block_tables(folder, vdd):
     if not np.allclose(saturation["v-sweep"], gate["v-sweep"]):
         raise BenchError("saturation and channel sweeps are on different gate voltages")
     diode = measure.load(folder / "diode.dat", ["idiode"], scale="v-sweep")
+    diode_v, diode_a = diode_table(diode["v-sweep"], diode["idiode"])
     ramp = measure.load(folder / "transient.dat", ["vcap", "icap", "iedge", "vedge"])
     in_ramp = (ramp["time"] >= 1e-9) & (ramp["time"] <= 21.001e-9)
     cds_v, cds_f = capacitance_table(ramp["time"][in_ramp], ramp["vcap"][in_ramp], ramp["icap"][in_ramp])
     rise_c, fall_c, swing = edge_charge(ramp["time"], ramp["iedge"], ramp["vedge"])
     switch = Switch(ron, gate["v-sweep"], share, np.clip(saturation["isat"], 0, None), cds_v, cds_f,
-                    diode["v-sweep"], diode["idiode"], (abs(rise_c) + abs(fall_c)) / 2 / swing)
+                    diode_v, diode_a, (abs(rise_c) + abs(fall_c)) / 2 / swing)
     decap = measure.load(folder / "decap.dat", ["yreal", "yimag"], scale="frequency")
     decoupling = decoupling_fit(decap["frequency"], decap["yreal"] + 1j * decap["yimag"])
     return switch, decoupling

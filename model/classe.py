@@ -12,6 +12,7 @@ LOAD_OHM = 50.0
 Q_INDUCTOR = 30.0
 Q_CAPACITOR = 100.0
 VDRAIN_RANGE = (0.3, 1.42)
+MAX_EVALUATIONS = 2_000_000
 
 ROOT = Path(__file__).resolve().parent.parent
 NETWORK_FILE = ROOT / "netlist" / "network.spice"
@@ -50,6 +51,8 @@ class Switch:
             raise ModelError(f"on-resistance {self.ron_ohm} ohm is not positive")
         if len(self.saturation_a) != len(self.gate_v):
             raise ModelError("saturation table must be on the gate table's voltages")
+        if self.diode_v[-1] != 0 or self.diode_a[-1] != 0:
+            raise ModelError("diode table must end at 0 A at 0 V")
         if np.any(self.cds_f <= 0):
             raise ModelError("drain capacitance table has a value at or below zero")
 
@@ -64,7 +67,7 @@ class Switch:
         return limit * np.tanh(conductance * vdrain / limit)
 
     def diode_current_a(self, vdrain):
-        # forward current into the drain below 0 V, zero above the table
+        # forward current into the drain below 0 V, zero above
         if vdrain >= self.diode_v[-1]:
             return 0.0
         if vdrain < self.diode_v[0]:
@@ -241,7 +244,19 @@ class Stage:
 
         stop = cycles * period
         times = np.linspace(0, stop, cycles * points_per_cycle + 1)
-        result = solve_ivp(self.derivatives, (0, stop), start, method="LSODA",
+        evaluations = 0
+
+        # A table that bends the drain current sharply can make the solver
+        # crawl, so the run is bounded by its count of evaluations.
+        def bounded(time, x, vdrain):
+            nonlocal evaluations
+            evaluations += 1
+            if evaluations > MAX_EVALUATIONS:
+                raise ModelError(f"integration stalled at {time * 1e9:.4f} ns, VDRAIN {vdrain} V, "
+                                 f"after {MAX_EVALUATIONS} evaluations")
+            return self.derivatives(time, x, vdrain)
+
+        result = solve_ivp(bounded, (0, stop), start, method="LSODA",
                            t_eval=times, args=(vdrain,), rtol=1e-6, atol=1e-9,
                            max_step=period / 100)
         if not result.success:

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import bench  # noqa: E402
+from model import bench, classe  # noqa: E402
 from model.classe import (F0, Decoupling, Gate, ModelError, Network, Package, Stage,  # noqa: E402
                           Switch, parabola, spice_number)
 
@@ -160,6 +160,34 @@ def test_edge_charge_rising_and_falling_apart():
         bench.edge_charge(time, current, np.concatenate((gate[:4000], gate[2000:4001])))
     with pytest.raises(bench.BenchError, match="does not move"):
         bench.edge_charge(time, current, np.zeros_like(time))
+
+
+def test_diode_table_starts_at_zero_current():
+    volts = np.linspace(-0.8, 0.0, 41)
+    current = 1e-14 * (np.exp(-volts / 0.026) - 1)
+    table_v, table_a = bench.diode_table(volts, current + 2e-9)
+    assert table_a[-1] == 0.0
+    assert table_a[0] == pytest.approx(current[0], rel=1e-6)
+    with pytest.raises(bench.BenchError, match="at 0 V"):
+        bench.diode_table(volts, current + 2e-4)
+    with pytest.raises(bench.BenchError, match="not at 0 V"):
+        bench.diode_table(volts - 0.1, current)
+    with pytest.raises(bench.BenchError, match="no forward"):
+        bench.diode_table(volts, -current)
+
+
+def test_ngspice_log_problems():
+    assert bench.log_problem(0, "No. of Data Rows : 41\n") is None
+    assert "failed" in bench.log_problem(1, "")
+    assert "failed" in bench.log_problem(0, "Error: unknown subckt: xhold\n")
+    assert bench.log_problem(0, "Warning: source stepping failed\n") == "did not converge"
+    assert bench.log_problem(0, "doAnalyses: TRAN:  Timestep too small; time = 1e-7\n") == "did not converge"
+
+
+def test_stalled_integration_fails(monkeypatch):
+    monkeypatch.setattr(classe, "MAX_EVALUATIONS", 500)
+    with pytest.raises(ModelError, match="stalled"):
+        ideal_stage().run(1.0, cycles=20)
 
 
 def test_decoupling_fit():
