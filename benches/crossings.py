@@ -73,7 +73,10 @@ def run(config, bench, crossing):
     result = subprocess.run(command, capture_output=True, text=True)
     views = next((line for line in result.stdout.splitlines() if line.startswith("Not a sign-off")), "")
     # a missed row exits 1 and still prints its figures, so only a missing line fails here
-    figures = parse(result.stdout, bench)
+    try:
+        figures = parse(result.stdout, bench)
+    except ValueError as error:
+        raise RuntimeError(f"{bench} at {name}: unreadable figures ({error})") from None
     if not figures:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise RuntimeError(f"{bench} at {name}: no figures ({' / '.join(tail)})")
