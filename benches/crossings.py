@@ -47,6 +47,8 @@ FIGURES = [
     ("driver", "duty_pct", "gate duty, driver bench (%)", "40 to 60"),
     ("idle", "idle_current_ma", "idle VDRAIN current (mA)", "at most 1"),
     ("idle", "idle_vds_peak_v", "idle drain peak (V)", "at most 5.5"),
+    ("idle", "vdda_fall_vds_peak_v", "drain peak, 5 ns VDDA fall (V)", "at most 5.5"),
+    ("idle", "vdda_fall_current_peak_ma", "VDRAIN current, 5 ns VDDA fall (mA)", "at most 1"),
     ("bias", "phase_margin_deg", "bias phase margin (deg)", "at least 60"),
     ("bias", "startup_ns", "bias start-up (ns)", "at most 500"),
     ("supply", "vdrain_z_ohm", "VDRAIN node at f0 (ohm)", "at most 10"),
