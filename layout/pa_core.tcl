@@ -203,6 +203,14 @@ for {set row 0} {$row < $rows} {incr row} {
     via via2 [expr {[lindex $vdrv_bus 0] + 0.1}] [expr {$y - 2.2}] [expr {[lindex $vdrv_bus 1] - 0.1}] [expr {$y - 0.5}]
     rect m2 [expr {$pull_down_x - $pull_down_half - 0.2}] [expr {$y - 2.35}] [lindex $pgnd_bus 1] [expr {$y - 0.35}]
     via via2 [expr {[lindex $pgnd_bus 0] + 0.1}] [expr {$y - 2.2}] [expr {[lindex $pgnd_bus 1] - 0.1}] [expr {$y - 0.5}]
+
+    # The pull-down's source current raises its own source above PGND and
+    # so takes drive from it: m3 doubles the PGND strip out to the bus.
+    set left [expr {$pull_down_x - $pull_down_half - 0.2}]
+    rect m3 $left [expr {$y - 2.35}] [lindex $pgnd_bus 0] [expr {$y - 0.35}]
+    for {set x $left} {$x + 1.6 < [lindex $pgnd_bus 0]} {set x [expr {$x + 2.0}]} {
+        via via2 [expr {$x + 0.1}] [expr {$y - 2.2}] [expr {$x + 1.6}] [expr {$y - 0.5}]
+    }
 }
 
 # DRV: m1 strips over the alternating poly contacts, out to the DRV bus. Each
@@ -239,13 +247,24 @@ for {set row 0} {$row < $rows} {incr row} {
     strap $ptap_x [expr {$y - 2.2}] [expr {$y - 0.5}] [expr {$y - 2.2}] [expr {$y - 0.5}]
 }
 
-# PGND and DRAIN buses, m3 and m4
+# PGND and DRAIN buses, m3 to m5, with via3 and via4 at each row's strip.
+# One via array along the whole bus reaches m4 at one point in the RC
+# extraction, so the bus was m4 alone there.
 foreach {bus low high} [list $pgnd_bus [expr {$bottom_y - 3.55}] [expr {$top_y - 0.45}] \
                              $drain_bus [expr {$bottom_y + 1.55}] [expr {$top_y + 3.55}]] {
     lassign $bus left right
-    rect m3 $left $low $right $high
-    rect m4 $left $low $right $high
-    via via3 [expr {$left + 0.1}] [expr {$low + 0.1}] [expr {$right - 0.1}] [expr {$high - 0.1}]
+    foreach layer {m3 m4 m5} {
+        rect $layer $left $low $right $high
+    }
+}
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {-$row * $pitch}]
+    foreach {bus low high} [list $pgnd_bus [expr {$y - 3.55}] [expr {$y - 0.45}] \
+                                 $drain_bus [expr {$y + 1.55}] [expr {$y + 3.55}]] {
+        lassign $bus left right
+        via via3 [expr {$left + 0.1}] [expr {$low + 0.1}] [expr {$right - 0.1}] [expr {$high - 0.1}]
+        via via4 $left $low $right $high
+    }
 }
 
 # ports
