@@ -127,7 +127,9 @@ for {set row 0} {$row < $rows} {incr row} {
     foreach layer {m2 m3} {
         rect $layer $left [expr {$y + 1.55}] $right [expr {$y + 3.55}]
     }
-    via via2 [expr {$switch_x - $row_half + 0.705}] [expr {$y + 1.7}] [expr {$switch_x + $row_half - 0.705}] [expr {$y + 3.4}]
+    for {set x [expr {$switch_x - $row_half + 0.705}]} {$x + 1.5 < $switch_x + $row_half - 0.705} {set x [expr {$x + 2.0}]} {
+        via via2 $x [expr {$y + 1.7}] [expr {$x + 1.5}] [expr {$y + 3.4}]
+    }
 
     # PGND strip, 3.1 um of m2 and m3 out to the bus
     set left [lindex $pgnd_bus 0]
@@ -135,7 +137,9 @@ for {set row 0} {$row < $rows} {incr row} {
     foreach layer {m2 m3} {
         rect $layer $left [expr {$y - 3.55}] $right [expr {$y - 0.45}]
     }
-    via via2 [expr {$switch_x - $row_half - 0.095}] [expr {$y - 3.4}] [expr {$switch_x + $row_half + 0.095}] [expr {$y - 0.6}]
+    for {set x [expr {$switch_x - $row_half - 0.095}]} {$x + 1.5 < $switch_x + $row_half + 0.095} {set x [expr {$x + 2.0}]} {
+        via via2 $x [expr {$y - 3.4}] [expr {$x + 1.5}] [expr {$y - 0.6}]
+    }
 }
 
 # switch gate: m1 strips over the poly contacts at both finger ends, each
@@ -247,23 +251,18 @@ for {set row 0} {$row < $rows} {incr row} {
     strap $ptap_x [expr {$y - 2.2}] [expr {$y - 0.5}] [expr {$y - 2.2}] [expr {$y - 0.5}]
 }
 
-# PGND and DRAIN buses, m3 to m5, with via3 and via4 at each row's strip.
-# One via array along the whole bus reaches m4 at one point in the RC
-# extraction, so the bus was m4 alone there.
+# PGND and DRAIN buses, m3 to m5. Their vias are drawn as separate arrays of
+# one via4 cut each, 1.6 um apart: the RC extraction joins the layers of one
+# long array at a single point, and one cut of via4 per row is 0.38 ohm.
 foreach {bus low high} [list $pgnd_bus [expr {$bottom_y - 3.55}] [expr {$top_y - 0.45}] \
                              $drain_bus [expr {$bottom_y + 1.55}] [expr {$top_y + 3.55}]] {
     lassign $bus left right
     foreach layer {m3 m4 m5} {
         rect $layer $left $low $right $high
     }
-}
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {-$row * $pitch}]
-    foreach {bus low high} [list $pgnd_bus [expr {$y - 3.55}] [expr {$y - 0.45}] \
-                                 $drain_bus [expr {$y + 1.55}] [expr {$y + 3.55}]] {
-        lassign $bus left right
-        via via3 [expr {$left + 0.1}] [expr {$low + 0.1}] [expr {$right - 0.1}] [expr {$high - 0.1}]
-        via via4 $left $low $right $high
+    for {set y [expr {$low + 0.12}]} {$y + 1.3 <= $high} {set y [expr {$y + 1.6}]} {
+        via via3 [expr {$left + 0.1}] $y [expr {$right - 0.1}] [expr {$y + 1.18}]
+        via via4 [expr {$left + 0.12}] $y [expr {$right - 0.12}] [expr {$y + 1.18}]
     }
 }
 
