@@ -70,7 +70,7 @@ cellname create pa_core_placed
 load pa_core_placed
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
     w 7.5 l 0.5 nf $switch_fingers guard 0 viasrc 0 viadrn 0]
-set pull_down [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+set pull_down [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 5 l 0.15 nf $pull_down_fingers guard 0 viasrc 0 viadrn 0]
 set pull_up [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 5 l 0.15 nf $pull_up_fingers guard 0 viasrc 0 viadrn 0]
