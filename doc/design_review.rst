@@ -51,7 +51,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - medium
      - A C-only extraction leaves gate-poly RC out, and a long finger contacted at one end adds 15-25 ps of fall time.
      - Fingers at most 8 um (7.5 um), poly contacted at both ends in the layout.
-     - One RC extraction of the drawn core (``make rc``, doc/layout.md). The poly fingers add about 1 ps, but contact and wiring resistance take the gate fall at ss_cold from 46.8 ps to 62.1 ps with the 1.2 mm core, past the 60 ps row, and Pout to 9.45 dBm. This is open in signoff/pending (doc/notes/rc-contact-resistance.md).
+     - One RC extraction of the drawn core (``make rc``, doc/layout.md). Contact and wiring resistance, most of it around the final pull-down and in the devices' own S/D strips, take the gate fall at ss_cold from 46.8 ps to 60.1 ps and Pout to 9.68 dBm, and at ss, 85 C to 67.9 ps and 9.46 dBm, after three recorded attempts. This is open in signoff/pending (doc/notes/rc-contact-resistance.md).
    * - DR9
      - medium
      - At VDRAIN 0.3 V, the gate-drain charge injected at each edge is comparable with the load current, so a model of Ron and C(V) alone departs by 1.4-4 dB.

@@ -127,6 +127,7 @@ for {set row 0} {$row < $rows} {incr row} {
     foreach layer {m2 m3} {
         rect $layer $left [expr {$y + 1.55}] $right [expr {$y + 3.55}]
     }
+    # via2 in short arrays, so that the RC extraction sees both layers
     for {set x [expr {$switch_x - $row_half + 0.705}]} {$x + 1.5 < $switch_x + $row_half - 0.705} {set x [expr {$x + 2.0}]} {
         via via2 $x [expr {$y + 1.7}] [expr {$x + 1.5}] [expr {$y + 3.4}]
     }

@@ -15,7 +15,7 @@ The cell is 73.3 um wide and 41.3 um tall (3,023 um2). It is built from four sli
 ```
  x (um)  0   1.9   3.4          20.5 21.5       31.4 32.1 32.8   35.3 35.4 37.9           69.8 70.7 71.3   73.3
          |DRV|VDRV |  pull-up     |   | pull-down |ptap|  PGND  |ring|   switch row,    |ring|  | DRAIN |
-         |m2 |m3   |  35 fingers  |   | 20 fingers|    | m3+m4  |    |   40 fingers     |    |  | m3+m4 |
+         |m2 |m3   |  35 fingers  |   | 20 fingers|    | m3-m5  |    |   40 fingers     |    |  | m3-m5 |
          |   |ntap |  (n-well)    |   |           |    |        |    |   31.9 x 7.5 um  |    |  |       |
 ```
 
@@ -25,13 +25,13 @@ The switch sits inside its PGND guard ring, with the inverter on the left and th
 
 Each finger is 7.5 um long, under the 8 um that the plan allows, and its poly is contacted at both ends. The poly contacts lie under m1 gate strips that run the length of the rows: one above the top row, one below the bottom row, and one 1.7 um strip between each two rows, shared by both. A 1.5 um m1 spine joins the strips at the inverter end of the rows, and each slice's GATE strip (m2) lands on the spine through a via1 of 20 cuts.
 
-The S/D strips alternate between source and drain, with sources on the outer strips, so the drain area and perimeter are exactly those of the schematic (174 um2, 1,246 um). The row length, the ring and the DRAIN bus follow from the finger count in the script. Each drain strip is strapped in m1 over its upper half only, and each source strip over its lower half, so that drain and source m1 face each other only where the straps meet at the middle of the fingers, not along their 7.5 um. The drain straps rise by via1 to a DRAIN strip of m2 and m3, 2 um high, on the upper part of the row. The source straps reach a PGND strip of m2 and m3, 3.1 um high, on the lower part. DRAIN strips leave the row on the right into the DRAIN bus, and PGND strips on the left into the PGND bus. Both buses are m3 and m4 with via3 along their length, 2 um (DRAIN) and 2.5 um (PGND) wide.
+The S/D strips alternate between source and drain, with sources on the outer strips, so the drain area and perimeter are exactly those of the schematic (174 um2, 1,246 um). The row length, the ring and the DRAIN bus follow from the finger count in the script. Each drain strip is strapped in m1 over its upper half only, and each source strip over its lower half, so that drain and source m1 face each other only where the straps meet at the middle of the fingers, not along their 7.5 um. The drain straps rise by via1 to a DRAIN strip of m2 and m3, 2 um high, on the upper part of the row. The source straps reach a PGND strip of m2 and m3, 3.1 um high, on the lower part. The via2 between the two layers of each strip is drawn as 1.5 um arrays every 2 um. DRAIN strips leave the row on the right into the DRAIN bus, and PGND strips on the left into the PGND bus. Both buses are m3, m4 and m5, 2 um (DRAIN) and 2.5 um (PGND) wide, with a via3 array and one via4 cut every 1.6 um along their length. The vias are drawn in pieces because the RC extraction joins the layers of one long array at a single point (see RC extraction below).
 
 The plan sizes the drain path for about 60 mA peak. Each row's strips carry a quarter of it, and the DRAIN bus is 30.5 um long, from the top row's DRAIN strip to the bottom row's. Nothing but the drain strips and this bus is on DRAIN, because every femtofarad there is part of the class-E shunt capacitance (see below).
 
 ## Final inverter
 
-The pull-up and pull-down pieces are strapped in m1 over their whole finger length, since their resistance is in the gate-fall path. Drains rise by via1 to the slice's GATE strip (m2, 2 um high, upper half), and sources fall to a VDRV strip or a PGND strip (m2, lower half). DRV reaches the alternating poly contacts through two m1 strips per slice, 0.94 um wide, and the DRV bus (m2) on the far left. The n-well holds the pull-up pieces with an n-tap column under the VDRV bus and an n-tap row above and below every piece. A p-tap column stands between the pull-down and the PGND bus.
+The pull-up and pull-down pieces are strapped in m1 over their whole finger length, since their resistance is in the gate-fall path. Drains rise by via1 to the slice's GATE strip (m2, 2 um high, upper half), and sources fall to a VDRV strip or a PGND strip (m2, lower half). The pull-down's PGND strip is doubled in m3, with via2 every 2 um, out to the PGND bus, since its resistance raises the pull-down's source while it discharges the gate. DRV reaches the alternating poly contacts through two m1 strips per slice, 0.94 um wide, and the DRV bus (m2) on the far left. The n-well holds the pull-up pieces with an n-tap column under the VDRV bus and an n-tap row above and below every piece. A p-tap column stands between the pull-down and the PGND bus.
 
 ## Guard ring and taps
 
@@ -51,14 +51,14 @@ GATE is labelled so that the switch gate can be probed (`v(xdut.gate)` in the be
 
 ## Sign-off
 
-`signoff run -v signoff/pa_core.toml` (configuration of kind analog, the three corners of the locked pintail configuration) ends in SIGNOFF PASS in about 15 s. The layout has no violation in the kit's KLayout deck or in Magic's full rules, matches the schematic (3 device classes, 5 ports), and gives 693 fF of wiring capacitance in all. The lock check wants no locked limits file for this configuration: it notes that the configuration's limits are its own.
+`signoff run -v signoff/pa_core.toml` (configuration of kind analog, the three corners of the locked pintail configuration) ends in SIGNOFF PASS in about a minute. The layout has no violation in the kit's KLayout deck or in Magic's full rules, matches the schematic (3 device classes, 5 ports), and gives 699 fF of wiring capacitance in all. The lock check wants no locked limits file for this configuration: it notes that the configuration's limits are its own.
 
 The configuration has one row on the core alone, from `benches/core.sp`. DRV is driven at 1.95 GHz through 10 ohm by a source with 115 ps rising and 55 ps falling edges, which gives DRV the 10-90% times that it has in the whole stage at ss_cold (92 ps and 49 ps against 92 ps and 51 ps). The drain sits on the lumped network with the output pad and wire into 50 ohm, and the supplies are ideal. The same source is used at every corner, so the ff_hot figure is slower than in the stage, where the taper is faster too.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | core_gate_fall (ps) | at most 60 | 39.6 | 38.7 | 45.0 |
-| drain_shunt_c (fF), printed | - | 621 | 625 | 617 |
+| drain_shunt_c (fF), printed | - | 624 | 627 | 619 |
 
 The planted layout fault (`tests/faults/drain_finger_on_source.patch`) straps the first drain strip of the top row down to the PGND strip. LVS finds two switch devices where the schematic has one, with a source and drain on PGND, and the fault check passes.
 
@@ -68,21 +68,21 @@ The capacitances below are from the C-only extraction that the sign-off simulate
 
 | DRAIN net, tt | fF |
 |---|---|
-| wiring to PGND | 87.9 |
-| wiring to GATE | 63.0 |
+| wiring to PGND | 90.0 |
+| wiring to GATE | 63.2 |
 | devices: drain junction (174 um2, 1,246 um) and gate-drain capacitance, large-signal | 470 |
-| total, large-signal over 0-4.9 V | 621 |
+| total, large-signal over 0-4.9 V | 624 |
 | class-E shunt budget at 100 ohm | 559 |
 
-The first drawing had the 1.44 mm switch of the first cut, 192 fingers, and its drain came to 743 fF: 564 fF of devices and 179 fF of wiring, 184 fF over the budget, with the devices alone filling it. Most of the wiring lies inside the rows, where the li strips of drain and source face each other over 7.5 um at 0.62 um and every drain strip faces two poly gates at 0.06 um, so it scales with the finger count. The switch is now 1.2 mm, and the network is solved for the 621 fF that it carries (doc/notes/extracted-core-dc-power.md, doc/notes/drain-at-turn-on.md).
+The first drawing had the 1.44 mm switch of the first cut, 192 fingers, and its drain came to 743 fF: 564 fF of devices and 179 fF of wiring, 184 fF over the budget, with the devices alone filling it. Most of the wiring lies inside the rows, where the li strips of drain and source face each other over 7.5 um at 0.62 um and every drain strip faces two poly gates at 0.06 um, so it scales with the finger count. The switch is now 1.2 mm, and the network is solved for the 621 fF that it carried (doc/notes/extracted-core-dc-power.md, doc/notes/drain-at-turn-on.md). The m5 that the DRAIN bus later gained for its resistance added 2.4 fF, which the network was not solved again for.
 
 | GATE net, tt | fF |
 |---|---|
-| wiring to PGND | 210.6 |
+| wiring to PGND | 212.6 |
 | wiring to VDRV | 144.7 |
-| wiring to DRAIN | 63.0 |
+| wiring to DRAIN | 63.2 |
 | wiring to DRV | 28.6 |
-| wiring in all (the schematic estimated 60) | 447 |
+| wiring in all (the schematic estimated 60) | 449 |
 | inverter drain junctions, area and perimeter | 184.4 um2, 1,194 um (schematic 159.5 um2) |
 
 Most of GATE's wiring is again inside the devices: the S/D strips of the inverter's 220 fingers, and the poly of the 160 switch fingers against their source strips.
@@ -95,24 +95,32 @@ With the first drawing (1.44 mm switch) the top bench gave 65.78 mW of DC power 
 
 ## RC extraction
 
-`make rc` runs the top bench at ss_cold on a copy of the configuration (build/rc/pintail_rc.toml) in which pa_core has `parasitics = "rc"`. Magic then extracts the resistance of every wire, via and contact of the core, including the licon contacts (185 ohm each on diffusion and 152 ohm on poly in the kit's tech file). It does not give the poly over each channel a resistance. By hand, a 7.5 um by 0.5 um finger of about 48 ohm/sq poly, contacted at both ends, has about 60 ohm seen from its contacts and about 14 fF of gate, so that part adds about 1 ps to the fall.
+`make rc` runs the top bench at ss_cold on a copy of the configuration (build/rc/pintail_rc.toml) in which pa_core has `parasitics = "rc"`. Magic then extracts the resistance of every wire, via and contact of the core, with each licon at 185 ohm on n-diffusion, 585 ohm on p-diffusion and 152 ohm on poly (the kit's tech file). It attaches each gate at the middle of its finger, so the poly of every finger is a lumped resistor to its contacts: 275 ohm for a switch finger, contacted at both ends, and about 1 kohm for an inverter finger, which the generator contacts at one end only. Distributed, the switch finger's poly is about 70 ohm.
 
-| figure at ss_cold | 1.44 mm, C only | 1.44 mm, RC | 1.2 mm, C only | 1.2 mm, RC |
-|---|---|---|---|---|
-| switch gate fall (ps) | 44.5 | 56.9 | 46.8 | **62.1** |
-| Pout (dBm) | 10.40 | **9.36** | 10.52 | **9.45** |
-| drain efficiency (%) | 69.5 | 62.3 | 58.7 | 51.8 |
-| drain peak (V) | 3.58 | 3.25 | 4.24 | 3.88 |
-| total DC power (mW) | 50.8 | 47.3 | 49.9 | 47.1 |
-| gate fall at ss, 85 C (ps) | 51.1 | **64.7** | 53.9 | **69.6** |
-| Pout at ss, 85 C (dBm) | 10.39 | **9.56** | 10.14 | **9.26** |
+| figure at ss_cold | 1.44 mm, C only | 1.44 mm, RC | 1.2 mm, C only | 1.2 mm, RC, before | 1.2 mm, RC, now |
+|---|---|---|---|---|---|
+| switch gate fall (ps) | 44.5 | 56.9 | 46.8 | **62.1** | **60.1** |
+| Pout (dBm) | 10.40 | **9.36** | 10.52 | **9.45** | **9.68** |
+| drain efficiency (%) | 69.5 | 62.3 | 58.7 | 51.8 | 53.4 |
+| drain peak (V) | 3.58 | 3.25 | 4.24 | 3.88 | 3.96 |
+| total DC power (mW) | 50.8 | 47.3 | 49.9 | 47.1 | 47.5 |
+| gate fall at ss, 85 C (ps) | 51.1 | **64.7** | 53.9 | **69.6** | **67.9** |
+| Pout at ss, 85 C (dBm) | 10.39 | **9.56** | 10.14 | **9.26** | **9.46** |
 
-The 1.44 mm columns are the first drawing with the first cut's network, and the 1.2 mm columns the present core and network (C only from `make test`, RC from `make rc`). With resistance the gate fall at ss_cold grows by 12 to 15 ps and passes 60 ps with the present core, and Pout falls by about 1 dB, under the 10 dBm row. The resistance is not in the poly fingers, which add about 1 ps, but in the path around the pull-down and in the switch's contacts. For the 1.44 mm drawing, the RC netlist had 2.3 ohm between the switch gates and the pull-down drains and 0.84 ohm between the pull-down sources and the switch sources, against about 2 ohm of pull-down channel (its DC resistance at ss_cold in the C-only netlist). By count, the 384 poly contacts of the switch and the licons of the pull-down drains account for about 0.7 ohm of the 2.3 ohm. These resistances were not measured again for the 1.2 mm drawing.
+The 1.44 mm columns are the first drawing with the first cut's network, and the 1.2 mm columns the present network. The column before is the 1.2 mm core as first drawn, and now is the core with the m5 buses, the m3 PGND strip of the pull-down and the vias in pieces (C only from `make test`, RC from the top bench on the configuration that `make rc` writes). With resistance, the gate fall at ss_cold grows by 13 ps and Pout falls by 0.8 dB, under the 10 dBm row. The C-only extraction that the sign-off simulates does not see this, so the CI figures for Pout and the gate fall at ss_cold are optimistic by that much. It is listed in signoff/pending.
 
-The 1.44 mm switch's on-resistance at ss_cold (VGS 1.62 V, 20 mA, a DC run on the core alone) was 2.88 ohm in the C-only netlist and 4.28 ohm with resistance. The DRAIN and PGND networks from the ports to the 192 fingers added 0.77 and 0.58 ohm. The fingers' drain terminals lay within 0.11 ohm of each other, so nearly all of it is in the stack of licon, li, mcon and via1 of each strip, not in the m2 and m3 strips or the buses. The half-length straps of the switch add 0.26 ohm of the 1.4 ohm (a full-length variant gave 4.03 ohm, see doc/notes/drain-strap-capacitance.md).
+A DC solve of Magic's resistor network, net by net, gives the paths below, and scaling one net's resistors by 0.01 shows what each costs at ss_cold, measured before the vias were split into pieces (design note "Pout and gate fall with wire and contact resistance").
 
-The C-only extraction that the sign-off simulates does not see any of this, so the CI figures for Pout and the gate fall at ss_cold are optimistic by about 1 dB and 15 ps. This is listed in signoff/pending. The remedies are in the layout (more contacts and wider straps on the pull-down's drain and source paths, and on the switch strips) and in the sizes of the final inverter, and they trade against GATE's wiring capacitance, which already sets most of the driver power. `make rc` runs the top bench at ss_cold without mismatch samples (the temperature and VDRAIN-edge rows run there too, in parallel) on a netlist of about 10,000 resistors and took about 15 minutes. The extraction itself takes seconds.
+| path, present core | ohm | what scaling the net by 0.01 gives |
+|---|---|---|
+| pull-down sources to the PGND port | 0.63 | PGND: +0.20 dB, -8.9 ps |
+| pull-down drains to switch gates (1.72 ohm in the switch's poly) | 2.58 | GATE: +0.24 dB, -3.7 ps |
+| DRV port to the pull-down gates (12.8 ohm in the pull-down's poly) | 14.0 | DRV: +0.17 dB, -3.4 ps |
+| DRAIN port to switch drains | 0.40 | DRAIN: +0.17 dB, no gain in the fall |
+| switch sources to the PGND port | 0.37 | (part of PGND) |
+
+The pull-down's source resistance raises its source while it sinks the gate charge, which makes PGND the largest part of the fall. The m3 PGND strip of the pull-down and the m5 buses took the pull-down's path to the PGND port from 0.94 to 0.63 ohm and the switch's DRAIN and PGND paths from 0.78 and 0.62 ohm to 0.40 and 0.37 ohm. Most of what is left is in the devices' own S/D strips, whose licon and mcon arrays already fill them (Magic counts only the licons near each strip's via1), and in the lumped poly. The switch's straps stay half length for the drain capacitance (doc/notes/drain-strap-capacitance.md). A low-Vt pull-down brought the RC gate fall at ss_cold to 53.1 ps but lowered Pout, since the earlier fall shortens the switch's on-time, so it was not kept. `make rc` runs the top bench at ss_cold without mismatch samples (the temperature and VDRAIN-edge rows run there too, in parallel) on a netlist of about 8,000 resistors and takes 10 to 15 minutes. The extraction itself takes seconds.
 
 ## What was run and what was not
 
-Run here: `make layout`, `signoff run -v signoff/pa_core.toml`, the whole `make test` (both configurations, every bench at every corner with the merged extraction of the 1.2 mm core), `make crossings` (every bench at six crossings, doc/crossings.md), the core_cap bench on the schematic and the extraction at all three corners, and `make rc` once for each drawing. The RC extraction was run at ss_cold and its crossings only, with the top bench only. The 1.44 mm drawing was run with the top bench at three corners and the idle bench once at tt (16 minutes on Magic's unmerged netlist). The extraction has no inductance, so the 30.5 um DRAIN bus and the PGND strips are modelled as capacitance only.
+Run here: `make layout`, `signoff run -v signoff/pa_core.toml`, the whole `make test` (both configurations, every bench at every corner with the merged extraction of the 1.2 mm core), `make crossings` (every bench at six crossings, doc/crossings.md), the core_cap bench on the schematic and the extraction at all three corners, and `make rc` once for each drawing. The RC extraction was run at ss_cold and its crossings only, with the top bench only. For the three attempts on the RC figures, the RC top bench was run at ss_cold and ss, 85 C for each, and the C-only top bench at the four corners, the driver bench with 10 samples at three corners, core_cap at tt and `signoff run signoff/pa_core.toml` for each. The band, idle, bias, supply and offset benches and `make crossings` were not run again after them. The 1.44 mm drawing was run with the top bench at three corners and the idle bench once at tt (16 minutes on Magic's unmerged netlist). The extraction has no inductance, so the 30.5 um DRAIN bus and the PGND strips are modelled as capacitance only.
