@@ -20,7 +20,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - DR2
      - high
      - The switch's drain capacitance is about 0.4 fF/um, so a narrow switch leaves the shunt capacitance short and the drain peak above 6 V.
-     - Switch 1.44 mm in 7.5 um fingers for the 100 ohm design load in the first cut (see AR2). Once drawn, the drain wiring added 151 fF, so the switch is 1.2 mm and its drawn drain (621 fF) is the shunt capacitance (doc/notes/extracted-core-dc-power.md).
+     - Switch 1.44 mm in 7.5 um fingers for the 100 ohm design load in the first cut (see AR2). Once drawn, the drain wiring added 153 fF, so the switch is 1.2 mm and its drawn drain (624 fF) is the shunt capacitance (doc/notes/extracted-core-dc-power.md).
      - Row vds_peak at every corner and the ff, -40 C rows, on the extracted core. Row drain_shunt_c of signoff/pa_core.toml prints the drawn drain's large-signal capacitance, and the model bench prints C(V) of the extracted core at every corner (735 fF at 0 V, 583 fF at 5 V at tt).
    * - DR3
      - high
@@ -56,7 +56,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - medium
      - At VDRAIN 0.3 V, the gate-drain charge injected at each edge is comparable with the load current, so a model of Ron and C(V) alone departs by 1.4-4 dB.
      - The model injects the gate edges' charge into the drain from the gate waveform (an effective 750-940 fF of the gate swing, measured on the extracted core with the drain held at 0 V) and includes the drain-body diode and reverse conduction.
-     - Row model_agreement at every corner. ``make model`` compares model and transistors at VDRAIN 0.3, 0.8 and 1.35 V at three corners (doc/model-check.md): Pout within 0.34 dB at every point, but drain efficiency at 0.3 V reads 60-160 points high in the model (doc/model.md).
+     - Row model_agreement at every corner. ``make model`` compares model and transistors at VDRAIN 0.3, 0.8 and 1.35 V at three corners (doc/model-check.md): Pout within 0.34 dB at every point, but drain efficiency at 0.3 V reads 60-150 points high in the model (doc/model.md).
    * - DR10
      - low
      - Driver power is about 30 mW at tt, so PAE is under 30%.
@@ -85,7 +85,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - AR1
      - high
      - With VDRV and VDRAIN up, VDDA falling in 3-15 ns leaves GIN above the falling trip (RB with CC lags, and BIAS follows only 0.4 of the step against 0.47 for the trip). The switch draws 110-153 mA for about 5 ns and the drain flies to 9.7-14 V.
-     - A hold in the VDRV domain, pa_hold, pulls net inv low while VDDA falls, so VDDA may fall in 5 ns or more with VDRAIN up (a 2 ns fall still turns the switch partly on). VDRV still moves no faster than 0.02 V/ns while VDRAIN is up.
+     - A hold in the VDRV domain, pa_hold, pulls net inv low while VDDA falls, so VDDA may fall in 10 ns or more with VDRAIN up (a 5 ns fall is clean at every corner, but at ff, 85 C with the rails at 1.62 V it partly turns the switch on). VDRV still moves no faster than 0.02 V/ns while VDRAIN is up.
      - Rows vdda_fall_vds_peak and vdda_fall_current (idle bench, VDDA to 0 V in 5 ns under settled VDRV and VDRAIN) at every corner: at most 1.42 V and 0.22 mA, where the stage without the hold gave 11.3 V and 123 mA at tt. Row idle_vds_peak covers 100 ns ramps in every order. A 2 ns fall still turns the switch partly on at tt, 85 C (18 mA, 3.50 V), outside CI (design note "Switch on during a fast VDDA fall").
    * - AR2
      - medium

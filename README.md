@@ -18,40 +18,42 @@ pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at
 
 ## Results
 
-| figure | limit | tt | ss_cold | ff_hot | ss_cold_rc_low |
-|---|---|---|---|---|---|
-| Pout at 1.95 GHz into 50 ohm (dBm) | at least 10 | 11.65 | 10.52 | 12.25 | 10.30 |
-| Pout, 10 mismatch samples (dBm) | at least 10 | 11.61 to 11.69 | 10.39 to 10.68 | 12.22 to 12.27 | |
-| drain efficiency (%) | at least 35 | 61.8 | 58.7 | 61.9 | 57.2 |
-| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.220 | 0.142 | 0.233 | 0.095 |
-| switch gate fall, 10-90% (ps) | at most 60 | 40.0 | 46.8 | 40.9 | 47.0 |
-| peak switch drain voltage, whole run (V) | at most 5.5 | 4.78 | 4.24 | 5.12 | 4.21 |
-| total DC power (mW) | at most 65 | 63.6 | | | |
-| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 49.1 to 50.3 | 49.7 to 52.2 | 47.9 to 49.0 | |
-| bias loop phase margin (deg) | at least 60 | 95.6 | 113.0 | 97.8 | 118.9 |
-| bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.2 | 117.7 | 98.0 | 110.1 |
-| BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 22.7 to 30.6 | 25.4 to 33.4 | 25.9 to 33.1 | |
-| model against transistors (dB) | at most 1 | not built | not built | not built | not built |
-| PAE (%), stretch | at least 30 | 21.4 | 20.6 | 19.2 | 19.9 |
-| idle VDRAIN current, worst supply order (mA) | at most 1 | 1.6e-5 | 1.2e-5 | 6.0e-5 | 1.2e-5 |
-| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 1.7e-5 at most | | | |
-| idle peak drain voltage, every supply order (V) | at most 5.5 | 1.38 | 1.37 | 1.42 | 1.37 |
-| peak drain voltage, VDDA falling to 0 V in 5 ns under VDRV and VDRAIN (V) | at most 5.5 | 1.35 | 1.28 | 1.42 | 1.28 |
-| peak VDRAIN current over that fall (mA) | at most 1 | 0.21 | 0.22 | 0.17 | 0.22 |
-| VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.54 | 4.37 | 4.85 | 4.69 |
-| VDRAIN node impedance peak below f0, VDRAIN 0.3 V (ohm at MHz) | printed | 22.4 at 851 | 18.7 at 813 | 27.0 at 891 | 29.5 at 881 |
-| PGND bounce at f0 (V peak) | at most 0.12 | 0.038 | 0.032 | 0.037 | 0.028 |
-| PGND bounce at 2f0 (V peak) | printed | 0.023 | 0.019 | 0.027 | 0.019 |
-| VDDA ripple at f0 (V peak) | printed | 0.011 | 0.011 | 0.012 | 0.011 |
-| least on-chip VDRV over the last ten cycles (V) | printed | | 1.589 | | |
-| switch gate duty cycle, whole stage (%) | printed | 49.7 | 50.9 | 48.4 | 49.0 |
-| drain voltage at the gate's 50% rise (V) | printed | 0.78 | 0.75 | 0.81 | 0.78 |
-| drawn core alone: switch gate fall (ps) | at most 60 | 39.6 | 38.7 | 45.0 | |
-| drawn core alone: large-signal drain capacitance (fF) | printed | 621 | 625 | 617 | |
+| figure | limit | tt | ss_cold | ff_hot | ss_cold_rc_low | source |
+|---|---|---|---|---|---|---|
+| Pout at 1.95 GHz into 50 ohm (dBm) | at least 10 | 11.62 | 10.45 | 12.23 | 10.21 | extracted core |
+| Pout, 10 mismatch samples (dBm) | at least 10 | 11.59 to 11.67 | 10.31 to 10.63 | 12.20 to 12.26 |  | extracted core |
+| drain efficiency (%) | at least 35 | 61.7 | 58.4 | 61.9 | 56.9 | extracted core |
+| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.216 | 0.143 | 0.231 | 0.096 | extracted core |
+| switch gate fall, 10-90% (ps) | at most 60 | 40.0 | 46.9 | 41.0 | 47.0 | extracted core |
+| peak switch drain voltage, whole run (V) | at most 5.5 | 4.76 | 4.21 | 5.11 | 4.18 | extracted core |
+| total DC power (mW) | at most 65 | 63.6 |  |  |  | extracted core |
+| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 48.8 to 50.1 | 49.2 to 51.7 | 47.7 to 48.8 |  | extracted core |
+| bias loop phase margin (deg) | at least 60 | 95.6 | 113.0 | 97.8 | 118.9 | schematic |
+| bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.2 | 117.7 | 98.0 | 110.1 | extracted core |
+| BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 22.7 to 30.6 | 25.4 to 33.4 | 25.9 to 33.1 |  | extracted core |
+| model Pout against the transistors' (dB) | at most 1 | 0.17 | 0.21 | 0.18 | 0.23 | model |
+| PAE (%), stretch | at least 30 | 21.3 | 20.4 | 19.1 | 19.6 | extracted core |
+| idle VDRAIN current, worst supply order (mA) | at most 1 | 1.6e-05 | 1.2e-05 | 6.0e-05 | 1.2e-05 | extracted core |
+| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 1.7e-05 at most |  |  |  | extracted core |
+| idle peak drain voltage, every supply order (V) | at most 5.5 | 1.38 | 1.32 | 1.43 | 1.32 | extracted core |
+| peak drain voltage, VDDA falling to 0 V in 5 ns under VDRV and VDRAIN (V) | at most 5.5 | 1.35 | 1.28 | 1.42 | 1.28 | extracted core |
+| peak VDRAIN current over that fall (mA) | at most 1 | 0.21 | 0.22 | 0.17 | 0.22 | extracted core |
+| VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.54 | 4.36 | 4.85 | 4.69 | extracted core |
+| PGND bounce at f0 (V peak) | at most 0.12 | 0.038 | 0.032 | 0.037 | 0.028 | extracted core |
+| PGND bounce at 2f0 (V peak) | printed | 0.023 | 0.019 | 0.027 | 0.019 | extracted core |
+| VDDA ripple at f0 (V peak) | printed | 0.011 | 0.011 | 0.012 | 0.011 | extracted core |
+| least on-chip VDRV over the last ten cycles (V) | printed |  | 1.589 |  |  | extracted core |
+| switch gate duty cycle, whole stage (%) | printed | 49.4 | 50.4 | 48.2 | 48.5 | extracted core |
+| drain voltage at the gate's 50% rise (V) | printed | 0.79 | 0.76 | 0.82 | 0.80 | extracted core |
+| VDRAIN node impedance peak below f0, VDRAIN 0.3 V (ohm at MHz) | printed | 22.4 at 841 | 18.8 at 813 | 27.0 at 891 | 29.5 at 881 | extracted core |
+| drawn core alone: switch gate fall (ps) | at most 60 | 39.6 | 38.7 | 45.0 |  | extracted |
+| drawn core alone: large-signal drain capacitance (fF) | printed | 624 | 627 | 619 |  | extracted |
 
-Five more rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.38 V, at 5.36 V for a VDRAIN rise from 0 V in 7.1 ns, and at 5.38 V for a step from a settled 0.3 V in 5.6 ns (all at most 5.5). At ss, 85 C Pout is 10.14 dBm (at least 10) and the gate fall 53.9 ps (at most 60). Every bench was also run once at six crossings, passives against transistors included, and every row held there (doc/crossings.md).
+Five more rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.36 V, at 5.34 V for a VDRAIN rise from 0 V in 7.1 ns, and at 5.36 V for a step from a settled 0.3 V in 5.6 ns (all at most 5.5). At ss, 85 C Pout is 10.11 dBm (at least 10) and the gate fall 53.9 ps (at most 60). Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at ff, 85 C with the rails at 1.62 V (10.3 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists.
 
-The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). The figures are from `make test` on the revision before pa_hold was added, which is what CI runs: it took 4.6 minutes on 8 cores. The two VDDA-fall rows are from `signoff sim signoff/pintail.toml idle --corner CORNER --samples 0` with pa_hold in place. In single runs of the top bench (`signoff sim signoff/pintail.toml top --corner CORNER --samples 0`), pa_hold lowered Pout by 0.014, 0.060 and 0.008 dB at tt, ss_cold and ff_hot and the duty cycle by 0.27, 0.47 and 0.20 points, and moved the gate fall by less than 0.05 ps and the DC power by less than 0.3 mW. The rest of the table has not been rerun with it, and CI has not been timed with it. pa_hold makes the idle bench slower, 89 s at tt against 54 s before (`signoff sim` on one core). The core pa_core is simulated from its C-only extraction with its parallel fingers merged (`make extracted`), and the other cells from their schematics with estimated wire loads. The last two rows are from the drawn core's own configuration, signoff/pa_core.toml. Wire and contact resistance in the core are not in these figures: one RC extraction (`make rc`, outside CI) takes Pout at ss_cold below 10 dBm (doc/layout.md), which is listed in `signoff/pending` with the other open items: the model and its row, the circuit fault that moves a figure of the model, and the datasheet.
+The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make test` on this revision, which is what CI runs: it took 4.2 minutes on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
+
+Not in these figures, and open in `signoff/pending`: wire and contact resistance in the core. One RC extraction (`make rc`, outside CI, ss_cold and its crossings only) takes Pout at ss_cold to 9.68 dBm and the gate fall to 60.1 ps, and at ss, 85 C to 9.46 dBm and 67.9 ps, after three recorded attempts (doc/notes/rc-contact-resistance.md). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. The model's drain efficiency at VDRAIN 0.3 V is not usable (doc/model.md). Not run for this table: mismatch samples at ss_cold_rc_low, the RC extraction at tt and ff_hot, and any bench with RC other than the top bench.
 
 ## Running it
 
@@ -80,25 +82,25 @@ which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (bu
 | DRAIN | RF output | swings to about 3.7 x VDRAIN | switch drain, to the lumped network only |
 | VDRAIN | supply | 1.28-1.42 V, later 0.3-1.42 V from an envelope modulator | must rise only once the carrier is present, and never moves faster than 0.2 V/ns (see below) |
 | VDRV | supply | 1.62-1.98 V | taper, final inverter and pa_hold; never faster than 0.02 V/ns while VDRAIN is up |
-| VDDA | supply | 1.62-1.98 V | input stage and bias; may fall in 5 ns or more, also with VDRAIN up (see below) |
+| VDDA | supply | 1.62-1.98 V | input stage and bias; may fall in 10 ns or more, also with VDRAIN up (see below) |
 | PGND | ground | | switch source, taper, final inverter, substrate; eight bond wires |
 | AGND | ground | | termination, input stage and bias; own pad and wire |
 
-VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 5 ns or more (about 0.36 V/ns). The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner. A 2 ns fall still turns it partly on at tt, 85 C (18 mA), though the drain stays at 3.5 V, so a faster fall is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN.
+VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At the ff, 85 C crossing with VDRV and VDDA at 1.62 V, a 5 ns fall still turns it partly on (10.3 mA, drain 2.82 V, doc/crossings.md) and a 10 ns fall is clean (0.14 mA), and a 2 ns fall turns it partly on at tt, 85 C (18 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN.
 
 VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes down or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. A faster edge overshoots the drain: at ff and -40 C, a 1 ns step from a settled 0.3 V reaches 5.61 V (design note "Drain overshoot on a fast VDRAIN edge"). The limit still gives the envelope path the bandwidth it needs. The envelope of a W-CDMA carrier (3.84 Mcps in a 5 MHz channel) is several times wider than the channel, so we budget the envelope modulator at four channels, 20 MHz. A single-pole path of 20 MHz has a time constant of 8 ns and a 10-90% rise of 17.5 ns, and on the largest step (0.3 to 1.42 V) its steepest slope is 1.12 V / 8 ns = 0.14 V/ns. The limit leaves room for a path of up to about 28 MHz, and its 5.6 ns step is far inside the 17.5 ns rise that 20 MHz asks for. The top bench can hold VDRAIN at a starting level with the carrier on and then move it at any rate (the parameters vdrain_start, vdrain_edge and vdrain_rise), and two rows hold the drain peak at the fastest allowed rise and step at ff, -40 C.
 
 ## Design
 
-The lumped network around the core is solved with the package and the extracted core inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. The switch is 1.2 mm wide in 160 fingers of 7.5 um. Drawn, its drain carries 621 fF at tt, large-signal over the drain swing, of which 470 fF are the devices and 151 fF the wiring (doc/layout.md). The network is solved for that drain: Lfeed 6.24 nH, L0 18.77 nH with C0 0.408 pF, and an L match of Cm 0.746 pF to PGND and Lm 2.976 nH to the pad, so that the series branch shows 105 + j30 ohm at f0. The excess reactance brings the drain down before the switch turns on, as far as the drain peak at ff, -40 C allows (doc/notes/drain-at-turn-on.md). Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
+The lumped network around the core is solved with the package and the extracted core inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. The switch is 1.2 mm wide in 160 fingers of 7.5 um. Drawn, its drain carries 624 fF at tt, large-signal over the drain swing, of which 470 fF are the devices and 153 fF the wiring (doc/layout.md). The network is solved for that drain: Lfeed 6.24 nH, L0 18.77 nH with C0 0.408 pF, and an L match of Cm 0.746 pF to PGND and Lm 2.976 nH to the pad, so that the series branch shows 105 + j30 ohm at f0. The excess reactance brings the drain down before the switch turns on, as far as the drain peak at ff, -40 C allows (doc/notes/drain-at-turn-on.md). Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
 
-The input stage works as a linear amplifier on the 0.28-0.33 V peak carrier, whose level follows the poly termination's spread. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The first inverter has enough gain at f0 that the gate timing moves little when the termination sits at its low end (doc/notes/termination-spread.md). The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7. The final inverter is skewed to its 400 um pull-down, which sets the switch gate fall time. The stretch row for PAE is not met (19.2% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only 32% at ff_hot, so 30% is out of reach with this switch. Three attempts are recorded in doc/notes/pae-attempts.md.
+The input stage works as a linear amplifier on the 0.28-0.33 V peak carrier, whose level follows the poly termination's spread. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The first inverter has enough gain at f0 that the gate timing moves little when the termination sits at its low end (doc/notes/termination-spread.md). The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7. The final inverter is skewed to its 400 um pull-down, which sets the switch gate fall time. The stretch row for PAE is not met (19.1% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only 32% at ff_hot, so 30% is out of reach with this switch. Three attempts are recorded in doc/notes/pae-attempts.md.
 
 While VDDA falls, the input stage's output rises for a few nanoseconds, because the gate input lags the falling trip point, and with VDRV up the taper passes that on to the switch. The hold pa_hold, in the VDRV domain, catches this. It couples VDDA through 0.5 pF onto the gate of a pfet mirror that rests one pfet drop below VDRV, so a quick drop of about 50 mV on VDDA multiplies the mirror's output current. Once that current passes 1.5 times its rest value, two inverters turn on a 4 um nfet that pulls net inv to PGND, where the input stage holds it anyway with no carrier. The hold looks at how fast VDDA moves and not at its level, since VDDA may sit 0.36 V below VDRV in normal operation. It draws 25 uA from VDRV at tt (5 uA at ss_cold, 53 uA at ff_hot) and nothing from VDDA.
 
 Every supply has an undamped local decoupling and a larger bulk behind a damping resistor, which keeps its resonance with the 1 nH wire below 1.1 GHz. VDRV has 33 pF local and 79 pF behind 3 ohm, and VDDA 4 pF local and 35 pF behind 3 ohm, all of them MOS. The local parts are drawn in 1 um fingers, because the channel under a long finger is a distributed resistance that the kit's quasi-static model leaves out: 1000 by 4 um would put about 1.2 ohm in series with its 33 pF at ss_cold, a time constant as long as the gate edges it supplies. The bulks keep 4 um fingers, whose channel adds 0.5 to 1 ohm to the damping in silicon. VDRAIN is decoupled with MIM capacitors (9 pF local and 20 pF behind 4 ohm), which hold their value at a 0.3 V envelope. The VDRAIN node resonates with its wire at 0.81 to 0.89 GHz with a Q of 4 to 5. We keep it that way, because RC damping that lowers the peak also changes the node's impedance at f0 and its harmonics, which is part of the class-E feed, and the slew limit above bounds how hard an edge can ring it (design note "Drain overshoot on a fast VDRAIN edge").
 
-The Python model (model/classe.py, doc/model.md) gives Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V for the envelope restoration that comes later, and fits each as a parabola. It integrates the class-E loop in time: the switch as a channel that follows its on-resistance and saturates, with its drain capacitance against voltage, its body diode and the charge that the gate edges push into the drain, then the DC feed, the resonator and the match with their Q, the package with the shared ground wires, and the MIM decoupling of VDRAIN. The command bench `model` takes all of the switch's and the decoupling's parts from block runs of the extracted pa_core and of pa_decap at the same corner, takes the gate waveform from one run of the whole stage at the corner's VDRAIN, and prints the model's Pout less the transistors'. At 0.3 V the gate edges supply more power to the load than VDRAIN does, so the drain efficiency there is above 100% in both, and the model reads it 60 to 160 points high (doc/model-check.md).
+The Python model (model/classe.py, doc/model.md) gives Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V for the envelope restoration that comes later, and fits each as a parabola. It integrates the class-E loop in time: the switch as a channel that follows its on-resistance and saturates, with its drain capacitance against voltage, its body diode and the charge that the gate edges push into the drain, then the DC feed, the resonator and the match with their Q, the package with the shared ground wires, and the MIM decoupling of VDRAIN. The command bench `model` takes all of the switch's and the decoupling's parts from block runs of the extracted pa_core and of pa_decap at the same corner, takes the gate waveform from one run of the whole stage at the corner's VDRAIN, and prints the model's Pout less the transistors'. At 0.3 V the gate edges supply more power to the load than VDRAIN does, so the drain efficiency there is above 100% in both, and the model reads it 60 to 150 points high (doc/model-check.md).
 
 The stage has three planted faults, each a patch in tests/faults/ that the sign-off applies to a copy: the replica's offset resistor shorted (row bias_offset), the switch drawn and netlisted with half its fingers (row pout, and the model's on-resistance doubles), and a drain finger wired to the source in the layout (LVS of signoff/pa_core.toml).
 

@@ -13,20 +13,22 @@ Written by `make crossings` (benches/crossings.py), which runs each bench once a
 
 | figure | limit | slow_cold | fast_hot_low | slow_hot | fast_cold | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|---|---|---|
-| Pout (dBm) | at least 10 | 10.46 | 10.74 | 10.11 | 12.72 | 10.22 | 12.21 |
-| drain efficiency (%) | at least 35 | 58.31 | 58.39 | 55.55 | 65.53 | 56.77 | 61.84 |
-| switch gate fall (ps) | at most 60 | 46.89 | 51.55 | 53.97 | 29.82 | 47.02 | 40.68 |
-| drain peak, whole run (V) | at most 5.5 | 4.224 | 4.34 | 4.065 | 5.379 | 4.19 | 5.101 |
-| drain at turn-on (V) | printed | 0.7564 | 0.798 | 0.8863 | 0.7281 | 0.7998 | 0.8401 |
-| gate duty, whole stage (%) | printed | 50.45 | 49.55 | 50.76 | 47.79 | 48.53 | 48.87 |
-| DC power (mW) | at most 65 at tt | 49.62 | 54.33 | 50.59 | 78.47 | 48.52 | 82.18 |
-| PAE (%) | stretch, at least 30 | 20.37 | 20 | 18.29 | 22.58 | 19.61 | 19.05 |
-| flatness 1.92-1.98 GHz (dB) | at most 1 | 0.1412 | 0.1853 | 0.1445 | 0.251 | 0.09297 | 0.235 |
-| gate duty, driver bench (%) | 40 to 60 | 50.25 | 49.46 | 50.63 | 47.74 | 48.21 | 48.83 |
-| idle VDRAIN current (mA) | at most 1 | 1.228e-05 | 5.996e-05 | 2.548e-05 | 1.098e-05 | 1.228e-05 | 6.015e-05 |
-| idle drain peak (V) | at most 5.5 | 1.317 | 1.283 | 1.29 | 1.447 | 1.329 | 1.425 |
+| Pout (dBm) | at least 10 | 10.45 | 10.74 | 10.11 | 12.71 | 10.21 | 12.21 |
+| drain efficiency (%) | at least 35 | 58.42 | 58.5 | 55.66 | 65.61 | 56.88 | 61.94 |
+| switch gate fall (ps) | at most 60 | 46.86 | 51.47 | 53.92 | 29.83 | 46.98 | 40.65 |
+| drain peak, whole run (V) | at most 5.5 | 4.214 | 4.329 | 4.055 | 5.364 | 4.181 | 5.088 |
+| drain at turn-on (V) | printed | 0.7586 | 0.8003 | 0.889 | 0.7304 | 0.7994 | 0.8438 |
+| gate duty, whole stage (%) | printed | 50.43 | 49.54 | 50.75 | 47.79 | 48.51 | 48.86 |
+| DC power (mW) | at most 65 at tt | 49.6 | 54.31 | 50.58 | 78.43 | 48.51 | 82.15 |
+| PAE (%) | stretch, at least 30 | 20.35 | 19.98 | 18.28 | 22.54 | 19.6 | 19.02 |
+| flatness 1.92-1.98 GHz (dB) | at most 1 | 0.1435 | 0.1869 | 0.1461 | 0.2525 | 0.09589 | 0.2361 |
+| gate duty, driver bench (%) | 40 to 60 | 50.23 | 49.45 | 50.61 | 47.73 | 48.19 | 48.81 |
+| idle VDRAIN current (mA) | at most 1 | 1.228e-05 | 5.996e-05 | 2.549e-05 | 1.099e-05 | 1.228e-05 | 6.014e-05 |
+| idle drain peak (V) | at most 5.5 | 1.317 | 1.282 | 1.29 | 1.452 | 1.321 | 1.424 |
+| drain peak, 5 ns VDDA fall (V) | at most 5.5 | 1.282 | 2.818 | 1.282 | 1.422 | 1.282 | 1.422 |
+| VDRAIN current, 5 ns VDDA fall (mA) | at most 1 | 0.2216 | 10.3 | 0.2172 | 0.1975 | 0.2185 | 0.1686 |
 | bias phase margin (deg) | at least 60 | 113 | 98.38 | 95.85 | 96.54 | 118.9 | 97.97 |
 | bias start-up (ns) | at most 500 | 117.7 | 97.92 | 98.46 | 100.5 | 110.1 | 100.6 |
-| VDRAIN node at f0 (ohm) | at most 10 | 4.365 | 4.866 | 4.628 | 4.684 | 4.688 | 4.623 |
+| VDRAIN node at f0 (ohm) | at most 10 | 4.364 | 4.866 | 4.628 | 4.683 | 4.687 | 4.622 |
 | bias offset (mV) | at least 15 | 30.57 | 25.34 | 26.41 | 27.39 | 33.23 | 29.35 |
-| model against transistors (dB) | at most 1 | 0.2105 | 0.1759 | 0.1096 | 0.1607 | 0.2303 | 0.1711 |
+| model against transistors (dB) | at most 1 | 0.21 | 0.175 | 0.1094 | 0.1602 | 0.2296 | 0.1701 |

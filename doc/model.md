@@ -50,7 +50,7 @@ A first version of the channel was a plain on-resistance. It agreed within 0.3 d
 
 ## Results
 
-Pout agrees within 0.34 dB at every point that `make model` compares, from 0.3 to 1.35 V at the three corners, and drain efficiency within 3 points at 0.8 and 1.35 V. At 0.3 V the model's drain efficiency reads 60 to 160 points above the transistors'. There the model draws 0.47 mW from VDRAIN at tt, against 0.70 mW in the stage, while its Pout is only 0.12 dB high. A likely cause, not simulated here, is how the channel charge splits between source and drain. The model puts the same charge into the drain at both gate edges. The transistor fills its channel mostly from the source at turn-on, while the drain sits above the source, and empties it into both terminals at turn-off, so about half the channel charge leaves through the drain every cycle. With roughly 1.3 pC of channel charge that is about 1.3 mA, or 0.4 mW at 0.3 V, the size of the gap. The model's efficiency below about 0.5 V, and the parabola fitted to it, should not be used until this is modelled.
+Pout agrees within 0.34 dB at every point that `make model` compares, from 0.3 to 1.35 V at the three corners, and drain efficiency within 3 points at 0.8 and 1.35 V. At 0.3 V the model's drain efficiency reads 60 to 150 points above the transistors'. There the model draws 0.47 mW from VDRAIN at tt, against 0.70 mW in the stage, while its Pout is only 0.12 dB high. A likely cause, not simulated here, is how the channel charge splits between source and drain. The model puts the same charge into the drain at both gate edges. The transistor fills its channel mostly from the source at turn-on, while the drain sits above the source, and empties it into both terminals at turn-off, so about half the channel charge leaves through the drain every cycle. With roughly 1.3 pC of channel charge that is about 1.3 mA, or 0.4 mW at 0.3 V, the size of the gap. The model's efficiency below about 0.5 V, and the parabola fitted to it, should not be used until this is modelled.
 
 
 The model_agreement row at each corner is in the README's results table and the datasheet. `make model` (outside CI) compares the model with the top bench at VDRAIN 0.3, 0.8 and 1.35 V at tt, ss_cold and ff_hot and fits the parabola over twelve points. It writes doc/model-check.md, which holds its last results, misses included, and build/model/*.csv for the datasheet's plot.

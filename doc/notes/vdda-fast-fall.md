@@ -20,4 +20,13 @@ A faster fall is harder, because the input stage then flips sooner. With `--at v
 
 The hold draws 25 uA from VDRV at tt (5 uA at ss_cold, 53 uA at ff_hot). Its drain on net inv lowers the duty cycle by 0.2-0.5 points and Pout by up to 0.06 dB (ss_cold, top bench), and the idle bench now takes 89 s at tt instead of 54 s. The new run adds about 2 s of that (56 s without the hold), and the hold's own nodes the rest.
 
-The README's supply sequence now lets VDDA fall in 5 ns or more with VDRAIN up, where it asked for 100 ns before. VDRV still must not move faster than 0.02 V/ns while VDRAIN is up, and VDDA must not come back while VDRAIN is up, since neither case has been simulated.
+The crossings run (`make crossings`) then found one case that the hold does not cover. At ff, 85 C with VDRV and VDDA at 1.62 V and VDRAIN at 1.28 V, a 5 ns fall still turns the switch partly on: 10.3 mA from VDRAIN and 2.82 V on the drain. A 10 ns fall there gives 0.14 mA and a 20 ns fall 0.05 mA. Three mends were tried with `signoff sim signoff/pintail.toml idle --corner ff_hot --at vdd=1.62 --at vdrain=1.28`:
+
+| mend | VDRAIN current in the 5 ns fall (mA) | cost |
+|---|---|---|
+| none | 10.3 | |
+| MH 8 um, MPB 4 um | 1.70 | |
+| MS 1.25 um, a trip at 1.25 times the rest current | 0.22 | the hold fired at rest in one of ten mismatch samples at ff_hot (Pout 5.81 dBm) |
+| MH 12 um, MPB 4 um | 0.73 | the larger drain on net inv took Pout at ss, 85 C from 10.11 to 10.06 dBm and at ss_cold_rc_low from 10.21 to 10.06 dBm |
+
+None is kept, because the last one spends most of the Pout margin at ss. The README's supply sequence lets VDDA fall in 10 ns or more with VDRAIN up, where it asked for 100 ns before, and the 5 ns rows hold at every corner. The case is listed in signoff/pending. VDRV still must not move faster than 0.02 V/ns while VDRAIN is up, and VDDA must not come back while VDRAIN is up, since neither case has been simulated.
