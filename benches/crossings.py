@@ -68,8 +68,14 @@ def config_file():
 
 def run(config, bench, crossing):
     name, corner, settings, _ = crossing
+    return simulate(config, bench, corner, settings, OUT / f"{name}.{bench}", name)
+
+
+def simulate(config, bench, corner, settings, folder, name=None):
+    """Figures of one signoff sim run without mismatch samples, and its line on the views used."""
+    name = name or " ".join([corner, *settings])
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
-               "--out", str(OUT / f"{name}.{bench}")]
+               "--out", str(folder)]
     for setting in settings:
         command += ["--at", setting]
     result = subprocess.run(command, capture_output=True, text=True)

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from model.bench import load_stage  # noqa: E402
 from model.classe import VDRAIN_RANGE, parabola  # noqa: E402
-from crossings import parse  # noqa: E402
+import crossings  # noqa: E402
 
 CONFIG = "signoff/pintail.toml"
 OUT = Path("build/model")
@@ -27,23 +26,14 @@ AGREEMENT_DB = 1.0
 
 
 def simulate(bench, corner, settings, folder):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
-    for setting in settings:
-        command += ["--at", setting]
-    result = subprocess.run(command, capture_output=True, text=True)
-    figures = parse(result.stdout, bench)
-    if not figures:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise RuntimeError(f"{bench} at {corner} {' '.join(settings)}: no figures ({' / '.join(tail)})")
-    return figures
+    return crossings.simulate(CONFIG, bench, corner, settings, folder)[0]
 
 
 def model_points(corner):
     stage = load_stage(OUT / "runs" / corner / "spec" / "model" / corner)
     grid = np.linspace(*VDRAIN_RANGE, FIT_POINTS)
-    fine = [stage.run(vdrain) for vdrain in grid]
-    checks = {vdrain: stage.run(vdrain) for vdrain in CHECK_VDRAIN}
-    return grid, fine, checks
+    points = {vdrain: stage.run(vdrain) for vdrain in sorted({*grid, *CHECK_VDRAIN})}
+    return grid, [points[vdrain] for vdrain in grid], {vdrain: points[vdrain] for vdrain in CHECK_VDRAIN}
 
 
 def write_csv(path, header, rows):
