@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := pa_input pa_bias pa_taper pa_core pa_decap pa_hold
+CELLS := pa_input pa_bias pa_taper pa_core pa_decap pa_hold pa_tank
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
 CORE_CONFIG := signoff/pa_core.toml

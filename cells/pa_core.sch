@@ -6,18 +6,18 @@ S {}
 E {}
 T {final inverter, skewed to its pull-down} -120 -160 0 0 0.3 0.3 {}
 T {class-E switch} 260 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPF W=700 L=0.15 nf=140 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPF W=600 L=0.15 nf=120 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-T {700 um pull-up: at 360 um the slower gate rise took Pout at ss, 85 C under 10 dBm} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MNF W=400 L=0.15 nf=80 mult=1
+T {600 um pull-up: the gate tank speeds the rise, and at 500 um Pout at ss, 85 C fell by 0.3 dB} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 40 0 0 {name=MNF W=440 L=0.15 nf=88 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-T {pulls about 4 pC off the switch gate in 45 ps at ss, -40 C} 60 60 0 0 0.2 0.2 {}
+model=nfet_01v8_lvt spiceprefix=X}
+T {low-Vt, so it falls as fast as about 560 um of nfet_01v8 from less DRV load, and still under 60 ps at ss, 85 C with the core's resistance} 60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MSW W=1200 L=0.5 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

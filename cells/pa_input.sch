@@ -5,11 +5,16 @@ V {}
 S {}
 E {}
 T {Two inverters, so OUT rests at AGND with no carrier instead of near mid-rail, and the taper reads it as a low at any VDRV.} -1400 -240 0 0 0.3 0.3 {}
+T {IN is the high side of the input step-up: the kit's 5.8 nH spiral in pa_top feeds it from the pad, and RT with CX makes it a 50 ohm match.} -1400 -180 0 0 0.3 0.3 {}
 T {GIN rests below the first inverter's trip by the offset that pa_bias builds in.} -1400 -210 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} -1000 0 0 0 {name=RT W=10 L=10.4 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} -1000 0 0 0 {name=RT W=10 L=36.2 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1000 -30 0 1 {name=pRT lab=IN}
 C {lab_pin.sym} -1000 30 0 1 {name=mRT lab=AGND}
-T {50 ohm termination on AGND} -980 40 0 0 0.2 0.2 {}
+T {174 ohm termination on AGND: the carrier at IN is 1.8 times that at a 50 ohm pad} -980 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -850 0 0 0 {name=CX model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} -850 -30 0 1 {name=tCX lab=IN}
+C {lab_pin.sym} -850 30 0 1 {name=uCX lab=AGND}
+T {0.67 pF: with the spiral, matches the pad to 50 ohm (S11 under -25 dB over the band with RT at either end)} -830 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 0 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} -700 -30 0 1 {name=tCC lab=GIN}
 C {lab_pin.sym} -700 30 0 1 {name=uCC lab=IN}

@@ -1,15 +1,28 @@
-* pa_top: class-E driver stage, the six leaf cells and the wires between them
+* pa_top: class-E driver stage, the seven leaf cells, two of the kit's spirals and the wires between them
 
+* Both spirals are the kit's sky130_fd_pr__ind_05_125 (5.8 nH, 3.5 ohm, Q about 20 at f0,
+* about 125 x 125 um on the top metals), with their centre taps left open.
 .subckt pa_top IN DRAIN VDRAIN VDRV VDDA PGND AGND
-xinput IN bias inv VDDA AGND pa_input
+
+* input step-up, pad to the 174 ohm termination in pa_input
+xstep IN in_high step_tap PGND sky130_fd_pr__ind_05_125
+xinput in_high bias inv VDDA AGND pa_input
 xbias bias VDDA AGND pa_bias
 xtaper inv drv VDRV PGND pa_taper
 xcore drv gate DRAIN VDRV PGND pa_core
 xdecap VDRV VDDA VDRAIN PGND AGND pa_decap
 xhold inv VDDA VDRV PGND pa_hold
 
+* Gate tank: the spiral carries part of the switch gate's charge from one half cycle
+* to the next, so the final inverter supplies less of it, and holds GATE near its rails
+* when the drain kicks it through the gate-drain capacitance.
+xgate_tank gate gmean tank_tap PGND sky130_fd_pr__ind_05_125
+xtank gmean PGND pa_tank
+
 * estimated wire loads of the nets outside the drawn core (drv: the taper side only)
 cw_inv inv PGND 10f
 cw_bias bias AGND 5f
 cw_drv drv PGND 120f
+cw_high in_high AGND 10f
+cw_gmean gmean PGND 10f
 .ends pa_top
