@@ -91,7 +91,7 @@ set switch_x [expr {35.3 + 2.6 + $row_half}]  ;# row diffusion 2.6 um past the P
 set spine [list [expr {$switch_x - $row_half - 1.895}] [expr {$switch_x - $row_half - 0.395}]]
 set ring_left [expr {$switch_x - $row_half - 2.495}]
 set ring_right [expr {$switch_x + $row_half + 0.895}]
-set drain_bus [list [expr {$switch_x + $row_half + 1.495}] [expr {$switch_x + $row_half + 3.495}]]  ;# 2 um, outside the ring
+set drain_bus [list [expr {$switch_x + $row_half + 1.495}] [expr {$switch_x + $row_half + 3.495}]]  ;# 2 um, outside the PGND ring
 
 set top_y 0.0
 set bottom_y [expr {-($rows - 1) * $pitch}]
@@ -182,6 +182,42 @@ for {set row 0} {$row < $rows} {incr row} {
     via via1 [expr {$ring_left - 0.15}] [expr {$y - 3.4}] [expr {$ring_left + 0.15}] [expr {$y - 0.6}]
 }
 
+# n-well collector ring around the PGND ring, tied to VDRV. Its well stands
+# 0.43 um off the p+ ring (hvdifftap.20) and encloses the MV n-tap by 0.33 um.
+# The right side lies under the DRAIN bus, so it is contacted in li only: mcon
+# and m1 there would face the bus and add 1.1 fF to DRAIN.
+set collector_step [expr {0.145 + 0.43 + 0.33 + 0.145}]  ;# ring centre to collector centre
+set collector_left [expr {$ring_left - $collector_step}]
+set collector_right [expr {$ring_right + $collector_step}]
+set collector_top [expr {$ring_top + $collector_step}]
+set collector_bottom [expr {$ring_bottom - $collector_step}]
+set collector [dict merge $sky130::ruleset {
+    plus_diff_type mvnsd plus_contact_type mvnsc sub_type psub
+    viagl 100 viagr 0 viagt 90 viagb 90 full_metal 1
+}]
+area $middle_x $middle_y $middle_x $middle_y
+sky130::guard_ring [expr {$collector_right - $collector_left}] [expr {$collector_top - $collector_bottom}] $collector
+
+# The well is painted here, since guard_ring paints its substrate type over
+# the whole ring and into the inner half of any well it draws itself.
+set well_half [expr {0.145 + 0.33}]
+foreach x [list $collector_left $collector_right] {
+    rect nwell [expr {$x - $well_half}] [expr {$collector_bottom - $well_half}] [expr {$x + $well_half}] [expr {$collector_top + $well_half}]
+}
+foreach y [list $collector_top $collector_bottom] {
+    rect nwell [expr {$collector_left - $well_half}] [expr {$y - $well_half}] [expr {$collector_right + $well_half}] [expr {$y + $well_half}]
+}
+
+# m1 along the left, top and bottom sides, closed round the corners where the
+# contacts stop short, and VDRV in m2 from the VDRV bus along the top and bottom
+rect m1 [expr {$collector_left - 0.115}] [expr {$collector_bottom - 0.115}] [expr {$collector_left + 0.115}] [expr {$collector_top + 0.115}]
+foreach y [list $collector_top $collector_bottom] {
+    rect m1 [expr {$collector_left - 0.115}] [expr {$y - 0.115}] [expr {$collector_right + 0.115}] [expr {$y + 0.115}]
+    rect m2 [lindex $vdrv_bus 0] [expr {$y - 0.5}] [expr {$collector_right + 0.2}] [expr {$y + 0.5}]
+    via via1 [expr {$collector_left - 0.15}] [expr {$y - 0.15}] [expr {$collector_right + 0.15}] [expr {$y + 0.15}]
+    via via2 [expr {[lindex $vdrv_bus 0] + 0.1}] [expr {$y - 0.4}] [expr {[lindex $vdrv_bus 1] - 0.1}] [expr {$y + 0.4}]
+}
+
 # inverter slices: drains up to GATE, sources down to VDRV or PGND. These S/D
 # straps are full length, since their resistance is in the gate-fall path.
 for {set row 0} {$row < $rows} {incr row} {
@@ -242,7 +278,7 @@ for {set row 0} {$row < $rows} {incr row} {
     set y [expr {-$row * $pitch}]
     strap $ntap_x [expr {$y - 2.2}] [expr {$y - 0.5}] [expr {$y - 2.2}] [expr {$y - 0.5}]
 }
-rect m3 [lindex $vdrv_bus 0] [expr {$bottom_y - 3.6}] [lindex $vdrv_bus 1] [expr {$top_y + 3.6}]
+rect m3 [lindex $vdrv_bus 0] [expr {$collector_bottom - 0.5}] [lindex $vdrv_bus 1] [expr {$collector_top + 0.5}]
 
 # substrate taps for the pull-down
 area [expr {$ptap_x - 0.085}] [expr {$bottom_y - 2.3}] [expr {$ptap_x + 0.085}] [expr {$top_y + 2.3}]

@@ -132,7 +132,7 @@ The plots are made by `make plots`, which runs the top bench with `signoff sim` 
 
 ![pa_core as drawn](plots/pa_core_layout.png)
 
-*The drawn core pa_core, 73.28 by 41.25 um, from build/layout/pa_core.gds (`make layout`), rendered by KLayout with the kit's layer colours (run by `make plots`).* The final inverter is on the left, pull-up and pull-down pieces side by side in four slices. The switch rows sit inside their PGND guard ring on the right, with the DRAIN bus at the right edge (doc/layout.md).
+*The drawn core pa_core, 73.28 by 43.60 um, from build/layout/pa_core.gds (`make layout`), rendered by KLayout with the kit's layer colours (run by `make plots`).* The final inverter is on the left, pull-up and pull-down pieces side by side in four slices. The switch rows sit inside their double guard ring on the right, a p+ ring at PGND and an n-well ring at VDRV around it, with the DRAIN bus at the right edge (doc/layout.md). The m2 strips along the top and bottom edges bring VDRV to the n-well ring.
 
 ![Pout and drain efficiency against VDRAIN, model and transistors](plots/model_vdrain.png)
 
