@@ -405,6 +405,72 @@ def measure_vdda_fall(folder):
     }
 
 
+# drain below the substrate
+
+DIODE_REST_A = 1e-6
+CARRIER_LEVEL = 0.1
+
+
+def carrier_start(time, carrier, level=CARRIER_LEVEL):
+    """First time the carrier reaches `level` of its largest magnitude."""
+    magnitude = np.abs(carrier)
+    top = float(np.max(magnitude))
+    if not top > 0:
+        raise MeasureError("carrier is flat at 0 V, no start to measure from")
+    return float(time[np.argmax(magnitude >= level * top)])
+
+
+def forward_table(volts, current, rest_limit=DIODE_REST_A):
+    """Drain-body forward current against drain voltage, taken as zero at 0 V."""
+    if abs(volts[-1]) > 1e-9:
+        raise MeasureError(f"diode sweep ends at {volts[-1]:g} V, not at 0 V")
+    if abs(current[-1]) > rest_limit:
+        raise MeasureError(f"diode sweep draws {current[-1] * 1e3:.3g} mA at 0 V, "
+                           f"so its switch is not off")
+    if not current[0] > 0:
+        raise MeasureError(f"diode sweep gives {current[0] * 1e3:.3g} mA at {volts[0]:g} V, "
+                           f"no forward current")
+    return volts, current - current[-1]
+
+
+def forward_charge(time, vds, volts, current):
+    """Charge that the diode table passes at the drain voltage over the span of time.
+
+    Above the sweep's 0 V end the junction is reverse biased and counts as zero.
+    A drain below the sweep's low end fails rather than extrapolate.
+    """
+    lowest = float(np.min(vds))
+    if lowest < volts[0]:
+        raise MeasureError(f"drain reaches {lowest:.3f} V, below the diode sweep's {volts[0]:g} V")
+    return integral(time, np.interp(vds, volts, current, right=0.0))
+
+
+def measure_substrate(folder, f0=F0):
+    """Least drain voltage and drain-body forward charge per cycle with VDRAIN held low."""
+    folder = Path(folder)
+    record = load(folder / "substrate.dat", ["vds", "carrier"])
+    sweep = load(folder / "substrate_diode.dat", ["idiode"], scale="v-sweep")
+    volts, current = forward_table(sweep["v-sweep"], sweep["idiode"])
+    time, vds = record["time"], record["vds"]
+
+    # the window and the ten cycles before it, both after the carrier starts
+    start = carrier_start(time, record["carrier"])
+    earlier = last_cycles(time, f0, skip=WINDOW_CYCLES)
+    _, before = window(time, vds, *earlier)
+    if earlier[0] < start:
+        raise MeasureError(f"carrier starts at {start * 1e9:.3f} ns, inside the last "
+                           f"{2 * WINDOW_CYCLES} cycles of the record")
+    cut_t, cut_vds = window(time, vds, *last_cycles(time, f0))
+    least = float(np.min(cut_vds))
+
+    return {
+        "vds_min_v": least,
+        "vds_min_run_v": float(np.min(vds[time >= start])),
+        "vds_min_settle_v": abs(least - float(np.min(before))),
+        "forward_charge_pc": 1e12 * forward_charge(cut_t, cut_vds, volts, current) / WINDOW_CYCLES,
+    }
+
+
 # command line
 
 def format_figure(name, value):
@@ -427,15 +493,18 @@ def measure(bench, folder, f0=F0):
         return {**measure_idle(folder), **measure_vdda_fall(folder)}
     if bench == "supply":
         return measure_supply(folder, f0)
+    if bench == "substrate":
+        return measure_substrate(folder, f0)
     raise MeasureError(f"unknown bench {bench!r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
-    parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply"])
+    parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply", "substrate"])
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
-                        help="carrier frequency in Hz for top, driver, core and supply (default: 1.95e9)")
+                        help="carrier frequency in Hz for top, driver, core, supply and substrate "
+                             "(default: 1.95e9)")
     args = parser.parse_args(argv)
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR")

@@ -684,3 +684,175 @@ def test_figure_format_is_plain():
     assert measure.format_figure("pgnd_2f0_v", 1.234567e-5) == "pgnd_2f0_v = 0.0000123457"
     with pytest.raises(measure.MeasureError):
         measure.format_figure("pout_dbm", float("nan"))
+
+
+# drain below the substrate
+
+DIODE_SIEMENS = 0.01
+CARRIER_START = 1e-9
+
+
+def write_diode(folder, low=-0.9, step=0.005, siemens=DIODE_SIEMENS, rest=0.0):
+    """A diode sweep whose forward current rises linearly below 0 V."""
+    volts = np.linspace(low, 0.0, round(-low / step) + 1)
+    names = ["v-sweep", "idiode"]
+    header = "".join(f" {name:<17}" for name in names)
+    np.savetxt(folder / "substrate_diode.dat", np.column_stack([volts, siemens * -volts + rest]),
+               fmt="% .10e", header=header, comments="")
+    return folder
+
+
+def substrate_drain(time, swing=0.6):
+    return swing * np.sin(OMEGA * time)
+
+
+def write_substrate(folder, stop=12e-9, vds=substrate_drain, start=CARRIER_START):
+    time = axis(stop)
+    carrier = np.where(time >= start, 0.63 * np.sin(OMEGA * (time - start)), 0.0)
+    write(folder / "substrate.dat", time, vds=vds(time), carrier=carrier)
+    return write_diode(folder)
+
+
+def test_substrate_of_a_known_drain(tmp_path):
+    # 10 mS below 0 V on a 0.6 V sine passes 6 mA / pi over each period
+    figures = measure.measure_substrate(write_substrate(tmp_path))
+    assert figures["vds_min_v"] == pytest.approx(-0.6, abs=1e-5)
+    assert figures["vds_min_run_v"] == pytest.approx(-0.6, abs=1e-5)
+    assert figures["vds_min_settle_v"] == pytest.approx(0.0, abs=1e-5)
+    assert figures["forward_charge_pc"] == pytest.approx(1e12 * DIODE_SIEMENS * 0.6 / math.pi / F0, rel=2e-3)
+
+
+def test_substrate_charge_is_the_forward_half_only(tmp_path):
+    # the same sine lifted by 0.3 V spends less of each cycle below 0 V
+    def vds(time):
+        return 0.3 + 0.6 * np.sin(OMEGA * time)
+
+    figures = measure.measure_substrate(write_substrate(tmp_path, vds=vds))
+    angle = math.asin(0.5)
+    cycle_integral = 0.6 * 2 * math.cos(angle) - 0.3 * (math.pi - 2 * angle)
+    expected = 1e12 * DIODE_SIEMENS * cycle_integral / OMEGA
+    assert figures["vds_min_v"] == pytest.approx(-0.3, abs=1e-5)
+    assert figures["forward_charge_pc"] == pytest.approx(expected, rel=5e-3)
+
+
+def test_substrate_charge_subtracts_the_rest_current(tmp_path):
+    write_substrate(tmp_path)
+    write_diode(tmp_path, rest=5e-7)
+    figures = measure.measure_substrate(tmp_path)
+    assert figures["forward_charge_pc"] == pytest.approx(1e12 * DIODE_SIEMENS * 0.6 / math.pi / F0, rel=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(-0.7, -0.8), (-0.8, -0.7)])
+def test_substrate_least_drain_in_the_window(tmp_path, first, second):
+    time = axis(12e-9)
+    cycles = window_cycles(time)
+    dips = [(cycles[1] + 0.75) * PERIOD, (cycles[-2] + 0.75) * PERIOD]
+
+    def vds(time):
+        level = substrate_drain(time)
+        for when, depth in zip(dips, (first, second)):
+            level[np.abs(time - when) < 5e-12] = depth
+        return level
+
+    figures = measure.measure_substrate(write_substrate(tmp_path, vds=vds))
+    assert figures["vds_min_v"] == pytest.approx(-0.8, abs=1e-6)
+    assert figures["vds_min_run_v"] == pytest.approx(-0.8, abs=1e-6)
+    assert figures["vds_min_settle_v"] == pytest.approx(0.2, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, second", [(-0.7, -0.8), (-0.8, -0.7)])
+def test_substrate_least_drain_of_the_run(tmp_path, first, second):
+    # one dip before the carrier starts, which does not count, and two after it
+    def vds(time):
+        level = substrate_drain(time)
+        level[np.abs(time - 0.5e-9) < 5e-12] = -0.85
+        level[np.abs(time - 2.0e-9) < 5e-12] = first
+        level[np.abs(time - 3.0e-9) < 5e-12] = second
+        return level
+
+    figures = measure.measure_substrate(write_substrate(tmp_path, vds=vds))
+    assert figures["vds_min_run_v"] == pytest.approx(-0.8, abs=1e-6)
+    assert figures["vds_min_v"] == pytest.approx(-0.6, abs=1e-5)
+
+
+def test_substrate_drain_below_the_diode_sweep_fails(tmp_path):
+    write_substrate(tmp_path, vds=lambda time: substrate_drain(time, swing=0.95))
+    with pytest.raises(measure.MeasureError, match="below the diode sweep"):
+        measure.measure_substrate(tmp_path)
+
+
+def test_substrate_reverse_diode_sweep_fails(tmp_path):
+    write_substrate(tmp_path)
+    write_diode(tmp_path, siemens=-DIODE_SIEMENS)
+    with pytest.raises(measure.MeasureError, match="no forward current"):
+        measure.measure_substrate(tmp_path)
+
+
+def test_substrate_diode_sweep_short_of_0_v_fails(tmp_path):
+    write_substrate(tmp_path)
+    volts = np.linspace(-0.9, -0.1, 161)
+    names = ["v-sweep", "idiode"]
+    header = "".join(f" {name:<17}" for name in names)
+    np.savetxt(tmp_path / "substrate_diode.dat", np.column_stack([volts, -DIODE_SIEMENS * volts]),
+               fmt="% .10e", header=header, comments="")
+    with pytest.raises(measure.MeasureError, match="not at 0 V"):
+        measure.measure_substrate(tmp_path)
+
+
+def test_substrate_switch_on_in_the_diode_sweep_fails(tmp_path):
+    write_substrate(tmp_path)
+    write_diode(tmp_path, rest=1e-3)
+    with pytest.raises(measure.MeasureError, match="not off"):
+        measure.measure_substrate(tmp_path)
+
+
+def test_substrate_without_a_carrier_fails(tmp_path):
+    write_substrate(tmp_path, start=20e-9)
+    with pytest.raises(measure.MeasureError, match="carrier is flat"):
+        measure.measure_substrate(tmp_path)
+
+
+def test_substrate_carrier_late_in_the_record_fails(tmp_path):
+    write_substrate(tmp_path, start=5e-9)
+    with pytest.raises(measure.MeasureError, match="carrier starts"):
+        measure.measure_substrate(tmp_path)
+
+
+def test_substrate_record_shorter_than_the_windows_fails(tmp_path):
+    write_substrate(tmp_path, stop=8e-9, start=0.5e-9)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.measure_substrate(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["substrate.dat", "substrate_diode.dat"])
+def test_substrate_missing_file_fails(tmp_path, name):
+    write_substrate(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match=f"{name}: file not found"):
+        measure.measure_substrate(tmp_path)
+
+
+@pytest.mark.parametrize("name, row", [("substrate.dat", 5000), ("substrate_diode.dat", 40)])
+def test_substrate_garbled_line_fails(tmp_path, name, row):
+    write_substrate(tmp_path)
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[row] = lines[row].replace("e", "x", 1)
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=f"{name}: line {row + 1}"):
+        measure.measure_substrate(tmp_path)
+
+
+def test_substrate_diode_sweep_of_time_fails(tmp_path):
+    write_substrate(tmp_path)
+    time = axis(1e-9)
+    write(tmp_path / "substrate_diode.dat", time, idiode=np.ones_like(time))
+    with pytest.raises(measure.MeasureError, match="v-sweep"):
+        measure.measure_substrate(tmp_path)
+
+
+def test_substrate_command_line(tmp_path):
+    write_substrate(tmp_path)
+    lines = run_main(["substrate", "--dir", str(tmp_path)])
+    assert list(lines) == ["vds_min_v", "vds_min_run_v", "vds_min_settle_v", "forward_charge_pc"]
+    assert lines["vds_min_v"] == pytest.approx(-0.6, abs=1e-5)
+    assert lines["forward_charge_pc"] == pytest.approx(1e12 * DIODE_SIEMENS * 0.6 / math.pi / F0, rel=2e-3)

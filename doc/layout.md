@@ -4,28 +4,30 @@ pa_core holds the final inverter and the class-E switch, the two parts that set 
 
 | device | schematic | drawn |
 |---|---|---|
-| MSW, nfet_g5v0d10v5, switch | W 1440, L 0.5, nf 192 | 4 rows of 48 fingers of 7.5 um |
+| MSW, nfet_g5v0d10v5, switch | W 1200, L 0.5, nf 160 | 4 rows of 40 fingers of 7.5 um |
 | MNF, nfet_01v8, pull-down | W 400, L 0.15, nf 80 | 4 pieces of 20 fingers of 5 um |
 | MPF, pfet_01v8, pull-up | W 700, L 0.15, nf 140 | 4 pieces of 35 fingers of 5 um |
 
 ## Floorplan
 
-The cell is 73.3 um wide and 41.3 um tall (3,023 um2). It is built from four slices at a 9.5 um pitch. Each slice holds one switch row and, beside it on the same centre line, one pull-up piece and one pull-down piece, so that each inverter piece drives the row next to it over about 10 um of m2. Seen from left to right:
+The cell is 73.3 um wide and 43.6 um tall (3,195 um2). It is built from four slices at a 9.5 um pitch. Each slice holds one switch row and, beside it on the same centre line, one pull-up piece and one pull-down piece, so that each inverter piece drives the row next to it over about 10 um of m2. Seen from left to right:
 
 ```
  x (um)  0   1.9   3.4          20.5 21.5       31.4 32.1 32.8   35.3 35.4 37.9           69.8 70.7 71.3   73.3
-         |DRV|VDRV |  pull-up     |   | pull-down |ptap|  PGND  |ring|   switch row,    |ring|  | DRAIN |
-         |m2 |m3   |  35 fingers  |   | 20 fingers|    | m3-m5  |    |   40 fingers     |    |  | m3-m5 |
+         |DRV|VDRV |  pull-up     |   | pull-down |ptap|  PGND  |p+  |   switch row,    |p+  |  | DRAIN |
+         |m2 |m3   |  35 fingers  |   | 20 fingers|    | m3-m5  |ring|   40 fingers     |ring|  | m3-m5 |
          |   |ntap |  (n-well)    |   |           |    |        |    |   31.9 x 7.5 um  |    |  |       |
+         |   |     |              |   |           |    | n-well ring  |                  |    |  n-well ring
+         |   |     |              |   |           |    |  33.9-34.8   |                  |    |  71.3-72.2
 ```
 
-The switch sits inside its PGND guard ring, with the inverter on the left and the DRAIN bus on the right, outside the ring. Every finger runs vertically, and every horizontal strip of metal serves one slice.
+The switch sits inside a double guard ring: a p+ ring at PGND next to it, and around that an n-well ring at VDRV. The n-well ring runs under the PGND bus on the left and under the DRAIN bus on the right, and its top and bottom sides lie 1.05 um outside those of the p+ ring. The inverter is on the left and the DRAIN bus on the right, outside the p+ ring. VDRV reaches the n-well ring along the top and bottom edges of the cell in m2, from the VDRV bus, which runs the whole height of the cell. Every finger runs vertically, and every horizontal strip of metal inside the rings serves one slice.
 
 ## Switch
 
 Each finger is 7.5 um long, under the 8 um that the plan allows, and its poly is contacted at both ends. The poly contacts lie under m1 gate strips that run the length of the rows: one above the top row, one below the bottom row, and one 1.7 um strip between each two rows, shared by both. A 1.5 um m1 spine joins the strips at the inverter end of the rows, and each slice's GATE strip (m2) lands on the spine through a via1 of 20 cuts.
 
-The S/D strips alternate between source and drain, with sources on the outer strips, so the drain area and perimeter are exactly those of the schematic (174 um2, 1,246 um). The row length, the ring and the DRAIN bus follow from the finger count in the script. Each drain strip is strapped in m1 over its upper half only, and each source strip over its lower half, so that drain and source m1 face each other only where the straps meet at the middle of the fingers, not along their 7.5 um. The drain straps rise by via1 to a DRAIN strip of m2 and m3, 2 um high, on the upper part of the row. The source straps reach a PGND strip of m2 and m3, 3.1 um high, on the lower part. The via2 between the two layers of each strip is drawn as 1.5 um arrays every 2 um. DRAIN strips leave the row on the right into the DRAIN bus, and PGND strips on the left into the PGND bus. Both buses are m3, m4 and m5, 2 um (DRAIN) and 2.5 um (PGND) wide, with a via3 array and one via4 cut every 1.6 um along their length. The vias are drawn in pieces because the RC extraction joins the layers of one long array at a single point (see RC extraction below).
+The S/D strips alternate between source and drain, with sources on the outer strips, so the drain area and perimeter are exactly those of the schematic (174 um2, 1,246 um). The row length, the rings and the DRAIN bus follow from the finger count in the script. Each drain strip is strapped in m1 over its upper half only, and each source strip over its lower half, so that drain and source m1 face each other only where the straps meet at the middle of the fingers, not along their 7.5 um. The drain straps rise by via1 to a DRAIN strip of m2 and m3, 2 um high, on the upper part of the row. The source straps reach a PGND strip of m2 and m3, 3.1 um high, on the lower part. The via2 between the two layers of each strip is drawn as 1.5 um arrays every 2 um. DRAIN strips leave the row on the right into the DRAIN bus, and PGND strips on the left into the PGND bus. Both buses are m3, m4 and m5, 2 um (DRAIN) and 2.5 um (PGND) wide, with a via3 array and one via4 cut every 1.6 um along their length. The vias are drawn in pieces because the RC extraction joins the layers of one long array at a single point (see RC extraction below).
 
 The plan sizes the drain path for about 60 mA peak. Each row's strips carry a quarter of it, and the DRAIN bus is 30.5 um long, from the top row's DRAIN strip to the bottom row's. Nothing but the drain strips and this bus is on DRAIN, because every femtofarad there is part of the class-E shunt capacitance (see below).
 
@@ -33,9 +35,29 @@ The plan sizes the drain path for about 60 mA peak. Each row's strips carry a qu
 
 The pull-up and pull-down pieces are strapped in m1 over their whole finger length, since their resistance is in the gate-fall path. Drains rise by via1 to the slice's GATE strip (m2, 2 um high, upper half), and sources fall to a VDRV strip or a PGND strip (m2, lower half). The pull-down's PGND strip is doubled in m3, with via2 every 2 um, out to the PGND bus, since its resistance raises the pull-down's source while it discharges the gate. DRV reaches the alternating poly contacts through two m1 strips per slice, 0.94 um wide, and the DRV bus (m2) on the far left. The n-well holds the pull-up pieces with an n-tap column under the VDRV bus and an n-tap row above and below every piece. A p-tap column stands between the pull-down and the PGND bus.
 
-## Guard ring and taps
+## Guard rings and taps
 
-An MV p-tap ring (mvpsd) surrounds the switch, with licon, mcon and m1 on every side, and is tied to each slice's PGND strip on its left side by via1. It holds the substrate around the switch at PGND when the drain swings below it at a low envelope supply and the drain junction conducts. A p-tap strip also runs between every two switch rows, under the gate strip, and reaches the ring in li at both ends. These strips keep every drain finger within 15 um of a tap, as the latch-up rules require.
+The switch has a double guard ring. The inner ring is an MV p-tap (mvpsd) with licon, mcon and m1 on every side, tied to each slice's PGND strip on its left side by via1. A p-tap strip also runs between every two switch rows, under the gate strip, and reaches the ring in li at both ends. These strips keep every drain finger within 15 um of a tap, as the latch-up rules require.
+
+The outer ring is an MV n-tap (mvnsd) in an n-well ring 0.95 um wide, tied to VDRV, the stiff positive supply inside pa_core (VDRAIN is not a port of the core, and it goes down to 0.3 V with the envelope). The n-tap is contacted by licon the whole way round and strapped in li. The well stands 0.43 um off the p+ ring, which is what the KLayout deck asks of an HV n-well next to a p-tap (Magic asks only 0.13 um), and it encloses the n-tap by 0.33 um. So the two rings are 1.05 um apart, centre to centre. Magic marks the ring HVI together with the switch, and the ring lies 13 um from the pull-up's n-well, where the rules ask 2 um. The script paints this well itself, because the kit's guard_ring procedure paints its substrate type over the inside of the ring (design note "Collector ring's n-well filled or cut by the guard ring procedure").
+
+The left, top and bottom sides of the n-well ring carry m1, closed round the corners, and two m2 strips 1 um wide lie over the top and bottom sides with via1 along their length and via2 to the VDRV bus. The right side lies under the DRAIN bus, so it has no mcon or m1 and is joined in li only. With m1 there, DRAIN's wiring grew by 1.24 fF in the extraction, and by 1.37 fF with the bus moved out past the ring instead. Without m1 it grows by 0.15 fF. The PGND and GATE strips cross the left side in m2, and the DRAIN strips cross the right side.
+
+### The drain below the substrate
+
+With the carrier on and VDRAIN at 0 V, as the supply sequence has it before VDRAIN rises, the drain swings below PGND every cycle, and it still does at the envelope's 0.3 V floor. The n+ drain then forward-biases into the p-substrate. It draws holes from the substrate and injects electrons into it. The substrate bench (benches/substrate.sp) runs the whole stage with the carrier on and VDRAIN held at the deck parameter vdrain_hold for 26 ns after VDRAIN reaches it, and it sweeps the switch's drain-body diode at DC in a second pa_core whose switch is held off. The forward charge per cycle is the diode's DC current at the drain voltage, integrated over the last ten cycles and divided by ten, so it leaves out the junction's stored charge. The ten cycles before the window give a least drain voltage within 15 uV of the window's, so the stage has settled. With `signoff sim signoff/pintail.toml substrate --corner tt,ss_cold,ff_hot,ss_cold_rc_low --samples 0 -j 2` on the core with both rings:
+
+| VDRAIN held at | figure | tt | ss_cold | ff_hot | ss_cold_rc_low |
+|---|---|---|---|---|---|
+| 0 V | least drain voltage, last ten cycles (V) | -0.689 | -0.725 | -0.633 | -0.725 |
+| 0 V | least drain voltage after the carrier starts (V) | -0.694 | -0.734 | -0.636 | -0.734 |
+| 0 V | forward charge per cycle (pC) | 0.129 | 0.0638 | 0.178 | 0.0637 |
+| 0.3 V | least drain voltage, last ten cycles (V) | -0.566 | -0.544 | -0.524 | -0.541 |
+| 0.3 V | forward charge per cycle (pC) | 0.0052 | 0.00016 | 0.0170 | 0.00014 |
+
+At 1.95 GHz, 0.178 pC per cycle is 0.35 mA on average, in pulses of about 6 mA at tt at the bottom of each swing. At 0.3 V the least drain voltage after the carrier starts is that of the first nanosecond, before VDRAIN leaves 0 V. The drain is lowest at ss_cold and passes the most charge at ff_hot, where the junction conducts at a lower voltage.
+
+The p+ ring next to the switch returns the hole current to PGND and holds the substrate around the switch at PGND, so the substrate is not pulled below PGND, where the n+ diffusions of the pull-down would start to inject as well. The electrons that the drain injects diffuse out through the substrate. The n-well ring, reverse biased at VDRV, collects those that reach it before they reach the final inverter's n-well, whose nearest edge is 13 um further out. Electrons collected there would flow to VDRV through the well's own resistance, lower the well under the pull-up's p+ sources and turn on the parasitic pnp that starts latch-up. The collector ring has no p+ inside it, so the current it takes does nothing of the kind. How much of the injected charge the ring collects has not been simulated. The C-only extraction has no substrate or well devices, so it shows the ring only as capacitance, and the stage's benches model the drain junction's current but not where its electrons go. The ring's efficiency would need a device simulation or the foundry's latch-up data, and we claim no figure for it.
 
 ## Ports
 
@@ -51,14 +73,14 @@ GATE is labelled so that the switch gate can be probed (`v(xdut.gate)` in the be
 
 ## Sign-off
 
-`signoff run -v signoff/pa_core.toml` (configuration of kind analog, the three corners of the locked pintail configuration) ends in SIGNOFF PASS in about a minute. The layout has no violation in the kit's KLayout deck or in Magic's full rules, matches the schematic (3 device classes, 5 ports), and gives 699 fF of wiring capacitance in all. The lock check wants no locked limits file for this configuration: it notes that the configuration's limits are its own.
+`signoff run -v signoff/pa_core.toml` (configuration of kind analog, the three corners of the locked pintail configuration) ends in SIGNOFF PASS in about a minute. The layout has no violation in the kit's KLayout deck or in Magic's full rules, matches the schematic (3 device classes, 5 ports), and gives 754 fF of wiring capacitance in all. The lock check wants no locked limits file for this configuration: it notes that the configuration's limits are its own.
 
 The configuration has one row on the core alone, from `benches/core.sp`. DRV is driven at 1.95 GHz through 10 ohm by a source with 115 ps rising and 55 ps falling edges, which gives DRV the 10-90% times that it has in the whole stage at ss_cold (92 ps and 49 ps against 92 ps and 51 ps). The drain sits on the lumped network with the output pad and wire into 50 ohm, and the supplies are ideal. The same source is used at every corner, so the ff_hot figure is slower than in the stage, where the taper is faster too.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | core_gate_fall (ps) | at most 60 | 39.6 | 38.7 | 45.0 |
-| drain_shunt_c (fF), printed | - | 624 | 627 | 619 |
+| drain_shunt_c (fF), printed | - | 624 | 627 | 620 |
 
 The planted layout fault (`tests/faults/drain_finger_on_source.patch`) straps the first drain strip of the top row down to the PGND strip. LVS finds two switch devices where the schematic has one, with a source and drain on PGND, and the fault check passes.
 
@@ -68,8 +90,9 @@ The capacitances below are from the C-only extraction that the sign-off simulate
 
 | DRAIN net, tt | fF |
 |---|---|
-| wiring to PGND | 90.0 |
+| wiring to PGND | 88.3 |
 | wiring to GATE | 63.2 |
+| wiring to VDRV (the n-well ring under the bus) | 1.8 |
 | devices: drain junction (174 um2, 1,246 um) and gate-drain capacitance, large-signal | 470 |
 | total, large-signal over 0-4.9 V | 624 |
 | class-E shunt budget at 100 ohm | 559 |
@@ -78,11 +101,11 @@ The first drawing had the 1.44 mm switch of the first cut, 192 fingers, and its 
 
 | GATE net, tt | fF |
 |---|---|
-| wiring to PGND | 212.6 |
-| wiring to VDRV | 144.7 |
+| wiring to PGND | 211.5 |
+| wiring to VDRV | 147.2 |
 | wiring to DRAIN | 63.2 |
 | wiring to DRV | 28.6 |
-| wiring in all (the schematic estimated 60) | 449 |
+| wiring in all (the schematic estimated 60) | 450 |
 | inverter drain junctions, area and perimeter | 184.4 um2, 1,194 um (schematic 159.5 um2) |
 
 Most of GATE's wiring is again inside the devices: the S/D strips of the inverter's 220 fingers, and the poly of the 160 switch fingers against their source strips.
@@ -124,3 +147,19 @@ The pull-down's source resistance raises its source while it sinks the gate char
 ## What was run and what was not
 
 Run here: `make layout`, `signoff run -v signoff/pa_core.toml`, the whole `make test` (both configurations, every bench at every corner with the merged extraction of the 1.2 mm core), `make crossings` (every bench at six crossings, doc/crossings.md), the core_cap bench on the schematic and the extraction at all three corners, and `make rc` once for each drawing. The RC extraction was run at ss_cold and its crossings only, with the top bench only. For the three attempts on the RC figures, the RC top bench was run at ss_cold and ss, 85 C for each, and the C-only top bench at the four corners, the driver bench with 10 samples at three corners, core_cap at tt and `signoff run signoff/pa_core.toml` for each. The band, idle, bias, supply and offset benches and `make crossings` were not run again after them. The 1.44 mm drawing was run with the top bench at three corners and the idle bench once at tt (16 minutes on Magic's unmerged netlist). The extraction has no inductance, so the 30.5 um DRAIN bus and the PGND strips are modelled as capacitance only.
+
+For the n-well ring, the following were run on the core before and after it was drawn: `signoff sim signoff/pa_core.toml core_cap --corner tt`, the substrate bench at tt, ss_cold, ff_hot and ss_cold_rc_low, and the top bench at tt and ff_hot with its temperature and VDRAIN-edge rows (`signoff sim signoff/pintail.toml top --corner tt,ff_hot --samples 0 -j 2`). After it, `signoff run -v -j 2` of both configurations ended in SIGNOFF PASS, the planted fault still caught by LVS, and the unit tests passed. The figures of the stage moved in their fourth digit at most.
+
+| figure | tt, before | tt, after | ff_hot, before | ff_hot, after |
+|---|---|---|---|---|
+| large-signal DRAIN capacitance, core alone (fF) | 623.56 | 623.71 | 619.42 | 619.58 |
+| DRAIN wiring in the extraction (fF) | 153.17 | 153.32 | | |
+| Pout (dBm) | 11.624 | 11.623 | 12.230 | 12.230 |
+| drain efficiency (%) | 61.74 | 61.75 | 61.94 | 61.94 |
+| switch gate fall (ps) | 39.99 | 40.00 | 40.96 | 40.97 |
+| peak drain voltage (V) | 4.763 | 4.762 | 5.110 | 5.109 |
+| total DC power (mW) | 63.58 | 63.59 | 82.27 | 82.28 |
+| least drain voltage, VDRAIN 0 V (V) | -0.6890 | -0.6889 | -0.6329 | -0.6328 |
+| forward charge per cycle, VDRAIN 0 V (pC) | 0.1292 | 0.1290 | 0.1784 | 0.1782 |
+
+Not run for the ring: `make crossings`, `make rc`, `make model`, `make power` and `make datasheet`, so doc/crossings.md, doc/model-check.md and the datasheet's row tables still come from the core without it.
