@@ -55,13 +55,16 @@ power: extracted
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "power"\ndeck = "benches/power.sp"\n' > build/power/power.toml
 	signoff sim build/power/power.toml power --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/power/runs
 
-# One RC extraction of the core, outside CI: the top bench at ss_cold on a copy
-# of the configuration that asks for wire resistance in pa_core.
+# The core's wire and contact resistance, outside CI: the top bench on a copy of the
+# configuration that asks for an RC extraction of pa_core and keeps only the locked rows.
+# ss_cold and the ss, 85 C crossing run at 1 mW and 0.5 mW available, tt and ff_hot at 1 mW.
+# One RC run takes 20 to 40 minutes, so the bench is given 90.
 rc: netlists layout
 	@mkdir -p build/rc
-	sed 's/^parasitics = "c"$$/parasitics = "rc"/; /^extracted = /d' $(CONFIG) > build/rc/pintail_rc.toml
-	grep -q '^parasitics = "rc"$$' build/rc/pintail_rc.toml
-	signoff sim build/rc/pintail_rc.toml top --corner ss_cold --samples 0 | tee build/rc/top_ss_cold.log
+	sed -n '1,/^# the project.s own rows/p' $(CONFIG) | sed 's/^parasitics = "c"$$/parasitics = "rc"/; /^extracted = /d; /^deck = "benches\/top.sp"$$/a minutes = 90' > build/rc/rc.toml
+	grep -q '^parasitics = "rc"$$' build/rc/rc.toml
+	signoff sim build/rc/rc.toml top --corner ss_cold --at temp=-40,85 --at pin_avail=0.5m,1m --samples 0 -j 4 > build/rc/slow.log 2>&1; status=$$?; cat build/rc/slow.log; exit $$status
+	signoff sim build/rc/rc.toml top --corner tt,ff_hot --samples 0 -j 2 > build/rc/typical_fast.log 2>&1; status=$$?; cat build/rc/typical_fast.log; exit $$status
 
 # Datasheet plots, outside CI. The top bench runs once at tt and at seven
 # carriers at three corners, one signoff sim at a time.
