@@ -13,11 +13,11 @@ import numpy as np
 
 F0 = 1.95e9
 LOAD_OHM = 50.0
-PIN_AVAILABLE_W = 1e-3
 WINDOW_CYCLES = 10
 MIN_EDGES = 5
 IDLE_WINDOW_S = 100e-9
 AFTER_FALL_S = 100e-9
+CARRIER_FALL_WINDOW_S = 50e-9
 BAND_MHZ = (1920, 1950, 1980)
 
 
@@ -257,18 +257,53 @@ def drain_eff_pct(pout_w, pdrain_w):
     return 100 * pout_w / pdrain_w
 
 
-def pae_pct(pout_w, pdrain_w, pdrv_w, pdda_w, pin_w=PIN_AVAILABLE_W):
+def pae_pct(pout_w, pdrain_w, pdrv_w, pdda_w, pin_w):
     pdc_w = pdrain_w + pdrv_w + pdda_w
     if not pdc_w > 0:
         raise MeasureError(f"total supply power is {pdc_w * 1e3:g} mW, no efficiency")
     return 100 * (pout_w - pin_w) / pdc_w
 
 
+def available_input_w(path, value):
+    """The available input power that the deck wrote as a constant column."""
+    level = float(value[0])
+    if not level > 0:
+        raise MeasureError(f"{path}: available input power is {level:g} W, not positive")
+    if np.max(np.abs(value - level)) > 1e-6 * level:
+        raise MeasureError(f"{path}: available input power is not constant "
+                           f"({np.min(value):g} to {np.max(value):g} W)")
+    return level
+
+
+# switch gate against the on-chip rails
+
+def gate_rail_figures(vgate, vdrv):
+    """Peak of GATE against PGND and its excursions beyond VDRV and PGND, all against PGND."""
+    over = float(np.max(vgate - vdrv))
+    under = float(np.max(-vgate))
+    return {
+        "gate_peak_v": float(np.max(vgate)),
+        "gate_over_vdrv_v": over,
+        "gate_under_pgnd_v": under,
+        "gate_excursion_v": max(over, under),
+    }
+
+
+def final_inverter_stress(vgate, vdrv, drv):
+    """Peak VDS and VGS of the final inverter, worst of its nfet and pfet."""
+    return {
+        "final_vds_peak_v": float(max(np.max(vgate), np.max(vdrv - vgate))),
+        "final_vgs_peak_v": float(max(np.max(drv), np.max(vdrv - drv))),
+    }
+
+
 # benches
 
 def measure_top(folder, f0=F0):
     columns = ["out", "vds", "vgate", "pgnd", "vdda", "vdrv", "pdrain", "pdrv", "pdda"]
-    record = load(Path(folder) / "top.dat", columns)
+    path = Path(folder) / "top.dat"
+    record = load(path, columns + ["drv", "pin_avail"])
+    pin_w = available_input_w(path, record["pin_avail"])
     time = record["time"]
     start, stop = last_cycles(time, f0)
     cut = {name: window(time, record[name], start, stop) for name in columns}
@@ -293,7 +328,7 @@ def measure_top(folder, f0=F0):
         "pdda_mw": 1e3 * pdda_w,
         "pdc_mw": 1e3 * (pdrain_w + pdrv_w + pdda_w),
         "drain_eff_pct": drain_eff_pct(pout_w, pdrain_w),
-        "pae_pct": pae_pct(pout_w, pdrain_w, pdrv_w, pdda_w),
+        "pae_pct": pae_pct(pout_w, pdrain_w, pdrv_w, pdda_w, pin_w),
         "vds_peak_v": float(np.max(record["vds"])),
         "vds_peak_settled_v": float(np.max(cut["vds"][1])),
         **gate_figures(*cut["vgate"]),
@@ -303,6 +338,9 @@ def measure_top(folder, f0=F0):
         "vdda_ripple_v": amplitude(*cut["vdda"], f0),
         "vdrv_min_v": float(np.min(cut["vdrv"][1])),
         "settle_db": settle_db,
+        "pin_avail_mw": 1e3 * pin_w,
+        **gate_rail_figures(record["vgate"], record["vdrv"]),
+        **final_inverter_stress(record["vgate"], record["vdrv"], record["drv"]),
     }
 
 
@@ -380,7 +418,20 @@ def measure_vdda_fall(folder):
     """
     path = Path(folder) / "vdda_fall.dat"
     record = load(path, ["idrain", "vds", "vdda"])
-    time, vdda = record["time"], record["vdda"]
+    high, low = vdda_fall_times(path, record["time"], record["vdda"])
+    return {
+        "vdda_fall_ns": 1e9 * (low - high),
+        "vdda_fall_vds_peak_v": float(np.max(record["vds"])),
+        "vdda_fall_current_peak_ma": 1e3 * float(np.max(np.abs(record["idrain"]))),
+    }
+
+
+def vdda_fall_times(path, time, vdda):
+    """Times at which the last VDDA fall passes 90% and 10% of VDDA's top.
+
+    Fails unless the record opens with VDDA up, closes with it down, and runs
+    on for AFTER_FALL_S once it is below 10%.
+    """
     top = float(np.max(vdda))
     if not top > 0:
         raise MeasureError(f"{path}: VDDA never rises above 0 V")
@@ -397,11 +448,27 @@ def measure_vdda_fall(folder):
     if time[-1] - low_down[-1] < AFTER_FALL_S:
         raise MeasureError(f"{path}: record ends {(time[-1] - low_down[-1]) * 1e9:.1f} ns "
                            f"after the fall, need {AFTER_FALL_S * 1e9:g} ns")
+    return float(high_down[-1]), float(low_down[-1])
 
+
+def measure_vdda_fall_carrier(folder):
+    """Drain and gate peaks over a VDDA fall with the carrier on, and the VDRAIN current after it.
+
+    The current is the mean of its magnitude over the last CARRIER_FALL_WINDOW_S
+    of the record, which the guards put at least 50 ns after the fall. The
+    decoupling has settled well before that, and what is left is the carrier
+    at IN reaching VDRAIN at f0.
+    """
+    path = Path(folder) / "vdda_fall_carrier.dat"
+    record = load(path, ["idrain", "vds", "vgate", "vdrv", "vdda"])
+    time = record["time"]
+    high, low = vdda_fall_times(path, time, record["vdda"])
+    after = window(time, np.abs(record["idrain"]), time[-1] - CARRIER_FALL_WINDOW_S, time[-1])
     return {
-        "vdda_fall_ns": 1e9 * float(low_down[-1] - high_down[-1]),
-        "vdda_fall_vds_peak_v": float(np.max(record["vds"])),
-        "vdda_fall_current_peak_ma": 1e3 * float(np.max(np.abs(record["idrain"]))),
+        "vdda_fall_ns": 1e9 * (low - high),
+        "vds_peak_v": float(np.max(record["vds"])),
+        **gate_rail_figures(record["vgate"], record["vdrv"]),
+        "vdrain_current_after_ma": 1e3 * float(mean(*after)),
     }
 
 
@@ -427,12 +494,14 @@ def measure(bench, folder, f0=F0):
         return {**measure_idle(folder), **measure_vdda_fall(folder)}
     if bench == "supply":
         return measure_supply(folder, f0)
+    if bench == "vdda_fall":
+        return measure_vdda_fall_carrier(folder)
     raise MeasureError(f"unknown bench {bench!r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
-    parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply"])
+    parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply", "vdda_fall"])
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
                         help="carrier frequency in Hz for top, driver, core and supply (default: 1.95e9)")

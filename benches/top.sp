@@ -11,6 +11,9 @@
 bsrc src 0 v = {amp}*sin(twopi*f0*(time-1n))*min(max((time-1n)/20p,0),1)
 rsrc src in_b 50
 
+* available input power as a node, for the measurement's PAE
+vpin pin_w 0 {pin_avail}
+
 * board supplies; VDRAIN, the envelope supply, rises after the carrier is present
 * VDRAIN moves from vdrain_start to the corner's value in vdrain_rise, starting at vdrain_edge.
 * A start above 0 V is reached over 2 ns from 2 ns, so the stage settles there first.
@@ -20,6 +23,7 @@ vvdrv vdrv_b 0 {vdd}
 vvdda vdda_b 0 {vdd}
 
 .save v(vdrain_b) v(vdrv_b) v(vdrv_c) v(vdda_b) v(out_b) v(drain) v(pgnd_c) v(xdut.gate) v(vdda_c) v(agnd_c) i(vvdrain) i(vvdrv) i(vvdda)
+.save v(xdut.drv) v(pin_w)
 
 .control
 tran 1p 24n 0 2p
@@ -27,14 +31,16 @@ linearize
 let out = v(out_b)
 let vds = v(drain) - v(pgnd_c)
 let vgate = v(xdut.gate) - v(pgnd_c)
+let drv = v(xdut.drv) - v(pgnd_c)
 let pgnd = v(pgnd_c)
 let vdda = v(vdda_c) - v(agnd_c)
 let vdrv = v(vdrv_c) - v(pgnd_c)
 let pdrain = -v(vdrain_b)*i(vvdrain)
 let pdrv = -v(vdrv_b)*i(vvdrv)
 let pdda = -v(vdda_b)*i(vvdda)
+let pin_avail = v(pin_w)
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat out vds vgate pgnd vdda vdrv pdrain pdrv pdda
+wrdata top.dat out vds vgate pgnd vdda vdrv pdrain pdrv pdda drv pin_avail
 .endc
 .end

@@ -73,6 +73,8 @@ def top_columns(time):
         "pdrain": 0.030 + 0.01 * np.cos(2 * OMEGA * time),
         "pdrv": 0.005 + 0.002 * np.sin(OMEGA * time),
         "pdda": np.full_like(time, 0.002),
+        "drv": gate(time, low=1.8, high=0.0),
+        "pin_avail": np.full_like(time, 1e-3),
     }
 
 
@@ -216,6 +218,132 @@ def test_vds_at_turn_on_needs_gate_edges():
 def test_no_output_fails_rather_than_minus_infinity(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.measure_top(write_top(tmp_path, out=np.zeros_like))
+
+
+# available input power
+
+def test_pae_counts_the_input_power_the_deck_wrote(tmp_path):
+    figures = measure.measure_top(write_top(tmp_path, pin_avail=lambda time: np.full_like(time, 0.5e-3)))
+    assert figures["pin_avail_mw"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["pae_pct"] == pytest.approx(100 * (10 - 0.5) / 37, abs=0.05)
+
+
+def test_input_power_of_the_default_deck(top):
+    assert top["pin_avail_mw"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("level", [0.0, -1e-3])
+def test_input_power_not_positive_fails(tmp_path, level):
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.measure_top(write_top(tmp_path, pin_avail=lambda time: np.full_like(time, level)))
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 0.5e-3), (0.5e-3, 1e-3)])
+def test_input_power_that_changes_fails(tmp_path, first, second):
+    def pin_avail(time):
+        return np.where(time < 6e-9, first, second)
+
+    with pytest.raises(measure.MeasureError, match="not constant"):
+        measure.measure_top(write_top(tmp_path, pin_avail=pin_avail))
+
+
+# switch gate against the on-chip rails
+
+def high_plateau(cycle):
+    return (cycle + 0.25) * PERIOD
+
+
+def low_plateau(cycle):
+    return (cycle + 0.8) * PERIOD
+
+
+def pulses(time, base, *events):
+    """base with its value set to level for 10 ps around each (when, level)."""
+    value = base.copy()
+    for when, level in events:
+        value[np.abs(time - when) < 5e-12] = level
+    return value
+
+
+@pytest.mark.parametrize("over, under", [(0.06, 0.04), (0.04, 0.06)])
+def test_gate_excursion_is_the_larger_of_the_two(tmp_path, over, under):
+    def vgate(time):
+        # the rise above VDRV comes before the window, the dip below PGND inside it
+        return pulses(time, gate(time, high=1.78), (high_plateau(3), 1.8 + over),
+                      (low_plateau(window_cycles(time)[-2]), -under))
+
+    figures = measure.measure_top(write_top(tmp_path, vgate=vgate, vdrv=lambda time: np.full_like(time, 1.8)))
+    assert figures["gate_over_vdrv_v"] == pytest.approx(over, abs=1e-6)
+    assert figures["gate_under_pgnd_v"] == pytest.approx(under, abs=1e-6)
+    assert figures["gate_excursion_v"] == pytest.approx(0.06, abs=1e-6)
+    assert figures["gate_peak_v"] == pytest.approx(1.8 + over, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.83, 1.86), (1.86, 1.83)])
+def test_gate_over_vdrv_is_the_highest_rise(tmp_path, first, second):
+    def vgate(time):
+        return pulses(time, gate(time, high=1.78), (high_plateau(4), first), (high_plateau(20), second))
+
+    figures = measure.measure_top(write_top(tmp_path, vgate=vgate, vdrv=lambda time: np.full_like(time, 1.8)))
+    assert figures["gate_over_vdrv_v"] == pytest.approx(0.06, abs=1e-6)
+    assert figures["gate_peak_v"] == pytest.approx(1.86, abs=1e-6)
+
+
+def test_gate_over_vdrv_is_taken_at_each_instant(tmp_path):
+    # VDRV sags to 1.7 V under a gate at 1.78 V, while the gate's own peak of 1.82 V meets VDRV at 1.8 V
+    def vgate(time):
+        return pulses(time, gate(time, high=1.78), (high_plateau(4), 1.82))
+
+    def vdrv(time):
+        return pulses(time, np.full_like(time, 1.8), (high_plateau(20), 1.7))
+
+    figures = measure.measure_top(write_top(tmp_path, vgate=vgate, vdrv=vdrv))
+    assert figures["gate_over_vdrv_v"] == pytest.approx(0.08, abs=1e-6)
+    assert figures["gate_peak_v"] == pytest.approx(1.82, abs=1e-6)
+
+
+def test_gate_inside_the_rails_gives_negative_excursions(tmp_path):
+    figures = measure.measure_top(write_top(
+        tmp_path, vgate=lambda time: gate(time, low=0.05, high=1.7), vdrv=lambda time: np.full_like(time, 1.8)))
+    assert figures["gate_over_vdrv_v"] == pytest.approx(-0.1, abs=1e-6)
+    assert figures["gate_under_pgnd_v"] == pytest.approx(-0.05, abs=1e-6)
+    assert figures["gate_excursion_v"] == pytest.approx(-0.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("vgate, vdrv, peak", [
+    ([0.0, 1.9, -0.05, 1.0], [1.8, 1.8, 1.8, 1.8], 1.9),
+    ([0.0, 1.8, -0.15, 1.0], [1.8, 1.8, 1.8, 1.8], 1.95),
+    ([0.1, 1.7, 0.2, 1.0], [1.8, 1.9, 2.05, 1.8], 1.85),
+])
+def test_final_vds_of_nfet_and_pfet(vgate, vdrv, peak):
+    figures = measure.final_inverter_stress(np.array(vgate), np.array(vdrv), np.zeros(4))
+    assert figures["final_vds_peak_v"] == pytest.approx(peak, abs=1e-9)
+
+
+@pytest.mark.parametrize("drv, peak", [([0.0, 1.97, -0.05, 1.0], 1.97), ([0.0, 1.8, -0.12, 1.0], 1.92)])
+def test_final_vgs_of_nfet_and_pfet(drv, peak):
+    figures = measure.final_inverter_stress(np.full(4, 1.0), np.full(4, 1.8), np.array(drv))
+    assert figures["final_vgs_peak_v"] == pytest.approx(peak, abs=1e-9)
+
+
+@pytest.mark.parametrize("kick, expected_vds, expected_vgs", [
+    ((1.93, 1.75), 1.93, 1.8),
+    ((1.75, 1.93), 1.8, 1.93),
+])
+def test_final_inverter_peaks_of_the_whole_run(tmp_path, kick, expected_vds, expected_vgs):
+    # one pulse on GATE and one on DRV, both before the window
+    gate_kick, drv_kick = kick
+
+    def vgate(time):
+        return pulses(time, gate(time, high=1.75), (high_plateau(2), gate_kick))
+
+    def drv(time):
+        return pulses(time, gate(time, low=1.75, high=0.0), (low_plateau(3), drv_kick))
+
+    figures = measure.measure_top(write_top(tmp_path, vgate=vgate, drv=drv,
+                                            vdrv=lambda time: np.full_like(time, 1.8)))
+    assert figures["final_vds_peak_v"] == pytest.approx(expected_vds, abs=1e-6)
+    assert figures["final_vgs_peak_v"] == pytest.approx(expected_vgs, abs=1e-6)
 
 
 # gate edges
@@ -567,6 +695,126 @@ def test_idle_command_line_without_the_vdda_fall_fails(tmp_path):
     assert result.stdout == ""
 
 
+# VDDA fall with the carrier on
+
+def carrier_fall_run(stop=250e-9, top=1.8, start=50e-9, fall=10e-9, ripple_ma=0.08, blocks=(), **events):
+    """VDDA falling from top to 0 V, then a steady f0 current of ripple_ma peak on VDRAIN.
+
+    blocks lists (start, stop, mA) steps added to the VDRAIN current, and events
+    lists (when, level) pulses on idrain, vds, vgate and vdrv.
+    """
+    time = axis(stop, step=5e-12)
+    vdda = np.interp(time, [0, start, start + fall], [top, top, 0])
+    after = time > start + fall
+    idrain = np.where(after, 1e-3 * ripple_ma * np.sin(OMEGA * time), 15e-3)
+    for begin, end, level in blocks:
+        idrain[(time >= begin) & (time < end)] += 1e-3 * level
+    columns = {
+        "idrain": idrain,
+        "vds": np.where(after, 1.35, 1.5 + 1.5 * np.sin(OMEGA * time)),
+        "vgate": np.where(after, 0.0, gate(time, high=1.75)),
+        "vdrv": np.full_like(time, 1.8),
+        "vdda": vdda,
+    }
+    for name, pulses_of in events.items():
+        columns[name] = pulses(time, columns[name], *pulses_of)
+    return time, columns
+
+
+def write_carrier_fall(folder, **changes):
+    time, columns = carrier_fall_run(**changes)
+    return write(folder / "vdda_fall_carrier.dat", time, **columns)
+
+
+def test_carrier_fall_of_a_known_record(tmp_path):
+    # VDRV sags to 1.66 V under the 1.75 V gate of a later cycle than the gate's own peak
+    write_carrier_fall(tmp_path, vds=[(20e-9, 5.2)], vgate=[(high_plateau(10), 1.87)],
+                       vdrv=[(high_plateau(30), 1.66)])
+    figures = measure.measure_vdda_fall_carrier(tmp_path)
+    assert figures["vdda_fall_ns"] == pytest.approx(8.0, abs=0.01)
+    assert figures["vds_peak_v"] == pytest.approx(5.2, abs=1e-6)
+    assert figures["gate_peak_v"] == pytest.approx(1.87, abs=1e-6)
+    assert figures["gate_over_vdrv_v"] == pytest.approx(0.09, abs=1e-6)
+    assert figures["gate_under_pgnd_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gate_excursion_v"] == pytest.approx(0.09, abs=1e-6)
+    # 50 ns hold 97.5 cycles, so the mean of a sine's magnitude is 2/pi of its peak within 0.1%
+    assert figures["vdrain_current_after_ma"] == pytest.approx(0.08 * 2 / math.pi, rel=2e-3)
+
+
+def test_carrier_fall_current_is_the_mean_magnitude_of_the_last_50_ns(tmp_path):
+    # 1 mA for 10 ns inside the last 50 ns adds 0.2 mA; 3 mA for 10 ns just before adds nothing
+    write_carrier_fall(tmp_path, ripple_ma=0.0, blocks=[(205e-9, 215e-9, -1.0), (185e-9, 195e-9, 3.0)])
+    figures = measure.measure_vdda_fall_carrier(tmp_path)
+    assert figures["vdrain_current_after_ma"] == pytest.approx(0.2, rel=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(5.3, 4.9), (4.9, 5.3)])
+def test_carrier_fall_drain_peak_is_the_highest(tmp_path, first, second):
+    write_carrier_fall(tmp_path, vds=[(20e-9, first), (150e-9, second)])
+    assert measure.measure_vdda_fall_carrier(tmp_path)["vds_peak_v"] == pytest.approx(5.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("over, under", [(0.05, 0.09), (0.09, 0.05)])
+def test_carrier_fall_gate_excursion_is_the_larger(tmp_path, over, under):
+    write_carrier_fall(tmp_path, vgate=[(high_plateau(12), 1.8 + over), (low_plateau(40), -under)])
+    figures = measure.measure_vdda_fall_carrier(tmp_path)
+    assert figures["gate_over_vdrv_v"] == pytest.approx(over, abs=1e-6)
+    assert figures["gate_under_pgnd_v"] == pytest.approx(under, abs=1e-6)
+    assert figures["gate_excursion_v"] == pytest.approx(0.09, abs=1e-6)
+
+
+def test_carrier_fall_opening_with_vdda_down_fails(tmp_path):
+    time, columns = carrier_fall_run()
+    columns["vdda"][time < 20e-9] = 0.0
+    write(tmp_path / "vdda_fall_carrier.dat", time, **columns)
+    with pytest.raises(measure.MeasureError, match="opens with VDDA"):
+        measure.measure_vdda_fall_carrier(tmp_path)
+
+
+def test_carrier_fall_ending_with_vdda_up_fails(tmp_path):
+    write_carrier_fall(tmp_path, start=230e-9, fall=40e-9)
+    with pytest.raises(measure.MeasureError, match="still at"):
+        measure.measure_vdda_fall_carrier(tmp_path)
+
+
+def test_carrier_fall_too_close_to_the_end_fails(tmp_path):
+    write_carrier_fall(tmp_path, start=150e-9)
+    with pytest.raises(measure.MeasureError, match="after the fall"):
+        measure.measure_vdda_fall_carrier(tmp_path)
+
+
+def test_carrier_fall_without_its_file_fails(tmp_path):
+    write_vdda_fall(tmp_path)
+    with pytest.raises(measure.MeasureError, match="vdda_fall_carrier.dat.*not found"):
+        measure.measure_vdda_fall_carrier(tmp_path)
+
+
+@pytest.mark.parametrize("column", ["vgate", "vdrv", "vdda", "idrain"])
+def test_carrier_fall_without_a_column_fails(tmp_path, column):
+    time, columns = carrier_fall_run()
+    del columns[column]
+    write(tmp_path / "vdda_fall_carrier.dat", time, **columns)
+    with pytest.raises(measure.MeasureError, match=f"missing column.*{column}"):
+        measure.measure_vdda_fall_carrier(tmp_path)
+
+
+def test_carrier_fall_garbled_line_fails(tmp_path):
+    path = write_carrier_fall(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[30000] = lines[30000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="line 30001"):
+        measure.measure_vdda_fall_carrier(tmp_path)
+
+
+def test_carrier_fall_command_line(tmp_path):
+    write_carrier_fall(tmp_path, vds=[(20e-9, 5.2)])
+    lines = run_main(["vdda_fall", "--dir", str(tmp_path)])
+    assert list(lines) == ["vdda_fall_ns", "vds_peak_v", "gate_peak_v", "gate_over_vdrv_v",
+                           "gate_under_pgnd_v", "gate_excursion_v", "vdrain_current_after_ma"]
+    assert lines["vds_peak_v"] == pytest.approx(5.2, abs=1e-6)
+
+
 # broken files
 
 def test_missing_file_fails(tmp_path):
@@ -608,7 +856,7 @@ def test_garbled_line_fails(tmp_path, damage):
         measure.measure_top(path)
 
 
-@pytest.mark.parametrize("column", ["pdda", "vdrv"])
+@pytest.mark.parametrize("column", ["pdda", "vdrv", "drv", "pin_avail"])
 def test_missing_column_fails(tmp_path, column):
     time = axis(12e-9)
     columns = top_columns(time)
@@ -658,7 +906,9 @@ def test_command_line_prints_every_top_figure(tmp_path):
         "pout_dbm", "pdrain_mw", "pdrv_mw", "pdda_mw", "pdc_mw", "drain_eff_pct", "pae_pct",
         "vds_peak_v", "vds_peak_settled_v", "gate_fall_ps", "gate_rise_ps", "duty_pct",
         "vds_turn_on_v",
-        "pgnd_f0_v", "pgnd_2f0_v", "vdda_ripple_v", "vdrv_min_v", "settle_db"]
+        "pgnd_f0_v", "pgnd_2f0_v", "vdda_ripple_v", "vdrv_min_v", "settle_db",
+        "pin_avail_mw", "gate_peak_v", "gate_over_vdrv_v", "gate_under_pgnd_v", "gate_excursion_v",
+        "final_vds_peak_v", "final_vgs_peak_v"]
     assert lines["pout_dbm"] == pytest.approx(10.0, abs=0.01)
 
 
