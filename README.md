@@ -86,7 +86,7 @@ which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (bu
 | PGND | ground | | switch source, taper, final inverter, substrate; eight bond wires |
 | AGND | ground | | termination, input stage and bias; own pad and wire |
 
-VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At the ff, 85 C crossing with VDRV and VDDA at 1.62 V, a 5 ns fall still turns it partly on (10.3 mA, drain 2.82 V, doc/crossings.md) and a 10 ns fall is clean (0.14 mA), and a 2 ns fall turns it partly on at tt, 85 C (18 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN.
+VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At the ff, 85 C crossing with VDRV and VDDA at 1.62 V, a 5 ns fall still turns it partly on (10.3 mA, drain 2.82 V, doc/crossings.md) and a 10 ns fall is clean (0.14 mA), and a 2 ns fall turns it partly on at tt, 85 C (18 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN. The vdda_fall bench covers a fall with the carrier on: VDRAIN settles at the corner's value or at 0.3 V, then VDDA falls to 0 V in 10 ns and stays down for 110 ns, and its rows hold the drain peak over the whole run and the VDRAIN current over the last 50 ns.
 
 VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes down or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. A faster edge overshoots the drain: at ff and -40 C, a 1 ns step from a settled 0.3 V reaches 5.61 V (design note "Drain overshoot on a fast VDRAIN edge"). The limit still gives the envelope path the bandwidth it needs. The envelope of a W-CDMA carrier (3.84 Mcps in a 5 MHz channel) is several times wider than the channel, so we budget the envelope modulator at four channels, 20 MHz. A single-pole path of 20 MHz has a time constant of 8 ns and a 10-90% rise of 17.5 ns, and on the largest step (0.3 to 1.42 V) its steepest slope is 1.12 V / 8 ns = 0.14 V/ns. The limit leaves room for a path of up to about 28 MHz, and its 5.6 ns step is far inside the 17.5 ns rise that 20 MHz asks for. The top bench can hold VDRAIN at a starting level with the carrier on and then move it at any rate (the parameters vdrain_start, vdrain_edge and vdrain_rise), and two rows hold the drain peak at the fastest allowed rise and step at ff, -40 C.
 
@@ -109,10 +109,10 @@ The stage has three planted faults, each a patch in tests/faults/ that the sign-
 | cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap, pa_hold |
 | layout/ | Magic script of the drawn core, pa_core, and the finger merge of its extraction |
 | netlist/ | SPICE above the leaves: pa_top, package, network |
-| benches/ | ngspice benches (top, band, driver, idle, bias, supply, offset, and core and core_cap on the drawn core alone), the driver power bench, the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
+| benches/ | ngspice benches (top, band, driver, idle, vdda_fall, bias, supply, offset, and core and core_cap on the drawn core alone), the driver power bench, the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
 | model/ | the Python model of the stage, its command bench and the comparison with the transistors |
 | signoff/ | sign-off configurations of the stage and of the drawn core, the locked limits and the open items |
 | tests/ | unit tests of the measurements, and the planted faults |
 | doc/ | datasheet, design review, the drawn core, the model, the crossings table and notes on the design failures met |
 
-Figures are measured by `benches/measure.py` from the waveforms that each bench writes: Pout is the 1.95 GHz Fourier component in the 50 ohm load over the last 10 cycles, drain efficiency divides it by the mean VDRAIN power, and PAE subtracts the 1 mW available input and divides by the power of all three supplies. The least VDRV is the lowest on-chip VDRV against PGND in the same 10 cycles, which falls at the gate edges. The VDRAIN impedance peak is the largest value of the supply bench's sweep from 1 MHz up to f0, with its frequency.
+Figures are measured by `benches/measure.py` from the waveforms that each bench writes: Pout is the 1.95 GHz Fourier component in the 50 ohm load over the last 10 cycles, drain efficiency divides it by the mean VDRAIN power, and PAE subtracts the available input power and divides by the power of all three supplies. The top bench writes the available input power beside its waveforms from its parameter pin_avail (1 mW), so a run with `--at pin_avail=0.5m` counts 0.5 mW. The least VDRV is the lowest on-chip VDRV against PGND in the same 10 cycles, which falls at the gate edges. GATE's excursion is the larger of its rise above the on-chip VDRV and its dip below PGND over the whole run, and the final inverter's peak VDS and VGS are the worst of its nfet and pfet, also over the whole run. After a VDDA fall with the carrier on, the VDRAIN current is the mean of its magnitude over the last 50 ns of the record. By then the decoupling has settled, within a few nanoseconds of the fall, and what is left is the carrier at IN reaching VDRAIN at f0. The VDRAIN impedance peak is the largest value of the supply bench's sweep from 1 MHz up to f0, with its frequency.
