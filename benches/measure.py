@@ -538,6 +538,20 @@ def measure_substrate(folder, f0=F0):
     }
 
 
+def measure_input_range(folder, f0=F0):
+    """Pout at the bottom of the input range and its distance from Pout at 1 mW."""
+    powers = {}
+    for level in ("ref", "low"):
+        record = load(Path(folder) / f"input_{level}.dat", ["out"])
+        time = record["time"]
+        powers[level] = fundamental_dbm(*window(time, record["out"], *last_cycles(time, f0)), f0)
+    return {
+        "pout_ref_dbm": powers["ref"],
+        "pout_low_dbm": powers["low"],
+        "input_drop_db": abs(powers["ref"] - powers["low"]),
+    }
+
+
 # command line
 
 def format_figure(name, value):
@@ -564,13 +578,15 @@ def measure(bench, folder, f0=F0):
         return measure_substrate(folder, f0)
     if bench == "vdda_fall":
         return measure_vdda_fall_carrier(folder)
+    if bench == "input_range":
+        return measure_input_range(folder, f0)
     raise MeasureError(f"unknown bench {bench!r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
     parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply", "substrate",
-                                          "vdda_fall"])
+                                          "vdda_fall", "input_range"])
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
                         help="carrier frequency in Hz for top, driver, core, supply and substrate "

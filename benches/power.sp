@@ -7,14 +7,20 @@
 
 * pa_top with the probed copies of the taper and the core (make power writes them)
 .subckt pa_top_probe IN DRAIN VDRAIN VDRV VDDA PGND AGND
-xinput IN bias inv VDDA AGND pa_input
+xstep IN in_high step_tap PGND sky130_fd_pr__ind_05_125
+xinput in_high bias inv VDDA AGND pa_input
 xbias bias VDDA AGND pa_bias
 xtaper inv drv VDRV PGND pa_taper_probe
 xcore drv gate DRAIN VDRV PGND pa_core_probe
 xdecap VDRV VDDA VDRAIN PGND AGND pa_decap
+xhold inv VDDA VDRV PGND pa_hold
+xgate_tank gate gmean tank_tap PGND sky130_fd_pr__ind_05_125
+xtank gmean PGND pa_tank
 cw_inv inv PGND 10f
 cw_bias bias AGND 5f
 cw_drv drv PGND 120f
+cw_high in_high AGND 10f
+cw_gmean gmean PGND 10f
 .ends pa_top_probe
 
 xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package

@@ -461,6 +461,38 @@ def test_band_needs_all_three_files(tmp_path):
         measure.measure_band(tmp_path)
 
 
+# input range
+
+def write_input_range(folder, ref_dbm, low_dbm):
+    time = axis(6e-9)
+    write(folder / "input_ref.dat", time, out=sine_for_dbm(ref_dbm, time, F0, phase=0.3))
+    write(folder / "input_low.dat", time, out=sine_for_dbm(low_dbm, time, F0, phase=1.1))
+    return folder
+
+
+@pytest.mark.parametrize("ref, low", [(11.0, 10.6), (10.6, 11.0)])
+def test_input_range_powers_and_drop(tmp_path, ref, low):
+    figures = measure.measure_input_range(write_input_range(tmp_path, ref, low))
+    assert figures["pout_ref_dbm"] == pytest.approx(ref, abs=0.01)
+    assert figures["pout_low_dbm"] == pytest.approx(low, abs=0.01)
+    assert figures["input_drop_db"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_input_range_needs_both_levels(tmp_path):
+    write_input_range(tmp_path, 11.0, 10.8)
+    (tmp_path / "input_low.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="input_low"):
+        measure.measure_input_range(tmp_path)
+
+
+def test_input_range_rejects_a_garbled_record(tmp_path):
+    write_input_range(tmp_path, 11.0, 10.8)
+    path = tmp_path / "input_ref.dat"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(measure.MeasureError, match="input_ref"):
+        measure.measure_input_range(tmp_path)
+
+
 # supply impedance
 
 def parallel_rlc(frequency, ohms, henries, farads):
