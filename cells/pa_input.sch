@@ -19,11 +19,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -700 0 0 0 {name=CC model=cap_mim_m3_1 W=22 L=
 C {lab_pin.sym} -700 -30 0 1 {name=tCC lab=GIN}
 C {lab_pin.sym} -700 30 0 1 {name=uCC lab=IN}
 T {1 pF: 82 ohm at f0 against about 90 fF of gate} -680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} -400 0 0 0 {name=RB L=5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} -400 0 0 0 {name=RB L=2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -400 -30 0 1 {name=pRB lab=BIAS}
 C {lab_pin.sym} -400 30 0 1 {name=mRB lab=GIN}
 C {lab_pin.sym} -420 0 0 0 {name=bRB lab=AGND}
-T {about 1.4 kohm: with CC a 1.4 ns lag, under 15 mV behind BIAS during a 100 ns VDDA ramp} -380 40 0 0 0.2 0.2 {}
+T {about 560 ohm: with CC a 0.6 ns lag, so GIN follows BIAS down a fast VDDA fall and the input inverter flips less} -380 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -40 0 0 {name=MP1 W=36 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
