@@ -46,6 +46,8 @@ FIGURES = [
     ("top", "gate_excursion_v", "gate beyond the on-chip rails, whole run (V)", "at most 0.1 at ff, -40 C"),
     ("top", "final_vds_peak_v", "final inverter's VDS peak (V)", "printed"),
     ("top", "final_vgs_peak_v", "final inverter's VGS peak (V)", "printed"),
+    ("input_range", "pout_low_dbm", "Pout with 0.5 mW available (dBm)", "at least 10"),
+    ("input_range", "input_drop_db", "Pout from 1 mW to 0.5 mW available (dB)", "at most 0.3"),
     ("band", "flatness_db", "flatness 1.92-1.98 GHz (dB)", "at most 1"),
     ("driver", "duty_pct", "gate duty, driver bench (%)", "40 to 60"),
     ("idle", "idle_current_ma", "idle VDRAIN current (mA)", "at most 1"),
