@@ -14,7 +14,7 @@ T {174 ohm termination on AGND: the carrier at IN is 1.8 times that at a 50 ohm 
 C {sky130_fd_pr/cap_mim_m3_1.sym} -850 0 0 0 {name=CX model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} -850 -30 0 1 {name=tCX lab=IN}
 C {lab_pin.sym} -850 30 0 1 {name=uCX lab=AGND}
-T {0.67 pF: with the spiral, matches the pad to 50 ohm (S11 under -25 dB over the band with RT at either end)} -830 40 0 0 0.2 0.2 {}
+T {0.67 pF: with the spiral and RT, a 50 ohm match at the pad} -830 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 0 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} -700 -30 0 1 {name=tCC lab=GIN}
 C {lab_pin.sym} -700 30 0 1 {name=uCC lab=IN}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). The landed first cut was then read as built, with its netlists, decks and waveforms (FC rows). Each case below held for the design it was found in. The last column names the run that covers it; the figures are those quoted in the README.
+The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). The landed first cut was then read as built, with its netlists, decks and waveforms (FC rows), and so was the landed stage with its core drawn, its model and its datasheet, with the top bench also run at other input levels, over mismatch at the slow crossings and into a mismatched load (LR rows). Each case below held for the design it was found in. The last column names the run that covers it; the figures are those quoted in the README.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,28 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - With the drawn core, PAE was 19.2% at ff_hot against the 30% stretch row. DR10 named non-overlapping drive of the final inverter as the lever, but the current through both of its halves at once is under 0.03 mW at every corner. Of 38.4 mW of driver power at tt, the switch gate takes 12.2 mW and the final inverter's input 12.5 mW.
      - None kept. A weaker final pull-up and a three-stage taper took Pout at ss below 10 dBm. A final pull-down of 320 um of low-Vt nfet gave 19.7% at ff_hot but cost margin on the gate fall and Pout at ss, 85 C, and on the RC gate fall. A driver that charged the switch gate alone would give 32.0% at ff_hot, so 30% is out of reach with this switch (design note "Power-added efficiency: three attempts").
      - Row pae (stretch) at every corner (top bench). ``make power`` splits the driver power by stage at tt, ss_cold and ff_hot, outside CI.
+   * - LR1
+     - high
+     - The chain had no input margin at the slow corners. At ss_cold_rc_low, -1 dBm available gave 9.60 dBm and -3 dBm no switching at all (-63 dBm); at ss_cold, -3 dBm gave 8.84 dBm.
+     - An input step-up: the kit's 5.8 nH spiral (sky130_fd_pr__ind_05_125) from the pad into a 174 ohm termination with 0.67 pF MIM, which matches 50 ohm and gives the input inverter 1.8 times the carrier, with the idle offset unchanged. With 0.5 mW available Pout is within 0.12 dB of that with 1 mW at every corner and crossing (design note "Pout margin at the slow corners: attempts").
+     - Rows pout_input_low and input_range_drop (input_range bench, 1 mW and 0.5 mW available in one deck) at every corner and at ss, 85 C. Row pout_mismatch_input_low, 10 samples at ss_cold_rc_low with 0.5 mW. Row vds_peak_input_high, the drain peak with 2 mW at ff, -40 C.
+   * - LR2
+     - high
+     - At ss_cold_rc_low, 10 mismatch samples gave 9.96 to 10.51 dBm, one below 10 dBm, and row pout_mismatch did not run there.
+     - Half a decibel of Pout margin at the slow corners, from the step-up, a gate tank that frees driver power, a 90 ohm match, a low-Vt final pull-down and a longer gate high time (design note "Pout margin at the slow corners: attempts").
+     - Row pout_mismatch also at ss_cold_rc_low (10 samples). Rows pout_margin (ss_cold, ss_cold_rc_low) and pout_margin_ss_hot (ss, 85 C), at least 10.5 dBm.
+   * - LR3
+     - high
+     - With wire and contact resistance in the core (``make rc``), Pout was 9.68 dBm at ss_cold and 9.46 dBm at ss, 85 C, and the gate fall 60.1 and 67.9 ps.
+     - The margin of LR2, with the driver power that the gate tank frees spent on a lower load resistance and a longer on-time, and the low-Vt pull-down for the fall. The layout kept its buses and vias (design note "Pout and gate fall with wire and contact resistance").
+     - ``make rc``: the top bench with the RC extraction at ss_cold and ss, 85 C, each at 1 mW and 0.5 mW available, and at tt and ff_hot, recorded in doc/layout.md.
+   * - LR4
+     - high
+     - With the carrier on and VDRAIN at 0 V, as the supply sequence has it before VDRAIN rises, the drain swings to about -0.7 V every cycle and the n+ drain injects electrons into the substrate. The core had a p+ ring only, with the final inverter's n-well 15 um beyond it.
+     - A double guard ring: the PGND p+ ring next to the switch, and an n-well collector ring at VDRV around it, between the switch and the final inverter's n-well (doc/layout.md). The datasheet says what the drain does there and why it is safe.
+     - Rows substrate_vds_min, substrate_vds_min_run and substrate_charge (substrate bench: the drain's least voltage and the drain-body forward charge per cycle from the diode's DC table), at every corner with VDRAIN held at 0 V and at 0.3 V. Row lvs and drc of signoff/pa_core.toml.
+   * - LR5
+     - medium
+     - At ff, -40 C GATE went about 80 mV above the on-chip VDRV and 50 mV below PGND every cycle, and the final inverter's thin-oxide devices saw more than the 1.95 V to which the kit's documentation gives their models as valid.
+     - The gate tank holds GATE at its rails, within 30 mV once settled, and its bypass is damped so that the carrier start stays within 50 mV (design note "Switch gate past its rails when the carrier starts, with the gate tank"). Most of the final inverter's remaining overstress is the 1.98 V top of the VDRV range and DRV's own ringing, which the datasheet's ratings state.
+     - Row gate_overshoot at ff, -40 C (whole run, at most 0.1 V). Rows final_vds_peak and final_vgs_peak printed there, and gate_peak and gate_excursion at every corner (top bench). The carrier-on VDDA fall rows (vdda_fall bench) print GATE's peak too.

@@ -1,15 +1,18 @@
 # pintail: class-E driver stage for a UMTS transmitter on SKY130
 
-pintail is the driver stage of a UMTS transmit path. It takes a 0 dBm carrier at 1.92-1.98 GHz from 50 ohm and delivers at least 10 dBm into a 50 ohm port at a drain efficiency of at least 35%. An inverter chain squares the carrier up and drives one thick-oxide switch (nfet_g5v0d10v5), which works as a parallel-circuit class-E stage with a finite DC feed. There is no shunt capacitor. The switch is sized in fingers until its own drain capacitance plus its routing is the class-E shunt capacitance. The drain supply VDRAIN is a pin of its own, so that an envelope modulator can drive it later.
+pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-1.98 GHz from 50 ohm, anywhere from -3 to +3 dBm available, and delivers at least 10 dBm into a 50 ohm port at a drain efficiency of at least 35%. A spiral steps the carrier up into the input stage, an inverter chain squares it up and drives one thick-oxide switch (nfet_g5v0d10v5), and a second spiral from the switch gate to a bypassed node, the gate tank, recycles part of the gate charge. The switch works as a parallel-circuit class-E stage with a finite DC feed. There is no shunt capacitor. The switch is sized in fingers until its own drain capacitance plus its routing is the class-E shunt capacitance. The drain supply VDRAIN is a pin of its own, so that an envelope modulator can drive it later.
 
 ```
- IN (0 dBm, 50 ohm)                         VDRAIN 1.28-1.42 V (MIM decoupling on chip)
+ IN (-3 to +3 dBm, 50 ohm)                  VDRAIN 1.28-1.42 V (MIM decoupling on chip)
    |                                                 |
  [pad+wire]                                        Lfeed 6.24 nH
    |                                                 |
+ 5.8 nH spiral                                       |
+   |                                                 |
  pa_input --> pa_taper --> pa_core: final inverter -GATE-> switch -DRAIN-+- L0 C0 -+- match -[pad+wire]- 50 ohm port
- (2 inverters, (5 stages,  Wn/Wp 400/700 um         1.2 mm, nf 160   |  series   |  Cm, Lm
-  AGND)         PGND)                                                |  resonator
+ (174 ohm,    (5 stages,   Wn/Wp 440 (LVT)/600 um | 1.2 mm, nf 160   |  series   |  Cm, Lm
+  2 inverters, PGND)                             |                  |  resonator
+  AGND)                           5.8 nH spiral to pa_tank (GMEAN, 5.4 pF + 9 pF behind 30 ohm)
    ^                                                               PGND -[8 coupled bond wires]- board
  pa_bias (replica, AGND)                                           AGND -[own wire]- board
  pa_hold (VDRV, PGND): pulls inv low while VDDA falls
@@ -72,13 +75,13 @@ The tests (the unit tests of the measurements, the layout of the core, the `sign
 make test
 ```
 
-which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (build/layout/pa_core.gds), and `make extracted` its C-only extraction with the fingers merged, which the stage's benches simulate. Several targets are not run in CI: `make rc` simulates the stage at ss_cold with the core's wire and contact resistance, `make crossings` runs every bench once at the crossings of the corner ranges and writes doc/crossings.md, `make power` splits the driver supply by stage at tt, ss_cold and ff_hot (benches/power.sp), `make model` compares the model with the transistors at VDRAIN 0.3, 0.8 and 1.35 V and writes doc/model-check.md, and `make plots` and `make plot-model` draw the datasheet's plots. `make datasheet` writes the datasheet's row tables from the last `make signoff`.
+which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (build/layout/pa_core.gds), and `make extracted` its C-only extraction with the fingers merged, which the stage's benches simulate. Several targets are not run in CI: `make rc` simulates the stage with the core's wire and contact resistance at ss_cold and at ss, 85 C, each with 1 mW and 0.5 mW available, and at tt and ff_hot (about an hour on 8 cores), `make crossings` runs every bench once at the crossings of the corner ranges and writes doc/crossings.md, `make power` splits the driver supply by stage at tt, ss_cold and ff_hot (benches/power.sp), `make model` compares the model with the transistors at VDRAIN 0.3, 0.8 and 1.35 V and writes doc/model-check.md, and `make plots` and `make plot-model` draw the datasheet's plots. `make datasheet` writes the datasheet's row tables from the last `make signoff`.
 
 ## Ports
 
 | port | kind | range | notes |
 |---|---|---|---|
-| IN | RF input | 0 dBm available from 50 ohm, 1.92-1.98 GHz | 50 ohm poly termination to AGND, AC coupled to the input inverter |
+| IN | RF input | -3 to +3 dBm available from 50 ohm, 1.92-1.98 GHz | the kit's 5.8 nH spiral into a 174 ohm poly termination with 0.67 pF to AGND, a 50 ohm match; AC coupled to the input inverter |
 | DRAIN | RF output | swings to about 3.7 x VDRAIN | switch drain, to the lumped network only |
 | VDRAIN | supply | 1.28-1.42 V, later 0.3-1.42 V from an envelope modulator | must rise only once the carrier is present, and never moves faster than 0.2 V/ns (see below) |
 | VDRV | supply | 1.62-1.98 V | taper, final inverter and pa_hold; never faster than 0.02 V/ns while VDRAIN is up |
@@ -86,15 +89,17 @@ which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (bu
 | PGND | ground | | switch source, taper, final inverter, substrate; eight bond wires |
 | AGND | ground | | termination, input stage and bias; own pad and wire |
 
-VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At the ff, 85 C crossing with VDRV and VDDA at 1.62 V, a 5 ns fall still turns it partly on (10.3 mA, drain 2.82 V, doc/crossings.md) and a 10 ns fall is clean (0.14 mA), and a 2 ns fall turns it partly on at tt, 85 C (18 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN. The vdda_fall bench covers a fall with the carrier on: VDRAIN settles at the corner's value or at 0.3 V, then VDDA falls to 0 V in 10 ns and stays down for 110 ns, and its rows hold the drain peak over the whole run and the VDRAIN current over the last 50 ns.
+VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At two ff, 85 C crossings, with VDRV and VDDA at 1.62 V and with R and C high, a 5 ns fall still turns it partly on (11.7 and 15.4 mA, doc/crossings.md) and a 10 ns fall is clean (0.125 and 0.115 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN. The vdda_fall bench covers a fall with the carrier on: VDRAIN settles at the corner's value or at 0.3 V, then VDDA falls to 0 V in 10 ns and stays down for 110 ns, and its rows hold the drain peak over the whole run and the VDRAIN current over the last 50 ns.
 
 VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes down or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. A faster edge overshoots the drain: at ff and -40 C, a 1 ns step from a settled 0.3 V reaches 5.61 V (design note "Drain overshoot on a fast VDRAIN edge"). The limit still gives the envelope path the bandwidth it needs. The envelope of a W-CDMA carrier (3.84 Mcps in a 5 MHz channel) is several times wider than the channel, so we budget the envelope modulator at four channels, 20 MHz. A single-pole path of 20 MHz has a time constant of 8 ns and a 10-90% rise of 17.5 ns, and on the largest step (0.3 to 1.42 V) its steepest slope is 1.12 V / 8 ns = 0.14 V/ns. The limit leaves room for a path of up to about 28 MHz, and its 5.6 ns step is far inside the 17.5 ns rise that 20 MHz asks for. The top bench can hold VDRAIN at a starting level with the carrier on and then move it at any rate (the parameters vdrain_start, vdrain_edge and vdrain_rise), and two rows hold the drain peak at the fastest allowed rise and step at ff, -40 C.
 
 ## Design
 
-The lumped network around the core is solved with the package and the extracted core inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. The switch is 1.2 mm wide in 160 fingers of 7.5 um. Drawn, its drain carries 624 fF at tt, large-signal over the drain swing, of which 470 fF are the devices and 153 fF the wiring (doc/layout.md). The network is solved for that drain: Lfeed 6.24 nH, L0 18.77 nH with C0 0.408 pF, and an L match of Cm 0.746 pF to PGND and Lm 2.976 nH to the pad, so that the series branch shows 105 + j30 ohm at f0. The excess reactance brings the drain down before the switch turns on, as far as the drain peak at ff, -40 C allows (doc/notes/drain-at-turn-on.md). Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
+The lumped network around the core is solved with the package and the extracted core inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. The switch is 1.2 mm wide in 160 fingers of 7.5 um. Drawn, its drain carries 624 fF at tt, large-signal over the drain swing, of which 470 fF are the devices and 153 fF the wiring (doc/layout.md). The network is solved for that drain: Lfeed 6.24 nH, L0 18.77 nH with C0 0.40 pF, and an L match of Cm 0.714 pF to PGND and Lm 2.199 nH to the pad, so that the series branch shows 90 + j26 ohm at f0. The first match showed 105 + j30 ohm, and the lower resistance gives 0.4 dB more at every corner for 2.4 mW more DC power at tt, which the gate tank pays for. The excess reactance brings the drain down before the switch turns on, as far as the drain peak at ff, -40 C allows (doc/notes/drain-at-turn-on.md, doc/notes/margin-attempts.md). Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
 
-The input stage works as a linear amplifier on the 0.28-0.33 V peak carrier, whose level follows the poly termination's spread. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The first inverter has enough gain at f0 that the gate timing moves little when the termination sits at its low end (doc/notes/termination-spread.md). The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7. The final inverter is skewed to its 400 um pull-down, which sets the switch gate fall time. The stretch row for PAE is not met (19.1% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only 32% at ff_hot, so 30% is out of reach with this switch. Three attempts are recorded in doc/notes/pae-attempts.md.
+The carrier reaches the input stage through a step-up: the kit's spiral sky130_fd_pr__ind_05_125 (5.8 nH and 3.5 ohm in the kit's model) runs from the pad to the input node, which carries a 174 ohm poly termination and 0.67 pF of MIM to AGND. The values come from a hand model of the match (the spiral as 5.8 nH and 3.5 ohm, the pad and its wire), in which the input shows an S11 under -25 dB at f0 with the termination at either end of a 10% spread, and the input inverter gets 1.8 times the carrier that a 50 ohm termination would give it, about 0.57 V peak with 1 mW available. S11 has not been simulated with the kit's full spiral model. The kit here has the spiral's model but no layout of it, so its area is an estimate from its name (about 125 um across, 0.02 mm2 with its keep-out). The input stage works as a linear amplifier on that carrier. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. GIN follows BIAS through 560 ohm (design note "Switch on during a 5 ns VDDA fall, after the input step-up"). At the bottom of the input range, 0.5 mW available, the offset still costs at most 0.12 dB of Pout (rows pout_input_low and input_range_drop). The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7, and its first nfet is skewed strong (8 um against a 6 um pfet), which lengthens the gate's high time to 52-56%: the network, tuned with excess reactance, gives about 0.08 dB more at ss for each point of duty. The final inverter is skewed to its 440 um low-Vt pull-down, which sets the switch gate fall time from less DRV load than 560 um of nfet_01v8 would need, and its pull-up is 600 um.
+
+The gate tank is a second ind_05_125 from GATE to GMEAN, which pa_tank bypasses with 5.4 pF of MIM and a 9 pF bulk behind 30 ohm. GMEAN settles at the gate's mean, and the spiral carries part of the switch gate's charge from one half-cycle to the next, so the final inverter supplies less of it. It also holds GATE within 30 mV of its on-chip rails against the kicks of DRV and the drain, where the stage without it reached 81 mV above VDRV at ff, -40 C. The damped bulk keeps the carrier start inside 50 mV too, because GMEAN starts at 0 V with the gate at rest (design note "Switch gate past its rails when the carrier starts, with the gate tank"). The stretch row for PAE is not met (22.4% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only about 32% at ff_hot, so 30% is out of reach with this switch. Three attempts are recorded in doc/notes/pae-attempts.md.
 
 While VDDA falls, the input stage's output rises for a few nanoseconds, because the gate input lags the falling trip point, and with VDRV up the taper passes that on to the switch. The hold pa_hold, in the VDRV domain, catches this. It couples VDDA through 0.5 pF onto the gate of a pfet mirror that rests one pfet drop below VDRV, so a quick drop of about 50 mV on VDDA multiplies the mirror's output current. Once that current passes 1.5 times its rest value, two inverters turn on a 4 um nfet that pulls net inv to PGND, where the input stage holds it anyway with no carrier. The hold looks at how fast VDDA moves and not at its level, since VDDA may sit 0.36 V below VDRV in normal operation. It draws 25 uA from VDRV at tt (5 uA at ss_cold, 53 uA at ff_hot) and nothing from VDDA.
 
@@ -106,10 +111,10 @@ The stage has three planted faults, each a patch in tests/faults/ that the sign-
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap, pa_hold |
+| cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap, pa_hold, pa_tank |
 | layout/ | Magic script of the drawn core, pa_core, and the finger merge of its extraction |
-| netlist/ | SPICE above the leaves: pa_top, package, network |
-| benches/ | ngspice benches (top, band, driver, idle, vdda_fall, bias, supply, offset, and core and core_cap on the drawn core alone), the driver power bench, the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
+| netlist/ | SPICE above the leaves: pa_top (with the kit's two spirals), package, network |
+| benches/ | ngspice benches (top, input_range, band, driver, idle, vdda_fall, substrate, bias, supply, offset, and core and core_cap on the drawn core alone), the driver power bench, the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
 | model/ | the Python model of the stage, its command bench and the comparison with the transistors |
 | signoff/ | sign-off configurations of the stage and of the drawn core, the locked limits and the open items |
 | tests/ | unit tests of the measurements, and the planted faults |

@@ -1,6 +1,6 @@
 # Crossings of the corner ranges
 
-Written by `make crossings` (benches/crossings.py), which runs each bench once at each crossing with `signoff sim` and no mismatch samples. Cells simulated from their schematics: pa_bias, pa_decap, pa_hold, pa_input, pa_taper. The other cells are simulated from their extraction.
+Written by `make crossings` (benches/crossings.py), which runs each bench once at each crossing with `signoff sim` and no mismatch samples. Cells simulated from their schematics: pa_bias, pa_decap, pa_hold and 1 more, pa_input, pa_taper. The other cells are simulated from their extraction.
 
 | crossing | conditions |
 |---|---|
@@ -13,22 +13,29 @@ Written by `make crossings` (benches/crossings.py), which runs each bench once a
 
 | figure | limit | slow_cold | fast_hot_low | slow_hot | fast_cold | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|---|---|---|
-| Pout (dBm) | at least 10 | 10.45 | 10.74 | 10.11 | 12.71 | 10.21 | 12.21 |
-| drain efficiency (%) | at least 35 | 58.42 | 58.5 | 55.66 | 65.61 | 56.88 | 61.94 |
-| switch gate fall (ps) | at most 60 | 46.86 | 51.47 | 53.92 | 29.83 | 46.98 | 40.65 |
-| drain peak, whole run (V) | at most 5.5 | 4.214 | 4.329 | 4.055 | 5.364 | 4.181 | 5.088 |
-| drain at turn-on (V) | printed | 0.7586 | 0.8003 | 0.889 | 0.7304 | 0.7994 | 0.8438 |
-| gate duty, whole stage (%) | printed | 50.43 | 49.54 | 50.75 | 47.79 | 48.51 | 48.86 |
-| DC power (mW) | at most 65 at tt | 49.6 | 54.31 | 50.58 | 78.43 | 48.51 | 82.15 |
-| PAE (%) | stretch, at least 30 | 20.35 | 19.98 | 18.28 | 22.54 | 19.6 | 19.02 |
-| flatness 1.92-1.98 GHz (dB) | at most 1 | 0.1435 | 0.1869 | 0.1461 | 0.2525 | 0.09589 | 0.2361 |
-| gate duty, driver bench (%) | 40 to 60 | 50.23 | 49.45 | 50.61 | 47.73 | 48.19 | 48.81 |
-| idle VDRAIN current (mA) | at most 1 | 1.228e-05 | 5.996e-05 | 2.549e-05 | 1.099e-05 | 1.228e-05 | 6.014e-05 |
-| idle drain peak (V) | at most 5.5 | 1.317 | 1.282 | 1.29 | 1.452 | 1.321 | 1.424 |
-| drain peak, 5 ns VDDA fall (V) | at most 5.5 | 1.282 | 2.818 | 1.282 | 1.422 | 1.282 | 1.422 |
-| VDRAIN current, 5 ns VDDA fall (mA) | at most 1 | 0.2216 | 10.3 | 0.2172 | 0.1975 | 0.2185 | 0.1686 |
-| bias phase margin (deg) | at least 60 | 113 | 98.38 | 95.85 | 96.54 | 118.9 | 97.97 |
-| bias start-up (ns) | at most 500 | 117.7 | 97.92 | 98.46 | 100.5 | 110.1 | 100.6 |
-| VDRAIN node at f0 (ohm) | at most 10 | 4.364 | 4.866 | 4.628 | 4.683 | 4.687 | 4.622 |
+| Pout (dBm) | at least 10 | 11.38 | 11.44 | 10.95 | 13.25 | 11.37 | 12.82 |
+| drain efficiency (%) | at least 35 | 61.54 | 61.31 | 58.45 | 67.15 | 61.32 | 64.13 |
+| switch gate fall (ps) | at most 60 | 42.56 | 37.54 | 45.76 | 26.5 | 42.67 | 31.51 |
+| drain peak, whole run (V) | at most 5.5 | 4.23 | 4.343 | 4.045 | 5.317 | 4.241 | 5.092 |
+| drain at turn-on (V) | printed | 0.8861 | 0.86 | 1.077 | 0.7887 | 0.8344 | 0.9152 |
+| gate duty, whole stage (%) | printed | 55.28 | 52.95 | 55.56 | 51.68 | 54.84 | 51.81 |
+| DC power (mW) | at most 65 at tt | 48.2 | 53.42 | 49.25 | 78.02 | 48.22 | 81.1 |
+| PAE (%) | stretch, at least 30 | 26.4 | 24.21 | 23.25 | 25.82 | 26.38 | 22.37 |
+| gate beyond the on-chip rails, whole run (V) | at most 0.1 at ff, -40 C | 0.1262 | 0.04775 | 0.0634 | 0.04649 | 0.112 | 0.05691 |
+| final inverter's VDS peak (V) | printed | 1.747 | 1.697 | 1.701 | 2.088 | 1.738 | 2.066 |
+| final inverter's VGS peak (V) | printed | 1.75 | 1.751 | 1.74 | 2.146 | 1.755 | 2.127 |
+| Pout with 0.5 mW available (dBm) | at least 10 | 11.31 | 11.4 | 10.91 | 13.24 | 11.25 | 12.8 |
+| Pout from 1 mW to 0.5 mW available (dB) | at most 0.3 | 0.06319 | 0.0411 | 0.04023 | 0.01441 | 0.1235 | 0.02145 |
+| flatness 1.92-1.98 GHz (dB) | at most 1 | 0.1697 | 0.1976 | 0.167 | 0.2689 | 0.1666 | 0.2412 |
+| gate duty, driver bench (%) | 40 to 60 | 55.19 | 52.82 | 55.45 | 51.24 | 54.71 | 51.72 |
+| idle VDRAIN current (mA) | at most 1 | 2.984e-06 | 3.688e-05 | 7.725e-06 | 4.855e-06 | 4.458e-06 | 3.979e-05 |
+| idle drain peak (V) | at most 5.5 | 1.286 | 1.282 | 1.283 | 1.426 | 1.285 | 1.423 |
+| drain peak, 5 ns VDDA fall (V) | at most 5.5 | 1.282 | 2.975 | 1.282 | 1.422 | 1.282 | 3.643 |
+| VDRAIN current, 5 ns VDDA fall (mA) | at most 1 | 0.225 | 11.68 | 0.2093 | 0.2006 | 0.224 | 15.35 |
+| drain peak, 10 ns VDDA fall with the carrier on (V) | at most 5.5 | 4.254 | 4.343 | 4.051 | 5.317 | 4.265 | 5.092 |
+| VDRAIN current after that fall (mA) | at most 1 | 0.06585 | 0.08389 | 0.05233 | 0.07812 | 0.07865 | 0.0555 |
+| bias phase margin (deg) | at least 60 | 113.3 | 98.4 | 95.85 | 96.57 | 120 | 97.99 |
+| bias start-up (ns) | at most 500 | 116.5 | 97.91 | 98.42 | 100.5 | 109.5 | 100.7 |
+| VDRAIN node at f0 (ohm) | at most 10 | 4.402 | 4.908 | 4.67 | 4.725 | 4.73 | 4.663 |
 | bias offset (mV) | at least 15 | 30.57 | 25.34 | 26.41 | 27.39 | 33.23 | 29.35 |
-| model against transistors (dB) | at most 1 | 0.21 | 0.175 | 0.1094 | 0.1602 | 0.2296 | 0.1701 |
+| model against transistors (dB) | at most 1 | 0.06383 | 0.02521 | 0.04403 | 0.09535 | 0.05827 | 0.06605 |

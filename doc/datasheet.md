@@ -1,12 +1,12 @@
 # pintail datasheet
 
-pintail is the class-E driver stage of a UMTS transmit path on SKY130. It takes a 0 dBm carrier at 1.92-1.98 GHz from 50 ohm and delivers at least 10 dBm into a 50 ohm port at a drain efficiency of at least 35%. Two input inverters, biased just below their trip point by a replica, amplify the carrier, and a five-stage taper and a final inverter square it up to drive one thick-oxide switch (nfet_g5v0d10v5, 1.2 mm in 160 fingers). A lumped network with a finite DC feed shapes the drain and matches it to the port. The switch's own drain capacitance and its routing are the class-E shunt capacitance. The drain supply VDRAIN has a pin of its own, so that an envelope modulator can drive it later. A small hold in the VDRV domain, pa_hold, keeps the switch off if VDDA falls while VDRAIN is up. A Python model gives Pout and drain efficiency against VDRAIN for the envelope restoration (doc/model.md).
+pintail is the class-E driver stage of a UMTS transmit path on SKY130. It takes a carrier at 1.92-1.98 GHz from 50 ohm, from -3 to +3 dBm available, and delivers at least 10 dBm into a 50 ohm port at a drain efficiency of at least 35%. An input step-up (the kit's 5.8 nH spiral into a 174 ohm termination) raises the carrier 1.8 times at the input stage. Two input inverters, biased just below their trip point by a replica, amplify it, and a five-stage taper and a final inverter square it up to drive one thick-oxide switch (nfet_g5v0d10v5, 1.2 mm in 160 fingers). A second spiral from the switch gate to a bypassed node, the gate tank, carries part of the gate's charge from one half-cycle to the next. A lumped network with a finite DC feed shapes the drain and matches it to the port. The switch's own drain capacitance and its routing are the class-E shunt capacitance. The drain supply VDRAIN has a pin of its own, so that an envelope modulator can drive it later. A small hold in the VDRV domain, pa_hold, keeps the switch off if VDDA falls while VDRAIN is up. A Python model gives Pout and drain efficiency against VDRAIN for the envelope restoration (doc/model.md).
 
 ## Ports
 
 | port | kind | range | notes |
 |---|---|---|---|
-| IN | RF input | 0 dBm available from 50 ohm, 1.92-1.98 GHz | 50 ohm poly termination to AGND, AC coupled to the input stage |
+| IN | RF input | -3 to +3 dBm available from 50 ohm, 1.92-1.98 GHz | matched to 50 ohm by the step-up spiral, a 174 ohm poly termination and 0.67 pF to AGND, AC coupled to the input stage |
 | DRAIN | RF output | swings to about 3.7 x VDRAIN | switch drain, into the lumped network and the 50 ohm port |
 | VDRAIN | supply | 1.28-1.42 V, later 0.3-1.42 V from an envelope modulator | MIM decoupling on chip |
 | VDRV | supply | 1.62-1.98 V | taper, final inverter and pa_hold; no faster than 0.02 V/ns while VDRAIN is up |
@@ -19,7 +19,7 @@ pintail is the class-E driver stage of a UMTS transmit path on SKY130. It takes 
 | condition | range |
 |---|---|
 | carrier | 1.92-1.98 GHz, f0 = 1.95 GHz |
-| input power | 0 dBm available from 50 ohm |
+| input power | -3 to +3 dBm available from 50 ohm (0 dBm for the rows that do not name another) |
 | load | 50 ohm |
 | VDRV and VDDA | 1.62-1.98 V |
 | VDRAIN | 1.28-1.42 V |
@@ -46,6 +46,16 @@ VDRAIN is the envelope supply and comes up last:
 4. To power down, VDRAIN falls first, before the carrier or VDRV goes away.
 
 VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns). VDDA may fall at any time, also with VDRAIN up, if the fall takes 10 ns or more: the hold pa_hold keeps the switch off while the input stage loses its supply. A 5 ns fall is clean at every corner but partly turns the switch on at ff, 85 C with the rails at 1.62 V. Once VDDA has gone with VDRAIN up, VDRAIN must fall before VDDA returns. An abrupt carrier or a late VDRV on a settled VDRAIN overshoots the drain at the first turn-off (design notes "Switch on during a fast VDDA fall", "Drain overshoot when the carrier starts" and "Drain overshoot on a fast VDRAIN edge"). The benches start the carrier at 1 ns and ramp VDRAIN up over 10 ns from 2 ns.
+
+## Stress on the devices
+
+The switch is a thick-oxide device, and its drain stays below the specification's 5.5 V at every corner and crossing in the supply sequence (rows vds_peak, vds_peak_ff_cold, vds_peak_vdrain_rise, vds_peak_envelope_step and vds_peak_input_high). The taper and the final inverter are 1.8 V devices, whose models the kit's documentation gives as valid to 1.95 V of VDS and VGS (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET). The top of the specification's VDRV range, 1.98 V, is above that, so at the ff corners every thin-oxide device on VDRV sees more than 1.95 V whatever the circuit does. On chip, VDRV rings to about 2.08 V when the carrier starts.
+
+The gate tank holds GATE, the final inverter's drain, within 50 mV of the on-chip rails at ff, -40 C over the whole run, carrier start included (row gate_overshoot, at most 0.1 V). There the final inverter's peak VDS is 2.09 V and its peak VGS 2.15 V, which is DRV ringing above the on-chip VDRV (rows final_vds_peak and final_vgs_peak). At the slow corners GATE dips up to 0.13 V below PGND in the first cycles after the carrier starts, which puts at most 1.75 V across the pull-up.
+
+## The drain below the substrate
+
+With the carrier on and VDRAIN at 0 V, as in step 2 of the supply sequence, the drain swings to about -0.7 V every cycle, and to about -0.6 V at the envelope's 0.3 V floor. The n+ drain then forward-biases into the p-substrate: about 0.2 pC per cycle at 0 V at ff_hot, 0.4 mA on average, and under 0.02 pC per cycle at 0.3 V (rows substrate_vds_min and substrate_charge, and their _floor rows at 0.3 V, from the substrate bench). The switch sits in a double guard ring. The PGND p+ ring next to it returns the hole current and holds the substrate at PGND, so no other n+ diffusion starts to inject. The n-well ring at VDRV around it collects electrons that diffuse out before they reach the final inverter's n-well, 13 um further out, where they could lower the well under the pull-up's sources and start latch-up. The current is small and flows only while VDRAIN is held low with the carrier on. How much of it the ring collects has not been simulated, since the C-only extraction has no substrate devices (doc/layout.md).
 
 ## Performance
 

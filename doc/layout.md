@@ -5,17 +5,17 @@ pa_core holds the final inverter and the class-E switch, the two parts that set 
 | device | schematic | drawn |
 |---|---|---|
 | MSW, nfet_g5v0d10v5, switch | W 1200, L 0.5, nf 160 | 4 rows of 40 fingers of 7.5 um |
-| MNF, nfet_01v8, pull-down | W 400, L 0.15, nf 80 | 4 pieces of 20 fingers of 5 um |
-| MPF, pfet_01v8, pull-up | W 700, L 0.15, nf 140 | 4 pieces of 35 fingers of 5 um |
+| MNF, nfet_01v8_lvt, pull-down | W 440, L 0.15, nf 88 | 4 pieces of 22 fingers of 5 um |
+| MPF, pfet_01v8, pull-up | W 600, L 0.15, nf 120 | 4 pieces of 30 fingers of 5 um |
 
 ## Floorplan
 
 The cell is 73.3 um wide and 43.6 um tall (3,195 um2). It is built from four slices at a 9.5 um pitch. Each slice holds one switch row and, beside it on the same centre line, one pull-up piece and one pull-down piece, so that each inverter piece drives the row next to it over about 10 um of m2. Seen from left to right:
 
 ```
- x (um)  0   1.9   3.4          20.5 21.5       31.4 32.1 32.8   35.3 35.4 37.9           69.8 70.7 71.3   73.3
+ x (um)  0   1.9   3.4          18.6 19.1       30.4 32.1 32.8   35.3 35.4 37.9           69.8 70.7 71.3   73.3
          |DRV|VDRV |  pull-up     |   | pull-down |ptap|  PGND  |p+  |   switch row,    |p+  |  | DRAIN |
-         |m2 |m3   |  35 fingers  |   | 20 fingers|    | m3-m5  |ring|   40 fingers     |ring|  | m3-m5 |
+         |m2 |m3   |  30 fingers  |   | 22 fingers|    | m3-m5  |ring|   40 fingers     |ring|  | m3-m5 |
          |   |ntap |  (n-well)    |   |           |    |        |    |   31.9 x 7.5 um  |    |  |       |
          |   |     |              |   |           |    | n-well ring  |                  |    |  n-well ring
          |   |     |              |   |           |    |  33.9-34.8   |                  |    |  71.3-72.2
