@@ -88,15 +88,17 @@ def expected_places(spec, corners):
 
 
 def parse_where(where):
-    """'tt sample 3 temp=-40' as ('tt', 3, (('temp', '-40'),))."""
+    """'tt sample 3 temp=-40' or 'tt temp=-40 sample 3' as ('tt', 3, (('temp', '-40'),))."""
     words = where.split()
     if not words or "=" in words[0]:
         raise DatasheetError(f"no corner in {where!r}")
     corner, rest, sample = words[0], words[1:], None
-    if rest[:1] == ["sample"]:
-        if len(rest) < 2 or not rest[1].isdigit():
+    # signoff writes a row's settings before its sample number
+    if "sample" in rest:
+        index = rest.index("sample")
+        if index + 1 >= len(rest) or not rest[index + 1].isdigit():
             raise DatasheetError(f"no sample number in {where!r}")
-        sample, rest = int(rest[1]), rest[2:]
+        sample, rest = int(rest[index + 1]), rest[:index] + rest[index + 2:]
     settings = []
     for word in rest:
         key, equals, value = word.partition("=")

@@ -50,14 +50,14 @@ def test_project_values_give_both_tables(stage, core):
 
     # row, figure, unit, limit, tt, ss_cold, ff_hot, ss_cold_rc_low, source
     pout = row_cells(text, "pout")
-    assert pout[2:8] == ["dBm", "at least 10", "11.63 (+1.63)", "10.46 (+0.456)", "12.24 (+2.24)", "10.22 (+0.217)"]
+    assert pout[2:8] == ["dBm", "at least 10", "12.23 (+2.23)", "11.37 (+1.37)", "12.84 (+2.84)", "11.37 (+1.37)"]
     assert pout[8] == "extracted core"
-    assert row_cells(text, "vds_peak")[4:8] == ["4.776 (+0.724)", "4.224 (+1.28)", "5.124 (+0.376)", "4.19 (+1.31)"]
+    assert row_cells(text, "vds_peak")[4:8] == ["4.731 (+0.769)", "4.23 (+1.27)", "5.108 (+0.392)", "4.241 (+1.26)"]
     assert row_cells(text, "bias_offset")[4:8] == [
-        "22.66 (+7.66), sample 5", "25.44 (+10.4), sample 5", "25.86 (+10.9), sample 5", ""]
+        "19.35 (+4.35), sample 1", "23.23 (+8.23), sample 1", "22.41 (+7.41), sample 1", ""]
     assert row_cells(text, "pae")[3] == "at least 30 (stretch)"
-    assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.589", "", ""]
-    assert row_cells(text, "core_gate_fall")[4:] == ["39.63 (+20.4)", "38.69 (+21.3)", "44.99 (+15)", "extracted"]
+    assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.596", "", ""]
+    assert row_cells(text, "core_gate_fall")[4:] == ["37.22 (+22.8)", "33.43 (+26.6)", "39.38 (+20.6)", "extracted"]
     assert "Missed: pae at tt, ss_cold, ff_hot, ss_cold_rc_low (stretch)." in text
 
 
@@ -67,7 +67,7 @@ def without_model(lines):
 
 def test_model_row_of_the_run(stage):
     cells = row_cells(datasheet.table(stage, datasheet.read_values(STAGE_VALUES, stage)), "model_agreement")
-    assert cells[4:] == ["0.166 (+0.834)", "0.2105 (+0.79)", "0.1784 (+0.822)", "0.2302 (+0.77)", "model"]
+    assert cells[4:] == ["0.07456 (+0.925)", "0.06383 (+0.936)", "0.06207 (+0.938)", "0.05827 (+0.942)", "model"]
 
 
 def test_model_row_without_values_is_not_measured(stage, tmp_path):
@@ -154,6 +154,13 @@ def test_places_of_a_crossing_and_of_samples():
     assert datasheet.parse_where("ff_hot temp=-40 vdrain_rise=7.1n") == (
         "ff_hot", None, (("temp", "-40"), ("vdrain_rise", "7.1n")))
     assert datasheet.parse_where("tt sample 3 vdrain=0.30") == ("tt", 3, (("vdrain", "0.3"),))
+    assert datasheet.parse_where("ss_cold_rc_low pin_avail=0.5m sample 12") == (
+        "ss_cold_rc_low", 12, (("pin_avail", "0.5m"),))
+
+
+def test_sample_without_its_number_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no sample number"):
+        datasheet.parse_where("ss_cold_rc_low pin_avail=0.5m sample")
 
 
 # inputs that must fail
@@ -166,10 +173,10 @@ def test_missing_values_file_fails(stage, tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda lines: ["row;where;value;unit;netlist"] + lines[1:], "header"),
     (lambda lines: [], "header"),
-    (lambda lines: [line.replace("pout,tt,11.6309", "pout,tt,eleven") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,tt,12.227,", "pout,tt,eleven,") for line in lines], "not a number"),
     (lambda lines: lines + ["pout,tt,11.6,dBm"], "fields"),
-    (lambda lines: [line.replace("pout,ss_cold,10.4563", "pout,ss_cold,nan") for line in lines], "nan"),
-    (lambda lines: [line.replace("pout,ss_cold,10.4563", "pout,ss_cold,") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,ss_cold,11.3748,", "pout,ss_cold,nan,") for line in lines], "nan"),
+    (lambda lines: [line.replace("pout,ss_cold,11.3748,", "pout,ss_cold,,") for line in lines], "not a number"),
 ])
 def test_garbled_values_file_fails(stage, tmp_path, change, message):
     with pytest.raises(datasheet.DatasheetError, match=message):

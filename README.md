@@ -23,40 +23,44 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
 
 | figure | limit | tt | ss_cold | ff_hot | ss_cold_rc_low | source |
 |---|---|---|---|---|---|---|
-| Pout at 1.95 GHz into 50 ohm (dBm) | at least 10 | 11.62 | 10.45 | 12.23 | 10.21 | extracted core |
-| Pout, 10 mismatch samples (dBm) | at least 10 | 11.59 to 11.67 | 10.31 to 10.63 | 12.20 to 12.26 |  | extracted core |
-| drain efficiency (%) | at least 35 | 61.7 | 58.4 | 61.9 | 56.9 | extracted core |
-| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.216 | 0.143 | 0.231 | 0.096 | extracted core |
-| switch gate fall, 10-90% (ps) | at most 60 | 40.0 | 46.9 | 41.0 | 47.0 | extracted core |
-| peak switch drain voltage, whole run (V) | at most 5.5 | 4.76 | 4.21 | 5.11 | 4.18 | extracted core |
-| total DC power (mW) | at most 65 | 63.6 |  |  |  | extracted core |
-| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 48.8 to 50.1 | 49.2 to 51.7 | 47.7 to 48.8 |  | extracted core |
-| bias loop phase margin (deg) | at least 60 | 95.6 | 113.0 | 97.8 | 118.9 | schematic |
-| bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.2 | 117.7 | 98.0 | 110.1 | extracted core |
-| BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 22.7 to 30.6 | 25.4 to 33.4 | 25.9 to 33.1 |  | extracted core |
-| model Pout against the transistors' (dB) | at most 1 | 0.17 | 0.21 | 0.18 | 0.23 | model |
-| PAE (%), stretch | at least 30 | 21.3 | 20.4 | 19.1 | 19.6 | extracted core |
-| idle VDRAIN current, worst supply order (mA) | at most 1 | 1.6e-05 | 1.2e-05 | 6.0e-05 | 1.2e-05 | extracted core |
-| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 1.7e-05 at most |  |  |  | extracted core |
-| idle peak drain voltage, every supply order (V) | at most 5.5 | 1.38 | 1.32 | 1.43 | 1.32 | extracted core |
+| Pout at 1.95 GHz into 50 ohm, 1 mW available (dBm) | at least 10 | 12.23 | 11.37 | 12.84 | 11.37 | extracted core |
+| Pout, held 0.5 dB above the specification at the slow corners (dBm) | at least 10.5 |  | 11.37 | | 11.37 | extracted core |
+| Pout, 0.5 mW (-3 dBm) available (dBm) | at least 10 | 12.19 | 11.31 | 12.82 | 11.25 | extracted core |
+| Pout from 1 mW to 0.5 mW available (dB) | at most 0.3 | 0.032 | 0.063 | 0.025 | 0.124 | extracted core |
+| Pout, 10 mismatch samples (dBm) | at least 10 | 12.20 to 12.24 | 11.31 to 11.41 | 12.82 to 12.85 | 11.30 to 11.41 | extracted core |
+| Pout, 10 mismatch samples, 0.5 mW available (dBm) | at least 10 |  |  |  | 11.11 to 11.33 | extracted core |
+| drain efficiency (%) | at least 35 | 63.5 | 61.5 | 64.2 | 61.3 | extracted core |
+| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.217 | 0.170 | 0.243 | 0.167 | extracted core |
+| switch gate fall, 10-90% (ps) | at most 60 | 34.2 | 42.6 | 31.5 | 42.7 | extracted core |
+| peak switch drain voltage, whole run (V) | at most 5.5 | 4.73 | 4.23 | 5.11 | 4.24 | extracted core |
+| total DC power (mW) | at most 65 | 62.3 |  |  |  | extracted core |
+| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 52.0 to 52.8 | 54.4 to 55.8 | 48.9 to 51.8 |  | extracted core |
+| bias loop phase margin (deg) | at least 60 | 95.6 | 113.3 | 97.9 | 119.9 | schematic |
+| bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.1 | 116.5 | 98.0 | 109.5 | extracted core |
+| BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 19.3 to 31.5 | 23.2 to 34.9 | 22.4 to 33.8 |  | extracted core |
+| model Pout against the transistors' (dB) | at most 1 | 0.075 | 0.064 | 0.062 | 0.058 | model |
+| PAE (%), stretch | at least 30 | 25.2 | 26.4 | 22.4 | 26.4 | extracted core |
+| idle VDRAIN current, worst supply order (mA) | at most 1 | 5.0e-06 | 3.0e-06 | 4.0e-05 | 4.5e-06 | extracted core |
+| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 5.2e-06 at most |  |  |  | extracted core |
+| idle peak drain voltage, every supply order (V) | at most 5.5 | 1.35 | 1.29 | 1.42 | 1.29 | extracted core |
 | peak drain voltage, VDDA falling to 0 V in 5 ns under VDRV and VDRAIN (V) | at most 5.5 | 1.35 | 1.28 | 1.42 | 1.28 | extracted core |
-| peak VDRAIN current over that fall (mA) | at most 1 | 0.21 | 0.22 | 0.17 | 0.22 | extracted core |
-| VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.54 | 4.36 | 4.85 | 4.69 | extracted core |
-| PGND bounce at f0 (V peak) | at most 0.12 | 0.038 | 0.032 | 0.037 | 0.028 | extracted core |
-| PGND bounce at 2f0 (V peak) | printed | 0.023 | 0.019 | 0.027 | 0.019 | extracted core |
-| VDDA ripple at f0 (V peak) | printed | 0.011 | 0.011 | 0.012 | 0.011 | extracted core |
-| least on-chip VDRV over the last ten cycles (V) | printed |  | 1.589 |  |  | extracted core |
-| switch gate duty cycle, whole stage (%) | printed | 49.4 | 50.4 | 48.2 | 48.5 | extracted core |
-| drain voltage at the gate's 50% rise (V) | printed | 0.79 | 0.76 | 0.82 | 0.80 | extracted core |
-| VDRAIN node impedance peak below f0, VDRAIN 0.3 V (ohm at MHz) | printed | 22.4 at 841 | 18.8 at 813 | 27.0 at 891 | 29.5 at 881 | extracted core |
-| drawn core alone: switch gate fall (ps) | at most 60 | 39.6 | 38.7 | 45.0 |  | extracted |
-| drawn core alone: large-signal drain capacitance (fF) | printed | 624 | 627 | 619 |  | extracted |
+| peak VDRAIN current over that fall (mA) | at most 1 | 0.21 | 0.23 | 0.16 | 0.22 | extracted core |
+| drain peak, 10 ns VDDA fall with the carrier on, VDRAIN at the corner's value / 0.3 V (V) | at most 5.5 | 4.73 / 1.21 | 4.25 / 1.18 | 5.11 / 1.24 | 4.26 / 1.17 | extracted core |
+| VDRAIN current after that fall, VDRAIN at the corner's value / 0.3 V (mA) | at most 1 | 0.064 / 0.065 | 0.066 / 0.066 | 0.085 / 0.085 | 0.079 / 0.079 | extracted core |
+| GATE's peak over the whole run (V) | printed | 1.88 | 1.67 | 2.08 | 1.68 | extracted core |
+| GATE beyond the on-chip rails, whole run (V) | printed | 0.050 | 0.126 | 0.053 | 0.112 | extracted core |
+| least drain voltage, carrier on, VDRAIN held at 0 V / 0.3 V (V) | printed | -0.73 / -0.61 | -0.75 / -0.57 | -0.71 / -0.61 | -0.75 / -0.57 | extracted core |
+| drain-body forward charge per cycle, VDRAIN at 0 V / 0.3 V (pC) | printed | 0.19 / 0.013 | 0.089 / 0.0003 | 0.31 / 0.062 | 0.090 / 0.0003 | extracted core |
+| VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.58 | 4.40 | 4.90 | 4.73 | extracted core |
+| PGND bounce at f0 (V peak) | at most 0.12 | 0.037 | 0.033 | 0.037 | 0.030 | extracted core |
+| switch gate duty cycle, whole stage (%) | printed | 52.6 | 55.3 | 51.6 | 54.8 | extracted core |
+| drawn core alone: switch gate fall (ps) | at most 60 | 37.2 | 33.4 | 39.4 |  | extracted |
 
-Five more rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.36 V, at 5.34 V for a VDRAIN rise from 0 V in 7.1 ns, and at 5.36 V for a step from a settled 0.3 V in 5.6 ns (all at most 5.5). At ss, 85 C Pout is 10.11 dBm (at least 10) and the gate fall 53.9 ps (at most 60). Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at ff, 85 C with the rails at 1.62 V (10.3 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists.
+More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.32 V, at 5.29 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.33 V for a step from a settled 0.3 V in 5.6 ns and at 5.32 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.047 V of the on-chip rails over the whole run (row gate_overshoot, at most 0.1 V), and the final inverter's peak VDS and VGS are 2.09 and 2.15 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 10.95 dBm (at least 10.5), 10.91 dBm with 0.5 mW available, and the gate fall 45.8 ps (at most 60). Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at two ff, 85 C crossings (11.7 and 15.4 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists.
 
-The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make test` on this revision, which is what CI runs: it took 4.2 minutes on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
+The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which is what CI runs: it took 7.2 minutes on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
 
-Not in these figures, and open in `signoff/pending`: wire and contact resistance in the core. One RC extraction (`make rc`, outside CI, ss_cold and its crossings only) takes Pout at ss_cold to 9.68 dBm and the gate fall to 60.1 ps, and at ss, 85 C to 9.46 dBm and 67.9 ps, after three recorded attempts (doc/notes/rc-contact-resistance.md). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. The model's drain efficiency at VDRAIN 0.3 V is not usable (doc/model.md). Not run for this table: mismatch samples at ss_cold_rc_low, the RC extraction at tt and ff_hot, and any bench with RC other than the top bench.
+The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core: Pout is 10.89 dBm at ss_cold and 10.50 dBm at ss, 85 C with 1 mW available, 10.81 and 10.45 dBm with 0.5 mW, and the gate fall 50.7 and 55.0 ps (doc/layout.md). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. The model's drain efficiency at VDRAIN 0.3 V is not usable (doc/model.md). Not run for this table: the RC extraction with mismatch samples or with any bench but the top bench, and `make model` and `make power` on this revision.
 
 ## Running it
 
@@ -120,4 +124,4 @@ The stage has three planted faults, each a patch in tests/faults/ that the sign-
 | tests/ | unit tests of the measurements, and the planted faults |
 | doc/ | datasheet, design review, the drawn core, the model, the crossings table and notes on the design failures met |
 
-Figures are measured by `benches/measure.py` from the waveforms that each bench writes: Pout is the 1.95 GHz Fourier component in the 50 ohm load over the last 10 cycles, drain efficiency divides it by the mean VDRAIN power, and PAE subtracts the available input power and divides by the power of all three supplies. The top bench writes the available input power beside its waveforms from its parameter pin_avail (1 mW), so a run with `--at pin_avail=0.5m` counts 0.5 mW. The least VDRV is the lowest on-chip VDRV against PGND in the same 10 cycles, which falls at the gate edges. GATE's excursion is the larger of its rise above the on-chip VDRV and its dip below PGND over the whole run, and the final inverter's peak VDS and VGS are the worst of its nfet and pfet, also over the whole run. After a VDDA fall with the carrier on, the VDRAIN current is the mean of its magnitude over the last 50 ns of the record. By then the decoupling has settled, within a few nanoseconds of the fall, and what is left is the carrier at IN reaching VDRAIN at f0. The VDRAIN impedance peak is the largest value of the supply bench's sweep from 1 MHz up to f0, with its frequency.
+Figures are measured by `benches/measure.py` from the waveforms that each bench writes: Pout is the 1.95 GHz Fourier component in the 50 ohm load over the last 10 cycles, drain efficiency divides it by the mean VDRAIN power, and PAE subtracts the available input power and divides by the power of all three supplies. The top bench writes the available input power beside its waveforms from its parameter pin_avail (1 mW), so a run with `--at pin_avail=0.5m` counts 0.5 mW. The least VDRV is the lowest on-chip VDRV against PGND in the same 10 cycles, which falls at the gate edges. GATE's excursion is the larger of its rise above the on-chip VDRV and its dip below PGND over the whole run, and the final inverter's peak VDS and VGS are the worst of its nfet and pfet, also over the whole run. After a VDDA fall with the carrier on, the VDRAIN current is the mean of its magnitude over the last 50 ns of the record. By then the decoupling has settled, within a few nanoseconds of the fall, and what is left is the carrier at IN reaching VDRAIN at f0. The VDRAIN impedance peak is the largest value of the supply bench's sweep from 1 MHz up to f0, with its frequency. The input_range bench runs the stage at 1 mW and then at 0.5 mW available in one deck, so its drop is the difference of two Pout figures of the same sample. The substrate bench holds VDRAIN at 0 V or 0.3 V with the carrier on, and its forward charge per cycle integrates the switch's drain-body diode current, from a DC sweep of the diode in the same deck, at the drain voltage over the last 10 cycles. The core's guard rings and what the drain does below the substrate are described in doc/layout.md.

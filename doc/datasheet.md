@@ -51,11 +51,11 @@ VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows 
 
 The switch is a thick-oxide device, and its drain stays below the specification's 5.5 V at every corner and crossing in the supply sequence (rows vds_peak, vds_peak_ff_cold, vds_peak_vdrain_rise, vds_peak_envelope_step and vds_peak_input_high). The taper and the final inverter are 1.8 V devices, whose models the kit's documentation gives as valid to 1.95 V of VDS and VGS (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET). The top of the specification's VDRV range, 1.98 V, is above that, so at the ff corners every thin-oxide device on VDRV sees more than 1.95 V whatever the circuit does. On chip, VDRV rings to about 2.08 V when the carrier starts.
 
-The gate tank holds GATE, the final inverter's drain, within 50 mV of the on-chip rails at ff, -40 C over the whole run, carrier start included (row gate_overshoot, at most 0.1 V). There the final inverter's peak VDS is 2.09 V and its peak VGS 2.15 V, which is DRV ringing above the on-chip VDRV (rows final_vds_peak and final_vgs_peak). At the slow corners GATE dips up to 0.13 V below PGND in the first cycles after the carrier starts, which puts at most 1.75 V across the pull-up.
+The gate tank holds GATE, the final inverter's drain, within 50 mV of the on-chip rails at ff, -40 C over the whole run, carrier start included (row gate_overshoot, at most 0.1 V). There the final inverter's peak VDS is 2.09 V and its peak VGS 2.15 V, which is DRV ringing above the on-chip VDRV (rows final_vds_peak and final_vgs_peak). At ss, -40 C GATE dips 0.11 V below PGND in every cycle (0.13 V when the carrier starts), which puts at most 1.75 V across the pull-up, since VDRV is 1.62 V there.
 
 ## The drain below the substrate
 
-With the carrier on and VDRAIN at 0 V, as in step 2 of the supply sequence, the drain swings to about -0.7 V every cycle, and to about -0.6 V at the envelope's 0.3 V floor. The n+ drain then forward-biases into the p-substrate: about 0.2 pC per cycle at 0 V at ff_hot, 0.4 mA on average, and under 0.02 pC per cycle at 0.3 V (rows substrate_vds_min and substrate_charge, and their _floor rows at 0.3 V, from the substrate bench). The switch sits in a double guard ring. The PGND p+ ring next to it returns the hole current and holds the substrate at PGND, so no other n+ diffusion starts to inject. The n-well ring at VDRV around it collects electrons that diffuse out before they reach the final inverter's n-well, 13 um further out, where they could lower the well under the pull-up's sources and start latch-up. The current is small and flows only while VDRAIN is held low with the carrier on. How much of it the ring collects has not been simulated, since the C-only extraction has no substrate devices (doc/layout.md).
+With the carrier on and VDRAIN at 0 V, as in step 2 of the supply sequence, the drain swings to -0.71 to -0.75 V every cycle, and to -0.57 to -0.61 V at the envelope's 0.3 V floor. The n+ drain then forward-biases into the p-substrate: 0.09 to 0.31 pC per cycle at 0 V, the most at ff_hot (0.6 mA on average), and 0.06 pC per cycle at 0.3 V at ff_hot, 0.013 pC or less at the other corners (rows substrate_vds_min and substrate_charge, and their _floor rows at 0.3 V, from the substrate bench). The switch sits in a double guard ring. The PGND p+ ring next to it returns the hole current and holds the substrate at PGND, so no other n+ diffusion starts to inject. The n-well ring at VDRV around it collects electrons that diffuse out before they reach the final inverter's n-well, 13 um further out, where they could lower the well under the pull-up's sources and start latch-up. The current is small and flows only while VDRAIN is held low with the carrier on. How much of it the ring collects has not been simulated, since the C-only extraction has no substrate devices (doc/layout.md).
 
 ## Performance
 
@@ -82,40 +82,65 @@ Made by `make signoff`, which runs `signoff run -v signoff/pintail.toml`, and re
 
 | row | figure | unit | limit | tt | ss_cold | ff_hot | ss_cold_rc_low | source |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | output power at 1.95 GHz into 50 ohm, 0 dBm input, typical corner | dBm | at least 10 | 11.62 (+1.62) |  |  |  | extracted core |
-| pout | output power at 1.95 GHz into 50 ohm, 0 dBm input | dBm | at least 10 | 11.62 (+1.62) | 10.45 (+0.452) | 12.23 (+2.23) | 10.21 (+0.215) | extracted core |
-| drain_efficiency | fundamental output power over drain supply power | % | at least 35 | 61.74 (+26.7) | 58.42 (+23.4) | 61.94 (+26.9) | 56.88 (+21.9) | extracted core |
-| flatness | output power spread over 1.92, 1.95 and 1.98 GHz | dB | at most 1 | 0.2163 (+0.784) | 0.1435 (+0.857) | 0.2308 (+0.769) | 0.09589 (+0.904) | extracted core |
-| gate_fall | switch gate fall time, 10 to 90% | ps | at most 60 | 39.99 (+20) | 46.86 (+13.1) | 40.96 (+19) | 46.98 (+13) | extracted core |
-| vds_peak | peak switch drain-to-source voltage | V | at most 5.5 | 4.763 (+0.737) | 4.214 (+1.29) | 5.11 (+0.39) | 4.181 (+1.32) | extracted core |
-| dc_power | drain, driver and bias supply power together | mW | at most 65 | 63.58 (+1.42) |  |  |  | extracted core |
-| duty_mismatch | switch gate duty cycle over mismatch samples | % | 40 to 60 | 48.79 (+8.79), sample 2 |  |  |  | extracted core |
-| bias_stability | phase margin of the replica bias loop | deg | at least 60 | 95.56 (+35.6) | 113 (+53) | 97.83 (+37.8) | 118.9 (+58.9) | schematic |
-| bias_startup | bias settled within 1% after the VDDA ramp | ns | at most 500 | 98.16 (+402) | 117.7 (+382) | 97.98 (+402) | 110.1 (+390) | extracted core |
-| model_agreement | model output power against the transistors at the same corner | dB | at most 1 | 0.1655 (+0.835) | 0.21 (+0.79) | 0.1774 (+0.823) | 0.2296 (+0.77) | model |
-| pae | power-added efficiency counting the driver and bias supplies and the 1 mW input | % | at least 30 (stretch) | 21.29 (-8.71) | 20.35 (-9.65) | 19.1 (-10.9) | 19.6 (-10.4) | extracted core |
-| idle_current | VDRAIN current with no carrier, after the supplies are ramped in each order | mA | at most 1 | 1.649e-05 (+1) | 1.228e-05 (+1) | 6.014e-05 (+1) | 1.228e-05 (+1) | extracted core |
-| idle_current_mismatch | VDRAIN current with no carrier, over mismatch samples | mA | at most 1 | 1.654e-05 (+1), sample 7 |  |  |  | extracted core |
-| idle_vds_peak | peak switch drain voltage while the supplies ramp in each order with no carrier | V | at most 5.5 | 1.375 (+4.12) | 1.317 (+4.18) | 1.425 (+4.07) | 1.321 (+4.18) | extracted core |
+| function_typical | output power at 1.95 GHz into 50 ohm, 0 dBm input, typical corner | dBm | at least 10 | 12.23 (+2.23) |  |  |  | extracted core |
+| pout | output power at 1.95 GHz into 50 ohm, 0 dBm input | dBm | at least 10 | 12.23 (+2.23) | 11.37 (+1.37) | 12.84 (+2.84) | 11.37 (+1.37) | extracted core |
+| drain_efficiency | fundamental output power over drain supply power | % | at least 35 | 63.46 (+28.5) | 61.54 (+26.5) | 64.22 (+29.2) | 61.32 (+26.3) | extracted core |
+| flatness | output power spread over 1.92, 1.95 and 1.98 GHz | dB | at most 1 | 0.2174 (+0.783) | 0.1697 (+0.83) | 0.2426 (+0.757) | 0.1666 (+0.833) | extracted core |
+| gate_fall | switch gate fall time, 10 to 90% | ps | at most 60 | 34.17 (+25.8) | 42.56 (+17.4) | 31.51 (+28.5) | 42.67 (+17.3) | extracted core |
+| vds_peak | peak switch drain-to-source voltage | V | at most 5.5 | 4.731 (+0.769) | 4.23 (+1.27) | 5.108 (+0.392) | 4.241 (+1.26) | extracted core |
+| dc_power | drain, driver and bias supply power together | mW | at most 65 | 62.29 (+2.71) |  |  |  | extracted core |
+| duty_mismatch | switch gate duty cycle over mismatch samples | % | 40 to 60 | 52.79 (+7.21), sample 6 |  |  |  | extracted core |
+| bias_stability | phase margin of the replica bias loop | deg | at least 60 | 95.57 (+35.6) | 113.3 (+53.3) | 97.86 (+37.9) | 119.9 (+59.9) | schematic |
+| bias_startup | bias settled within 1% after the VDDA ramp | ns | at most 500 | 98.13 (+402) | 116.5 (+384) | 97.98 (+402) | 109.5 (+391) | extracted core |
+| model_agreement | model output power against the transistors at the same corner | dB | at most 1 | 0.07456 (+0.925) | 0.06383 (+0.936) | 0.06207 (+0.938) | 0.05827 (+0.942) | model |
+| pae | power-added efficiency counting the driver and bias supplies and the 1 mW input | % | at least 30 (stretch) | 25.2 (-4.8) | 26.4 (-3.6) | 22.38 (-7.62) | 26.38 (-3.62) | extracted core |
+| idle_current | VDRAIN current with no carrier, after the supplies are ramped in each order | mA | at most 1 | 4.963e-06 (+1) | 2.984e-06 (+1) | 3.979e-05 (+1) | 4.458e-06 (+1) | extracted core |
+| idle_current_mismatch | VDRAIN current with no carrier, over mismatch samples | mA | at most 1 | 5.202e-06 (+1), sample 7 |  |  |  | extracted core |
+| idle_vds_peak | peak switch drain voltage while the supplies ramp in each order with no carrier | V | at most 5.5 | 1.353 (+4.15) | 1.286 (+4.21) | 1.424 (+4.08) | 1.285 (+4.21) | extracted core |
 | vdda_fall_vds_peak | peak switch drain voltage while VDDA falls to 0 V in 5 ns with VDRV and VDRAIN up and no carrier, and 195 ns after | V | at most 5.5 | 1.352 (+4.15) | 1.282 (+4.22) | 1.422 (+4.08) | 1.282 (+4.22) | extracted core |
-| vdda_fall_current | peak VDRAIN current over the same fall | mA | at most 1 | 0.209 (+0.791) | 0.2216 (+0.778) | 0.1692 (+0.831) | 0.2185 (+0.781) | extracted core |
-| supply_impedance | impedance of the on-chip VDRAIN node at 1.95 GHz with the envelope supply at 0.3 V, at vdrain=0.3 | ohm | at most 10 | 4.54 (+5.46) | 4.364 (+5.64) | 4.853 (+5.15) | 4.687 (+5.31) | extracted core |
-| supply_impedance_peak | largest impedance of the on-chip VDRAIN node below 1.95 GHz, VDRAIN at 0.3 V, at vdrain=0.3 | ohm | none (stretch) | 22.37 | 18.75 | 27.01 | 29.49 | extracted core |
-| supply_impedance_peak_freq | frequency of that impedance peak, the VDRAIN wire resonance, at vdrain=0.3 | MHz | none (stretch) | 841.5 | 812.9 | 891.3 | 881.1 | extracted core |
-| pgnd_bounce | PGND against the board ground at f0, peak | V | at most 0.12 | 0.03768 (+0.0823) | 0.03203 (+0.088) | 0.03728 (+0.0827) | 0.02774 (+0.0923) | extracted core |
-| pgnd_bounce_2f0 | PGND against the board ground at 2f0, peak | V | none (stretch) | 0.02332 | 0.01879 | 0.02678 | 0.01919 | extracted core |
-| vdda_ripple | VDDA against AGND on chip at f0, peak | V | none (stretch) | 0.01136 | 0.011 | 0.01174 | 0.01052 | extracted core |
-| gate_duty | switch gate duty cycle in the whole stage | % | none (stretch) | 49.39 | 50.43 | 48.23 | 48.51 | extracted core |
-| vdrv_min | least on-chip VDRV against PGND over the last ten cycles | V | none (stretch) |  | 1.589 |  |  | extracted core |
-| vds_peak_vdrain_rise | peak switch drain voltage, VDRAIN rising from 0 to 1.42 V in 7.1 ns, ff, -40 C, at temp=-40, vdrain_rise=7.1n | V | at most 5.5 |  |  | 5.342 (+0.158) |  | extracted core |
-| vds_peak_envelope_step | peak switch drain voltage, VDRAIN stepping from 0.3 to 1.42 V in 5.6 ns with the carrier on, ff, -40 C, at temp=-40, vdrain_edge=8n, vdrain_rise=5.6n, vdrain_start=0.3 | V | at most 5.5 |  |  | 5.362 (+0.138) |  | extracted core |
-| vds_peak_ff_cold | peak switch drain voltage at ff, -40 C, 1.98 V, VDRAIN 1.42 V, at temp=-40 | V | at most 5.5 |  |  | 5.364 (+0.136) |  | extracted core |
-| pout_ss_hot | output power at ss, 85 C, 1.62 V, VDRAIN 1.28 V, at temp=85 | dBm | at least 10 |  | 10.11 (+0.105) |  |  | extracted core |
-| gate_fall_ss_hot | switch gate fall time, 10 to 90%, at ss, 85 C, 1.62 V, at temp=85 | ps | at most 60 |  | 53.92 (+6.08) |  |  | extracted core |
-| vds_turn_on | switch drain voltage at the gate's rising 50% crossing, worst cycle of the window | V | none (stretch) | 0.7897 | 0.7586 | 0.8243 | 0.7994 | extracted core |
-| bias_offset | BIAS below the input inverter's trip point, no carrier | mV | at least 15 | 22.66 (+7.66), sample 5 | 25.44 (+10.4), sample 5 | 25.86 (+10.9), sample 5 |  | extracted core |
-| duty_mismatch_corners | switch gate duty cycle over mismatch samples at the slow and fast corners | % | 40 to 60 |  | 51.74 (+8.26), sample 5 | 47.69 (+7.69), sample 2 |  | extracted core |
-| pout_mismatch | output power at 1.95 GHz over mismatch samples | dBm | at least 10 | 11.59 (+1.59), sample 2 | 10.31 (+0.311), sample 9 | 12.2 (+2.2), sample 2 |  | extracted core |
+| vdda_fall_current | peak VDRAIN current over the same fall | mA | at most 1 | 0.2117 (+0.788) | 0.225 (+0.775) | 0.1578 (+0.842) | 0.2239 (+0.776) | extracted core |
+| supply_impedance | impedance of the on-chip VDRAIN node at 1.95 GHz with the envelope supply at 0.3 V, at vdrain=0.3 | ohm | at most 10 | 4.581 (+5.42) | 4.401 (+5.6) | 4.898 (+5.1) | 4.73 (+5.27) | extracted core |
+| supply_impedance_peak | largest impedance of the on-chip VDRAIN node below 1.95 GHz, VDRAIN at 0.3 V, at vdrain=0.3 | ohm | none (stretch) | 22.38 | 18.75 | 27.03 | 29.51 | extracted core |
+| supply_impedance_peak_freq | frequency of that impedance peak, the VDRAIN wire resonance, at vdrain=0.3 | MHz | none (stretch) | 851.2 | 812.9 | 891.3 | 881.1 | extracted core |
+| pgnd_bounce | PGND against the board ground at f0, peak | V | at most 0.12 | 0.03717 (+0.0828) | 0.03301 (+0.087) | 0.03733 (+0.0827) | 0.02998 (+0.09) | extracted core |
+| pgnd_bounce_2f0 | PGND against the board ground at 2f0, peak | V | none (stretch) | 0.02451 | 0.01849 | 0.02834 | 0.01845 | extracted core |
+| vdda_ripple | VDDA against AGND on chip at f0, peak | V | none (stretch) | 0.00843 | 0.009129 | 0.007726 | 0.006182 | extracted core |
+| gate_duty | switch gate duty cycle in the whole stage | % | none (stretch) | 52.56 | 55.28 | 51.55 | 54.84 | extracted core |
+| vdrv_min | least on-chip VDRV against PGND over the last ten cycles | V | none (stretch) |  | 1.596 |  |  | extracted core |
+| vds_peak_vdrain_rise | peak switch drain voltage, VDRAIN rising from 0 to 1.42 V in 7.1 ns, ff, -40 C, at temp=-40, vdrain_rise=7.1n | V | at most 5.5 |  |  | 5.288 (+0.212) |  | extracted core |
+| vds_peak_envelope_step | peak switch drain voltage, VDRAIN stepping from 0.3 to 1.42 V in 5.6 ns with the carrier on, ff, -40 C, at temp=-40, vdrain_edge=8n, vdrain_rise=5.6n, vdrain_start=0.3 | V | at most 5.5 |  |  | 5.333 (+0.167) |  | extracted core |
+| vds_peak_ff_cold | peak switch drain voltage at ff, -40 C, 1.98 V, VDRAIN 1.42 V, at temp=-40 | V | at most 5.5 |  |  | 5.318 (+0.182) |  | extracted core |
+| pout_ss_hot | output power at ss, 85 C, 1.62 V, VDRAIN 1.28 V, at temp=85 | dBm | at least 10 |  | 10.95 (+0.952) |  |  | extracted core |
+| gate_fall_ss_hot | switch gate fall time, 10 to 90%, at ss, 85 C, 1.62 V, at temp=85 | ps | at most 60 |  | 45.76 (+14.2) |  |  | extracted core |
+| vds_turn_on | switch drain voltage at the gate's rising 50% crossing, worst cycle of the window | V | none (stretch) | 0.8812 | 0.8861 | 0.8731 | 0.8344 | extracted core |
+| gate_overshoot | GATE above the on-chip VDRV or below PGND over the whole run, the larger of the two, ff, -40 C, at temp=-40 | V | at most 0.1 |  |  | 0.04649 (+0.0535) |  | extracted core |
+| final_vds_peak | final inverter's peak drain-source voltage over its nfet and pfet, ff, -40 C, at temp=-40 | V | none (stretch) |  |  | 2.089 |  | extracted core |
+| final_vgs_peak | final inverter's peak gate-source voltage over its nfet and pfet, ff, -40 C, at temp=-40 | V | none (stretch) |  |  | 2.145 |  | extracted core |
+| gate_peak | highest switch gate voltage against PGND over the whole run | V | none (stretch) | 1.881 | 1.669 | 2.082 | 1.678 | extracted core |
+| gate_excursion | GATE above the on-chip VDRV or below PGND over the whole run, the larger of the two | V | none (stretch) | 0.04985 | 0.1262 | 0.05267 | 0.112 | extracted core |
+| carrier_vdda_fall_vds_peak | peak switch drain voltage over the whole run, carrier start and VDDA fall included | V | at most 5.5 | 4.731 (+0.769) | 4.254 (+1.25) | 5.108 (+0.392) | 4.265 (+1.24) | extracted core |
+| carrier_vdda_fall_vds_peak_low | peak switch drain voltage over the same run with VDRAIN at 0.3 V, at vdrain=0.3 | V | at most 5.5 | 1.209 (+4.29) | 1.178 (+4.32) | 1.242 (+4.26) | 1.173 (+4.33) | extracted core |
+| carrier_vdda_fall_current | mean magnitude of the VDRAIN current over the last 50 ns of the run, from 60 ns after VDDA is down | mA | at most 1 | 0.06443 (+0.936) | 0.06585 (+0.934) | 0.08463 (+0.915) | 0.07865 (+0.921) | extracted core |
+| carrier_vdda_fall_current_low | the same VDRAIN current with VDRAIN at 0.3 V, at vdrain=0.3 | mA | at most 1 | 0.06449 (+0.936) | 0.06592 (+0.934) | 0.08471 (+0.915) | 0.07873 (+0.921) | extracted core |
+| carrier_vdda_fall_gate_peak | highest switch gate voltage against PGND over the run with the VDDA fall | V | none (stretch) | 1.881 | 1.733 | 2.082 | 1.704 | extracted core |
+| carrier_vdda_fall_gate_peak_low | the same gate peak with VDRAIN at 0.3 V, at vdrain=0.3 | V | none (stretch) | 1.883 | 1.721 | 2.084 | 1.691 | extracted core |
+| pout_input_low | output power with 0.5 mW (-3 dBm) available at the input, the bottom of the input range | dBm | at least 10 | 12.19 (+2.19) | 11.31 (+1.31) | 12.82 (+2.82) | 11.25 (+1.25) | extracted core |
+| input_range_drop | output power with 0.5 mW available against that with 1 mW, magnitude of the difference | dB | at most 0.3 | 0.03229 (+0.268) | 0.06319 (+0.237) | 0.02467 (+0.275) | 0.1235 (+0.177) | extracted core |
+| pout_input_low_ss_hot | output power with 0.5 mW available, ss, 85 C, 1.62 V, VDRAIN 1.28 V, at temp=85 | dBm | at least 10 |  | 10.91 (+0.912) |  |  | extracted core |
+| input_range_drop_ss_hot | output power with 0.5 mW available against that with 1 mW at ss, 85 C, magnitude, at temp=85 | dB | at most 0.3 |  | 0.04023 (+0.26) |  |  | extracted core |
+| pout_mismatch_input_low | output power over mismatch samples with 0.5 mW available, at pin_avail=0.5m | dBm | at least 10 |  |  |  | 11.11 (+1.11), sample 4 | extracted core |
+| vds_peak_input_high | peak switch drain voltage with 2 mW (+3 dBm) available, ff, -40 C, 1.98 V, VDRAIN 1.42 V, at pin_avail=2m, temp=-40 | V | at most 5.5 |  |  | 5.316 (+0.184) |  | extracted core |
+| pout_margin | output power at the slow corners, held 0.5 dB above the specification's 10 dBm | dBm | at least 10.5 |  | 11.37 (+0.875) |  | 11.37 (+0.873) | extracted core |
+| pout_margin_ss_hot | output power at ss, 85 C, 1.62 V, VDRAIN 1.28 V, held 0.5 dB above the specification's 10 dBm, at temp=85 | dBm | at least 10.5 |  | 10.95 (+0.452) |  |  | extracted core |
+| bias_offset | BIAS below the input inverter's trip point, no carrier | mV | at least 15 | 19.35 (+4.35), sample 1 | 23.23 (+8.23), sample 1 | 22.41 (+7.41), sample 1 |  | extracted core |
+| duty_mismatch_corners | switch gate duty cycle over mismatch samples at the slow and fast corners | % | 40 to 60 |  | 55.84 (+4.16), sample 6 | 51.76 (+8.24), sample 6 |  | extracted core |
+| pout_mismatch | output power at 1.95 GHz over mismatch samples | dBm | at least 10 | 12.2 (+2.2), sample 4 | 11.31 (+1.31), sample 4 | 12.82 (+2.82), sample 4 | 11.3 (+1.3), sample 4 | extracted core |
+| substrate_vds_min | least switch drain voltage against PGND over the last ten cycles, carrier on, VDRAIN held at 0 V, at vdrain_hold=0 | V | none (stretch) | -0.7274 | -0.7509 | -0.7054 | -0.7513 | extracted core |
+| substrate_vds_min_run | least switch drain voltage against PGND from the carrier's start to the end of the run, VDRAIN held at 0 V, at vdrain_hold=0 | V | none (stretch) | -0.7509 | -0.7677 | -0.7342 | -0.767 | extracted core |
+| substrate_charge | drain-body forward charge per cycle over the last ten cycles, from the switch's DC diode current at the drain voltage, VDRAIN held at 0 V, at vdrain_hold=0 | pC | none (stretch) | 0.191 | 0.08879 | 0.3105 | 0.0898 | extracted core |
+| substrate_vds_min_floor | least switch drain voltage against PGND over the last ten cycles, carrier on, VDRAIN held at 0.3 V, the envelope's floor, at vdrain_hold=0.3 | V | none (stretch) | -0.6088 | -0.5711 | -0.6084 | -0.5693 | extracted core |
+| substrate_vds_min_run_floor | least switch drain voltage against PGND from the carrier's start to the end of the run, VDRAIN held at 0.3 V, at vdrain_hold=0.3 | V | none (stretch) | -0.7509 | -0.7608 | -0.7342 | -0.7584 | extracted core |
+| substrate_charge_floor | drain-body forward charge per cycle over the last ten cycles, from the switch's DC diode current at the drain voltage, VDRAIN held at 0.3 V, at vdrain_hold=0.3 | pC | none (stretch) | 0.01284 | 0.0003186 | 0.06229 | 0.0003003 | extracted core |
 
 ### The drawn core alone
 
@@ -123,8 +148,8 @@ Made by `make signoff`, which runs `signoff run -v signoff/pa_core.toml`, and re
 
 | row | figure | unit | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
-| core_gate_fall | switch gate fall time, 10 to 90%, of the drawn core alone, DRV driven like the taper, drain on the lumped network | ps | at most 60 | 39.62 (+20.4) | 38.68 (+21.3) | 44.98 (+15) | extracted |
-| drain_shunt_c | large-signal DRAIN capacitance from 0 V to 3.65 x VDRAIN with the switch off, devices and wiring | fF | none (stretch) | 623.6 | 626.9 | 619.4 | extracted |
+| core_gate_fall | switch gate fall time, 10 to 90%, of the drawn core alone, DRV driven like the taper, drain on the lumped network | ps | at most 60 | 37.22 (+22.8) | 33.43 (+26.6) | 39.38 (+20.6) | extracted |
+| drain_shunt_c | large-signal DRAIN capacitance from 0 V to 3.65 x VDRAIN with the switch off, devices and wiring | fF | none (stretch) | 623.7 | 627 | 619.6 | extracted |
 
 <!-- end of the row tables -->
 

@@ -118,19 +118,19 @@ With the first drawing (1.44 mm switch) the top bench gave 65.78 mW of DC power 
 
 ## RC extraction
 
-`make rc` runs the top bench at ss_cold on a copy of the configuration (build/rc/pintail_rc.toml) in which pa_core has `parasitics = "rc"`. Magic then extracts the resistance of every wire, via and contact of the core, with each licon at 185 ohm on n-diffusion, 585 ohm on p-diffusion and 152 ohm on poly (the kit's tech file). It attaches each gate at the middle of its finger, so the poly of every finger is a lumped resistor to its contacts: 275 ohm for a switch finger, contacted at both ends, and about 1 kohm for an inverter finger, which the generator contacts at one end only. Distributed, the switch finger's poly is about 70 ohm.
+`make rc` runs the top bench on a copy of the configuration (build/rc/rc.toml) in which pa_core has `parasitics = "rc"` and only the locked rows are kept, at ss_cold and at ss, 85 C, each with 1 mW and 0.5 mW available, and then at tt and ff_hot. Magic then extracts the resistance of every wire, via and contact of the core, with each licon at 185 ohm on n-diffusion, 585 ohm on p-diffusion and 152 ohm on poly (the kit's tech file). It attaches each gate at the middle of its finger, so the poly of every finger is a lumped resistor to its contacts: 275 ohm for a switch finger, contacted at both ends, and about 1 kohm for an inverter finger, which the generator contacts at one end only. Distributed, the switch finger's poly is about 70 ohm. Each RC run takes 20 to 40 minutes of one core (design note "RC runs of the stage cut off at 30 minutes").
 
-| figure at ss_cold | 1.44 mm, C only | 1.44 mm, RC | 1.2 mm, C only | 1.2 mm, RC, before | 1.2 mm, RC, now |
-|---|---|---|---|---|---|
-| switch gate fall (ps) | 44.5 | 56.9 | 46.8 | **62.1** | **60.1** |
-| Pout (dBm) | 10.40 | **9.36** | 10.52 | **9.45** | **9.68** |
-| drain efficiency (%) | 69.5 | 62.3 | 58.7 | 51.8 | 53.4 |
-| drain peak (V) | 3.58 | 3.25 | 4.24 | 3.88 | 3.96 |
-| total DC power (mW) | 50.8 | 47.3 | 49.9 | 47.1 | 47.5 |
-| gate fall at ss, 85 C (ps) | 51.1 | **64.7** | 53.9 | **69.6** | **67.9** |
-| Pout at ss, 85 C (dBm) | 10.39 | **9.56** | 10.14 | **9.26** | **9.46** |
+With the stage as it is now (input step-up, gate tank, 90 ohm match, 600 um pull-up and 440 um low-Vt pull-down), `make rc` gives:
 
-The 1.44 mm columns are the first drawing with the first cut's network, and the 1.2 mm columns the present network. The column before is the 1.2 mm core as first drawn, and now is the core with the m5 buses, the m3 PGND strip of the pull-down and the vias in pieces (C only from `make test`, RC from the top bench on the configuration that `make rc` writes). With resistance, the gate fall at ss_cold grows by 13 ps and Pout falls by 0.8 dB, under the 10 dBm row. The C-only extraction that the sign-off simulates does not see this, so the CI figures for Pout and the gate fall at ss_cold are optimistic by that much. It is listed in signoff/pending.
+| figure | limit | ss_cold, 1 mW | ss_cold, 0.5 mW | ss, 85 C, 1 mW | ss, 85 C, 0.5 mW | tt, 1 mW | ff_hot, 1 mW |
+|---|---|---|---|---|---|---|---|
+| Pout (dBm) | at least 10 | 10.89 | 10.81 | 10.50 | 10.45 | RC_TT_POUT | RC_FF_POUT |
+| switch gate fall (ps) | at most 60 | 50.7 | 50.7 | 55.0 | 55.1 | RC_TT_FALL | RC_FF_FALL |
+| drain efficiency (%) | at least 35 | 57.9 | 57.3 | 55.0 | 54.7 | RC_TT_EFF | RC_FF_EFF |
+| drain peak (V) | at most 5.5 | 4.05 | 4.03 | 3.87 | 3.87 | RC_TT_PEAK | RC_FF_PEAK |
+| gate duty (%) | printed | 55.5 | 54.6 | 55.7 | 55.1 | RC_TT_DUTY | RC_FF_DUTY |
+
+Against the C-only figures of `make test` at the same corners, the core's resistance costs 0.49 dB at ss_cold and 0.45 dB at ss, 85 C, and adds 8 and 9 ps to the gate fall. Both slow corners keep 0.45 dB or more of Pout and 4.9 ps of gate fall inside their limits with 0.5 mW available. Before the stage gained its margin (design note "Pout margin at the slow corners: attempts"), the same extraction of the 700/400 um inverter and the 105 ohm match gave 9.68 dBm and 60.1 ps at ss_cold, and 9.46 dBm and 67.9 ps at ss, 85 C (design note "Pout and gate fall with wire and contact resistance").
 
 A DC solve of Magic's resistor network, net by net, gives the paths below, and scaling one net's resistors by 0.01 shows what each costs at ss_cold, measured before the vias were split into pieces (design note "Pout and gate fall with wire and contact resistance").
 
@@ -142,24 +142,8 @@ A DC solve of Magic's resistor network, net by net, gives the paths below, and s
 | DRAIN port to switch drains | 0.40 | DRAIN: +0.17 dB, no gain in the fall |
 | switch sources to the PGND port | 0.37 | (part of PGND) |
 
-The pull-down's source resistance raises its source while it sinks the gate charge, which makes PGND the largest part of the fall. The m3 PGND strip of the pull-down and the m5 buses took the pull-down's path to the PGND port from 0.94 to 0.63 ohm and the switch's DRAIN and PGND paths from 0.78 and 0.62 ohm to 0.40 and 0.37 ohm. Most of what is left is in the devices' own S/D strips, whose licon and mcon arrays already fill them (Magic counts only the licons near each strip's via1), and in the lumped poly. The switch's straps stay half length for the drain capacitance (doc/notes/drain-strap-capacitance.md). A low-Vt pull-down brought the RC gate fall at ss_cold to 53.1 ps but lowered Pout, since the earlier fall shortens the switch's on-time, so it was not kept. `make rc` runs the top bench at ss_cold without mismatch samples (the temperature and VDRAIN-edge rows run there too, in parallel) on a netlist of about 8,000 resistors and takes 10 to 15 minutes. The extraction itself takes seconds.
+The pull-down's source resistance raises its source while it sinks the gate charge, which makes PGND the largest part of the fall. The m3 PGND strip of the pull-down and the m5 buses took the pull-down's path to the PGND port from 0.94 to 0.63 ohm and the switch's DRAIN and PGND paths from 0.78 and 0.62 ohm to 0.40 and 0.37 ohm. Most of what is left is in the devices' own S/D strips, whose licon and mcon arrays already fill them (Magic counts only the licons near each strip's via1), and in the lumped poly. The switch's straps stay half length for the drain capacitance (doc/notes/drain-strap-capacitance.md). The table was measured on the 700/400 um inverter. A low-Vt pull-down then lowered Pout, since its earlier fall shortened the switch's on-time. With the longer gate high time that the first taper stage now gives, the 440 um low-Vt pull-down is kept. The extraction itself takes seconds.
 
 ## What was run and what was not
 
-Run here: `make layout`, `signoff run -v signoff/pa_core.toml`, the whole `make test` (both configurations, every bench at every corner with the merged extraction of the 1.2 mm core), `make crossings` (every bench at six crossings, doc/crossings.md), the core_cap bench on the schematic and the extraction at all three corners, and `make rc` once for each drawing. The RC extraction was run at ss_cold and its crossings only, with the top bench only. For the three attempts on the RC figures, the RC top bench was run at ss_cold and ss, 85 C for each, and the C-only top bench at the four corners, the driver bench with 10 samples at three corners, core_cap at tt and `signoff run signoff/pa_core.toml` for each. The band, idle, bias, supply and offset benches and `make crossings` were not run again after them. The 1.44 mm drawing was run with the top bench at three corners and the idle bench once at tt (16 minutes on Magic's unmerged netlist). The extraction has no inductance, so the 30.5 um DRAIN bus and the PGND strips are modelled as capacitance only.
-
-For the n-well ring, the following were run on the core before and after it was drawn: `signoff sim signoff/pa_core.toml core_cap --corner tt`, the substrate bench at tt, ss_cold, ff_hot and ss_cold_rc_low, and the top bench at tt and ff_hot with its temperature and VDRAIN-edge rows (`signoff sim signoff/pintail.toml top --corner tt,ff_hot --samples 0 -j 2`). After it, `signoff run -v -j 2` of both configurations ended in SIGNOFF PASS, the planted fault still caught by LVS, and the unit tests passed. The figures of the stage moved in their fourth digit at most.
-
-| figure | tt, before | tt, after | ff_hot, before | ff_hot, after |
-|---|---|---|---|---|
-| large-signal DRAIN capacitance, core alone (fF) | 623.56 | 623.71 | 619.42 | 619.58 |
-| DRAIN wiring in the extraction (fF) | 153.17 | 153.32 | | |
-| Pout (dBm) | 11.624 | 11.623 | 12.230 | 12.230 |
-| drain efficiency (%) | 61.74 | 61.75 | 61.94 | 61.94 |
-| switch gate fall (ps) | 39.99 | 40.00 | 40.96 | 40.97 |
-| peak drain voltage (V) | 4.763 | 4.762 | 5.110 | 5.109 |
-| total DC power (mW) | 63.58 | 63.59 | 82.27 | 82.28 |
-| least drain voltage, VDRAIN 0 V (V) | -0.6890 | -0.6889 | -0.6329 | -0.6328 |
-| forward charge per cycle, VDRAIN 0 V (pC) | 0.1292 | 0.1290 | 0.1784 | 0.1782 |
-
-Not run for the ring: `make crossings`, `make rc`, `make model`, `make power` and `make datasheet`, so doc/crossings.md, doc/model-check.md and the datasheet's row tables still come from the core without it.
+Run on the present core: `make layout`, `signoff run -v signoff/pa_core.toml` (DRC in both decks, LVS, core_gate_fall and core_cap at three corners, and the layout fault), the whole `make test`, `make crossings` (doc/crossings.md), `make rc` at the six points of the table above, and `make plots` for the layout picture. The substrate figures above are from the core with both rings and the 700/400 um inverter, before the inverter was resized; `make test` prints the present ones in rows substrate_vds_min and substrate_charge. The RC extraction was run with the top bench only, and with no mismatch samples. The extraction has no inductance, so the 30.5 um DRAIN bus and the PGND strips are modelled as capacitance only, and no substrate devices, so the guard rings appear as capacitance only.
