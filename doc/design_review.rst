@@ -51,7 +51,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - medium
      - A C-only extraction leaves gate-poly RC out, and a long finger contacted at one end adds 15-25 ps of fall time.
      - Fingers at most 8 um (7.5 um), poly contacted at both ends in the layout.
-     - One RC extraction of the drawn core (``make rc``, doc/layout.md). Contact and wiring resistance, most of it around the final pull-down and in the devices' own S/D strips, take the gate fall at ss_cold from 46.8 ps to 60.1 ps and Pout to 9.68 dBm, and at ss, 85 C to 67.9 ps and 9.46 dBm, after three recorded attempts. This is open in signoff/pending (doc/notes/rc-contact-resistance.md).
+     - ``make rc`` (doc/layout.md): the top bench with an RC extraction of the drawn core at ss_cold and ss, 85 C, each with 1 mW and 0.5 mW available, and at tt and ff_hot. Contact and wiring resistance, most of it around the final pull-down and in the devices' own S/D strips, cost 0.45 to 0.5 dB of Pout and 8 to 9 ps of gate fall at the slow corners. With the margin of LR2 and LR3 the worst RC figures are 10.45 dBm and 55.1 ps (ss, 85 C, 0.5 mW), where the first drawing gave 9.46 dBm and 67.9 ps (doc/notes/rc-contact-resistance.md, doc/notes/margin-attempts.md).
    * - DR9
      - medium
      - At VDRAIN 0.3 V, the gate-drain charge injected at each edge is comparable with the load current, so a model of Ron and C(V) alone departs by 1.4-4 dB.

@@ -72,7 +72,7 @@ The source column says what was simulated:
 
 Every bench of the stage instantiates the whole stage, the bias and offset benches included, so their rows come from the extracted core. The one exception is the bias loop's phase margin, which the bias bench takes on its own copy of pa_bias, loaded by pa_input, pa_taper and pa_decap with no core. Note that signoff's own table (spec/table.md in the run folder) and the netlist column of its values.csv say "schematic" for every row of the stage, although pa_core is simulated from its extraction there.
 
-Wire and contact resistance inside the core are not in these figures. One RC extraction of the core (`make rc`, top bench at ss_cold and at ss, 85 C) gives 9.68 dBm and a 60.1 ps gate fall at ss_cold, and 9.46 dBm and 67.9 ps at ss, 85 C, all outside their limits after three recorded attempts. This is an open item in signoff/pending (design note "Pout and gate fall with wire and contact resistance"). The PAE stretch row is not met, and its three attempts are in the design note "Power-added efficiency: three attempts". Not run for these tables: mismatch samples at ss_cold_rc_low, the RC extraction at tt and ff_hot, and any bench other than the top bench with RC.
+Wire and contact resistance inside the core are not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core: Pout is 10.89 dBm at ss_cold and 10.50 dBm at ss, 85 C with 1 mW available, 10.81 and 10.45 dBm with 0.5 mW, and the gate fall 50.7 and 55.0 ps, each inside its limit (doc/layout.md, which also gives tt and ff_hot). The PAE stretch row is not met, and its three attempts are in the design note "Power-added efficiency: three attempts". Not run for these tables: the RC extraction with mismatch samples or with any bench other than the top bench.
 
 <!-- row tables: written by `make datasheet` (benches/datasheet.py) from the last sign-off run; do not edit by hand -->
 
@@ -159,11 +159,11 @@ The plots are made by `make plots`, which runs the top bench with `signoff sim` 
 
 ![Drain and switch gate at tt over the last four cycles](plots/waveforms_tt.png)
 
-*Drain and switch gate at tt over the last four carrier cycles, from `signoff sim signoff/pintail.toml top --corner tt --samples 0` (run by `make plots`).* The switch turns off on the gate's falling edge, the drain rises to about 4.7 V and comes back down before the gate rises again. It is still at about 0.8 V when the gate crosses 50% (row vds_turn_on), which is as low as the ff, -40 C drain peak lets us tune it (design note "Drain voltage at switch turn-on").
+*Drain and switch gate at tt over the last four carrier cycles, from `signoff sim signoff/pintail.toml top --corner tt --samples 0` (run by `make plots`).* The switch turns off on the gate's falling edge, the drain rises to about 4.7 V and comes back down before the gate rises again. It is still at about 0.9 V when the gate crosses 50% (row vds_turn_on), which is as low as the ff, -40 C drain peak lets us tune it (design note "Drain voltage at switch turn-on"). The gate is high for about 53% of the cycle, which the network, tuned with excess reactance, turns into more power at ss.
 
 ![Pout from 1.92 to 1.98 GHz at tt, ss_cold and ff_hot](plots/band.png)
 
-*Pout at seven carriers from 1.92 to 1.98 GHz at tt, ss_cold and ff_hot, from `signoff sim signoff/pintail.toml top --corner CORNER --samples 0 --at f0=F` (run by `make plots`).* Pout falls by 0.22 dB across the band at tt, 0.14 dB at ss_cold and 0.23 dB at ff_hot, the same as the flatness row gives from three carriers. The bench's own measurement step takes Pout at 1.95 GHz whatever f0 is set to, so `make plots` measures each run's top.dat again at its own carrier. At tt and 1.98 GHz that gives 11.52 dBm, the band bench's own figure, while the pout_dbm that the run prints reads 11.14 dBm.
+*Pout at seven carriers from 1.92 to 1.98 GHz at tt, ss_cold and ff_hot, from `signoff sim signoff/pintail.toml top --corner CORNER --samples 0 --at f0=F` (run by `make plots`).* Pout falls by 0.22 dB across the band at tt, 0.17 dB at ss_cold and 0.24 dB at ff_hot, the same as the flatness row gives from three carriers. The bench's own measurement step takes Pout at 1.95 GHz whatever f0 is set to, so `make plots` measures each run's top.dat again at its own carrier. At tt and 1.98 GHz that gives 12.10 dBm, while the pout_dbm that the run prints reads 11.68 dBm.
 
 ![pa_core as drawn](plots/pa_core_layout.png)
 

@@ -124,13 +124,13 @@ With the stage as it is now (input step-up, gate tank, 90 ohm match, 600 um pull
 
 | figure | limit | ss_cold, 1 mW | ss_cold, 0.5 mW | ss, 85 C, 1 mW | ss, 85 C, 0.5 mW | tt, 1 mW | ff_hot, 1 mW |
 |---|---|---|---|---|---|---|---|
-| Pout (dBm) | at least 10 | 10.89 | 10.81 | 10.50 | 10.45 | RC_TT_POUT | RC_FF_POUT |
-| switch gate fall (ps) | at most 60 | 50.7 | 50.7 | 55.0 | 55.1 | RC_TT_FALL | RC_FF_FALL |
-| drain efficiency (%) | at least 35 | 57.9 | 57.3 | 55.0 | 54.7 | RC_TT_EFF | RC_FF_EFF |
-| drain peak (V) | at most 5.5 | 4.05 | 4.03 | 3.87 | 3.87 | RC_TT_PEAK | RC_FF_PEAK |
-| gate duty (%) | printed | 55.5 | 54.6 | 55.7 | 55.1 | RC_TT_DUTY | RC_FF_DUTY |
+| Pout (dBm) | at least 10 | 10.89 | 10.81 | 10.50 | 10.45 | 11.81 | 12.43 |
+| switch gate fall (ps) | at most 60 | 50.7 | 50.7 | 55.0 | 55.1 | 43.3 | 40.7 |
+| drain efficiency (%) | at least 35 | 57.9 | 57.3 | 55.0 | 54.7 | 59.6 | 60.0 |
+| drain peak (V) | at most 5.5 | 4.05 | 4.03 | 3.87 | 3.87 | 4.54 | 4.90 |
+| gate duty (%) | printed | 55.5 | 54.6 | 55.7 | 55.1 | 52.6 | 51.6 |
 
-Against the C-only figures of `make test` at the same corners, the core's resistance costs 0.49 dB at ss_cold and 0.45 dB at ss, 85 C, and adds 8 and 9 ps to the gate fall. Both slow corners keep 0.45 dB or more of Pout and 4.9 ps of gate fall inside their limits with 0.5 mW available. Before the stage gained its margin (design note "Pout margin at the slow corners: attempts"), the same extraction of the 700/400 um inverter and the 105 ohm match gave 9.68 dBm and 60.1 ps at ss_cold, and 9.46 dBm and 67.9 ps at ss, 85 C (design note "Pout and gate fall with wire and contact resistance").
+Against the C-only figures of `make test` at the same corners, the core's resistance costs 0.49 dB at ss_cold and 0.45 dB at ss, 85 C (0.42 dB at tt and ff_hot), and adds 8 and 9 ps to the gate fall (9 ps at tt and ff_hot). The figures are from `make rc` on this revision, which ran `signoff sim build/rc/rc.toml top --corner ss_cold --at temp=-40,85 --at pin_avail=0.5m,1m --samples 0 -j 4` and then `--corner tt,ff_hot`. Both slow corners keep 0.45 dB or more of Pout and 4.9 ps of gate fall inside their limits with 0.5 mW available. Before the stage gained its margin (design note "Pout margin at the slow corners: attempts"), the same extraction of the 700/400 um inverter and the 105 ohm match gave 9.68 dBm and 60.1 ps at ss_cold, and 9.46 dBm and 67.9 ps at ss, 85 C (design note "Pout and gate fall with wire and contact resistance").
 
 A DC solve of Magic's resistor network, net by net, gives the paths below, and scaling one net's resistors by 0.01 shows what each costs at ss_cold, measured before the vias were split into pieces (design note "Pout and gate fall with wire and contact resistance").
 

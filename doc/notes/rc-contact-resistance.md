@@ -103,3 +103,7 @@ With attempts 1 and 2 the RC figures stand at 9.68 dBm and 60.1 ps at ss_cold, a
 | DRV port to the pull-down gates | 14.0 | 12.8 in the pull-down's poly fingers |
 
 No one of these is worth the whole miss. At ss_cold the scaling runs give at most 0.24 dB and 9 ps for a whole net, so closing Pout at ss, 85 C takes several of them at once. Each strip's licon and mcon arrays already run the strip's length at the rules' pitch, so there are no contacts to add. The extraction counts a fraction of them, as above. The switch straps are half length to keep 134 fF off the drain (design note "Drain wiring capacitance of the switch straps"). The pull-down's poly is contacted at one end because the generator alternates its contacts at the 0.48 um pitch, and contacting both ends would need a wider pitch or a second row of contacts drawn by hand, which adds GATE and DRV wiring to a driver that has 1.4 mW of DC power left at tt. A stronger pull-down (attempt 3) speeds the fall but shortens the on-time, so Pout needs the gate rise or the switch's on-resistance to improve as well. What it would take in the layout is a wider switch with full-length straps, with the network solved again for its larger drain. Part of the loss is the extraction's own: it lumps every finger at its middle and counts a third or fewer of the licons, and a finger model with distributed poly and every contact would tell how much of the remaining 0.3 to 0.5 dB is in the silicon.
+
+## Later
+
+The loss was then met with margin in the circuit rather than in the layout: an input step-up, a gate tank that frees driver power, a 90 ohm match, a longer gate high time and a 440 um low-Vt pull-down (design note "Pout margin at the slow corners: attempts"). The same extraction then gives 10.89 dBm and 50.7 ps at ss_cold and 10.50 dBm and 55.0 ps at ss, 85 C (`make rc`, doc/layout.md), and the item has left signoff/pending. The resistance itself is where this note left it.
