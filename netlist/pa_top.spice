@@ -17,7 +17,7 @@ xhold inv VDDA VDRV PGND pa_hold
 
 * Gate tank: the spiral carries part of the switch gate's charge from one half cycle
 * to the next, so the final inverter supplies less of it, and holds GATE near its rails
-* when the drain kicks it through the gate-drain capacitance.
+* against the kicks of DRV and the drain through the gate-drain capacitances.
 xgate_tank gate gmean tank_tap PGND sky130_fd_pr__ind_05_125
 xtank gmean PGND pa_tank
 

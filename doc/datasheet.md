@@ -171,4 +171,4 @@ The plots are made by `make plots`, which runs the top bench with `signoff sim` 
 
 ![Pout and drain efficiency against VDRAIN, model and transistors](plots/model_vdrain.png)
 
-*Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V at tt, ss_cold and ff_hot: the model on twelve points (line), its parabola (dashed) and the whole stage with the extracted core at 0.3, 0.8 and 1.35 V (dots), from `make model` and `make plot-model`.* Pout agrees within 0.34 dB at every point, and the parabola follows the model's Pout within 0.06 mW. The drain efficiency rises above 100% at low VDRAIN in both, because the gate edges push power from VDRV into the load. There the model reads 60 to 150 points high, and a parabola does not follow the curve, so the model's efficiency below about 0.5 V is not for use (doc/model.md). The coefficients and the comparison are in doc/model-check.md.
+*Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V at tt, ss_cold and ff_hot: the model on twelve points (line), its parabola (dashed) and the whole stage with the extracted core at 0.3, 0.8 and 1.35 V (dots), from `make model` and `make plot-model`.* This plot and doc/model-check.md are from the stage before the input step-up, the gate tank and the 90 ohm match, and `make model` has not been run again since. The model_agreement row of the tables above is from the present stage. Pout agrees within 0.34 dB at every point, and the parabola follows the model's Pout within 0.06 mW. The drain efficiency rises above 100% at low VDRAIN in both, because the gate edges push power from VDRV into the load. There the model reads 60 to 150 points high, and a parabola does not follow the curve, so the model's efficiency below about 0.5 V is not for use (doc/model.md). The coefficients and the comparison are in doc/model-check.md.
