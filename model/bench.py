@@ -148,17 +148,15 @@ def edge_charge(time, current, vgate):
     return charges[0], charges[1], swing
 
 
-def diode_table(volts, current, rest_limit=1e-6):
+def diode_table(volts, current):
     """Forward current of the drain-body diode, which must end at zero at 0 V."""
-    if volts[-1] < -1e-9 or volts[-1] > 1e-9:
-        raise BenchError(f"diode sweep ends at {volts[-1]:g} V, not at 0 V")
-    if abs(current[-1]) > rest_limit:
-        raise BenchError(f"diode run draws {current[-1] * 1e3:.3g} mA at 0 V, so its operating point is wrong")
-    if current[0] <= 0:
-        raise BenchError("diode run gives no forward current at its lowest drain voltage")
+    try:
+        volts, current = measure.forward_table(volts, current)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
     volts = volts.copy()
     volts[-1] = 0.0
-    return volts, current - current[-1]
+    return volts, current
 
 
 def decoupling_fit(freq, admittance):
