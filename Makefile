@@ -1,3 +1,21 @@
+# Python packages live in a virtual environment of the project's own, first on PATH,
+# because a distribution's python3 may refuse pip into its own environment.
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+
+# the kit and the tools, checked before any target that needs them
+TOOLS := xschem ngspice magic signoff
+NO_KIT_GOALS := setup clean unit datasheet plot-model
+ifneq ($(filter-out $(NO_KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
+  ifeq ($(strip $(PDK_ROOT)),)
+    $(error PDK_ROOT is not set: point it at the folder that holds the sky130A PDK)
+  endif
+  ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc),)
+    $(error PDK_ROOT is $(PDK_ROOT), which holds no sky130A PDK (no sky130A/libs.tech/xschem/xschemrc))
+  endif
+  $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool)),,$(error $(tool) is not on PATH)))
+endif
+
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pa_input pa_bias pa_taper pa_core pa_decap pa_hold pa_tank
@@ -10,7 +28,8 @@ CORE_CONFIG := signoff/pa_core.toml
 all: netlists
 
 setup:
-	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -82,13 +101,24 @@ datasheet:
 unit:
 	python3 -m pytest -q tests
 
+# Both configurations run even when the first fails. Each run's output is kept
+# in build/verdict, so that make test can end on the two verdicts.
 signoff: extracted
-	signoff run -v $(CORE_CONFIG)
-	signoff run -v $(CONFIG)
+	@mkdir -p build/verdict
+	@status=0; for config in $(CORE_CONFIG) $(CONFIG); do \
+	  log=build/verdict/$$(basename $$config .toml).log; \
+	  echo "signoff run -v $$config"; \
+	  signoff run -v $$config > $$log 2>&1 || status=1; \
+	  cat $$log; \
+	done; exit $$status
 
-test: extracted unit signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+test: extracted unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; echo; \
+	for config in $(CORE_CONFIG) $(CONFIG); do \
+	  log=build/verdict/$$(basename $$config .toml).log; \
+	  echo "$$config: $$(tail -n 1 $$log 2>/dev/null || echo 'no verdict: the run left no log')"; \
+	done; exit $$status
 
 clean:
 	rm -rf build
