@@ -88,7 +88,7 @@ rc: netlists layout
 # Datasheet plots, outside CI. The top bench runs once at tt and at seven
 # carriers at three corners, one signoff sim at a time.
 plots: extracted
-	python3 benches/plots.py waveforms band layout
+	python3 benches/plots.py waveforms band input vdrv layout
 
 # Pout and efficiency against VDRAIN; fails until the model's files are in build/model
 plot-model:

@@ -14,6 +14,9 @@ CORE_CONFIG = Path("signoff/pa_core.toml")
 STAGE_VALUES = Path("build/signoff/pintail/spec/values.csv")
 CORE_VALUES = Path("build/signoff/pa_core/spec/values.csv")
 DATASHEET = Path("doc/datasheet.md")
+CELL_NETLISTS = Path("build/cells")
+TOP_NETLIST = Path("netlist/pa_top.spice")
+DRAWN_CELL = "pa_core"
 
 BEGIN = "<!-- row tables: written by `make datasheet` (benches/datasheet.py) from the last sign-off run; do not edit by hand -->"
 END = "<!-- end of the row tables -->"
@@ -23,6 +26,9 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 # The bias bench opens the loop on its own copy of pa_bias, loaded by pa_input,
 # pa_taper and pa_decap. The core is in the deck (start-up) but not in that loop.
 FIGURE_SOURCES = {"bias.phase_margin_deg": "schematic"}
+
+# figures that signoff reads from a drawn cell's box rather than from a bench
+BOX_FIGURES = ("width_um", "height_um", "area_um2")
 
 
 class DatasheetError(Exception):
@@ -108,6 +114,16 @@ def parse_where(where):
     return corner, sample, tuple(sorted(settings))
 
 
+def box_place(spec, where):
+    """A drawn box's row is written at 'the bounding box of CELL'; it stands at the row's one corner."""
+    if where != f"the bounding box of {box_cell(spec)}":
+        raise DatasheetError(f"row {spec['name']} reads the box of {box_cell(spec)}, but was written at {where!r}")
+    corners = spec.get("corners", [])
+    if len(corners) != 1:
+        raise DatasheetError(f"row {spec['name']} reads a drawn box, so it must name one corner")
+    return corners[0], None, ()
+
+
 # sources
 
 def included_lines(path, seen=None):
@@ -154,15 +170,127 @@ def bench_source(config, bench_name):
     return "extracted core" if core.get("extracted") or core.get("layout") else "schematic"
 
 
+def box_cell(spec):
+    """The cell whose drawn box the row reads (pa_core.width_um), or None."""
+    cell, _, name = spec["figure"].partition(".")
+    return cell if name in BOX_FIGURES else None
+
+
 def row_source(config, spec):
     figure = spec["figure"]
     if figure in FIGURE_SOURCES:
         return FIGURE_SOURCES[figure]
+    if box_cell(spec):
+        return "drawn"
     return bench_source(config, figure.split(".")[0])
 
 
 def is_model_row(spec):
     return spec["figure"].split(".")[0] == "model"
+
+
+# area
+
+# The kit has each spiral's model but no layout under the model's name. Its GDS holds three
+# test coils whose turn counts and inner sizes match the models' names, so the footprint is
+# taken from the coil of the same turns and size (read from the kit's sky130_fd_pr.gds).
+COILS = {"sky130_fd_pr__ind_05_125": ("sky130_fd_pr__rf_test_coil2", 270.0, 265.0)}
+SD_STRIP_UM = 0.29
+
+
+def netlist_devices(path):
+    """(model, parameters) of every X line of a netlist, continuation lines joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        parameters = {}
+        for word in words:
+            key, equals, value = word.partition("=")
+            if equals:
+                parameters[key.lower()] = value
+        devices.append((model, parameters))
+    return devices
+
+
+def parameter(model, parameters, key, default=None):
+    text = parameters.get(key, default)
+    if text is None:
+        raise DatasheetError(f"{model} has no {key}")
+    try:
+        return float(text)
+    except ValueError:
+        raise DatasheetError(f"{model}: {key}={text} is not a number") from None
+
+
+def device_area_um2(model, parameters):
+    """The device's own area: gate and S/D strips of a MOS, the plate of a MIM, the body of a resistor."""
+    count = parameter(model, parameters, "m", 1)
+    length = parameter(model, parameters, "l")
+    if "fet_" in model:
+        fingers = parameter(model, parameters, "nf", 1)
+        width = parameter(model, parameters, "w")
+        return count * (fingers * (length + SD_STRIP_UM) + SD_STRIP_UM) * width / fingers
+    if "cap_mim" in model:
+        return count * parameter(model, parameters, "w") * length
+    if "res_high_po_" in model:
+        return count * float(model.rsplit("_", 1)[1].replace("p", ".")) * length
+    if "res_generic_po" in model:
+        return count * parameter(model, parameters, "w") * length
+    raise DatasheetError(f"no area rule for {model}")
+
+
+def cell_device_area_um2(path):
+    devices = netlist_devices(path)
+    if not devices:
+        raise DatasheetError(f"{path}: no devices")
+    return sum(device_area_um2(model, parameters) for model, parameters in devices)
+
+
+def coil_instances(path):
+    """Spiral models that a netlist instantiates, one entry an instance."""
+    return [model for model, _ in netlist_devices(path) if model.startswith("sky130_fd_pr__ind_")]
+
+
+def area_table(cells, core_values, netlists=CELL_NETLISTS, top=TOP_NETLIST):
+    """Each block's area: the drawn core's box, the others estimated from their devices."""
+    try:
+        box = core_values["core_width"][("tt", None, ())] * core_values["core_height"][("tt", None, ())]
+    except KeyError:
+        raise DatasheetError("the drawn core's box (rows core_width and core_height at tt) has no value") from None
+    devices = {cell: cell_device_area_um2(Path(netlists) / f"{cell}.spice") for cell in cells}
+    ratio = box / devices[DRAWN_CELL]
+    lines = ["| block | devices (um2) | area (um2) | how |", "|---|---|---|---|"]
+    total = 0.0
+    for cell in cells:
+        if cell == DRAWN_CELL:
+            area, how = box, "drawn, the box of make layout"
+        else:
+            area, how = ratio * devices[cell], f"estimated, its devices times {ratio:.2f}"
+        total += area
+        lines.append(f"| {cell} | {devices[cell]:.0f} | {area:.0f} | {how} |")
+    for model in coil_instances(top):
+        if model not in COILS:
+            raise DatasheetError(f"{top}: no footprint for the spiral {model}")
+        coil, width, height = COILS[model]
+        total += width * height
+        lines.append(f"| {model} | | {width * height:.0f} | the kit's coil {coil}, {width:g} x {height:g} um, "
+                     "matched by turns and inner size, no keep-out |")
+    lines.append(f"| total | | {total:.0f} | |")
+    return ratio, "\n".join(lines)
 
 
 # values
@@ -191,7 +319,7 @@ def read_values(path, config):
         if name not in specs:
             raise DatasheetError(f"{path}: line {number}: unknown row {name!r}")
         spec = specs[name]
-        place = parse_where(where)
+        place = box_place(spec, where) if box_cell(spec) else parse_where(where)
         if place not in places[name]:
             raise DatasheetError(f"{path}: line {number}: row {name} does not run at {where!r}")
         if place in values[name]:
@@ -337,13 +465,20 @@ def section(config, values, values_path):
             f"{summary(config, values)}\n\n{table(config, values)}")
 
 
-def generated(stage, stage_values, core, core_values, stage_path, core_path):
+def generated(stage, stage_values, core, core_values, stage_path, core_path, areas):
+    ratio, area_text = areas
     return "\n\n".join([
         BEGIN,
         "### The whole stage",
         section(stage, stage_values, stage_path),
         "### The drawn core alone",
         section(core, core_values, core_path),
+        "### Area",
+        f"The drawn core's box comes from {core_path}. Every other block is estimated from its devices "
+        f"in {CELL_NETLISTS}: the gate and S/D strips of each MOS, each MIM plate and each resistor body, "
+        f"times the ratio of the drawn core's box to its own devices ({ratio:.2f}). The spirals are "
+        f"the footprints of the kit's coil cells, counted from {TOP_NETLIST}.",
+        area_text,
         END])
 
 
@@ -372,7 +507,8 @@ def main(argv=None):
         core_values = read_values(args.core_values, core)
         if not args.datasheet.is_file():
             raise DatasheetError(f"{args.datasheet}: file not found")
-        body = generated(stage, stage_values, core, core_values, args.stage_values, args.core_values)
+        areas = area_table(stage["library"]["cells"], core_values)
+        body = generated(stage, stage_values, core, core_values, args.stage_values, args.core_values, areas)
         text = replace_section(args.datasheet.read_text(), body)
     except DatasheetError as error:
         print(f"datasheet.py: error: {error}", file=sys.stderr)

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -24,12 +25,32 @@ CONFIG = "signoff/pintail.toml"
 RUNS = Path("build/plots/runs")
 PLOTS = Path("doc/plots")
 MODEL = Path("build/model")
+PLOT_CONFIG = Path("build/plots/plots.toml")
+OWN_ROWS = "# the project's own rows"
+JOBS = 3
 GDS = Path("build/layout/pa_core.gds")
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 WAVEFORM_CYCLES = 4
 BAND_CARRIERS = ("1.92g", "1.93g", "1.94g", "1.95g", "1.96g", "1.97g", "1.98g")
-BAND_CORNERS = ("tt", "ss_cold", "ff_hot")
+SWEEP_CORNERS = ("tt", "ss_cold", "ff_hot")
+INPUT_DBM = tuple(range(-6, 4))
+VDRV_LEVELS = ("1.5", "1.56", "1.62", "1.68", "1.74", "1.8", "1.86", "1.92", "1.98")
+
+# title, corner, --at settings: every corner and crossing that has a Pout row
+BAND_RUNS = [
+    ("tt", "tt", {}),
+    ("ss_cold", "ss_cold", {}),
+    ("ff_hot", "ff_hot", {}),
+    ("ss_cold_rc_low", "ss_cold_rc_low", {}),
+    ("ss, 85 C", "ss_cold", {"temp": ["85"]}),
+]
+
+# the drain peak's worst crossing beside the typical corner
+WAVEFORM_RUNS = [
+    ("tt", "tt", {}),
+    ("ff, -40 C, 1.98 V, VDRAIN 1.42 V", "ff_hot", {"temp": ["-40"]}),
+]
 POUT_MIN_DBM = 10
 VDS_MAX_V = 5.5
 DPI = 100
@@ -42,56 +63,96 @@ class PlotError(Exception):
 
 # simulations
 
-def sim_command(corner, out, carrier=None):
-    command = ["signoff", "sim", "-j", "1", CONFIG, "top", "--corner", corner,
-               "--samples", "0", "--out", str(out)]
-    return command + (["--at", f"f0={carrier}"] if carrier else [])
+def plot_config():
+    """The stage's configuration up to its own rows, so that a run simulates only the points asked for."""
+    text = Path(CONFIG).read_text()
+    head, marker, _ = text.partition(OWN_ROWS)
+    if not marker:
+        raise PlotError(f"{CONFIG} has no line {OWN_ROWS!r} to cut the project's own rows at")
+    PLOT_CONFIG.parent.mkdir(parents=True, exist_ok=True)
+    PLOT_CONFIG.write_text(head)
+    return PLOT_CONFIG
 
 
-def command_text(corner, carrier=None):
-    """The run as a plot's title names it, without -j and --out."""
-    text = f"signoff sim {CONFIG} top --corner {corner} --samples 0"
-    return f"{text} --at f0={carrier}" if carrier else text
+def at_options(settings):
+    return [word for key, values in settings.items() for word in ("--at", f"{key}={','.join(values)}")]
 
 
-def printed_figures(text, corner, carrier=None):
-    """Figures of the line that signoff sim prints for the run at the corner alone."""
-    place = f"{corner} f0={carrier}" if carrier else corner
+def sim_command(corner, out, settings, jobs=JOBS):
+    return (["signoff", "sim", "-j", str(jobs), str(PLOT_CONFIG), "top", "--corner", corner,
+             "--samples", "0", "--out", str(out)] + at_options(settings))
+
+
+def command_text(corner, settings):
+    """The run as a plot's title names it."""
+    return " ".join([f"top --corner {corner}"] + at_options(settings))
+
+
+def revision():
+    """The commit the runs are made on, marked when tracked files differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise PlotError(f"cannot name the revision: {error}") from None
+    return f"{commit} with uncommitted changes" if changed else commit
+
+
+def printed_points(text, corner):
+    """Figures of every line that signoff sim prints for the top bench at the corner, by settings."""
+    points = {}
     for line in text.splitlines():
-        if not line.startswith(f"top {place}: "):
+        head, colon, body = line.partition(": ")
+        words = head.split()
+        if not colon or words[:2] != ["top", corner]:
             continue
+        settings = []
+        for word in words[2:]:
+            key, equals, value = word.partition("=")
+            if not equals:
+                raise PlotError(f"cannot read the setting {word!r} in {line!r}")
+            settings.append((key, value))
         figures = {}
-        for pair in line.split(": ", 1)[1].split(", "):
+        for pair in body.split(", "):
             key, equals, value = pair.partition("=")
             if not equals:
                 raise PlotError(f"cannot read {pair!r} in {line!r}")
             figures[key] = float(value)
-        return figures
-    raise PlotError(f"signoff sim printed no figures for top at {place}")
+        points[tuple(settings)] = figures
+    if not points:
+        raise PlotError(f"signoff sim printed no figures for top at {corner}")
+    return points
 
 
-def run_folder(out, corner, carrier=None):
-    name = f"{corner}_f0_{carrier}" if carrier else corner
+def run_folder(out, corner, settings):
+    name = "_".join([corner] + [f"{key}_{value}" for key, value in settings])
     folder = Path(out) / "spec" / "top" / name
     if not (folder / "top.dat").is_file():
         raise PlotError(f"{folder / 'top.dat'}: file not found")
     return folder
 
 
-def simulate(corner, carrier=None):
-    """Run the top bench once and return its run folder and printed figures."""
-    out = RUNS / (f"top_{corner}_{carrier}" if carrier else f"top_{corner}")
-    command = sim_command(corner, out, carrier)
+def simulate(corner, settings, name):
+    """Run the top bench at every combination of settings; return [(settings, folder, figures)]."""
+    out = RUNS / name
+    command = sim_command(corner, out, settings)
     print(" ".join(command), flush=True)
     # A missed row (the stretch PAE row, say) exits 1 with every figure
-    # printed, so the printed line and the waveform file decide here.
+    # printed, so the printed lines and the waveform files decide here.
     result = subprocess.run(command, capture_output=True, text=True)
     try:
-        figures = printed_figures(result.stdout, corner, carrier)
+        points = printed_points(result.stdout, corner)
     except PlotError:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise PlotError(f"top at {corner} {carrier or ''}: no figures ({' / '.join(tail)})") from None
-    return run_folder(out, corner, carrier), figures
+        raise PlotError(f"top at {corner}: no figures ({' / '.join(tail)})") from None
+    wanted = 1
+    for values in settings.values():
+        wanted *= len(values)
+    if len(points) != wanted:
+        raise PlotError(f"top at {corner}: {len(points)} points printed, {wanted} asked for")
+    return [(dict(point), run_folder(out, corner, point), figures) for point, figures in points.items()]
 
 
 def carrier_hz(carrier):
@@ -118,37 +179,50 @@ def save(figure, path):
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
-def plot_waveforms(folder, path, source, cycles=WAVEFORM_CYCLES):
-    record = measure.load(Path(folder) / "top.dat", ["vds", "vgate"])
-    time = record["time"]
-    start, stop = measure.last_cycles(time, measure.F0, cycles)
-    figure, axes = plt.subplots(figsize=(7, 3.8))
-    for name, label in (("vds", "drain (DRAIN - PGND)"), ("vgate", "switch gate (GATE - PGND)")):
-        t, v = measure.window(time, record[name], start, stop)
-        axes.plot(1e9 * t, v, label=label, linewidth=1.2)
-    axes.axhline(VDS_MAX_V, color="0.5", linestyle="--", linewidth=0.8, label=f"drain limit {VDS_MAX_V} V")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("voltage (V)")
-    axes.set_title(f"Drain and gate at tt, last {cycles} cycles at 1.95 GHz\n{source}", fontsize=9)
-    axes.set_ylim(-0.3, 6.6)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="upper center", ncol=3)
+def plot_waveforms(panels, path, source, cycles=WAVEFORM_CYCLES):
+    """panels: [(title, run folder), ...], side by side on one time scale."""
+    figure, axes_row = plt.subplots(1, len(panels), figsize=(4.6 * len(panels), 3.8), sharey=True)
+    for axes, (title, folder) in zip(np.atleast_1d(axes_row), panels):
+        record = measure.load(Path(folder) / "top.dat", ["vds", "vgate"])
+        time = record["time"]
+        start, stop = measure.last_cycles(time, measure.F0, cycles)
+        for name, label in (("vds", "drain (DRAIN - PGND)"), ("vgate", "switch gate (GATE - PGND)")):
+            t, v = measure.window(time, record[name], start, stop)
+            axes.plot(1e9 * (t - start), v, label=label, linewidth=1.2)
+        axes.axhline(VDS_MAX_V, color="0.5", linestyle="--", linewidth=0.8, label=f"drain limit {VDS_MAX_V} V")
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel(f"time in the last {cycles} cycles (ns)")
+        axes.set_ylim(-1.0, 6.6)
+        axes.grid(alpha=0.3)
+    np.atleast_1d(axes_row)[0].set_ylabel("voltage (V)")
+    np.atleast_1d(axes_row)[0].legend(fontsize=7, loc="upper left")
+    figure.suptitle(wrapped(source, 4.6 * len(panels)), fontsize=8)
     figure.tight_layout()
     save(figure, path)
 
 
-def plot_band(results, path, source):
-    """results: {corner: [(GHz, dBm), ...]}"""
-    figure, axes = plt.subplots(figsize=(7, 4.2))
-    for corner, points in results.items():
-        ghz, dbm = zip(*sorted(points))
-        axes.plot(ghz, dbm, marker="o", markersize=4, label=corner)
-    axes.axhline(POUT_MIN_DBM, color="0.5", linestyle="--", linewidth=0.8, label=f"limit {POUT_MIN_DBM} dBm")
-    axes.set_xlabel("carrier (GHz)")
-    axes.set_ylabel("Pout into 50 ohm (dBm)")
-    axes.set_title(f"Pout across the band, 0 dBm in, measured at each carrier\n{source}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+def wrapped(text, inches):
+    """Title lines folded to the figure's width at the 8 pt title font."""
+    width = int(inches * 15)
+    return "\n".join(textwrap.fill(line, width) for line in text.splitlines())
+
+
+def plot_curves(curves, path, xlabel, panels, title):
+    """curves: {label: [(x, {figure: value}), ...]}; panels: [(figure, axis label, limit or None)]."""
+    width = max(7.0, 4.6 * len(panels))
+    figure, axes_row = plt.subplots(1, len(panels), figsize=(width, 3.4 + 0.16 * title.count("\n")))
+    title = wrapped(title, width)
+    for axes, (name, label, limit) in zip(np.atleast_1d(axes_row), panels):
+        for curve, points in curves.items():
+            x, values = zip(*sorted((x, figures[name]) for x, figures in points))
+            axes.plot(x, values, marker="o", markersize=3.5, label=curve)
+        if limit is not None:
+            axes.axhline(limit, color="0.5", linestyle="--", linewidth=0.8, label=f"limit {limit:g}")
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel(label)
+        axes.grid(alpha=0.3)
+    np.atleast_1d(axes_row)[0].legend(fontsize=7, loc="best")
+    figure.suptitle(title, fontsize=8)
     figure.tight_layout()
     save(figure, path)
 
@@ -302,27 +376,77 @@ def plot_model(folder, path, source):
 
 # targets
 
+def carrier_settings(carriers):
+    return {"f0": list(carriers)}
+
+
+def dbm_to_watts_text(dbm):
+    """An available input power for --at pin_avail, in mW with the m suffix."""
+    return f"{10 ** (dbm / 10):.4g}m"
+
+
+def made_by(runs):
+    return f"make plots on revision {revision()}, signoff sim of the top bench: " + "; ".join(runs)
+
+
 def make_waveforms():
-    folder, _ = simulate("tt")
-    plot_waveforms(folder, PLOTS / "waveforms_tt.png", f"{command_text('tt')}, make plots")
+    panels, runs = [], []
+    for title, corner, settings in WAVEFORM_RUNS:
+        plot_config()
+        (point, folder, figures), = simulate(corner, settings, f"waveforms_{corner}")
+        panels.append((f"{title}: drain peak {figures['vds_peak_v']:.2f} V", folder))
+        runs.append(command_text(corner, settings))
+    plot_waveforms(panels, PLOTS / "waveforms.png", made_by(runs))
 
 
 def make_band():
-    results = {corner: [] for corner in BAND_CORNERS}
-    lines = ["corner,f0_ghz,pout_dbm,printed_pout_dbm"]
-    for corner in BAND_CORNERS:
-        for carrier in BAND_CARRIERS:
-            folder, printed = simulate(corner, carrier)
-            f0 = carrier_hz(carrier)
+    plot_config()
+    curves, lines, runs = {}, ["place,f0_ghz,pout_dbm,printed_pout_dbm"], []
+    for title, corner, settings in BAND_RUNS:
+        settings = {**settings, **carrier_settings(BAND_CARRIERS)}
+        points = []
+        for point, folder, printed in simulate(corner, settings, f"band_{title.split(',')[0].replace(' ', '_')}"):
+            f0 = carrier_hz(point["f0"])
             # The bench's post step measures at 1.95 GHz whatever f0 is, so
             # the printed pout_dbm is off the carrier; measure at f0 instead.
             pout = pout_at_carrier_dbm(folder, f0)
-            results[corner].append((f0 / 1e9, pout))
-            lines.append(f"{corner},{f0 / 1e9:g},{pout:.4f},{printed['pout_dbm']}")
-            print(f"  {corner} {f0 / 1e9:g} GHz: {pout:.3f} dBm (printed at 1.95 GHz: {printed['pout_dbm']})")
+            points.append((f0 / 1e9, {"pout_dbm": pout}))
+            lines.append(f"{title.replace(',', '')},{f0 / 1e9:g},{pout:.4f},{printed['pout_dbm']}")
+        curves[title] = points
+        runs.append(command_text(corner, settings).replace(",".join(BAND_CARRIERS), "1.92g..1.98g"))
     Path("build/plots/band.csv").write_text("\n".join(lines) + "\n")
-    source = f"{command_text('CORNER', 'F')}\nF = 1.92 to 1.98 GHz, make plots"
-    plot_band(results, PLOTS / "band.png", source)
+    plot_curves(curves, PLOTS / "band.png", "carrier (GHz)", [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM)],
+                "Pout across the band, 0 dBm available, measured at each carrier\n" + made_by(runs))
+
+
+def make_input():
+    plot_config()
+    levels = {dbm_to_watts_text(dbm): dbm for dbm in INPUT_DBM}
+    curves, runs = {}, []
+    for corner in SWEEP_CORNERS:
+        settings = {"pin_avail": list(levels)}
+        curves[corner] = [(levels[point["pin_avail"]], figures)
+                          for point, _, figures in simulate(corner, settings, f"input_{corner}")]
+        runs.append(f"top --corner {corner}")
+    plot_curves(curves, PLOTS / "input_power.png", "available input power (dBm)",
+                [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM), ("drain_eff_pct", "drain efficiency (%)", 35)],
+                f"Pout against available input power, --at pin_avail={INPUT_DBM[0]:g} to {INPUT_DBM[-1]:g} dBm\n"
+                + made_by(runs))
+
+
+def make_vdrv():
+    plot_config()
+    curves, runs = {}, []
+    for corner in SWEEP_CORNERS:
+        settings = {"vdrv": list(VDRV_LEVELS)}
+        curves[corner] = [(float(point["vdrv"]), figures)
+                          for point, _, figures in simulate(corner, settings, f"vdrv_{corner}")]
+        runs.append(f"top --corner {corner}")
+    plot_curves(curves, PLOTS / "vdrv.png", "VDRV (V), VDDA at the corner's value",
+                [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM), ("drain_eff_pct", "drain efficiency (%)", 35),
+                 ("pae_pct", "PAE (%)", None)],
+                f"Pout and efficiency against the driver rail, --at vdrv={VDRV_LEVELS[0]} to {VDRV_LEVELS[-1]} V\n"
+                + made_by(runs))
 
 
 def make_layout():
@@ -337,7 +461,8 @@ def make_model():
                "make plot-model")
 
 
-TARGETS = {"waveforms": make_waveforms, "band": make_band, "layout": make_layout, "model": make_model}
+TARGETS = {"waveforms": make_waveforms, "band": make_band, "input": make_input, "vdrv": make_vdrv,
+           "layout": make_layout, "model": make_model}
 
 
 def main(argv=None):

@@ -46,7 +46,7 @@ def row_cells(text, name):
 def test_project_values_give_both_tables(stage, core):
     stage_values = datasheet.read_values(STAGE_VALUES, stage)
     core_values = datasheet.read_values(CORE_VALUES, core)
-    text = datasheet.generated(stage, stage_values, core, core_values, STAGE_VALUES, CORE_VALUES)
+    text = datasheet.generated(stage, stage_values, core, core_values, STAGE_VALUES, CORE_VALUES, (2.0, "area"))
 
     # row, figure, unit, limit, tt, ss_cold, ff_hot, ss_cold_rc_low, source
     pout = row_cells(text, "pout")
@@ -214,6 +214,20 @@ def test_core_row_off_the_layout_fails(core, tmp_path):
         datasheet.read_values(path, core)
 
 
+def test_drawn_box_rows_stand_at_their_corner(core):
+    values = datasheet.read_values(CORE_VALUES, core)
+    assert values["core_width"] == {("tt", None, ()): 73.285}
+    text = datasheet.table(core, values)
+    assert row_cells(text, "core_height")[4:] == ["43.6", "", "", "drawn"]
+
+
+def test_drawn_box_of_another_cell_fails(core, tmp_path):
+    path = edited(tmp_path, lambda lines: [line.replace("bounding box of pa_core", "bounding box of pa_taper")
+                                           for line in lines], CORE_VALUES)
+    with pytest.raises(datasheet.DatasheetError, match="reads the box of pa_core"):
+        datasheet.read_values(path, core)
+
+
 # the datasheet file
 
 def test_only_the_marked_section_is_replaced():
@@ -241,3 +255,55 @@ def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
     assert code == 1
     assert "not found" in capsys.readouterr().err
     assert sheet.read_text() == f"{datasheet.BEGIN}\n{datasheet.END}\n"
+
+
+# area
+
+NETLIST = """* test cell
+XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='1'
++ pd='2'
+XC1 a b sky130_fd_pr__cap_mim_m3_1 W=10 L=20 MF=3 m=3
+XR1 a b sky130_fd_pr__res_generic_po W=2 L=5 m=1
+XR2 a b c sky130_fd_pr__res_high_po_1p41 L=2 mult=1 m=1
+xtop a b other_cell
+"""
+
+
+def test_device_areas_of_a_known_netlist(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST)
+    devices = datasheet.netlist_devices(path)
+    assert [model for model, _ in devices] == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__cap_mim_m3_1",
+                                               "sky130_fd_pr__res_generic_po", "sky130_fd_pr__res_high_po_1p41"]
+    areas = [datasheet.device_area_um2(*device) for device in devices]
+    # two 2 um fingers of 0.15 um with three 0.29 um strips; three 10 x 20 plates
+    assert areas == pytest.approx([(2 * 0.44 + 0.29) * 2, 600, 10, 2.82])
+    assert datasheet.cell_device_area_um2(path) == pytest.approx(sum(areas))
+
+
+def test_area_table_scales_by_the_drawn_core(tmp_path):
+    (tmp_path / "pa_core.spice").write_text("XC a b sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n")
+    (tmp_path / "pa_small.spice").write_text("XC a b sky130_fd_pr__cap_mim_m3_1 W=10 L=5 MF=1 m=1\n")
+    top = tmp_path / "top.spice"
+    top.write_text("xl a b c d sky130_fd_pr__ind_05_125\n")
+    box = {"core_width": {("tt", None, ()): 20.0}, "core_height": {("tt", None, ()): 15.0}}
+    ratio, text = datasheet.area_table(["pa_small", "pa_core"], box, tmp_path, top)
+    assert ratio == pytest.approx(3.0)
+    assert row_cells(text, "pa_small")[:3] == ["pa_small", "50", "150"]
+    assert row_cells(text, "pa_core")[:3] == ["pa_core", "100", "300"]
+    assert row_cells(text, "total")[2] == f"{300 + 150 + 270 * 265:.0f}"
+
+
+def test_area_fails_on_what_it_cannot_read(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not found"):
+        datasheet.netlist_devices(tmp_path / "missing.spice")
+    with pytest.raises(datasheet.DatasheetError, match="no area rule"):
+        datasheet.device_area_um2("sky130_fd_pr__npn_05v5_W1p00L1p00", {"l": "1"})
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.device_area_um2("sky130_fd_pr__nfet_01v8", {"l": "0.15", "w": "wide"})
+    (tmp_path / "pa_core.spice").write_text("* nothing\n")
+    with pytest.raises(datasheet.DatasheetError, match="no devices"):
+        datasheet.area_table(["pa_core"], {"core_width": {("tt", None, ()): 1.0},
+                                           "core_height": {("tt", None, ()): 1.0}}, tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="box"):
+        datasheet.area_table(["pa_core"], {}, tmp_path)

@@ -53,34 +53,64 @@ def test_carrier_text():
         plots.carrier_hz("1920m")
 
 
-def test_printed_line_of_the_plain_run_is_read():
-    figures = plots.printed_figures(PRINTED, "tt", "1.92g")
-    assert figures == {"pout_dbm": 11.472, "drain_eff_pct": 57.233, "gate_fall_ps": 40.3}
+def test_printed_lines_are_read_by_settings():
+    points = plots.printed_points(PRINTED, "tt")
+    assert points == {(("f0", "1.92g"),): {"pout_dbm": 11.472, "drain_eff_pct": 57.233, "gate_fall_ps": 40.3},
+                      (("f0", "1.92g"), ("temp", "-40")): {"pout_dbm": 11.762, "drain_eff_pct": 59.214}}
 
 
 def test_missing_or_garbled_printed_line_fails():
     with pytest.raises(plots.PlotError, match="no figures"):
-        plots.printed_figures(PRINTED, "ss_cold", "1.92g")
-    with pytest.raises(plots.PlotError, match="no figures"):
-        plots.printed_figures(PRINTED, "tt")
+        plots.printed_points(PRINTED, "ss_cold")
     with pytest.raises(ValueError):
-        plots.printed_figures("top tt: pout_dbm=eleven\n", "tt")
-    with pytest.raises(plots.PlotError, match="cannot read"):
-        plots.printed_figures("top tt: pout_dbm 11.6\n", "tt")
+        plots.printed_points("top tt: pout_dbm=eleven\n", "tt")
+    with pytest.raises(plots.PlotError, match="cannot read 'pout_dbm 11.6'"):
+        plots.printed_points("top tt: pout_dbm 11.6\n", "tt")
+    with pytest.raises(plots.PlotError, match="cannot read the setting"):
+        plots.printed_points("top tt f0: pout_dbm=11.6\n", "tt")
 
 
 def test_run_folder_needs_its_waveforms(tmp_path):
-    write_top(tmp_path / "spec" / "top" / "tt_f0_1.93g" / "top.dat", 1.93e9, 11.0, cycles=2)
-    assert plots.run_folder(tmp_path, "tt", "1.93g") == tmp_path / "spec" / "top" / "tt_f0_1.93g"
+    write_top(tmp_path / "spec" / "top" / "tt_f0_1.93g_temp_85.0" / "top.dat", 1.93e9, 11.0, cycles=2)
+    folder = plots.run_folder(tmp_path, "tt", (("f0", "1.93g"), ("temp", "85.0")))
+    assert folder == tmp_path / "spec" / "top" / "tt_f0_1.93g_temp_85.0"
     with pytest.raises(plots.PlotError, match="not found"):
-        plots.run_folder(tmp_path, "tt")
+        plots.run_folder(tmp_path, "tt", ())
 
 
-def test_sim_command_runs_one_simulation_at_a_time():
-    command = plots.sim_command("ss_cold", "build/x", "1.95g")
-    assert command[:4] == ["signoff", "sim", "-j", "1"]
-    assert command[-2:] == ["--at", "f0=1.95g"]
-    assert plots.command_text("tt") == "signoff sim signoff/pintail.toml top --corner tt --samples 0"
+def test_sim_command_sweeps_on_the_cut_configuration():
+    command = plots.sim_command("ss_cold", "build/x", {"f0": ["1.92g", "1.95g"], "temp": ["85"]}, jobs=2)
+    assert command[:4] == ["signoff", "sim", "-j", "2"]
+    assert command[4] == str(plots.PLOT_CONFIG)
+    assert command[-4:] == ["--at", "f0=1.92g,1.95g", "--at", "temp=85"]
+    assert plots.command_text("tt", {"vdrv": ["1.5", "1.8"]}) == "top --corner tt --at vdrv=1.5,1.8"
+
+
+def test_cut_configuration_keeps_no_row_of_the_project(tmp_path, monkeypatch):
+    config = tmp_path / "stage.toml"
+    config.write_text('include = "x"\n[[bench]]\nname = "top"\n# the project\'s own rows\n[[spec]]\nname = "own"\n')
+    monkeypatch.setattr(plots, "CONFIG", str(config))
+    monkeypatch.setattr(plots, "PLOT_CONFIG", tmp_path / "plots.toml")
+    text = plots.plot_config().read_text()
+    assert 'name = "top"' in text and "own" not in text
+    config.write_text('include = "x"\n[[spec]]\nname = "own"\n')
+    with pytest.raises(plots.PlotError, match="no line"):
+        plots.plot_config()
+
+
+def test_input_levels_are_milliwatts():
+    assert plots.dbm_to_watts_text(0) == "1m"
+    assert plots.dbm_to_watts_text(-3) == "0.5012m"
+    assert plots.dbm_to_watts_text(3) == "1.995m"
+
+
+def test_curves_plot_is_a_small_png(tmp_path):
+    png = tmp_path / "curves.png"
+    curves = {"tt": [(1.6, {"pout_dbm": 12.0}), (1.5, {"pout_dbm": 11.0})],
+              "ss_cold": [(1.5, {"pout_dbm": 10.5}), (1.6, {"pout_dbm": 11.2})]}
+    plots.plot_curves(curves, png, "VDRV (V)", [("pout_dbm", "Pout (dBm)", 10)], "case")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 5_000 < png.stat().st_size < 200_000
 
 
 # model
