@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
 CORE_CONFIG := signoff/pa_core.toml
 
-.PHONY: all setup netlists layout extracted top rc power unit signoff test crossings model plots plot-model datasheet clean
+.PHONY: all setup netlists layout extracted top rc power unit signoff test crossings model envelope plots plot-model datasheet clean
 
 all: netlists
 
@@ -46,6 +46,13 @@ model: extracted
 	@mkdir -p build/model
 	python3 model/compare.py > build/model/check.md
 	cp build/model/check.md doc/model-check.md
+
+# A W-CDMA envelope through the model at tt, ss_cold and ff_hot, outside CI. It reads
+# the files that make model leaves in build/model and fails until they are there.
+envelope:
+	@mkdir -p build/envelope
+	python3 model/envelope.py > build/envelope/envelope.md
+	cp build/envelope/envelope.md doc/envelope.md
 
 # Driver power by stage at tt, ss_cold and ff_hot, outside CI: the power bench
 # simulates copies of the taper and the merged core with ammeters in them.
