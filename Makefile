@@ -5,7 +5,7 @@ export PATH := $(VENV)/bin:$(PATH)
 
 # the kit and the tools, checked before any target that needs them
 TOOLS := xschem ngspice magic signoff
-NO_KIT_GOALS := setup clean unit datasheet plot-model
+NO_KIT_GOALS := setup clean unit datasheet plot-model envelope
 ifneq ($(filter-out $(NO_KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
   ifeq ($(strip $(PDK_ROOT)),)
     $(error PDK_ROOT is not set: point it at the folder that holds the sky130A PDK)

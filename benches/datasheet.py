@@ -465,12 +465,41 @@ def section(config, values, values_path):
             f"{summary(config, values)}\n\n{table(config, values)}")
 
 
+# rail, its row with the carrier on, its row with the carrier off
+SUPPLY_ROWS = [("VDRAIN", "supply_current_vdrain", "rest_current_vdrain"),
+               ("VDRV", "supply_current_vdrv", "rest_current_vdrv"),
+               ("VDDA", "supply_current_vdda", "rest_current_vdda")]
+
+
+def supply_table(config, values):
+    """Each rail's current at each corner, carrier on and off, from the rows' plain runs."""
+    corners = config["corners"]
+    lines = ["| rail | carrier | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for rail, on_row, off_row in SUPPLY_ROWS:
+        for words, row in (("on", on_row), ("off", off_row)):
+            if row not in values:
+                raise DatasheetError(f"no row {row} in {config['path']}")
+            cells = []
+            for corner in corners:
+                value = values[row].get((corner, None, ()))
+                if value is None:
+                    raise DatasheetError(f"row {row} has no plain value at {corner}")
+                cells.append(number(value))
+            lines.append(f"| {rail} | {words} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def generated(stage, stage_values, core, core_values, stage_path, core_path, areas):
     ratio, area_text = areas
     return "\n\n".join([
         BEGIN,
         "### The whole stage",
         section(stage, stage_values, stage_path),
+        "### Supply current",
+        "Mean current of each rail in mA, from the same run. With the carrier on it is taken over the last "
+        "ten cycles of the top bench at 0 dBm, and with the carrier off over the last 100 ns of the idle "
+        "bench's power-up runs, the worst of its six supply orders.",
+        supply_table(stage, stage_values),
         "### The drawn core alone",
         section(core, core_values, core_path),
         "### Area",

@@ -430,7 +430,7 @@ def make_input():
         runs.append(f"top --corner {corner}")
     plot_curves(curves, PLOTS / "input_power.png", "available input power (dBm)",
                 [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM), ("drain_eff_pct", "drain efficiency (%)", 35)],
-                f"Pout against available input power, --at pin_avail={INPUT_DBM[0]:g} to {INPUT_DBM[-1]:g} dBm\n"
+                f"Pout against available input power, --at pin_avail from {INPUT_DBM[0]:+d} to {INPUT_DBM[-1]:+d} dBm\n"
                 + made_by(runs))
 
 

@@ -307,3 +307,31 @@ def test_area_fails_on_what_it_cannot_read(tmp_path):
                                            "core_height": {("tt", None, ()): 1.0}}, tmp_path)
     with pytest.raises(datasheet.DatasheetError, match="box"):
         datasheet.area_table(["pa_core"], {}, tmp_path)
+
+
+# supply current
+
+def supply_values(corners):
+    rows = [row for _, on, off in datasheet.SUPPLY_ROWS for row in (on, off)]
+    return {row: {(corner, None, ()): 10.0 * index + position for position, corner in enumerate(corners)}
+            for index, row in enumerate(rows)}
+
+
+def test_supply_table_puts_each_rail_and_carrier_on_its_line():
+    config = {"corners": ["tt", "ss_cold"], "path": "case"}
+    text = datasheet.supply_table(config, supply_values(config["corners"]))
+    lines = text.splitlines()
+    assert lines[0] == "| rail | carrier | tt | ss_cold |"
+    assert lines[2] == "| VDRAIN | on | 0 | 1 |"
+    assert lines[3] == "| VDRAIN | off | 10 | 11 |"
+    assert lines[7] == "| VDDA | off | 50 | 51 |"
+
+
+def test_supply_table_fails_without_a_value():
+    config = {"corners": ["tt", "ss_cold"], "path": "case"}
+    values = supply_values(["tt"])
+    with pytest.raises(datasheet.DatasheetError, match="no plain value at ss_cold"):
+        datasheet.supply_table(config, values)
+    del values["rest_current_vdda"]
+    with pytest.raises(datasheet.DatasheetError, match="no row rest_current_vdda"):
+        datasheet.supply_table({"corners": ["tt"], "path": "case"}, values)

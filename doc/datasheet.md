@@ -2,17 +2,40 @@
 
 pintail is the class-E driver stage of a UMTS transmit path on SKY130. It takes a carrier at 1.92-1.98 GHz from 50 ohm, from -3 to +3 dBm available, and delivers at least 10 dBm into a 50 ohm port at a drain efficiency of at least 35%. An input step-up (the kit's 5.8 nH spiral into a 174 ohm termination) raises the carrier 1.8 times at the input stage. Two input inverters, biased just below their trip point by a replica, amplify it, and a five-stage taper and a final inverter square it up to drive one thick-oxide switch (nfet_g5v0d10v5, 1.2 mm in 160 fingers). A second spiral from the switch gate to a bypassed node, the gate tank, carries part of the gate's charge from one half-cycle to the next. A lumped network with a finite DC feed shapes the drain and matches it to the port. The switch's own drain capacitance and its routing are the class-E shunt capacitance. The drain supply VDRAIN has a pin of its own, so that an envelope modulator can drive it later. A small hold in the VDRV domain, pa_hold, keeps the switch off if VDDA falls while VDRAIN is up. A Python model gives Pout and drain efficiency against VDRAIN for the envelope restoration (doc/model.md).
 
-## Ports
+## Pins
 
-| port | kind | range | notes |
-|---|---|---|---|
-| IN | RF input | -3 to +3 dBm available from 50 ohm, 1.92-1.98 GHz | matched to 50 ohm by the step-up spiral, a 174 ohm poly termination and 0.67 pF to AGND, AC coupled to the input stage |
-| DRAIN | RF output | swings to about 3.7 x VDRAIN | switch drain, into the lumped network and the 50 ohm port |
-| VDRAIN | supply | 1.28-1.42 V, later 0.3-1.42 V from an envelope modulator | MIM decoupling on chip |
-| VDRV | supply | 1.62-1.98 V | taper, final inverter and pa_hold; no faster than 0.02 V/ns while VDRAIN is up |
-| VDDA | supply | 1.62-1.98 V | input stage and bias; may fall in 10 ns or more, also with VDRAIN up |
-| PGND | ground | | switch source, taper, final inverter, substrate; eight bond wires |
-| AGND | ground | | termination, input stage and bias; own pad and wire |
+| pin | kind | min | typ | max | unit | notes |
+|---|---|---|---|---|---|---|
+| IN | RF input | -3 | 0 | +3 | dBm available from 50 ohm | 1.92-1.98 GHz. The step-up spiral into a 174 ohm poly termination and 0.67 pF to AGND, AC coupled to the input stage |
+| DRAIN | RF output | | 3.7 x VDRAIN | 5.5 | V peak | switch drain, into the lumped network and the 50 ohm port. The 5.5 V holds with a 50 ohm port |
+| VDRAIN | supply | 0.3 | 1.35 | 1.42 | V | 1.28-1.42 V for the rows, down to 0.3 V under an envelope modulator. At most 0.2 V/ns. MIM decoupling on chip |
+| VDRV | supply | 1.62 | 1.8 | 1.98 | V | taper, final inverter and pa_hold. At most 0.02 V/ns while VDRAIN is up |
+| VDDA | supply | 1.62 | 1.8 | 1.98 | V | input stage and bias. May fall in 10 ns or more, also with VDRAIN up |
+| PGND | ground | | 0 | | V | switch source, taper, final inverter, substrate. Eight bond wires |
+| AGND | ground | | 0 | | V | termination, input stage and bias. Own pad and wire |
+
+The supply current of each rail at every corner, with the carrier on and off, is in the table "Supply current" below the row tables.
+
+## Where the block ends
+
+The die holds the seven cells, the two spirals and every decoupling capacitor. The DC feed, the series resonator and the output match are not on the die. They sit between the drain and the die side of the output and VDRAIN bond wires, since the output pad is on the 50 ohm side of the match, so they belong on a passive die (or thick-metal passives) bonded next to the drain with no wire of its own. Their inductors need a Q of 30 at 1.95 GHz, which the kit's spirals do not reach (the 5.8 nH sky130_fd_pr__ind_05_125 has about 20).
+
+| part | where | value | Q at 1.95 GHz | cell or netlist |
+|---|---|---|---|---|
+| switch and final inverter | die, drawn | nfet_g5v0d10v5 1.2 mm in 160 fingers, pull-down 440 um (low-Vt), pull-up 600 um | | pa_core |
+| input termination | die | 174 ohm poly, 0.67 pF MIM to AGND | | pa_input |
+| input step-up | die | sky130_fd_pr__ind_05_125, 5.8 nH, 3.5 ohm | about 20 | netlist/pa_top.spice |
+| gate tank spiral | die | sky130_fd_pr__ind_05_125, 5.8 nH, 3.5 ohm | about 20 | netlist/pa_top.spice |
+| gate tank bypass | die | 5.4 pF MIM, and 9 pF MIM behind 30 ohm | | pa_tank |
+| VDRV decoupling | die | 33 pF MOS, and 79 pF MOS behind 3 ohm | | pa_decap |
+| VDDA decoupling | die | 4 pF MOS, and 35 pF MOS behind 3 ohm | | pa_decap |
+| VDRAIN decoupling | die | 9 pF MIM, and 20 pF MIM behind 4 ohm | | pa_decap |
+| DC feed Lfeed | passive die | 6.243 nH | 30 | netlist/network.spice |
+| series resonator L0, C0 | passive die | 18.77 nH, 0.40 pF | 30, 100 | netlist/network.spice |
+| match Cm (to PGND), Lm (to the pad) | passive die | 0.714 pF, 2.199 nH | 100, 30 | netlist/network.spice |
+| bond wires | package | 1 nH and 50 mohm each, eight on PGND (K 0.3 and 0.2), 170 fF pads | | netlist/package.spice |
+
+The area of each block is in the table "Area" below the row tables. Only pa_core is drawn. The other cells are estimated from their devices, and the two spirals take their footprint from the kit's coil cell of the same turns and inner size, 270 x 265 um each, with no keep-out added. The spirals are about 0.14 mm2 of the stage's 0.25 mm2, and the decoupling capacitors most of the rest.
 
 ## Operating conditions
 
@@ -46,6 +69,19 @@ VDRAIN is the envelope supply and comes up last:
 4. To power down, VDRAIN falls first, before the carrier or VDRV goes away.
 
 VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns). VDDA may fall at any time, also with VDRAIN up, if the fall takes 10 ns or more: the hold pa_hold keeps the switch off while the input stage loses its supply. A 5 ns fall is clean at every corner but partly turns the switch on at ff, 85 C with the rails at 1.62 V. Once VDDA has gone with VDRAIN up, VDRAIN must fall before VDDA returns. An abrupt carrier or a late VDRV on a settled VDRAIN overshoots the drain at the first turn-off (design notes "Switch on during a fast VDDA fall", "Drain overshoot when the carrier starts" and "Drain overshoot on a fast VDRAIN edge"). The benches start the carrier at 1 ns and ramp VDRAIN up over 10 ns from 2 ns.
+
+## Absolute maximum ratings
+
+These are the levels up to which the simulations keep every device within the limit that the rows hold it to, the specification's or the kit's. They are not reliability data, and nothing beyond them has been simulated.
+
+| pin | rating | limiting device and its limit | source of the limit |
+|---|---|---|---|
+| VDRAIN | 1.42 V, and at most 0.2 V/ns | switch drain peak, 5.5 V with a 50 ohm port (5.32 V at ff, -40 C) | the specification; the switch's models are valid to 11.0 V of VDS (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET) |
+| DRAIN | 5.5 V peak into 50 ohm | nfet_g5v0d10v5, VDS 11.0 V and VGS 5.5 V | SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET. Into a 2:1 mismatch see "Load mismatch" |
+| VDRV | 1.98 V | 1.8 V devices of the taper and final inverter, VDS and VGS 1.95 V | SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET. The top of the range is above it (below) |
+| VDDA | 1.98 V | 1.8 V devices of the input stage and bias, 1.95 V | as VDRV |
+| IN | +3 dBm available from 50 ohm | drain peak at ff, -40 C with 2 mW available, 5.32 V of 5.5 V (row vds_peak_input_high) | the specification |
+| temperature | -40 to 85 C | every row | the specification |
 
 ## Stress on the devices
 
