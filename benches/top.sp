@@ -3,6 +3,7 @@
 .include stage.spice
 
 .param vdd=1.8 vdrain=1.35
+.param vdrv={vdd}
 .param vdrain_start=0 vdrain_edge=2n vdrain_rise=10n
 .param f0=1.95g pin_avail=1m twopi=6.283185307
 .param amp={2*sqrt(2*50*pin_avail)}
@@ -19,7 +20,8 @@ vpin pin_w 0 {pin_avail}
 * A start above 0 V is reached over 2 ns from 2 ns, so the stage settles there first.
 vvdrain_start vdrain_base 0 pwl(0 0 2n 0 4n {vdrain_start})
 vvdrain vdrain_b vdrain_base pwl(0 0 {vdrain_edge} 0 {vdrain_edge+vdrain_rise} {vdrain-vdrain_start})
-vvdrv vdrv_b 0 {vdd}
+* VDRV is the corner's vdd unless vdrv is set (--at vdrv=...), which moves the driver rail alone
+vvdrv vdrv_b 0 {vdrv}
 vvdda vdda_b 0 {vdd}
 
 .save v(vdrain_b) v(vdrv_b) v(vdrv_c) v(vdda_b) v(out_b) v(drain) v(pgnd_c) v(xdut.gate) v(vdda_c) v(agnd_c) i(vvdrain) i(vvdrv) i(vvdda)
