@@ -297,10 +297,24 @@ def final_inverter_stress(vgate, vdrv, drv):
     }
 
 
+# harmonics
+
+def harmonic_dbc(time, value, f0, order):
+    """Level of the order-th harmonic of value against its fundamental, in dB."""
+    carrier = amplitude(time, value, f0)
+    if not carrier > 0:
+        raise MeasureError("no fundamental to measure the harmonics against")
+    harmonic = amplitude(time, value, order * f0)
+    if not harmonic > 0:
+        raise MeasureError(f"harmonic {order} is exactly zero, no level in dB")
+    return 20 * math.log10(harmonic / carrier)
+
+
 # benches
 
 def measure_top(folder, f0=F0):
-    columns = ["out", "vds", "vgate", "pgnd", "vdda", "vdrv", "pdrain", "pdrv", "pdda"]
+    columns = ["out", "vds", "vgate", "pgnd", "vdda", "vdrv", "pdrain", "pdrv", "pdda",
+               "idrain", "idrv", "idda"]
     path = Path(folder) / "top.dat"
     record = load(path, columns + ["drv", "pin_avail"])
     pin_w = available_input_w(path, record["pin_avail"])
@@ -341,6 +355,11 @@ def measure_top(folder, f0=F0):
         "pin_avail_mw": 1e3 * pin_w,
         **gate_rail_figures(record["vgate"], record["vdrv"]),
         **final_inverter_stress(record["vgate"], record["vdrv"], record["drv"]),
+        "h2_dbc": harmonic_dbc(*cut["out"], f0, 2),
+        "h3_dbc": harmonic_dbc(*cut["out"], f0, 3),
+        "idrain_ma": 1e3 * mean(*cut["idrain"]),
+        "idrv_ma": 1e3 * mean(*cut["idrv"]),
+        "idda_ma": 1e3 * mean(*cut["idda"]),
     }
 
 

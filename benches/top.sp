@@ -40,9 +40,12 @@ let vdrv = v(vdrv_c) - v(pgnd_c)
 let pdrain = -v(vdrain_b)*i(vvdrain)
 let pdrv = -v(vdrv_b)*i(vvdrv)
 let pdda = -v(vdda_b)*i(vvdda)
+let idrain = -i(vvdrain)
+let idrv = -i(vvdrv)
+let idda = -i(vvdda)
 let pin_avail = v(pin_w)
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat out vds vgate pgnd vdda vdrv pdrain pdrv pdda drv pin_avail
+wrdata top.dat out vds vgate pgnd vdda vdrv pdrain pdrv pdda drv pin_avail idrain idrv idda
 .endc
 .end

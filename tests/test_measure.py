@@ -64,7 +64,8 @@ def window_cycles(time, period=PERIOD):
 
 def top_columns(time):
     return {
-        "out": sine_for_dbm(10.0, time, F0, phase=0.3) + 0.2 + 0.3 * np.sin(2 * OMEGA * time),
+        "out": (sine_for_dbm(10.0, time, F0, phase=0.3) + 0.2 + 0.3 * np.sin(2 * OMEGA * time)
+                + 0.01 * np.cos(3 * OMEGA * time + 0.5)),
         "vds": 1.5 + 1.5 * np.sin(OMEGA * time),
         "vgate": gate(time),
         "pgnd": 0.001 + 0.02 * np.cos(OMEGA * time + 0.4) + 0.005 * np.sin(2 * OMEGA * time + 1.0),
@@ -75,6 +76,9 @@ def top_columns(time):
         "pdda": np.full_like(time, 0.002),
         "drv": gate(time, low=1.8, high=0.0),
         "pin_avail": np.full_like(time, 1e-3),
+        "idrain": 0.020 + 0.01 * np.cos(2 * OMEGA * time),
+        "idrv": 0.012 + 0.004 * np.sin(OMEGA * time),
+        "idda": np.full_like(time, 0.9e-3),
     }
 
 
@@ -218,6 +222,66 @@ def test_vds_at_turn_on_needs_gate_edges():
 def test_no_output_fails_rather_than_minus_infinity(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.measure_top(write_top(tmp_path, out=np.zeros_like))
+
+
+# harmonics at the port
+
+def test_harmonics_of_the_top_record(top):
+    # 1 V at f0, 0.3 V at 2f0 and 10 mV at 3f0
+    assert top["h2_dbc"] == pytest.approx(20 * math.log10(0.3), abs=0.01)
+    assert top["h3_dbc"] == pytest.approx(-40.0, abs=0.01)
+
+
+def harmonic_sum(time, h2_dbc, h3_dbc, carrier=1.6):
+    return (carrier * np.sin(OMEGA * time + 0.7)
+            + carrier * 10 ** (h2_dbc / 20) * np.cos(2 * OMEGA * time - 1.1)
+            + carrier * 10 ** (h3_dbc / 20) * np.sin(3 * OMEGA * time + 2.0))
+
+
+@pytest.mark.parametrize("h2, h3", [(-17.8, -37.5), (-37.5, -17.8)])
+def test_harmonics_of_a_known_sum(tmp_path, h2, h3):
+    figures = measure.measure_top(write_top(tmp_path, out=lambda time: harmonic_sum(time, h2, h3)))
+    assert figures["h2_dbc"] == pytest.approx(h2, abs=0.01)
+    assert figures["h3_dbc"] == pytest.approx(h3, abs=0.01)
+
+
+def test_harmonics_before_the_window_do_not_count(tmp_path):
+    boundary = 12e-9 - 10 * PERIOD
+
+    def out(time):
+        return np.where(time < boundary, harmonic_sum(time, -6.0, -6.0), harmonic_sum(time, -20.0, -30.0))
+
+    figures = measure.measure_top(write_top(tmp_path, out=out))
+    assert figures["h2_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["h3_dbc"] == pytest.approx(-30.0, abs=0.01)
+
+
+def test_harmonic_without_a_carrier_fails():
+    time = axis(6e-9)
+    with pytest.raises(measure.MeasureError, match="fundamental"):
+        measure.harmonic_dbc(time, np.zeros_like(time), F0, 2)
+
+
+# supply currents with the carrier on
+
+def test_supply_currents_are_window_means(top):
+    assert top["idrain_ma"] == pytest.approx(20.0, abs=0.01)
+    assert top["idrv_ma"] == pytest.approx(12.0, abs=0.01)
+    assert top["idda_ma"] == pytest.approx(0.9, abs=1e-4)
+
+
+def test_supply_current_before_the_window_does_not_count(tmp_path):
+    boundary = 12e-9 - 10 * PERIOD
+
+    def idrv(time):
+        return np.where(time < boundary, 0.050, 0.012 + 0.004 * np.sin(OMEGA * time))
+
+    def idda(time):
+        return np.where(time < boundary, -0.004, 0.9e-3)
+
+    figures = measure.measure_top(write_top(tmp_path, idrv=idrv, idda=idda))
+    assert figures["idrv_ma"] == pytest.approx(12.0, abs=0.01)
+    assert figures["idda_ma"] == pytest.approx(0.9, abs=1e-4)
 
 
 # available input power
@@ -888,7 +952,7 @@ def test_garbled_line_fails(tmp_path, damage):
         measure.measure_top(path)
 
 
-@pytest.mark.parametrize("column", ["pdda", "vdrv", "drv", "pin_avail"])
+@pytest.mark.parametrize("column", ["pdda", "vdrv", "drv", "pin_avail", "idrain", "idda"])
 def test_missing_column_fails(tmp_path, column):
     time = axis(12e-9)
     columns = top_columns(time)
@@ -940,7 +1004,7 @@ def test_command_line_prints_every_top_figure(tmp_path):
         "vds_turn_on_v",
         "pgnd_f0_v", "pgnd_2f0_v", "vdda_ripple_v", "vdrv_min_v", "settle_db",
         "pin_avail_mw", "gate_peak_v", "gate_over_vdrv_v", "gate_under_pgnd_v", "gate_excursion_v",
-        "final_vds_peak_v", "final_vgs_peak_v"]
+        "final_vds_peak_v", "final_vgs_peak_v", "h2_dbc", "h3_dbc", "idrain_ma", "idrv_ma", "idda_ma"]
     assert lines["pout_dbm"] == pytest.approx(10.0, abs=0.01)
 
 
@@ -1138,3 +1202,4 @@ def test_substrate_command_line(tmp_path):
     assert list(lines) == ["vds_min_v", "vds_min_run_v", "vds_min_settle_v", "forward_charge_pc"]
     assert lines["vds_min_v"] == pytest.approx(-0.6, abs=1e-5)
     assert lines["forward_charge_pc"] == pytest.approx(1e12 * DIODE_SIEMENS * 0.6 / math.pi / F0, rel=2e-3)
+
