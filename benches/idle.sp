@@ -17,7 +17,7 @@ vvdrv vdrv_b 0 pwl(0 {vdd*fall} {td_drv} {vdd*fall} {td_drv+tramp} {vdd*(1-fall)
 vvdda vdda_b 0 pwl(0 {vdd*fall} {td_dda} {vdd*fall} {td_dda+tramp} {vdd*(1-fall)}
 + {vdda_cut} {vdd*(1-fall)} {vdda_cut+vdda_fall} 0)
 
-.save i(vvdrain) v(drain) v(pgnd_c) v(vdda_c) v(agnd_c)
+.save i(vvdrain) i(vvdrv) i(vvdda) v(drain) v(pgnd_c) v(vdda_c) v(agnd_c)
 
 .control
 set wr_singlescale
@@ -29,7 +29,7 @@ set drain_start = ( 50n 50n 150n 250n 150n 250n )
 set drv_start = ( 150n 250n 50n 50n 250n 150n )
 set dda_start = ( 250n 150n 250n 150n 50n 50n )
 
-* power-up runs end with 650 ns at rest, so the last 100 ns give the idle current
+* power-up runs end with 650 ns at rest, so the last 100 ns give the idle currents
 * power-down runs are written as idle_off_<order>.dat, where the order is the one in which the supplies fall
 set prefixes = ( idle_ idle_off_ )
 let direction = 0
@@ -50,8 +50,10 @@ while direction <= 1
     tran 20p 1u 0 0.5n
     linearize
     let idrain = -i(vvdrain)
+    let idrv = -i(vvdrv)
+    let idda = -i(vvdda)
     let vds = v(drain) - v(pgnd_c)
-    wrdata {$prefix}$orders[$k].dat idrain vds
+    wrdata {$prefix}$orders[$k].dat idrain vds idrv idda
     let i = i + 1
   end
   let direction = direction + 1

@@ -19,6 +19,8 @@ IDLE_WINDOW_S = 100e-9
 AFTER_FALL_S = 100e-9
 CARRIER_FALL_WINDOW_S = 50e-9
 BAND_MHZ = (1920, 1950, 1980)
+SUPPLY_ORDERS = ("drain_drv_dda", "drain_dda_drv", "drv_drain_dda", "drv_dda_drain",
+                 "dda_drain_drv", "dda_drv_drain")
 
 
 class MeasureError(Exception):
@@ -571,6 +573,23 @@ def measure_input_range(folder, f0=F0):
     }
 
 
+def measure_idle_supplies(folder):
+    """Current of each supply at rest, worst over the power-up orders.
+
+    Each power-up run ends with every supply up and no carrier; the current is
+    the mean over its last IDLE_WINDOW_S.
+    """
+    rails = ("idrain", "idrv", "idda")
+    currents = {name: [] for name in rails}
+    for order in SUPPLY_ORDERS:
+        record = load(Path(folder) / f"idle_{order}.dat", list(rails))
+        time = record["time"]
+        for name in rails:
+            rest = window(time, record[name], time[-1] - IDLE_WINDOW_S, time[-1])
+            currents[name].append(1e3 * mean(*rest))
+    return {f"idle_{name}_ma": max(currents[name]) for name in rails}
+
+
 # command line
 
 def format_figure(name, value):
@@ -590,7 +609,7 @@ def measure(bench, folder, f0=F0):
     if bench == "core":
         return measure_core(folder, f0)
     if bench == "idle":
-        return {**measure_idle(folder), **measure_vdda_fall(folder)}
+        return {**measure_idle(folder), **measure_idle_supplies(folder), **measure_vdda_fall(folder)}
     if bench == "supply":
         return measure_supply(folder, f0)
     if bench == "substrate":

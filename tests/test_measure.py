@@ -697,6 +697,82 @@ def test_idle_run_shorter_than_100_ns_fails(tmp_path):
         measure.measure_idle(tmp_path)
 
 
+# supply currents at rest
+
+REST_CURRENTS_MA = {order: (1e-6, 0.025, 1.0) for order in measure.SUPPLY_ORDERS}
+REST_CURRENTS_MA["drv_dda_drain"] = (4e-6, 0.020, 1.1)
+REST_CURRENTS_MA["dda_drain_drv"] = (2e-6, 0.031, 0.9)
+
+
+def rest_run(idrain_ma, idrv_ma, idda_ma):
+    """300 ns ending in 100 ns at rest, with ten cycles of ripple on each current there."""
+    time = axis(300e-9, step=50e-12)
+    rest = time >= 200e-9
+    ripple = 1 + 0.5 * np.sin(2 * np.pi * time / 10e-9)
+    columns = {}
+    for name, level, early in (("idrain", idrain_ma, 8.0), ("idrv", idrv_ma, 30.0), ("idda", idda_ma, 5.0)):
+        columns[name] = 1e-3 * np.where(rest, level * ripple, early)
+    return time, columns
+
+
+def write_rest_runs(folder, currents=REST_CURRENTS_MA):
+    for order, levels in currents.items():
+        time, columns = rest_run(*levels)
+        write(folder / f"idle_{order}.dat", time, vds=np.full_like(time, 1.35), **columns)
+    return folder
+
+
+def test_rest_currents_are_the_worst_order_of_each_rail(tmp_path):
+    figures = measure.measure_idle_supplies(write_rest_runs(tmp_path))
+    assert figures["idle_idrain_ma"] == pytest.approx(4e-6, rel=1e-3)
+    assert figures["idle_idrv_ma"] == pytest.approx(0.031, rel=1e-3)
+    assert figures["idle_idda_ma"] == pytest.approx(1.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [((0.02, 0.6), (0.05, 0.3)), ((0.05, 0.3), (0.02, 0.6))])
+def test_rest_currents_in_either_order(tmp_path, first, second):
+    currents = {order: (1e-6, 0.01, 0.1) for order in measure.SUPPLY_ORDERS}
+    currents["drain_drv_dda"] = (1e-6, *first)
+    currents["dda_drv_drain"] = (1e-6, *second)
+    figures = measure.measure_idle_supplies(write_rest_runs(tmp_path, currents))
+    assert figures["idle_idrv_ma"] == pytest.approx(0.05, rel=1e-3)
+    assert figures["idle_idda_ma"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_rest_currents_skip_the_power_down_runs(tmp_path):
+    write_rest_runs(tmp_path)
+    time, columns = rest_run(5.0, 5.0, 5.0)
+    write(tmp_path / "idle_off_drain_drv_dda.dat", time, vds=np.zeros_like(time), **columns)
+    figures = measure.measure_idle_supplies(tmp_path)
+    assert figures["idle_idda_ma"] == pytest.approx(1.1, rel=1e-3)
+
+
+def test_rest_run_missing_fails(tmp_path):
+    write_rest_runs(tmp_path)
+    (tmp_path / "idle_drv_drain_dda.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="idle_drv_drain_dda.dat: file not found"):
+        measure.measure_idle_supplies(tmp_path)
+
+
+def test_rest_run_without_a_rail_fails(tmp_path):
+    write_rest_runs(tmp_path)
+    time, columns = rest_run(1e-6, 0.02, 1.0)
+    del columns["idrv"]
+    write(tmp_path / "idle_dda_drv_drain.dat", time, vds=np.zeros_like(time), **columns)
+    with pytest.raises(measure.MeasureError, match="missing column.*idrv"):
+        measure.measure_idle_supplies(tmp_path)
+
+
+def test_rest_run_garbled_line_fails(tmp_path):
+    write_rest_runs(tmp_path)
+    path = tmp_path / "idle_drain_dda_drv.dat"
+    lines = path.read_text().splitlines()
+    lines[4500] = lines[4500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="idle_drain_dda_drv.dat: line 4501"):
+        measure.measure_idle_supplies(tmp_path)
+
+
 # fast VDDA fall
 
 def vdda_fall_run(start=50e-9, fall=5e-9, stop=250e-9, top=1.8, bumps=((120e-9, 2.3),),
@@ -772,18 +848,19 @@ def test_vdda_fall_too_close_to_the_end_fails(tmp_path):
 
 
 def test_idle_command_line_prints_the_vdda_fall(tmp_path):
+    write_rest_runs(tmp_path)
     time, idrain, vds = idle_run(2.0, 8.0, 1.6)
     write(tmp_path / "idle_vdd_first.dat", time, idrain=idrain, vds=vds)
     write_vdda_fall(tmp_path)
     lines = run_main(["idle", "--dir", str(tmp_path)])
     assert lines["idle_current_ma"] == pytest.approx(2.0, abs=1e-6)
+    assert lines["idle_idda_ma"] == pytest.approx(1.1, abs=1e-6)
     assert lines["vdda_fall_vds_peak_v"] == pytest.approx(2.3, abs=1e-6)
     assert lines["vdda_fall_current_peak_ma"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_idle_command_line_without_the_vdda_fall_fails(tmp_path):
-    time, idrain, vds = idle_run(2.0, 8.0, 1.6)
-    write(tmp_path / "idle_vdd_first.dat", time, idrain=idrain, vds=vds)
+    write_rest_runs(tmp_path)
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "idle",
                              "--dir", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
