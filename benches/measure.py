@@ -21,6 +21,9 @@ CARRIER_FALL_WINDOW_S = 50e-9
 BAND_MHZ = (1920, 1950, 1980)
 SUPPLY_ORDERS = ("drain_drv_dda", "drain_dda_drv", "drv_drain_dda", "drv_dda_drain",
                  "dda_drain_drv", "dda_drv_drain")
+MISMATCH_GAMMA = 1 / 3
+GAMMA_TOLERANCE = 0.005
+GAMMA_PHASE_TOLERANCE_DEG = 0.5
 
 
 class MeasureError(Exception):
@@ -299,7 +302,7 @@ def final_inverter_stress(vgate, vdrv, drv):
     }
 
 
-# harmonics
+# harmonics, port power and reflection
 
 def harmonic_dbc(time, value, f0, order):
     """Level of the order-th harmonic of value against its fundamental, in dB."""
@@ -310,6 +313,33 @@ def harmonic_dbc(time, value, f0, order):
     if not harmonic > 0:
         raise MeasureError(f"harmonic {order} is exactly zero, no level in dB")
     return 20 * math.log10(harmonic / carrier)
+
+
+def delivered_power_w(time, volts, amps, f0):
+    """0.5 Re(V I*) of the f0 components of a port's voltage and the current into it."""
+    volts_cos, volts_sin = fourier(time, volts, f0)
+    amps_cos, amps_sin = fourier(time, amps, f0)
+    return 0.5 * (volts_cos * amps_cos + volts_sin * amps_sin)
+
+
+def reflection(path, record):
+    """S11 against the source resistance, from the port and source voltages of an AC run.
+
+    The source sits behind a resistance equal to the reference, so the port
+    voltage is (1 + S11)/2 of the source's.
+    """
+    source = record["vsrc_re"] + 1j * record["vsrc_im"]
+    if np.any(np.abs(source) == 0):
+        raise MeasureError(f"{path}: source voltage is zero, no reflection to measure")
+    port = record["vin_re"] + 1j * record["vin_im"]
+    return 2 * port / source - 1
+
+
+def constant_column(path, value, what):
+    level = float(value[0])
+    if np.max(np.abs(value - level)) > 1e-9 * max(abs(level), 1.0):
+        raise MeasureError(f"{path}: {what} is not constant ({np.min(value):g} to {np.max(value):g})")
+    return level
 
 
 # benches
@@ -590,6 +620,46 @@ def measure_idle_supplies(folder):
     return {f"idle_{name}_ma": max(currents[name]) for name in rails}
 
 
+def measure_loadpull(folder, f0=F0):
+    """Drain voltage and power into the mismatched load at one phase of its reflection.
+
+    The deck writes the reflection of a copy of its load from an AC run; it
+    must be the 2:1 mismatch at the phase that the deck was asked for.
+    """
+    folder = Path(folder)
+    gamma_path = folder / "loadpull_gamma.dat"
+    sweep = load(gamma_path, ["vin_re", "vin_im", "vsrc_re", "vsrc_im"], scale="frequency")
+    nearest = int(np.argmin(np.abs(sweep["frequency"] - f0)))
+    if abs(sweep["frequency"][nearest] - f0) > 1e-6 * f0:
+        raise MeasureError(f"{gamma_path}: no point at {f0 / 1e6:g} MHz")
+    gamma = reflection(gamma_path, sweep)[nearest]
+
+    path = folder / "loadpull.dat"
+    record = load(path, ["vport", "iport", "vds", "load_phase"])
+    asked = constant_column(path, record["load_phase"], "load_phase")
+    gamma_deg = math.degrees(np.angle(gamma)) % 360
+    off_deg = abs((gamma_deg - asked + 180) % 360 - 180)
+    if abs(abs(gamma) - MISMATCH_GAMMA) > GAMMA_TOLERANCE or off_deg > GAMMA_PHASE_TOLERANCE_DEG:
+        raise MeasureError(f"{gamma_path}: load reflects {abs(gamma):.4f} at {gamma_deg:.2f} deg, "
+                           f"not {MISMATCH_GAMMA:.4f} at {asked % 360:g} deg")
+
+    time = record["time"]
+    start, stop = last_cycles(time, f0)
+    cut = {name: window(time, record[name], start, stop) for name in ("vport", "iport", "vds")}
+    before = {name: window(time, record[name], *last_cycles(time, f0, skip=WINDOW_CYCLES))
+              for name in ("vport", "iport")}
+    pload_dbm = dbm(delivered_power_w(*cut["vport"], cut["iport"][1], f0))
+    earlier_dbm = dbm(delivered_power_w(*before["vport"], before["iport"][1], f0))
+    return {
+        "vds_peak_v": float(np.max(record["vds"])),
+        "vds_min_v": float(np.min(cut["vds"][1])),
+        "pload_dbm": pload_dbm,
+        "pload_settle_db": abs(pload_dbm - earlier_dbm),
+        "gamma_mag": float(abs(gamma)),
+        "gamma_deg": gamma_deg,
+    }
+
+
 # command line
 
 def format_figure(name, value):
@@ -618,16 +688,19 @@ def measure(bench, folder, f0=F0):
         return measure_vdda_fall_carrier(folder)
     if bench == "input_range":
         return measure_input_range(folder, f0)
+    if bench == "loadpull":
+        return measure_loadpull(folder, f0)
     raise MeasureError(f"unknown bench {bench!r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
     parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply", "substrate",
-                                          "vdda_fall", "input_range"])
+                                          "vdda_fall", "input_range", "loadpull"])
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
-                        help="carrier frequency in Hz for top, driver, core, supply and substrate "
+                        help="carrier frequency in Hz for top, driver, core, supply, substrate, "
+                             "and loadpull "
                              "(default: 1.95e9)")
     args = parser.parse_args(argv)
 

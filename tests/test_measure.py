@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import re
@@ -1279,4 +1280,183 @@ def test_substrate_command_line(tmp_path):
     assert list(lines) == ["vds_min_v", "vds_min_run_v", "vds_min_settle_v", "forward_charge_pc"]
     assert lines["vds_min_v"] == pytest.approx(-0.6, abs=1e-5)
     assert lines["forward_charge_pc"] == pytest.approx(1e12 * DIODE_SIEMENS * 0.6 / math.pi / F0, rel=2e-3)
+
+
+# power into a port
+
+@pytest.mark.parametrize("lag_deg, watts", [(0, 0.03), (60, 0.015), (-60, 0.015), (120, -0.015), (180, -0.03)])
+def test_delivered_power_of_a_known_voltage_and_current(lag_deg, watts):
+    # 2 V and 30 mA peak: 0.5 Re(V I*) is 30 mW times the cosine between them
+    time = axis(10 * PERIOD, step=PERIOD / 2000)
+    volts = 2.0 * np.cos(OMEGA * time + 0.4)
+    amps = 0.03 * np.cos(OMEGA * time + 0.4 - math.radians(lag_deg))
+    assert measure.delivered_power_w(time, volts, amps, F0) == pytest.approx(watts, abs=1e-6)
+
+
+def test_delivered_power_ignores_the_harmonics():
+    time = axis(10 * PERIOD, step=PERIOD / 2000)
+    volts = 2.0 * np.sin(OMEGA * time) + 0.5 * np.sin(2 * OMEGA * time)
+    amps = 0.01 * np.sin(OMEGA * time) + 0.02 * np.sin(2 * OMEGA * time)
+    assert measure.delivered_power_w(time, volts, amps, F0) == pytest.approx(0.01, abs=1e-6)
+
+
+# load pull
+
+def gamma_sweep(folder, gamma, source=2.0, frequencies=(1.94e9, 1.95e9, 1.96e9), name="loadpull_gamma.dat"):
+    """An AC record of a load of reflection gamma behind the reference resistance, fed from source volts."""
+    port = np.full(len(frequencies), source * (1 + gamma) / 2)
+    names = ["frequency", "vin_re", "vin_im", "vsrc_re", "vsrc_im"]
+    header = "".join(f" {column:<17}" for column in names)
+    data = np.column_stack([frequencies, port.real, port.imag,
+                            np.full(len(frequencies), source), np.zeros(len(frequencies))])
+    np.savetxt(folder / name, data, fmt="% .10e", header=header, comments="")
+    return folder
+
+
+def loadpull_columns(time, load_phase=180.0, watts=0.02, lag_deg=40.0):
+    """Port voltage of 1.5 V peak and the current that delivers watts at lag_deg behind it."""
+    amps = 2 * watts / (1.5 * math.cos(math.radians(lag_deg)))
+    return {
+        "vport": 1.5 * np.sin(OMEGA * time + 0.2) + 0.3 * np.sin(2 * OMEGA * time),
+        "iport": amps * np.sin(OMEGA * time + 0.2 - math.radians(lag_deg)),
+        "vds": 2.0 + 3.0 * np.sin(OMEGA * time),
+        "load_phase": np.full_like(time, load_phase),
+    }
+
+
+def write_loadpull(folder, load_phase=180.0, gamma=None, stop=12e-9, **changes):
+    time = axis(stop)
+    columns = loadpull_columns(time, load_phase)
+    for name, make in changes.items():
+        columns[name] = make(time)
+    write(folder / "loadpull.dat", time, **columns)
+    if gamma is None:
+        gamma = cmath.rect(1 / 3, math.radians(load_phase))
+    return gamma_sweep(folder, gamma)
+
+
+def test_loadpull_of_a_known_port(tmp_path):
+    figures = measure.measure_loadpull(write_loadpull(tmp_path))
+    assert figures["pload_dbm"] == pytest.approx(10 * math.log10(20.0), abs=0.01)
+    assert figures["pload_settle_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["vds_peak_v"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["vds_min_v"] == pytest.approx(-1.0, abs=1e-4)
+    assert figures["gamma_mag"] == pytest.approx(1 / 3, abs=1e-6)
+    assert figures["gamma_deg"] == pytest.approx(180.0, abs=1e-6)
+
+
+def test_loadpull_power_comes_from_the_current(tmp_path):
+    # 1.5 V across 25 ohm delivers 45 mW, where V^2/50 would read 22.5 mW
+    def iport(time):
+        return 0.06 * np.sin(OMEGA * time + 0.2)
+
+    figures = measure.measure_loadpull(write_loadpull(tmp_path, iport=iport))
+    assert figures["pload_dbm"] == pytest.approx(10 * math.log10(45.0), abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(6.2, 5.7), (5.7, 6.2)])
+def test_loadpull_drain_peak_of_the_whole_run(tmp_path, first, second):
+    def vds(time):
+        return pulses(time, 2.0 + 3.0 * np.sin(OMEGA * time), (2e-9, first), (11.5e-9, second))
+
+    assert measure.measure_loadpull(write_loadpull(tmp_path, vds=vds))["vds_peak_v"] == pytest.approx(6.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(-0.8, -1.3), (-1.3, -0.8)])
+def test_loadpull_least_drain_in_the_window(tmp_path, first, second):
+    # a deeper dip before the window does not count
+    def vds(time):
+        cycles = window_cycles(time)
+        return pulses(time, 2.0 + 0.5 * np.sin(OMEGA * time), (1e-9, -2.0),
+                      (cycles[1] * PERIOD, first), (cycles[-2] * PERIOD, second))
+
+    assert measure.measure_loadpull(write_loadpull(tmp_path, vds=vds))["vds_min_v"] == pytest.approx(-1.3, abs=1e-6)
+
+
+def test_loadpull_reflection_uses_the_source_voltage(tmp_path):
+    write_loadpull(tmp_path, load_phase=90.0)
+    gamma_sweep(tmp_path, 1j / 3, source=0.5)
+    figures = measure.measure_loadpull(tmp_path)
+    assert figures["gamma_mag"] == pytest.approx(1 / 3, abs=1e-6)
+    assert figures["gamma_deg"] == pytest.approx(90.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("asked, angle", [(0.0, -0.3), (0.0, 0.3), (315.0, -45.2)])
+def test_loadpull_phase_check_wraps_around(tmp_path, asked, angle):
+    write_loadpull(tmp_path, load_phase=asked, gamma=cmath.rect(1 / 3, math.radians(angle)))
+    figures = measure.measure_loadpull(tmp_path)
+    assert figures["gamma_deg"] == pytest.approx(angle % 360, abs=1e-6)
+
+
+@pytest.mark.parametrize("magnitude, angle", [(1 / 3, 135), (1 / 3, 270), (1 / 3, 181), (0.3, 180), (0.5, 180)])
+def test_loadpull_with_the_wrong_load_fails(tmp_path, magnitude, angle):
+    write_loadpull(tmp_path, load_phase=180.0, gamma=cmath.rect(magnitude, math.radians(angle)))
+    with pytest.raises(measure.MeasureError, match="load reflects"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_gamma_without_a_point_at_f0_fails(tmp_path):
+    write_loadpull(tmp_path)
+    gamma_sweep(tmp_path, -1 / 3, frequencies=(1.90e9, 1.94e9, 1.98e9))
+    with pytest.raises(measure.MeasureError, match="no point at 1950 MHz"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_gamma_with_no_source_fails(tmp_path):
+    write_loadpull(tmp_path)
+    gamma_sweep(tmp_path, -1 / 3, source=0.0)
+    with pytest.raises(measure.MeasureError, match="source voltage is zero"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_phase_that_changes_fails(tmp_path):
+    time = axis(12e-9)
+    columns = loadpull_columns(time)
+    columns["load_phase"] = np.where(time < 6e-9, 135.0, 180.0)
+    write(tmp_path / "loadpull.dat", time, **columns)
+    gamma_sweep(tmp_path, -1 / 3)
+    with pytest.raises(measure.MeasureError, match="load_phase is not constant"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_no_power_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no power"):
+        measure.measure_loadpull(write_loadpull(tmp_path, iport=np.zeros_like))
+
+
+@pytest.mark.parametrize("name", ["loadpull.dat", "loadpull_gamma.dat"])
+def test_loadpull_missing_file_fails(tmp_path, name):
+    write_loadpull(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match=f"{name}: file not found"):
+        measure.measure_loadpull(tmp_path)
+
+
+@pytest.mark.parametrize("name, row", [("loadpull.dat", 6000), ("loadpull_gamma.dat", 2)])
+def test_loadpull_garbled_line_fails(tmp_path, name, row):
+    write_loadpull(tmp_path)
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[row] = lines[row].replace("e", "x", 1)
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=f"{name}: line {row + 1}"):
+        measure.measure_loadpull(tmp_path)
+
+
+@pytest.mark.parametrize("column", ["iport", "load_phase"])
+def test_loadpull_missing_column_fails(tmp_path, column):
+    time = axis(12e-9)
+    columns = loadpull_columns(time)
+    del columns[column]
+    write(tmp_path / "loadpull.dat", time, **columns)
+    gamma_sweep(tmp_path, -1 / 3)
+    with pytest.raises(measure.MeasureError, match=f"missing column.*{column}"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_command_line(tmp_path):
+    write_loadpull(tmp_path, load_phase=225.0)
+    lines = run_main(["loadpull", "--dir", str(tmp_path)])
+    assert list(lines) == ["vds_peak_v", "vds_min_v", "pload_dbm", "pload_settle_db", "gamma_mag", "gamma_deg"]
+    assert lines["pload_dbm"] == pytest.approx(10 * math.log10(20.0), abs=0.01)
+    assert lines["gamma_deg"] == pytest.approx(225.0, abs=1e-4)
 
