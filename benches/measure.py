@@ -19,6 +19,7 @@ IDLE_WINDOW_S = 100e-9
 AFTER_FALL_S = 100e-9
 CARRIER_FALL_WINDOW_S = 50e-9
 BAND_MHZ = (1920, 1950, 1980)
+MATCH_BAND_HZ = (1.92e9, 1.98e9)
 SUPPLY_ORDERS = ("drain_drv_dda", "drain_dda_drv", "drv_drain_dda", "drv_dda_drain",
                  "dda_drain_drv", "dda_drv_drain")
 MISMATCH_GAMMA = 1 / 3
@@ -660,6 +661,28 @@ def measure_loadpull(folder, f0=F0):
     }
 
 
+def measure_input_match(folder, f0=F0, band=MATCH_BAND_HZ):
+    """Worst S11 over the band, where it is, and S11 at f0, all in dB."""
+    path = Path(folder) / "input_match.dat"
+    record = load(path, ["vin_re", "vin_im", "vsrc_re", "vsrc_im"], scale="frequency")
+    frequency = record["frequency"]
+    low, high = band
+    slack = 1e-6 * high
+    if frequency[0] > low + slack or frequency[-1] < high - slack or not low <= f0 <= high:
+        raise MeasureError(f"{path}: sweep {frequency[0] / 1e6:g} to {frequency[-1] / 1e6:g} MHz "
+                           f"does not cover {low / 1e6:g} to {high / 1e6:g} MHz and f0")
+    s11 = reflection(path, record)
+    inside = (frequency >= low - slack) & (frequency <= high + slack)
+    s11_db = 20 * np.log10(np.abs(s11[inside]))
+    worst = int(np.argmax(s11_db))
+    at_f0 = np.interp(f0, frequency, s11.real) + 1j * np.interp(f0, frequency, s11.imag)
+    return {
+        "s11_worst_db": float(s11_db[worst]),
+        "s11_worst_mhz": float(frequency[inside][worst]) / 1e6,
+        "s11_f0_db": float(20 * np.log10(abs(at_f0))),
+    }
+
+
 # command line
 
 def format_figure(name, value):
@@ -690,17 +713,19 @@ def measure(bench, folder, f0=F0):
         return measure_input_range(folder, f0)
     if bench == "loadpull":
         return measure_loadpull(folder, f0)
+    if bench == "input_match":
+        return measure_input_match(folder, f0)
     raise MeasureError(f"unknown bench {bench!r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
     parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply", "substrate",
-                                          "vdda_fall", "input_range", "loadpull"])
+                                          "vdda_fall", "input_range", "loadpull", "input_match"])
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
                         help="carrier frequency in Hz for top, driver, core, supply, substrate, "
-                             "and loadpull "
+                             "loadpull and input_match "
                              "(default: 1.95e9)")
     args = parser.parse_args(argv)
 

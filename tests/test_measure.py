@@ -1460,3 +1460,102 @@ def test_loadpull_command_line(tmp_path):
     assert lines["pload_dbm"] == pytest.approx(10 * math.log10(20.0), abs=0.01)
     assert lines["gamma_deg"] == pytest.approx(225.0, abs=1e-4)
 
+
+# input match
+
+def match_sweep(folder, impedance, source=1.0, start=1.92e9, stop=1.98e9, points=61):
+    """An AC record of a load of impedance(frequency) ohm behind 50 ohm, fed from source volts."""
+    frequency = np.linspace(start, stop, points)
+    load = np.array([impedance(value) for value in frequency], dtype=complex)
+    port = source * load / (load + 50)
+    names = ["frequency", "vin_re", "vin_im", "vsrc_re", "vsrc_im"]
+    header = "".join(f" {column:<17}" for column in names)
+    data = np.column_stack([frequency, port.real, port.imag, np.full(points, source), np.zeros(points)])
+    np.savetxt(folder / "input_match.dat", data, fmt="% .10e", header=header, comments="")
+    return folder
+
+
+@pytest.mark.parametrize("ohms, s11_db", [
+    (75.0, 20 * math.log10(0.2)),
+    (25.0, 20 * math.log10(1 / 3)),
+    (50 + 50j, 20 * math.log10(1 / math.sqrt(5))),
+    (57 + 23j, 20 * math.log10(abs((7 + 23j) / (107 + 23j)))),
+])
+def test_s11_of_a_known_load(tmp_path, ohms, s11_db):
+    figures = measure.measure_input_match(match_sweep(tmp_path, lambda frequency: ohms))
+    assert figures["s11_f0_db"] == pytest.approx(s11_db, abs=0.01)
+    assert figures["s11_worst_db"] == pytest.approx(s11_db, abs=0.01)
+
+
+def test_s11_uses_the_source_voltage(tmp_path):
+    figures = measure.measure_input_match(match_sweep(tmp_path, lambda frequency: 75.0, source=0.5))
+    assert figures["s11_f0_db"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
+
+
+def series_rlc(frequency, centre):
+    # 50 ohm in series with 5 nH, resonant at centre
+    omega = 2 * np.pi * frequency
+    henries = 5e-9
+    farads = 1 / ((2 * np.pi * centre) ** 2 * henries)
+    return 50 + 1j * (omega * henries - 1 / (omega * farads))
+
+
+@pytest.mark.parametrize("centre, worst_mhz", [(1.93e9, 1980), (1.97e9, 1920)])
+def test_s11_worst_over_the_band_at_either_end(tmp_path, centre, worst_mhz):
+    figures = measure.measure_input_match(match_sweep(tmp_path, lambda frequency: series_rlc(frequency, centre)))
+    load = series_rlc(worst_mhz * 1e6, centre)
+    assert figures["s11_worst_mhz"] == pytest.approx(worst_mhz, abs=1e-6)
+    assert figures["s11_worst_db"] == pytest.approx(20 * math.log10(abs((load - 50) / (load + 50))), abs=0.01)
+    at_f0 = series_rlc(F0, centre)
+    assert figures["s11_f0_db"] == pytest.approx(20 * math.log10(abs((at_f0 - 50) / (at_f0 + 50))), abs=0.05)
+
+
+def test_s11_outside_the_band_does_not_count(tmp_path):
+    # a bad match below 1.92 GHz and above 1.98 GHz, 75 ohm inside
+    def impedance(frequency):
+        return 75.0 if 1.92e9 <= frequency <= 1.98e9 else 500.0
+
+    figures = measure.measure_input_match(match_sweep(tmp_path, impedance, start=1.90e9, stop=2.00e9, points=101))
+    assert figures["s11_worst_db"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
+
+
+@pytest.mark.parametrize("start, stop", [(1.93e9, 1.98e9), (1.92e9, 1.97e9)])
+def test_s11_sweep_short_of_the_band_fails(tmp_path, start, stop):
+    match_sweep(tmp_path, lambda frequency: 75.0, start=start, stop=stop, points=51)
+    with pytest.raises(measure.MeasureError, match="does not cover"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_s11_with_no_source_fails(tmp_path):
+    match_sweep(tmp_path, lambda frequency: 75.0, source=0.0)
+    with pytest.raises(measure.MeasureError, match="source voltage is zero"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_s11_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="input_match.dat: file not found"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_s11_garbled_line_fails(tmp_path):
+    path = match_sweep(tmp_path, lambda frequency: 75.0) / "input_match.dat"
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="input_match.dat: line 31"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_s11_record_of_time_fails(tmp_path):
+    time = axis(1e-9)
+    write(tmp_path / "input_match.dat", time, vin_re=np.ones_like(time), vin_im=np.zeros_like(time),
+          vsrc_re=np.ones_like(time), vsrc_im=np.zeros_like(time))
+    with pytest.raises(measure.MeasureError, match="frequency"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_input_match_command_line(tmp_path):
+    match_sweep(tmp_path, lambda frequency: 75.0)
+    lines = run_main(["input_match", "--dir", str(tmp_path)])
+    assert list(lines) == ["s11_worst_db", "s11_worst_mhz", "s11_f0_db"]
+    assert lines["s11_f0_db"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
