@@ -33,6 +33,12 @@ CROSSINGS = [
     ("fast_rc_high", "ff_hot_rc_high", [], "ff, 85 C, 1.98 V, VDRAIN 1.42 V, R and C high"),
 ]
 
+# Every load-pull row fixes -40 C and sweeps the phase, so at a crossing the bench is
+# given the crossing's own temperature back and runs into 25 ohm (2:1 at 180 degrees).
+CROSSING_TEMPS = {"slow_cold": -40, "fast_hot_low": 85, "slow_hot": 85, "fast_cold": -40,
+                  "slow_rc_low": -40, "fast_rc_high": 85}
+LOADPULL_SETTINGS = ["load_phase=180"]
+
 # bench, figure, words, limit
 FIGURES = [
     ("top", "pout_dbm", "Pout (dBm)", "at least 10"),
@@ -46,6 +52,8 @@ FIGURES = [
     ("top", "gate_excursion_v", "gate beyond the on-chip rails, whole run (V)", "at most 0.1 at ff, -40 C"),
     ("top", "final_vds_peak_v", "final inverter's VDS peak (V)", "printed"),
     ("top", "final_vgs_peak_v", "final inverter's VGS peak (V)", "printed"),
+    ("top", "h2_dbc", "H2 at the port (dBc)", "printed"),
+    ("top", "h3_dbc", "H3 at the port (dBc)", "printed"),
     ("input_range", "pout_low_dbm", "Pout with 0.5 mW available (dBm)", "at least 10"),
     ("input_range", "input_drop_db", "Pout from 1 mW to 0.5 mW available (dB)", "at most 0.3"),
     ("band", "flatness_db", "flatness 1.92-1.98 GHz (dB)", "at most 1"),
@@ -54,11 +62,16 @@ FIGURES = [
     ("idle", "idle_vds_peak_v", "idle drain peak (V)", "at most 5.5"),
     ("idle", "vdda_fall_vds_peak_v", "drain peak, 5 ns VDDA fall (V)", "at most 5.5"),
     ("idle", "vdda_fall_current_peak_ma", "VDRAIN current, 5 ns VDDA fall (mA)", "at most 1"),
+    ("idle", "idle_idrv_ma", "VDRV current at rest (mA)", "printed"),
+    ("idle", "idle_idda_ma", "VDDA current at rest (mA)", "printed"),
     ("vdda_fall", "vds_peak_v", "drain peak, 10 ns VDDA fall with the carrier on (V)", "at most 5.5"),
     ("vdda_fall", "vdrain_current_after_ma", "VDRAIN current after that fall (mA)", "at most 1"),
     ("bias", "phase_margin_deg", "bias phase margin (deg)", "at least 60"),
     ("bias", "startup_ns", "bias start-up (ns)", "at most 500"),
     ("supply", "vdrain_z_ohm", "VDRAIN node at f0 (ohm)", "at most 10"),
+    ("loadpull", "vds_peak_v", "drain peak into 25 ohm, 2:1 at 180 degrees (V)", "printed"),
+    ("loadpull", "pload_dbm", "power into 25 ohm (dBm)", "printed"),
+    ("input_match", "s11_worst_db", "worst S11 over 1.92-1.98 GHz (dB)", "printed"),
     ("offset", "offset_mv", "bias offset (mV)", "at least 15"),
     ("model", "pout_error_db", "model against transistors (dB)", "at most 1"),
 ]
@@ -75,7 +88,16 @@ def config_file():
 
 def run(config, bench, crossing):
     name, corner, settings, _ = crossing
+    if bench == "loadpull":
+        settings = bench_settings(settings, CROSSING_TEMPS[name])
     return simulate(config, bench, corner, settings, OUT / f"{name}.{bench}", name)
+
+
+def bench_settings(settings, temp):
+    """The load-pull settings at a crossing: its own, its temperature unless it sets one, and the phase."""
+    if not any(setting.startswith("temp=") for setting in settings):
+        settings = [*settings, f"temp={temp}"]
+    return [*settings, *LOADPULL_SETTINGS]
 
 
 def simulate(config, bench, corner, settings, folder, name=None):

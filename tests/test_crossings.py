@@ -40,3 +40,15 @@ def test_schematic_cells_are_read_in_any_order():
     line = "Not a sign-off. Schematic of pa_input, pa_taper, pa_bias; runs in build/x/spec"
     assert crossings.schematic_cells(line) == {"pa_bias", "pa_input", "pa_taper"}
     assert crossings.schematic_cells("Not a sign-off. Layout of everything") == set()
+
+
+def test_crossing_temperatures_match_their_words():
+    for name, _, settings, words in crossings.CROSSINGS:
+        assert f"{crossings.CROSSING_TEMPS[name]} C" in words.split(", ")
+
+
+def test_loadpull_keeps_the_crossing_temperature():
+    assert crossings.bench_settings([], -40) == ["temp=-40", "load_phase=180"]
+    assert crossings.bench_settings(["vdd=1.62", "vdrain=1.28"], 85) == [
+        "vdd=1.62", "vdrain=1.28", "temp=85", "load_phase=180"]
+    assert crossings.bench_settings(["temp=85"], -40) == ["temp=85", "load_phase=180"]
