@@ -19,6 +19,12 @@ IDLE_WINDOW_S = 100e-9
 AFTER_FALL_S = 100e-9
 CARRIER_FALL_WINDOW_S = 50e-9
 BAND_MHZ = (1920, 1950, 1980)
+MATCH_BAND_HZ = (1.92e9, 1.98e9)
+SUPPLY_ORDERS = ("drain_drv_dda", "drain_dda_drv", "drv_drain_dda", "drv_dda_drain",
+                 "dda_drain_drv", "dda_drv_drain")
+MISMATCH_GAMMA = 1 / 3
+GAMMA_TOLERANCE = 0.005
+GAMMA_PHASE_TOLERANCE_DEG = 0.5
 
 
 class MeasureError(Exception):
@@ -297,10 +303,51 @@ def final_inverter_stress(vgate, vdrv, drv):
     }
 
 
+# harmonics, port power and reflection
+
+def harmonic_dbc(time, value, f0, order):
+    """Level of the order-th harmonic of value against its fundamental, in dB."""
+    carrier = amplitude(time, value, f0)
+    if not carrier > 0:
+        raise MeasureError("no fundamental to measure the harmonics against")
+    harmonic = amplitude(time, value, order * f0)
+    if not harmonic > 0:
+        raise MeasureError(f"harmonic {order} is exactly zero, no level in dB")
+    return 20 * math.log10(harmonic / carrier)
+
+
+def delivered_power_w(time, volts, amps, f0):
+    """0.5 Re(V I*) of the f0 components of a port's voltage and the current into it."""
+    volts_cos, volts_sin = fourier(time, volts, f0)
+    amps_cos, amps_sin = fourier(time, amps, f0)
+    return 0.5 * (volts_cos * amps_cos + volts_sin * amps_sin)
+
+
+def reflection(path, record):
+    """S11 against the source resistance, from the port and source voltages of an AC run.
+
+    The source sits behind a resistance equal to the reference, so the port
+    voltage is (1 + S11)/2 of the source's.
+    """
+    source = record["vsrc_re"] + 1j * record["vsrc_im"]
+    if np.any(np.abs(source) == 0):
+        raise MeasureError(f"{path}: source voltage is zero, no reflection to measure")
+    port = record["vin_re"] + 1j * record["vin_im"]
+    return 2 * port / source - 1
+
+
+def constant_column(path, value, what):
+    level = float(value[0])
+    if np.max(np.abs(value - level)) > 1e-9 * max(abs(level), 1.0):
+        raise MeasureError(f"{path}: {what} is not constant ({np.min(value):g} to {np.max(value):g})")
+    return level
+
+
 # benches
 
 def measure_top(folder, f0=F0):
-    columns = ["out", "vds", "vgate", "pgnd", "vdda", "vdrv", "pdrain", "pdrv", "pdda"]
+    columns = ["out", "vds", "vgate", "pgnd", "vdda", "vdrv", "pdrain", "pdrv", "pdda",
+               "idrain", "idrv", "idda"]
     path = Path(folder) / "top.dat"
     record = load(path, columns + ["drv", "pin_avail"])
     pin_w = available_input_w(path, record["pin_avail"])
@@ -341,6 +388,11 @@ def measure_top(folder, f0=F0):
         "pin_avail_mw": 1e3 * pin_w,
         **gate_rail_figures(record["vgate"], record["vdrv"]),
         **final_inverter_stress(record["vgate"], record["vdrv"], record["drv"]),
+        "h2_dbc": harmonic_dbc(*cut["out"], f0, 2),
+        "h3_dbc": harmonic_dbc(*cut["out"], f0, 3),
+        "idrain_ma": 1e3 * mean(*cut["idrain"]),
+        "idrv_ma": 1e3 * mean(*cut["idrv"]),
+        "idda_ma": 1e3 * mean(*cut["idda"]),
     }
 
 
@@ -552,6 +604,85 @@ def measure_input_range(folder, f0=F0):
     }
 
 
+def measure_idle_supplies(folder):
+    """Current of each supply at rest, worst over the power-up orders.
+
+    Each power-up run ends with every supply up and no carrier; the current is
+    the mean over its last IDLE_WINDOW_S.
+    """
+    rails = ("idrain", "idrv", "idda")
+    currents = {name: [] for name in rails}
+    for order in SUPPLY_ORDERS:
+        record = load(Path(folder) / f"idle_{order}.dat", list(rails))
+        time = record["time"]
+        for name in rails:
+            rest = window(time, record[name], time[-1] - IDLE_WINDOW_S, time[-1])
+            currents[name].append(1e3 * mean(*rest))
+    return {f"idle_{name}_ma": max(currents[name]) for name in rails}
+
+
+def measure_loadpull(folder, f0=F0):
+    """Drain voltage and power into the mismatched load at one phase of its reflection.
+
+    The deck writes the reflection of a copy of its load from an AC run; it
+    must be the 2:1 mismatch at the phase that the deck was asked for.
+    """
+    folder = Path(folder)
+    gamma_path = folder / "loadpull_gamma.dat"
+    sweep = load(gamma_path, ["vin_re", "vin_im", "vsrc_re", "vsrc_im"], scale="frequency")
+    nearest = int(np.argmin(np.abs(sweep["frequency"] - f0)))
+    if abs(sweep["frequency"][nearest] - f0) > 1e-6 * f0:
+        raise MeasureError(f"{gamma_path}: no point at {f0 / 1e6:g} MHz")
+    gamma = reflection(gamma_path, sweep)[nearest]
+
+    path = folder / "loadpull.dat"
+    record = load(path, ["vport", "iport", "vds", "load_phase"])
+    asked = constant_column(path, record["load_phase"], "load_phase")
+    gamma_deg = math.degrees(np.angle(gamma)) % 360
+    off_deg = abs((gamma_deg - asked + 180) % 360 - 180)
+    if abs(abs(gamma) - MISMATCH_GAMMA) > GAMMA_TOLERANCE or off_deg > GAMMA_PHASE_TOLERANCE_DEG:
+        raise MeasureError(f"{gamma_path}: load reflects {abs(gamma):.4f} at {gamma_deg:.2f} deg, "
+                           f"not {MISMATCH_GAMMA:.4f} at {asked % 360:g} deg")
+
+    time = record["time"]
+    start, stop = last_cycles(time, f0)
+    cut = {name: window(time, record[name], start, stop) for name in ("vport", "iport", "vds")}
+    before = {name: window(time, record[name], *last_cycles(time, f0, skip=WINDOW_CYCLES))
+              for name in ("vport", "iport")}
+    pload_dbm = dbm(delivered_power_w(*cut["vport"], cut["iport"][1], f0))
+    earlier_dbm = dbm(delivered_power_w(*before["vport"], before["iport"][1], f0))
+    return {
+        "vds_peak_v": float(np.max(record["vds"])),
+        "vds_min_v": float(np.min(cut["vds"][1])),
+        "pload_dbm": pload_dbm,
+        "pload_settle_db": abs(pload_dbm - earlier_dbm),
+        "gamma_mag": float(abs(gamma)),
+        "gamma_deg": gamma_deg,
+    }
+
+
+def measure_input_match(folder, f0=F0, band=MATCH_BAND_HZ):
+    """Worst S11 over the band, where it is, and S11 at f0, all in dB."""
+    path = Path(folder) / "input_match.dat"
+    record = load(path, ["vin_re", "vin_im", "vsrc_re", "vsrc_im"], scale="frequency")
+    frequency = record["frequency"]
+    low, high = band
+    slack = 1e-6 * high
+    if frequency[0] > low + slack or frequency[-1] < high - slack or not low <= f0 <= high:
+        raise MeasureError(f"{path}: sweep {frequency[0] / 1e6:g} to {frequency[-1] / 1e6:g} MHz "
+                           f"does not cover {low / 1e6:g} to {high / 1e6:g} MHz and f0")
+    s11 = reflection(path, record)
+    inside = (frequency >= low - slack) & (frequency <= high + slack)
+    s11_db = 20 * np.log10(np.abs(s11[inside]))
+    worst = int(np.argmax(s11_db))
+    at_f0 = np.interp(f0, frequency, s11.real) + 1j * np.interp(f0, frequency, s11.imag)
+    return {
+        "s11_worst_db": float(s11_db[worst]),
+        "s11_worst_mhz": float(frequency[inside][worst]) / 1e6,
+        "s11_f0_db": float(20 * np.log10(abs(at_f0))),
+    }
+
+
 # command line
 
 def format_figure(name, value):
@@ -571,7 +702,7 @@ def measure(bench, folder, f0=F0):
     if bench == "core":
         return measure_core(folder, f0)
     if bench == "idle":
-        return {**measure_idle(folder), **measure_vdda_fall(folder)}
+        return {**measure_idle(folder), **measure_idle_supplies(folder), **measure_vdda_fall(folder)}
     if bench == "supply":
         return measure_supply(folder, f0)
     if bench == "substrate":
@@ -580,16 +711,21 @@ def measure(bench, folder, f0=F0):
         return measure_vdda_fall_carrier(folder)
     if bench == "input_range":
         return measure_input_range(folder, f0)
+    if bench == "loadpull":
+        return measure_loadpull(folder, f0)
+    if bench == "input_match":
+        return measure_input_match(folder, f0)
     raise MeasureError(f"unknown bench {bench!r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
     parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply", "substrate",
-                                          "vdda_fall", "input_range"])
+                                          "vdda_fall", "input_range", "loadpull", "input_match"])
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
-                        help="carrier frequency in Hz for top, driver, core, supply and substrate "
+                        help="carrier frequency in Hz for top, driver, core, supply, substrate, "
+                             "loadpull and input_match "
                              "(default: 1.95e9)")
     args = parser.parse_args(argv)
 

@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import re
@@ -64,7 +65,8 @@ def window_cycles(time, period=PERIOD):
 
 def top_columns(time):
     return {
-        "out": sine_for_dbm(10.0, time, F0, phase=0.3) + 0.2 + 0.3 * np.sin(2 * OMEGA * time),
+        "out": (sine_for_dbm(10.0, time, F0, phase=0.3) + 0.2 + 0.3 * np.sin(2 * OMEGA * time)
+                + 0.01 * np.cos(3 * OMEGA * time + 0.5)),
         "vds": 1.5 + 1.5 * np.sin(OMEGA * time),
         "vgate": gate(time),
         "pgnd": 0.001 + 0.02 * np.cos(OMEGA * time + 0.4) + 0.005 * np.sin(2 * OMEGA * time + 1.0),
@@ -75,6 +77,9 @@ def top_columns(time):
         "pdda": np.full_like(time, 0.002),
         "drv": gate(time, low=1.8, high=0.0),
         "pin_avail": np.full_like(time, 1e-3),
+        "idrain": 0.020 + 0.01 * np.cos(2 * OMEGA * time),
+        "idrv": 0.012 + 0.004 * np.sin(OMEGA * time),
+        "idda": np.full_like(time, 0.9e-3),
     }
 
 
@@ -218,6 +223,66 @@ def test_vds_at_turn_on_needs_gate_edges():
 def test_no_output_fails_rather_than_minus_infinity(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.measure_top(write_top(tmp_path, out=np.zeros_like))
+
+
+# harmonics at the port
+
+def test_harmonics_of_the_top_record(top):
+    # 1 V at f0, 0.3 V at 2f0 and 10 mV at 3f0
+    assert top["h2_dbc"] == pytest.approx(20 * math.log10(0.3), abs=0.01)
+    assert top["h3_dbc"] == pytest.approx(-40.0, abs=0.01)
+
+
+def harmonic_sum(time, h2_dbc, h3_dbc, carrier=1.6):
+    return (carrier * np.sin(OMEGA * time + 0.7)
+            + carrier * 10 ** (h2_dbc / 20) * np.cos(2 * OMEGA * time - 1.1)
+            + carrier * 10 ** (h3_dbc / 20) * np.sin(3 * OMEGA * time + 2.0))
+
+
+@pytest.mark.parametrize("h2, h3", [(-17.8, -37.5), (-37.5, -17.8)])
+def test_harmonics_of_a_known_sum(tmp_path, h2, h3):
+    figures = measure.measure_top(write_top(tmp_path, out=lambda time: harmonic_sum(time, h2, h3)))
+    assert figures["h2_dbc"] == pytest.approx(h2, abs=0.01)
+    assert figures["h3_dbc"] == pytest.approx(h3, abs=0.01)
+
+
+def test_harmonics_before_the_window_do_not_count(tmp_path):
+    boundary = 12e-9 - 10 * PERIOD
+
+    def out(time):
+        return np.where(time < boundary, harmonic_sum(time, -6.0, -6.0), harmonic_sum(time, -20.0, -30.0))
+
+    figures = measure.measure_top(write_top(tmp_path, out=out))
+    assert figures["h2_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["h3_dbc"] == pytest.approx(-30.0, abs=0.01)
+
+
+def test_harmonic_without_a_carrier_fails():
+    time = axis(6e-9)
+    with pytest.raises(measure.MeasureError, match="fundamental"):
+        measure.harmonic_dbc(time, np.zeros_like(time), F0, 2)
+
+
+# supply currents with the carrier on
+
+def test_supply_currents_are_window_means(top):
+    assert top["idrain_ma"] == pytest.approx(20.0, abs=0.01)
+    assert top["idrv_ma"] == pytest.approx(12.0, abs=0.01)
+    assert top["idda_ma"] == pytest.approx(0.9, abs=1e-4)
+
+
+def test_supply_current_before_the_window_does_not_count(tmp_path):
+    boundary = 12e-9 - 10 * PERIOD
+
+    def idrv(time):
+        return np.where(time < boundary, 0.050, 0.012 + 0.004 * np.sin(OMEGA * time))
+
+    def idda(time):
+        return np.where(time < boundary, -0.004, 0.9e-3)
+
+    figures = measure.measure_top(write_top(tmp_path, idrv=idrv, idda=idda))
+    assert figures["idrv_ma"] == pytest.approx(12.0, abs=0.01)
+    assert figures["idda_ma"] == pytest.approx(0.9, abs=1e-4)
 
 
 # available input power
@@ -633,6 +698,82 @@ def test_idle_run_shorter_than_100_ns_fails(tmp_path):
         measure.measure_idle(tmp_path)
 
 
+# supply currents at rest
+
+REST_CURRENTS_MA = {order: (1e-6, 0.025, 1.0) for order in measure.SUPPLY_ORDERS}
+REST_CURRENTS_MA["drv_dda_drain"] = (4e-6, 0.020, 1.1)
+REST_CURRENTS_MA["dda_drain_drv"] = (2e-6, 0.031, 0.9)
+
+
+def rest_run(idrain_ma, idrv_ma, idda_ma):
+    """300 ns ending in 100 ns at rest, with ten cycles of ripple on each current there."""
+    time = axis(300e-9, step=50e-12)
+    rest = time >= 200e-9
+    ripple = 1 + 0.5 * np.sin(2 * np.pi * time / 10e-9)
+    columns = {}
+    for name, level, early in (("idrain", idrain_ma, 8.0), ("idrv", idrv_ma, 30.0), ("idda", idda_ma, 5.0)):
+        columns[name] = 1e-3 * np.where(rest, level * ripple, early)
+    return time, columns
+
+
+def write_rest_runs(folder, currents=REST_CURRENTS_MA):
+    for order, levels in currents.items():
+        time, columns = rest_run(*levels)
+        write(folder / f"idle_{order}.dat", time, vds=np.full_like(time, 1.35), **columns)
+    return folder
+
+
+def test_rest_currents_are_the_worst_order_of_each_rail(tmp_path):
+    figures = measure.measure_idle_supplies(write_rest_runs(tmp_path))
+    assert figures["idle_idrain_ma"] == pytest.approx(4e-6, rel=1e-3)
+    assert figures["idle_idrv_ma"] == pytest.approx(0.031, rel=1e-3)
+    assert figures["idle_idda_ma"] == pytest.approx(1.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [((0.02, 0.6), (0.05, 0.3)), ((0.05, 0.3), (0.02, 0.6))])
+def test_rest_currents_in_either_order(tmp_path, first, second):
+    currents = {order: (1e-6, 0.01, 0.1) for order in measure.SUPPLY_ORDERS}
+    currents["drain_drv_dda"] = (1e-6, *first)
+    currents["dda_drv_drain"] = (1e-6, *second)
+    figures = measure.measure_idle_supplies(write_rest_runs(tmp_path, currents))
+    assert figures["idle_idrv_ma"] == pytest.approx(0.05, rel=1e-3)
+    assert figures["idle_idda_ma"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_rest_currents_skip_the_power_down_runs(tmp_path):
+    write_rest_runs(tmp_path)
+    time, columns = rest_run(5.0, 5.0, 5.0)
+    write(tmp_path / "idle_off_drain_drv_dda.dat", time, vds=np.zeros_like(time), **columns)
+    figures = measure.measure_idle_supplies(tmp_path)
+    assert figures["idle_idda_ma"] == pytest.approx(1.1, rel=1e-3)
+
+
+def test_rest_run_missing_fails(tmp_path):
+    write_rest_runs(tmp_path)
+    (tmp_path / "idle_drv_drain_dda.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="idle_drv_drain_dda.dat: file not found"):
+        measure.measure_idle_supplies(tmp_path)
+
+
+def test_rest_run_without_a_rail_fails(tmp_path):
+    write_rest_runs(tmp_path)
+    time, columns = rest_run(1e-6, 0.02, 1.0)
+    del columns["idrv"]
+    write(tmp_path / "idle_dda_drv_drain.dat", time, vds=np.zeros_like(time), **columns)
+    with pytest.raises(measure.MeasureError, match="missing column.*idrv"):
+        measure.measure_idle_supplies(tmp_path)
+
+
+def test_rest_run_garbled_line_fails(tmp_path):
+    write_rest_runs(tmp_path)
+    path = tmp_path / "idle_drain_dda_drv.dat"
+    lines = path.read_text().splitlines()
+    lines[4500] = lines[4500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="idle_drain_dda_drv.dat: line 4501"):
+        measure.measure_idle_supplies(tmp_path)
+
+
 # fast VDDA fall
 
 def vdda_fall_run(start=50e-9, fall=5e-9, stop=250e-9, top=1.8, bumps=((120e-9, 2.3),),
@@ -708,18 +849,19 @@ def test_vdda_fall_too_close_to_the_end_fails(tmp_path):
 
 
 def test_idle_command_line_prints_the_vdda_fall(tmp_path):
+    write_rest_runs(tmp_path)
     time, idrain, vds = idle_run(2.0, 8.0, 1.6)
     write(tmp_path / "idle_vdd_first.dat", time, idrain=idrain, vds=vds)
     write_vdda_fall(tmp_path)
     lines = run_main(["idle", "--dir", str(tmp_path)])
     assert lines["idle_current_ma"] == pytest.approx(2.0, abs=1e-6)
+    assert lines["idle_idda_ma"] == pytest.approx(1.1, abs=1e-6)
     assert lines["vdda_fall_vds_peak_v"] == pytest.approx(2.3, abs=1e-6)
     assert lines["vdda_fall_current_peak_ma"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_idle_command_line_without_the_vdda_fall_fails(tmp_path):
-    time, idrain, vds = idle_run(2.0, 8.0, 1.6)
-    write(tmp_path / "idle_vdd_first.dat", time, idrain=idrain, vds=vds)
+    write_rest_runs(tmp_path)
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "idle",
                              "--dir", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
@@ -888,7 +1030,7 @@ def test_garbled_line_fails(tmp_path, damage):
         measure.measure_top(path)
 
 
-@pytest.mark.parametrize("column", ["pdda", "vdrv", "drv", "pin_avail"])
+@pytest.mark.parametrize("column", ["pdda", "vdrv", "drv", "pin_avail", "idrain", "idda"])
 def test_missing_column_fails(tmp_path, column):
     time = axis(12e-9)
     columns = top_columns(time)
@@ -940,7 +1082,7 @@ def test_command_line_prints_every_top_figure(tmp_path):
         "vds_turn_on_v",
         "pgnd_f0_v", "pgnd_2f0_v", "vdda_ripple_v", "vdrv_min_v", "settle_db",
         "pin_avail_mw", "gate_peak_v", "gate_over_vdrv_v", "gate_under_pgnd_v", "gate_excursion_v",
-        "final_vds_peak_v", "final_vgs_peak_v"]
+        "final_vds_peak_v", "final_vgs_peak_v", "h2_dbc", "h3_dbc", "idrain_ma", "idrv_ma", "idda_ma"]
     assert lines["pout_dbm"] == pytest.approx(10.0, abs=0.01)
 
 
@@ -1138,3 +1280,282 @@ def test_substrate_command_line(tmp_path):
     assert list(lines) == ["vds_min_v", "vds_min_run_v", "vds_min_settle_v", "forward_charge_pc"]
     assert lines["vds_min_v"] == pytest.approx(-0.6, abs=1e-5)
     assert lines["forward_charge_pc"] == pytest.approx(1e12 * DIODE_SIEMENS * 0.6 / math.pi / F0, rel=2e-3)
+
+
+# power into a port
+
+@pytest.mark.parametrize("lag_deg, watts", [(0, 0.03), (60, 0.015), (-60, 0.015), (120, -0.015), (180, -0.03)])
+def test_delivered_power_of_a_known_voltage_and_current(lag_deg, watts):
+    # 2 V and 30 mA peak: 0.5 Re(V I*) is 30 mW times the cosine between them
+    time = axis(10 * PERIOD, step=PERIOD / 2000)
+    volts = 2.0 * np.cos(OMEGA * time + 0.4)
+    amps = 0.03 * np.cos(OMEGA * time + 0.4 - math.radians(lag_deg))
+    assert measure.delivered_power_w(time, volts, amps, F0) == pytest.approx(watts, abs=1e-6)
+
+
+def test_delivered_power_ignores_the_harmonics():
+    time = axis(10 * PERIOD, step=PERIOD / 2000)
+    volts = 2.0 * np.sin(OMEGA * time) + 0.5 * np.sin(2 * OMEGA * time)
+    amps = 0.01 * np.sin(OMEGA * time) + 0.02 * np.sin(2 * OMEGA * time)
+    assert measure.delivered_power_w(time, volts, amps, F0) == pytest.approx(0.01, abs=1e-6)
+
+
+# load pull
+
+def gamma_sweep(folder, gamma, source=2.0, frequencies=(1.94e9, 1.95e9, 1.96e9), name="loadpull_gamma.dat"):
+    """An AC record of a load of reflection gamma behind the reference resistance, fed from source volts."""
+    port = np.full(len(frequencies), source * (1 + gamma) / 2)
+    names = ["frequency", "vin_re", "vin_im", "vsrc_re", "vsrc_im"]
+    header = "".join(f" {column:<17}" for column in names)
+    data = np.column_stack([frequencies, port.real, port.imag,
+                            np.full(len(frequencies), source), np.zeros(len(frequencies))])
+    np.savetxt(folder / name, data, fmt="% .10e", header=header, comments="")
+    return folder
+
+
+def loadpull_columns(time, load_phase=180.0, watts=0.02, lag_deg=40.0):
+    """Port voltage of 1.5 V peak and the current that delivers watts at lag_deg behind it."""
+    amps = 2 * watts / (1.5 * math.cos(math.radians(lag_deg)))
+    return {
+        "vport": 1.5 * np.sin(OMEGA * time + 0.2) + 0.3 * np.sin(2 * OMEGA * time),
+        "iport": amps * np.sin(OMEGA * time + 0.2 - math.radians(lag_deg)),
+        "vds": 2.0 + 3.0 * np.sin(OMEGA * time),
+        "load_phase": np.full_like(time, load_phase),
+    }
+
+
+def write_loadpull(folder, load_phase=180.0, gamma=None, stop=12e-9, **changes):
+    time = axis(stop)
+    columns = loadpull_columns(time, load_phase)
+    for name, make in changes.items():
+        columns[name] = make(time)
+    write(folder / "loadpull.dat", time, **columns)
+    if gamma is None:
+        gamma = cmath.rect(1 / 3, math.radians(load_phase))
+    return gamma_sweep(folder, gamma)
+
+
+def test_loadpull_of_a_known_port(tmp_path):
+    figures = measure.measure_loadpull(write_loadpull(tmp_path))
+    assert figures["pload_dbm"] == pytest.approx(10 * math.log10(20.0), abs=0.01)
+    assert figures["pload_settle_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["vds_peak_v"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["vds_min_v"] == pytest.approx(-1.0, abs=1e-4)
+    assert figures["gamma_mag"] == pytest.approx(1 / 3, abs=1e-6)
+    assert figures["gamma_deg"] == pytest.approx(180.0, abs=1e-6)
+
+
+def test_loadpull_power_comes_from_the_current(tmp_path):
+    # 1.5 V across 25 ohm delivers 45 mW, where V^2/50 would read 22.5 mW
+    def iport(time):
+        return 0.06 * np.sin(OMEGA * time + 0.2)
+
+    figures = measure.measure_loadpull(write_loadpull(tmp_path, iport=iport))
+    assert figures["pload_dbm"] == pytest.approx(10 * math.log10(45.0), abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(6.2, 5.7), (5.7, 6.2)])
+def test_loadpull_drain_peak_of_the_whole_run(tmp_path, first, second):
+    def vds(time):
+        return pulses(time, 2.0 + 3.0 * np.sin(OMEGA * time), (2e-9, first), (11.5e-9, second))
+
+    assert measure.measure_loadpull(write_loadpull(tmp_path, vds=vds))["vds_peak_v"] == pytest.approx(6.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(-0.8, -1.3), (-1.3, -0.8)])
+def test_loadpull_least_drain_in_the_window(tmp_path, first, second):
+    # a deeper dip before the window does not count
+    def vds(time):
+        cycles = window_cycles(time)
+        return pulses(time, 2.0 + 0.5 * np.sin(OMEGA * time), (1e-9, -2.0),
+                      (cycles[1] * PERIOD, first), (cycles[-2] * PERIOD, second))
+
+    assert measure.measure_loadpull(write_loadpull(tmp_path, vds=vds))["vds_min_v"] == pytest.approx(-1.3, abs=1e-6)
+
+
+def test_loadpull_reflection_uses_the_source_voltage(tmp_path):
+    write_loadpull(tmp_path, load_phase=90.0)
+    gamma_sweep(tmp_path, 1j / 3, source=0.5)
+    figures = measure.measure_loadpull(tmp_path)
+    assert figures["gamma_mag"] == pytest.approx(1 / 3, abs=1e-6)
+    assert figures["gamma_deg"] == pytest.approx(90.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("asked, angle", [(0.0, -0.3), (0.0, 0.3), (315.0, -45.2)])
+def test_loadpull_phase_check_wraps_around(tmp_path, asked, angle):
+    write_loadpull(tmp_path, load_phase=asked, gamma=cmath.rect(1 / 3, math.radians(angle)))
+    figures = measure.measure_loadpull(tmp_path)
+    assert figures["gamma_deg"] == pytest.approx(angle % 360, abs=1e-6)
+
+
+@pytest.mark.parametrize("magnitude, angle", [(1 / 3, 135), (1 / 3, 270), (1 / 3, 181), (0.3, 180), (0.5, 180)])
+def test_loadpull_with_the_wrong_load_fails(tmp_path, magnitude, angle):
+    write_loadpull(tmp_path, load_phase=180.0, gamma=cmath.rect(magnitude, math.radians(angle)))
+    with pytest.raises(measure.MeasureError, match="load reflects"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_gamma_without_a_point_at_f0_fails(tmp_path):
+    write_loadpull(tmp_path)
+    gamma_sweep(tmp_path, -1 / 3, frequencies=(1.90e9, 1.94e9, 1.98e9))
+    with pytest.raises(measure.MeasureError, match="no point at 1950 MHz"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_gamma_with_no_source_fails(tmp_path):
+    write_loadpull(tmp_path)
+    gamma_sweep(tmp_path, -1 / 3, source=0.0)
+    with pytest.raises(measure.MeasureError, match="source voltage is zero"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_phase_that_changes_fails(tmp_path):
+    time = axis(12e-9)
+    columns = loadpull_columns(time)
+    columns["load_phase"] = np.where(time < 6e-9, 135.0, 180.0)
+    write(tmp_path / "loadpull.dat", time, **columns)
+    gamma_sweep(tmp_path, -1 / 3)
+    with pytest.raises(measure.MeasureError, match="load_phase is not constant"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_no_power_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no power"):
+        measure.measure_loadpull(write_loadpull(tmp_path, iport=np.zeros_like))
+
+
+@pytest.mark.parametrize("name", ["loadpull.dat", "loadpull_gamma.dat"])
+def test_loadpull_missing_file_fails(tmp_path, name):
+    write_loadpull(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match=f"{name}: file not found"):
+        measure.measure_loadpull(tmp_path)
+
+
+@pytest.mark.parametrize("name, row", [("loadpull.dat", 6000), ("loadpull_gamma.dat", 2)])
+def test_loadpull_garbled_line_fails(tmp_path, name, row):
+    write_loadpull(tmp_path)
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[row] = lines[row].replace("e", "x", 1)
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=f"{name}: line {row + 1}"):
+        measure.measure_loadpull(tmp_path)
+
+
+@pytest.mark.parametrize("column", ["iport", "load_phase"])
+def test_loadpull_missing_column_fails(tmp_path, column):
+    time = axis(12e-9)
+    columns = loadpull_columns(time)
+    del columns[column]
+    write(tmp_path / "loadpull.dat", time, **columns)
+    gamma_sweep(tmp_path, -1 / 3)
+    with pytest.raises(measure.MeasureError, match=f"missing column.*{column}"):
+        measure.measure_loadpull(tmp_path)
+
+
+def test_loadpull_command_line(tmp_path):
+    write_loadpull(tmp_path, load_phase=225.0)
+    lines = run_main(["loadpull", "--dir", str(tmp_path)])
+    assert list(lines) == ["vds_peak_v", "vds_min_v", "pload_dbm", "pload_settle_db", "gamma_mag", "gamma_deg"]
+    assert lines["pload_dbm"] == pytest.approx(10 * math.log10(20.0), abs=0.01)
+    assert lines["gamma_deg"] == pytest.approx(225.0, abs=1e-4)
+
+
+# input match
+
+def match_sweep(folder, impedance, source=1.0, start=1.92e9, stop=1.98e9, points=61):
+    """An AC record of a load of impedance(frequency) ohm behind 50 ohm, fed from source volts."""
+    frequency = np.linspace(start, stop, points)
+    load = np.array([impedance(value) for value in frequency], dtype=complex)
+    port = source * load / (load + 50)
+    names = ["frequency", "vin_re", "vin_im", "vsrc_re", "vsrc_im"]
+    header = "".join(f" {column:<17}" for column in names)
+    data = np.column_stack([frequency, port.real, port.imag, np.full(points, source), np.zeros(points)])
+    np.savetxt(folder / "input_match.dat", data, fmt="% .10e", header=header, comments="")
+    return folder
+
+
+@pytest.mark.parametrize("ohms, s11_db", [
+    (75.0, 20 * math.log10(0.2)),
+    (25.0, 20 * math.log10(1 / 3)),
+    (50 + 50j, 20 * math.log10(1 / math.sqrt(5))),
+    (57 + 23j, 20 * math.log10(abs((7 + 23j) / (107 + 23j)))),
+])
+def test_s11_of_a_known_load(tmp_path, ohms, s11_db):
+    figures = measure.measure_input_match(match_sweep(tmp_path, lambda frequency: ohms))
+    assert figures["s11_f0_db"] == pytest.approx(s11_db, abs=0.01)
+    assert figures["s11_worst_db"] == pytest.approx(s11_db, abs=0.01)
+
+
+def test_s11_uses_the_source_voltage(tmp_path):
+    figures = measure.measure_input_match(match_sweep(tmp_path, lambda frequency: 75.0, source=0.5))
+    assert figures["s11_f0_db"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
+
+
+def series_rlc(frequency, centre):
+    # 50 ohm in series with 5 nH, resonant at centre
+    omega = 2 * np.pi * frequency
+    henries = 5e-9
+    farads = 1 / ((2 * np.pi * centre) ** 2 * henries)
+    return 50 + 1j * (omega * henries - 1 / (omega * farads))
+
+
+@pytest.mark.parametrize("centre, worst_mhz", [(1.93e9, 1980), (1.97e9, 1920)])
+def test_s11_worst_over_the_band_at_either_end(tmp_path, centre, worst_mhz):
+    figures = measure.measure_input_match(match_sweep(tmp_path, lambda frequency: series_rlc(frequency, centre)))
+    load = series_rlc(worst_mhz * 1e6, centre)
+    assert figures["s11_worst_mhz"] == pytest.approx(worst_mhz, abs=1e-6)
+    assert figures["s11_worst_db"] == pytest.approx(20 * math.log10(abs((load - 50) / (load + 50))), abs=0.01)
+    at_f0 = series_rlc(F0, centre)
+    assert figures["s11_f0_db"] == pytest.approx(20 * math.log10(abs((at_f0 - 50) / (at_f0 + 50))), abs=0.05)
+
+
+def test_s11_outside_the_band_does_not_count(tmp_path):
+    # a bad match below 1.92 GHz and above 1.98 GHz, 75 ohm inside
+    def impedance(frequency):
+        return 75.0 if 1.92e9 <= frequency <= 1.98e9 else 500.0
+
+    figures = measure.measure_input_match(match_sweep(tmp_path, impedance, start=1.90e9, stop=2.00e9, points=101))
+    assert figures["s11_worst_db"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
+
+
+@pytest.mark.parametrize("start, stop", [(1.93e9, 1.98e9), (1.92e9, 1.97e9)])
+def test_s11_sweep_short_of_the_band_fails(tmp_path, start, stop):
+    match_sweep(tmp_path, lambda frequency: 75.0, start=start, stop=stop, points=51)
+    with pytest.raises(measure.MeasureError, match="does not cover"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_s11_with_no_source_fails(tmp_path):
+    match_sweep(tmp_path, lambda frequency: 75.0, source=0.0)
+    with pytest.raises(measure.MeasureError, match="source voltage is zero"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_s11_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="input_match.dat: file not found"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_s11_garbled_line_fails(tmp_path):
+    path = match_sweep(tmp_path, lambda frequency: 75.0) / "input_match.dat"
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="input_match.dat: line 31"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_s11_record_of_time_fails(tmp_path):
+    time = axis(1e-9)
+    write(tmp_path / "input_match.dat", time, vin_re=np.ones_like(time), vin_im=np.zeros_like(time),
+          vsrc_re=np.ones_like(time), vsrc_im=np.zeros_like(time))
+    with pytest.raises(measure.MeasureError, match="frequency"):
+        measure.measure_input_match(tmp_path)
+
+
+def test_input_match_command_line(tmp_path):
+    match_sweep(tmp_path, lambda frequency: 75.0)
+    lines = run_main(["input_match", "--dir", str(tmp_path)])
+    assert list(lines) == ["s11_worst_db", "s11_worst_mhz", "s11_f0_db"]
+    assert lines["s11_f0_db"] == pytest.approx(20 * math.log10(0.2), abs=0.01)
