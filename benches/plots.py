@@ -389,6 +389,14 @@ def made_by(runs):
     return f"make plots on revision {revision()}, signoff sim of the top bench: " + "; ".join(runs)
 
 
+def write_points(path, key, curves, names=("pout_dbm", "drain_eff_pct", "pae_pct", "gate_fall_ps")):
+    lines = [",".join(["curve", key, *names])]
+    for curve, points in curves.items():
+        for x, figures in sorted(points, key=lambda point: point[0]):
+            lines.append(",".join([curve, f"{x:g}", *(f"{figures[name]:.4f}" for name in names)]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def make_waveforms():
     panels, runs = [], []
     for title, corner, settings in WAVEFORM_RUNS:
@@ -428,6 +436,7 @@ def make_input():
         curves[corner] = [(levels[point["pin_avail"]], figures)
                           for point, _, figures in simulate(corner, settings, f"input_{corner}")]
         runs.append(f"top --corner {corner}")
+    write_points(RUNS.parent / "input_power.csv", "pin_avail_dbm", curves)
     plot_curves(curves, PLOTS / "input_power.png", "available input power (dBm)",
                 [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM), ("drain_eff_pct", "drain efficiency (%)", 35)],
                 f"Pout against available input power, --at pin_avail from {INPUT_DBM[0]:+d} to {INPUT_DBM[-1]:+d} dBm\n"
@@ -442,6 +451,7 @@ def make_vdrv():
         curves[corner] = [(float(point["vdrv"]), figures)
                           for point, _, figures in simulate(corner, settings, f"vdrv_{corner}")]
         runs.append(f"top --corner {corner}")
+    write_points(RUNS.parent / "vdrv.csv", "vdrv", curves)
     plot_curves(curves, PLOTS / "vdrv.png", "VDRV (V), VDDA at the corner's value",
                 [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM), ("drain_eff_pct", "drain efficiency (%)", 35),
                  ("pae_pct", "PAE (%)", None)],

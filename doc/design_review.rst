@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). The landed first cut was then read as built, with its netlists, decks and waveforms (FC rows), and so was the landed stage with its core drawn, its model and its datasheet, with the top bench also run at other input levels, over mismatch at the slow crossings and into a mismatched load (LR rows). Each case below held for the design it was found in. The last column names the run that covers it; the figures are those quoted in the README.
+The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). The landed first cut was then read as built, with its netlists, decks and waveforms (FC rows), and so was the landed stage with its core drawn, its model and its datasheet, with the top bench also run at other input levels, over mismatch at the slow crossings and into a mismatched load (LR rows). LR6 to LR9 are covered by benches and runs added after that review. Each case below held for the design it was found in. The last column names the run that covers it; the figures are those quoted in the README.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,18 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - At ff, -40 C GATE went about 80 mV above the on-chip VDRV and 50 mV below PGND every cycle, and the final inverter's thin-oxide devices saw more than the 1.95 V to which the kit's documentation gives their models as valid.
      - The gate tank holds GATE at its rails, within 30 mV once settled, and its bypass is damped so that the carrier start stays within 50 mV (design note "Switch gate past its rails when the carrier starts, with the gate tank"). Most of the final inverter's remaining overstress is the 1.98 V top of the VDRV range and DRV's own ringing, which the datasheet's ratings state.
      - Row gate_overshoot at ff, -40 C (whole run, at most 0.1 V). Rows final_vds_peak and final_vgs_peak printed there, and gate_peak and gate_excursion at every corner (top bench). The carrier-on VDDA fall rows (vdda_fall bench) print GATE's peak too.
+   * - LR6
+     - medium
+     - Into a 2:1 load (25 ohm, phase 180 degrees) at ff, -40 C the drain peaked at 6.19 V and went down to -0.84 V, and phases 135 to 270 degrees gave 5.63 to 6.19 V. The specification's 5.5 V is stated for the 50 ohm port.
+     - No change to the circuit. A load-pull bench and the datasheet's "Load mismatch" section put the drain peak beside the 11.0 V to which the kit's documentation gives the switch's models as valid (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET) and name the phases above 5.5 V: 135, 180 and 225 degrees, at most 6.11 V.
+     - Rows loadpull_vds_peak, loadpull_vds_min and loadpull_power (loadpull bench: 100 ohm behind a lossless 50 ohm line, eight phases at ff, -40 C), printed. ``make crossings`` runs the 25 ohm phase at every crossing.
+   * - LR7
+     - medium
+     - No row read the harmonics at the port: H2 was -17.8 dBc at tt and -17.2 dBc at ff, -40 C, H3 -37 to -38 dBc.
+     - No change to the circuit. H2 and H3 are printed at every corner, and the datasheet states them with the network's trade: a higher loaded Q or a 2f0 trap in the resonator against the Q-30 loss that each adds.
+     - Rows harmonic_h2 and harmonic_h3 (top bench) at every corner, printed.
+   * - LR9
+     - low
+     - On a machine whose python3 refuses pip into its own environment, ``make setup`` failed. A missing or wrong PDK_ROOT failed with xschem's exit code alone, and ``make test`` ended on the pending list, not the verdict.
+     - ``make setup`` makes a virtual environment (.venv) and installs there, and the Makefile puts .venv/bin first on PATH, so every python3 that make and the benches call finds the packages. make checks PDK_ROOT, the kit's xschemrc and each tool before any target that needs them, and ``make test`` ends on the two configurations' verdicts.
+     - Run recorded: in a clone with /usr/bin/python3 (Debian's 3.13, which answers ``pip install`` with "externally-managed-environment") first on PATH, ``make setup`` took 14 s and ``make unit`` passed in the environment. ``PDK_ROOT=/nokit make netlists`` stops at once with "PDK_ROOT is /nokit, which holds no sky130A PDK (no sky130A/libs.tech/xschem/xschemrc)", an unset PDK_ROOT with "PDK_ROOT is not set", and xschem off PATH with "xschem is not on PATH". ``.ci/run`` runs ``make setup`` and ``make test``.

@@ -179,3 +179,13 @@ def test_model_target_says_what_is_missing(tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "MODEL", tmp_path / "model")
     with pytest.raises(plots.PlotError, match="build the model first"):
         plots.make_model()
+
+
+def test_sweep_points_are_written_in_order(tmp_path):
+    path = tmp_path / "points.csv"
+    figures = {"pout_dbm": 12.0, "drain_eff_pct": 60.0, "pae_pct": 25.0, "gate_fall_ps": 40.0}
+    plots.write_points(path, "vdrv", {"tt": [(1.8, figures), (1.5, {**figures, "pout_dbm": 11.5})]})
+    assert path.read_text().splitlines() == [
+        "curve,vdrv,pout_dbm,drain_eff_pct,pae_pct,gate_fall_ps",
+        "tt,1.5,11.5000,60.0000,25.0000,40.0000",
+        "tt,1.8,12.0000,60.0000,25.0000,40.0000"]

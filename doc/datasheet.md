@@ -93,6 +93,27 @@ The gate tank holds GATE, the final inverter's drain, within 50 mV of the on-chi
 
 With the carrier on and VDRAIN at 0 V, as in step 2 of the supply sequence, the drain swings to -0.71 to -0.75 V every cycle, and to -0.57 to -0.61 V at the envelope's 0.3 V floor. The n+ drain then forward-biases into the p-substrate: 0.09 to 0.31 pC per cycle at 0 V, the most at ff_hot (0.6 mA on average), and 0.06 pC per cycle at 0.3 V at ff_hot, 0.013 pC or less at the other corners (rows substrate_vds_min and substrate_charge, and their _floor rows at 0.3 V, from the substrate bench). The switch sits in a double guard ring. The PGND p+ ring next to it returns the hole current and holds the substrate at PGND, so no other n+ diffusion starts to inject. The n-well ring at VDRV around it collects electrons that diffuse out before they reach the final inverter's n-well, 13 um further out, where they could lower the well under the pull-up's sources and start latch-up. The current is small and flows only while VDRAIN is held low with the carrier on. How much of it the ring collects has not been simulated, since the C-only extraction has no substrate devices (doc/layout.md).
 
+## Harmonics
+
+The series resonator has a loaded Q of about 2, so it passes a fair share of the drain's harmonics. At the port H2 is -17.0 to -18.4 dBc and H3 -36.1 to -37.2 dBc over the corners (rows harmonic_h2 and harmonic_h3), and -16.8 and -36.2 dBc at ff, -40 C. The stage drives a further amplifier and a duplexer, whose filtering must bring H2 down to the transmitter's spurious-emission limit. Two changes in the network would lower H2 on this stage, and both cost output power through the Q-30 inductors. A resonator of twice the loaded Q (L0 doubled, C0 retuned) doubles its reactance at 2f0 (about 6 dB less H2), and doubles its series loss from about 10 ohm to 19 ohm against the 90 ohm branch, about 0.4 dB of Pout and 4 points of drain efficiency. A series 2f0 trap from the drain to PGND shorts H2 at the drain, and also adds its own reactance at f0 to the class-E shunt, so the switch's width and the match would have to be solved again. These two figures are estimates by hand from the network's element values, and neither change has been simulated.
+
+## Load mismatch
+
+The specification's 5.5 V drain peak holds with a 50 ohm port. Into a 2:1 mismatch (|Gamma| = 1/3) at ff, -40 C, where the drain peaks highest, the loadpull bench gives:
+
+| phase of Gamma (deg) | 0 | 45 | 90 | 135 | 180 | 225 | 270 | 315 |
+|---|---|---|---|---|---|---|---|---|
+| load at f0 (ohm) | 100 | 69 + j37 | 40 + j30 | 28 + j15 | 25 | 28 - j15 | 40 - j30 | 69 - j37 |
+| drain peak (V) | 4.42 | 4.84 | 5.41 | 5.82 | 6.11 | 6.08 | 5.39 | 4.53 |
+| least drain voltage (V) | -0.37 | -0.39 | -0.27 | -0.47 | -0.77 | -0.75 | -0.12 | -0.20 |
+| power into the load (dBm) | 12.99 | 11.86 | 11.32 | 11.50 | 12.32 | 13.58 | 14.36 | 14.05 |
+
+The drain passes 5.5 V at 135, 180 and 225 degrees, the low-impedance side, with at most 6.11 V. That is well below the 11.0 V to which the kit's documentation gives the switch's models as valid (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET), but outside the specification's 5.5 V, which is not claimed for a mismatched load. An integrator who expects such a load (an antenna without an isolator, say) should hold VDRAIN lower there. The power is taken from the port's own voltage and current at f0. The load is a 100 ohm resistor behind a lossless 50 ohm line, so at 2f0 and 3f0 it presents other impedances than a lumped load would.
+
+## Input match
+
+S11 at the IN pad, from an AC run of the whole stage in its package at its operating point with no carrier (input_match bench, the kit's spiral model and the input stage's own load), is -13.2 dB at 1.95 GHz at tt and at worst -10.8 dB over the band, at 1.98 GHz with the termination at its low end (rows input_match_f0 and input_match_worst). The pad sees 57 + j23 ohm at f0 at tt, so the step-up is tuned below the band. The earlier figure of under -25 dB came from a hand model of the match and does not hold (design note "Input match of the whole stage"). The input stage switches on the carrier, so the large-signal match differs from this small-signal figure, and it has not been simulated.
+
 ## Performance
 
 The tables give every row of the sign-off at each corner where it runs. A cell holds the value and, in parentheses, its margin to the limit in the row's unit, positive when the row is met. A row with mismatch samples (fixed seeds) shows its worst sample and names it, and an empty cell means that the row does not run at that corner. Stretch rows gate nothing and are marked so in the limit column, and a row with no limit is printed for information.
@@ -191,15 +212,23 @@ Made by `make signoff`, which runs `signoff run -v signoff/pa_core.toml`, and re
 
 ## Waveforms and curves
 
-The plots are made by `make plots`, which runs the top bench with `signoff sim` one run at a time and renders the core's GDS. It is not part of CI.
+The plots are made by `make plots`, which runs the top bench with `signoff sim` on a copy of signoff/pintail.toml cut before the project's own rows, so that only the points asked for are simulated, and renders the core's GDS. Each plot's title names its runs and the revision that they ran on. It is not part of CI.
 
-![Drain and switch gate at tt over the last four cycles](plots/waveforms_tt.png)
+![Drain and switch gate at tt and at ff, -40 C](plots/waveforms.png)
 
-*Drain and switch gate at tt over the last four carrier cycles, from `signoff sim signoff/pintail.toml top --corner tt --samples 0` (run by `make plots`).* The switch turns off on the gate's falling edge, the drain rises to about 4.7 V and comes back down before the gate rises again. It is still at about 0.9 V when the gate crosses 50% (row vds_turn_on), which is as low as the ff, -40 C drain peak lets us tune it (design note "Drain voltage at switch turn-on"). The gate is high for about 53% of the cycle, which the network, tuned with excess reactance, turns into more power at ss.
+*Drain and switch gate over the last four carrier cycles at tt and at ff, -40 C, 1.98 V and VDRAIN 1.42 V, the crossing with the highest drain peak.* The switch turns off on the gate's falling edge, the drain rises to 4.7 V at tt and 5.3 V at ff, -40 C, and comes back down before the gate rises again. It is still at about 0.9 V when the gate crosses 50% (row vds_turn_on), which is as low as the ff, -40 C drain peak lets us tune it (design note "Drain voltage at switch turn-on"). The gate is high for about 53% of the cycle, which the network, tuned with excess reactance, turns into more power at ss.
 
-![Pout from 1.92 to 1.98 GHz at tt, ss_cold and ff_hot](plots/band.png)
+![Pout from 1.92 to 1.98 GHz at every corner and crossing with a Pout row](plots/band.png)
 
-*Pout at seven carriers from 1.92 to 1.98 GHz at tt, ss_cold and ff_hot, from `signoff sim signoff/pintail.toml top --corner CORNER --samples 0 --at f0=F` (run by `make plots`).* Pout falls by 0.22 dB across the band at tt, 0.17 dB at ss_cold and 0.24 dB at ff_hot, the same as the flatness row gives from three carriers. The bench's own measurement step takes Pout at 1.95 GHz whatever f0 is set to, so `make plots` measures each run's top.dat again at its own carrier. At tt and 1.98 GHz that gives 12.10 dBm, while the pout_dbm that the run prints reads 11.68 dBm.
+*Pout at seven carriers from 1.92 to 1.98 GHz at tt, ss_cold, ff_hot, ss_cold_rc_low and ss, 85 C, each measured at its own carrier.* Pout falls by 0.17 to 0.24 dB across the band, the same as the flatness row gives from three carriers. The bench's own measurement step takes Pout at 1.95 GHz whatever f0 is set to, so `make plots` measures each run's waveforms again at its own carrier. The lowest curve, ss at 85 C, stays above 10.8 dBm across the band.
+
+![Pout and drain efficiency against available input power](plots/input_power.png)
+
+*Pout and drain efficiency against the available input power from -6 to +3 dBm at tt, ss_cold and ff_hot.* Over the specified -3 to +3 dBm Pout moves by at most 0.14 dB, and at -6 dBm the ss_cold curve is 0.3 dB below its 0 dBm figure, because the input stage starts to lose its full swing there.
+
+![Pout, drain efficiency and PAE against VDRV](plots/vdrv.png)
+
+*Pout, drain efficiency and PAE against the driver rail VDRV from 1.5 to 1.98 V, VDDA at the corner's value.* A lower VDRV saves driver power and raises PAE (about 2 points for each 0.1 V), but slows the gate's fall and takes Pout down by about 0.15 dB for each 0.1 V. The rows hold VDRV at 1.62-1.98 V.
 
 ![pa_core as drawn](plots/pa_core_layout.png)
 
