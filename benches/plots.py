@@ -28,6 +28,7 @@ MODEL = Path("build/model")
 PLOT_CONFIG = Path("build/plots/plots.toml")
 OWN_ROWS = "# the project's own rows"
 JOBS = 3
+EFFICIENCY_AGREEMENT_PCT = 5
 GDS = Path("build/layout/pa_core.gds")
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
@@ -308,23 +309,24 @@ def read_table(path, columns, words=()):
 
 
 def read_model(folder):
-    """The model's sweep, its fit and the transistor points, by corner."""
+    """The model's sweep, its fits and the transistor points, by corner."""
     folder = Path(folder)
     fits = read_table(folder / "fit.csv", ["corner", "quantity", "a0", "a1", "a2"], words=("corner", "quantity"))
     points = read_table(folder / "compare.csv",
-                        ["corner", "vdrain", "pout_model_dbm", "eff_model_pct", "pout_stage_dbm", "eff_stage_pct"],
-                        words=("corner",))
+                        ["corner", "vdrain", "pout_model_dbm", "eff_model_pct", "pout_stage_dbm", "eff_stage_pct",
+                         "eff_error_pct", "phase_stage_deg"], words=("corner",))
     corners = list(dict.fromkeys(row["corner"] for row in fits))
     model = {}
     for corner in corners:
         coefficients = {row["quantity"]: (row["a0"], row["a1"], row["a2"]) for row in fits if row["corner"] == corner}
-        for quantity in ("pout_mw", "eff_pct"):
+        for quantity in ("pout_mw", "idrain_ma"):
             if quantity not in coefficients:
                 raise PlotError(f"{folder / 'fit.csv'}: no {quantity} fit at {corner}")
         stage = [row for row in points if row["corner"] == corner]
         if not stage:
             raise PlotError(f"{folder / 'compare.csv'}: no transistor points at {corner}")
-        sweep = read_table(folder / f"sweep_{corner}.csv", ["vdrain", "pout_dbm", "eff_pct"])
+        sweep = read_table(folder / f"sweep_{corner}.csv", ["vdrain", "pout_dbm", "eff_pct", "idrain_ma", "phase_deg"])
+        sweep.sort(key=lambda row: row["vdrain"])
         model[corner] = {"sweep": sweep, "fit": coefficients, "stage": stage}
     return model
 
@@ -334,42 +336,82 @@ def parabola(coefficients, volts):
     return a0 + a1 * volts + a2 * volts ** 2
 
 
-def milliwatts(dbm):
-    return 10 ** (np.asarray(dbm, dtype=float) / 10)
+def fitted_efficiency_pct(fit, volts):
+    """Drain efficiency from the Pout and VDRAIN current parabolas."""
+    return 100 * parabola(fit["pout_mw"], volts) / (volts * parabola(fit["idrain_ma"], volts))
+
+
+def efficiency_holds_from(model, agreement=EFFICIENCY_AGREEMENT_PCT):
+    """Lowest check point from which the model's efficiency agrees at every higher one, every corner."""
+    points = sorted({row["vdrain"] for data in model.values() for row in data["stage"]})
+    bad = [row["vdrain"] for data in model.values() for row in data["stage"]
+           if abs(row["eff_error_pct"]) > agreement]
+    holding = [volts for volts in points if all(volts > worst for worst in bad)]
+    if not holding:
+        raise PlotError(f"the model's efficiency misses the transistors' by more than {agreement:g} points "
+                        "at the highest check point")
+    return holding[0]
+
+
+def dbm(milliwatts):
+    milliwatts = np.asarray(milliwatts, dtype=float)
+    if np.any(milliwatts <= 0):
+        raise PlotError("a parabola gives no power at some VDRAIN, so it has no dBm")
+    return 10 * np.log10(milliwatts)
 
 
 def plot_model(folder, path, source):
     model = read_model(folder)
-    figure, (power, efficiency) = plt.subplots(1, 2, figsize=(9, 3.9))
+    holds = efficiency_holds_from(model)
+    figure, (power, efficiency) = plt.subplots(1, 2, figsize=(9.5, 4.1))
     colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
     for index, (corner, data) in enumerate(model.items()):
         colour = colours[index % len(colours)]
         volts = np.array([row["vdrain"] for row in data["sweep"]])
-        order = np.argsort(volts)
-        volts = volts[order]
-        pout = milliwatts([row["pout_dbm"] for row in data["sweep"]])[order]
-        eff = np.array([row["eff_pct"] for row in data["sweep"]])[order]
         stage_volts = [row["vdrain"] for row in data["stage"]]
 
-        power.plot(volts, pout, color=colour, label=f"{corner} model")
-        power.plot(volts, parabola(data["fit"]["pout_mw"], volts), color=colour, linestyle="--",
+        power.plot(volts, [row["pout_dbm"] for row in data["sweep"]], color=colour, label=f"{corner} model")
+        power.plot(volts, dbm(parabola(data["fit"]["pout_mw"], volts)), color=colour, linestyle="--",
                    linewidth=0.9, label=f"{corner} parabola")
-        power.plot(stage_volts, milliwatts([row["pout_stage_dbm"] for row in data["stage"]]), "o",
+        power.plot(stage_volts, [row["pout_stage_dbm"] for row in data["stage"]], "o",
                    color=colour, markersize=5, label=f"{corner} transistors")
 
-        efficiency.plot(volts, eff, color=colour)
-        efficiency.plot(volts, parabola(data["fit"]["eff_pct"], volts), color=colour, linestyle="--", linewidth=0.9)
+        efficiency.plot(volts, [row["eff_pct"] for row in data["sweep"]], color=colour)
+        efficiency.plot(volts, fitted_efficiency_pct(data["fit"], volts), color=colour, linestyle="--", linewidth=0.9)
         efficiency.plot(stage_volts, [row["eff_stage_pct"] for row in data["stage"]], "o",
                         color=colour, markersize=5)
 
-    power.set_ylabel("Pout into 50 ohm (mW)")
-    efficiency.set_ylabel("drain efficiency (%)")
+    efficiency.axvspan(holds, max(row["vdrain"] for data in model.values() for row in data["sweep"]),
+                       color="0.85", zorder=0,
+                       label=f"model within {EFFICIENCY_AGREEMENT_PCT:g} points of the transistors")
+    power.set_ylabel("Pout into 50 ohm (dBm)")
+    efficiency.set_ylabel("drain efficiency (%), dashed from the two parabolas")
     for axes in (power, efficiency):
         axes.set_xlabel("VDRAIN (V)")
         axes.grid(alpha=0.3)
     power.legend(fontsize=7)
-    figure.suptitle(f"Pout and drain efficiency against VDRAIN: model (line), parabola (dashed), "
-                    f"transistors (dots)\n{source}", fontsize=9)
+    efficiency.legend(fontsize=7, loc="lower right")
+    figure.suptitle(wrapped("Pout and drain efficiency against VDRAIN: model (line), parabolas (dashed), "
+                            f"transistors (dots)\n{source}", 9.5), fontsize=9)
+    figure.tight_layout()
+    save(figure, path)
+
+
+def plot_ampm(folder, path, source):
+    model = read_model(folder)
+    figure, axes = plt.subplots(figsize=(7, 4.1))
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for index, (corner, data) in enumerate(model.items()):
+        colour = colours[index % len(colours)]
+        axes.plot([row["vdrain"] for row in data["sweep"]], [row["phase_deg"] for row in data["sweep"]],
+                  color=colour, label=f"{corner} model")
+        axes.plot([row["vdrain"] for row in data["stage"]], [row["phase_stage_deg"] for row in data["stage"]], "o",
+                  color=colour, markersize=5, label=f"{corner} transistors")
+    axes.set_xlabel("VDRAIN (V)")
+    axes.set_ylabel("phase of Pout at f0 against the corner's VDRAIN (deg)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.suptitle(wrapped(f"AM-PM: the output's phase against VDRAIN\n{source}", 7), fontsize=9)
     figure.tight_layout()
     save(figure, path)
 
@@ -467,8 +509,9 @@ def make_model():
     for name in ("fit.csv", "compare.csv"):
         if not (MODEL / name).is_file():
             raise PlotError(f"{MODEL / name} is missing: build the model first, then run make plot-model")
-    plot_model(MODEL, PLOTS / "model_vdrain.png", f"from {MODEL} (sweep_CORNER.csv, compare.csv, fit.csv), "
-               "make plot-model")
+    source = f"make model, then make plot-model on revision {revision()}, from {MODEL}"
+    plot_model(MODEL, PLOTS / "model_vdrain.png", source)
+    plot_ampm(MODEL, PLOTS / "ampm.png", source)
 
 
 TARGETS = {"waveforms": make_waveforms, "band": make_band, "input": make_input, "vdrv": make_vdrv,

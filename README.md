@@ -64,7 +64,7 @@ The core's wire and contact resistance is not in these figures, since the sign-o
 
 ## Running it
 
-The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic and `signoff`, the project's sign-off command, which runs Magic, Netgen and KLayout itself. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off; a last line of `SIGNOFF OPEN` means that every failure is one of the open items listed in `signoff/pending`.
+The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic and `signoff`, the project's sign-off command, which runs Magic, Netgen and KLayout itself. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off; a last line of `SIGNOFF OPEN` means that every failure is one of the open items listed in `signoff/pending`. make stops at once, with a message that names it, when PDK_ROOT is unset or holds no sky130A, or when one of the tools is not on PATH.
 
 Set up once, then run the whole stage at the typical corner:
 
@@ -73,13 +73,25 @@ make setup
 make top
 ```
 
-The tests (the unit tests of the measurements, the layout of the core, the `signoff run` of the drawn core and the whole `signoff run` of the stage, then the list of open items) are run by
+`make setup` makes a virtual environment in .venv and installs the Python packages there (numpy, scipy, matplotlib, pytest), since a distribution's python3 may refuse pip into its own environment. The Makefile puts .venv/bin first on PATH, so every python3 that make and the benches call finds them. To run `signoff sim` or a script by hand, put .venv/bin first on PATH the same way.
+
+The tests (the unit tests of the measurements, the layout of the core, the `signoff run` of the drawn core and the whole `signoff run` of the stage, then the list of open items and the two verdicts, last) are run by
 
 ```
 make test
 ```
 
-which is what CI runs (`.ci/run`). `make layout` writes the core's GDS alone (build/layout/pa_core.gds), and `make extracted` its C-only extraction with the fingers merged, which the stage's benches simulate. Several targets are not run in CI: `make rc` simulates the stage with the core's wire and contact resistance at ss_cold and at ss, 85 C, each with 1 mW and 0.5 mW available, and at tt and ff_hot (about an hour on 8 cores), `make crossings` runs every bench once at the crossings of the corner ranges and writes doc/crossings.md, `make power` splits the driver supply by stage at tt, ss_cold and ff_hot (benches/power.sp), `make model` compares the model with the transistors at VDRAIN 0.3, 0.8 and 1.35 V and writes doc/model-check.md, and `make plots` and `make plot-model` draw the datasheet's plots. `make datasheet` writes the datasheet's row tables from the last `make signoff`.
+which is what CI runs (`.ci/run`, which also installs make and Python's venv module). `make layout` writes the core's GDS alone (build/layout/pa_core.gds), and `make extracted` its C-only extraction with the fingers merged, which the stage's benches simulate. Several targets are not run in CI:
+
+| target | what it does | writes |
+|---|---|---|
+| `make model` | the model against the transistors at VDRAIN 0.3, 0.5, 0.8, 1.1 and 1.35 V at tt, ss_cold and ff_hot, Pout, VDRAIN current and phase | doc/model-check.md, build/model |
+| `make envelope` | a seeded W-CDMA uplink through the model's sweep, with the leakage at 5 and 10 MHz | doc/envelope.md |
+| `make plots`, `make plot-model` | the datasheet's plots, each naming its runs and revision | doc/plots |
+| `make datasheet` | the datasheet's row, supply-current and area tables, from the last `make signoff` | doc/datasheet.md |
+| `make crossings` | every bench once at six crossings of the corner ranges | doc/crossings.md |
+| `make rc` | the top bench with the core's wire and contact resistance at ss_cold and at ss, 85 C, each with 1 mW and 0.5 mW available, and at tt and ff_hot (about an hour on 8 cores) | build/rc |
+| `make power` | the driver supply split by stage at tt, ss_cold and ff_hot (benches/power.sp) | build/power |
 
 ## Ports
 
@@ -101,7 +113,7 @@ VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes do
 
 The lumped network around the core is solved with the package and the extracted core inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. The switch is 1.2 mm wide in 160 fingers of 7.5 um. Drawn, its drain carries 624 fF at tt, large-signal over the drain swing, of which 470 fF are the devices and 153 fF the wiring (doc/layout.md). The network is solved for that drain: Lfeed 6.24 nH, L0 18.77 nH with C0 0.40 pF, and an L match of Cm 0.714 pF to PGND and Lm 2.199 nH to the pad, so that the series branch shows 90 + j26 ohm at f0. The first match showed 105 + j30 ohm, and the lower resistance gives 0.4 dB more at every corner for 2.4 mW more DC power at tt, which the gate tank pays for. The excess reactance brings the drain down before the switch turns on, as far as the drain peak at ff, -40 C allows (doc/notes/drain-at-turn-on.md, doc/notes/margin-attempts.md). Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
 
-The carrier reaches the input stage through a step-up: the kit's spiral sky130_fd_pr__ind_05_125 (5.8 nH and 3.5 ohm in the kit's model) runs from the pad to the input node, which carries a 174 ohm poly termination and 0.67 pF of MIM to AGND. The values come from a hand model of the match (the spiral as 5.8 nH and 3.5 ohm, the pad and its wire), in which the input shows an S11 under -25 dB at f0 with the termination at either end of a 10% spread, and the input inverter gets 1.8 times the carrier that a 50 ohm termination would give it, about 0.57 V peak with 1 mW available. S11 has not been simulated with the kit's full spiral model. The kit here has the spiral's model but no layout of it, so its area is an estimate from its name (about 125 um across, 0.02 mm2 with its keep-out). The input stage works as a linear amplifier on that carrier. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. GIN follows BIAS through 560 ohm (design note "Switch on during a 5 ns VDDA fall, after the input step-up"). At the bottom of the input range, 0.5 mW available, the offset still costs at most 0.12 dB of Pout (rows pout_input_low and input_range_drop). The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7, and its first nfet is skewed strong (8 um against a 6 um pfet), which lengthens the gate's high time to 52-56%: the network, tuned with excess reactance, gives about 0.08 dB more at ss for each point of duty. The final inverter is skewed to its 440 um low-Vt pull-down, which sets the switch gate fall time from less DRV load than 560 um of nfet_01v8 would need, and its pull-up is 600 um.
+The carrier reaches the input stage through a step-up: the kit's spiral sky130_fd_pr__ind_05_125 (5.8 nH and 3.5 ohm in the kit's model) runs from the pad to the input node, which carries a 174 ohm poly termination and 0.67 pF of MIM to AGND. The values come from a hand model of the match (the spiral as 5.8 nH and 3.5 ohm, the pad and its wire), which gives the input inverter 1.8 times the carrier that a 50 ohm termination would give it, about 0.57 V peak with 1 mW available. The hand model put S11 under -25 dB at f0, but the input_match bench, with the kit's full spiral model and the input stage's own load, gives -13.2 dB at f0 at tt and -10.8 dB at worst over the band (design note "Input match of the whole stage"). The kit has the spiral's model but no layout under its name. Its GDS holds a coil of the same turns and inner size (sky130_fd_pr__rf_test_coil2, matched by turns and size), 270 by 265 um, so the two spirals take about 0.14 mm2, far more than the drawn core. The input stage works as a linear amplifier on that carrier. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. GIN follows BIAS through 560 ohm (design note "Switch on during a 5 ns VDDA fall, after the input step-up"). At the bottom of the input range, 0.5 mW available, the offset still costs at most 0.12 dB of Pout (rows pout_input_low and input_range_drop). The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7, and its first nfet is skewed strong (8 um against a 6 um pfet), which lengthens the gate's high time to 52-56%: the network, tuned with excess reactance, gives about 0.08 dB more at ss for each point of duty. The final inverter is skewed to its 440 um low-Vt pull-down, which sets the switch gate fall time from less DRV load than 560 um of nfet_01v8 would need, and its pull-up is 600 um.
 
 The gate tank is a second ind_05_125 from GATE to GMEAN, which pa_tank bypasses with 5.4 pF of MIM and a 9 pF bulk behind 30 ohm. GMEAN settles at the gate's mean, and the spiral carries part of the switch gate's charge from one half-cycle to the next, so the final inverter supplies less of it. It also holds GATE within 30 mV of its on-chip rails against the kicks of DRV and the drain, where the stage without it reached 81 mV above VDRV at ff, -40 C. The damped bulk keeps the carrier start inside 50 mV too, because GMEAN starts at 0 V with the gate at rest (design note "Switch gate past its rails when the carrier starts, with the gate tank"). The stretch row for PAE is not met (22.4% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only about 32% at ff_hot, so 30% is out of reach with this switch. Three attempts are recorded in doc/notes/pae-attempts.md.
 
@@ -118,10 +130,10 @@ The stage has three planted faults, each a patch in tests/faults/ that the sign-
 | cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap, pa_hold, pa_tank |
 | layout/ | Magic script of the drawn core, pa_core, and the finger merge of its extraction |
 | netlist/ | SPICE above the leaves: pa_top (with the kit's two spirals), package, network |
-| benches/ | ngspice benches (top, input_range, band, driver, idle, vdda_fall, substrate, bias, supply, offset, and core and core_cap on the drawn core alone), the driver power bench, the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
-| model/ | the Python model of the stage, its command bench and the comparison with the transistors |
+| benches/ | ngspice benches (top, input_range, band, driver, idle, vdda_fall, substrate, bias, supply, offset, loadpull, input_match, and core and core_cap on the drawn core alone), the driver power bench, the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
+| model/ | the Python model of the stage, its command bench, the comparison with the transistors and the W-CDMA envelope run |
 | signoff/ | sign-off configurations of the stage and of the drawn core, the locked limits and the open items |
 | tests/ | unit tests of the measurements, and the planted faults |
-| doc/ | datasheet, design review, the drawn core, the model, the crossings table and notes on the design failures met |
+| doc/ | datasheet, design review, the drawn core, the model, the envelope run, the crossings table and notes on the design failures met |
 
 Figures are measured by `benches/measure.py` from the waveforms that each bench writes: Pout is the 1.95 GHz Fourier component in the 50 ohm load over the last 10 cycles, drain efficiency divides it by the mean VDRAIN power, and PAE subtracts the available input power and divides by the power of all three supplies. The top bench writes the available input power beside its waveforms from its parameter pin_avail (1 mW), so a run with `--at pin_avail=0.5m` counts 0.5 mW. The least VDRV is the lowest on-chip VDRV against PGND in the same 10 cycles, which falls at the gate edges. GATE's excursion is the larger of its rise above the on-chip VDRV and its dip below PGND over the whole run, and the final inverter's peak VDS and VGS are the worst of its nfet and pfet, also over the whole run. After a VDDA fall with the carrier on, the VDRAIN current is the mean of its magnitude over the last 50 ns of the record. By then the decoupling has settled, within a few nanoseconds of the fall, and what is left is the carrier at IN reaching VDRAIN at f0. The VDRAIN impedance peak is the largest value of the supply bench's sweep from 1 MHz up to f0, with its frequency. The input_range bench runs the stage at 1 mW and then at 0.5 mW available in one deck, so its drop is the difference of two Pout figures of the same sample. The substrate bench holds VDRAIN at 0 V or 0.3 V with the carrier on, and its forward charge per cycle integrates the switch's drain-body diode current, from a DC sweep of the diode in the same deck, at the drain voltage over the last 10 cycles. The core's guard rings and what the drain does below the substrate are described in doc/layout.md.
