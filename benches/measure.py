@@ -129,6 +129,26 @@ def fourier(time, value, freq):
     return a, b
 
 
+def carrier_phase_deg(time, value, freq):
+    """Phase of value's component at freq against cos(2 pi freq t), in degrees, positive when it leads."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 3:
+        raise MeasureError(f"phase needs matching time and value records of three samples or more, "
+                           f"got {time.shape} and {value.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("phase record holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("phase record's time does not increase")
+    if (time[-1] - time[0]) * freq < 1 - 1e-6:
+        raise MeasureError(f"phase record spans {(time[-1] - time[0]) * freq:.3f} periods, not one or more")
+    a, b = fourier(time, value, freq)
+    if not np.hypot(a, b) > 1e-3 * float(np.max(np.abs(value))):
+        raise MeasureError(f"no component at {freq:g} Hz to take a phase of")
+    # a cos + b sin = A cos(wt + phase)
+    return math.degrees(math.atan2(-b, a))
+
+
 def amplitude(time, value, freq):
     return float(np.hypot(*fourier(time, value, freq)))
 

@@ -437,6 +437,47 @@ def test_flat_gate_fails(tmp_path):
         measure.measure_driver(tmp_path)
 
 
+# carrier phase
+
+@pytest.mark.parametrize("degrees", [35.0, -35.0, 150.0, -150.0])
+def test_carrier_phase_of_a_known_cosine(degrees):
+    time = axis(10 * PERIOD)
+    value = 0.4 + 2.0 * np.cos(OMEGA * time + np.radians(degrees)) + 0.7 * np.cos(2 * OMEGA * time + 1.0)
+    assert measure.carrier_phase_deg(time, value, F0) == pytest.approx(degrees, abs=0.01)
+
+
+def test_carrier_phase_of_a_sine_lags_a_quarter():
+    time = axis(10 * PERIOD)
+    assert measure.carrier_phase_deg(time, np.sin(OMEGA * time), F0) == pytest.approx(-90.0, abs=0.01)
+
+
+def test_carrier_phase_of_a_quarter_period_delay():
+    time = axis(10 * PERIOD)
+    early = measure.carrier_phase_deg(time, np.cos(OMEGA * time + 0.3), F0)
+    late = measure.carrier_phase_deg(time, np.cos(OMEGA * (time - PERIOD / 4) + 0.3), F0)
+    assert early - late == pytest.approx(90.0, abs=0.01)
+
+
+def test_carrier_phase_of_a_window_off_zero():
+    time = axis(10 * PERIOD) + 7.3e-9
+    assert measure.carrier_phase_deg(time, np.cos(OMEGA * time - 1.2), F0) == pytest.approx(np.degrees(-1.2), abs=0.01)
+
+
+def test_carrier_phase_of_garbled_records_fails():
+    time = axis(10 * PERIOD)
+    value = np.cos(OMEGA * time)
+    with pytest.raises(measure.MeasureError, match="matching"):
+        measure.carrier_phase_deg(time, value[:-5], F0)
+    with pytest.raises(measure.MeasureError, match="non-finite"):
+        measure.carrier_phase_deg(time, np.where(time > 2e-9, np.nan, value), F0)
+    with pytest.raises(measure.MeasureError, match="periods"):
+        measure.carrier_phase_deg(time[:200], value[:200], F0)
+    with pytest.raises(measure.MeasureError, match="does not increase"):
+        measure.carrier_phase_deg(time[::-1], value, F0)
+    with pytest.raises(measure.MeasureError, match="no component"):
+        measure.carrier_phase_deg(time, np.full_like(time, 0.9), F0)
+
+
 # band
 
 def write_band(folder, powers):
