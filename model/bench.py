@@ -17,14 +17,17 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model.classe import (F0, VDRAIN_RANGE, Decoupling, Gate, ModelError, Network,  # noqa: E402
-                          Stage, Switch, parabola, sweep)
+                          Stage, Switch, envelope_fit, sweep)
 import measure  # noqa: E402
 
 CHANNEL_VDS = 0.05
 SATURATION_VDS = 2.0
 CDS_RANGE = (0.0, 5.5)
 CDS_STEP = 0.1
-SWEEP_POINTS = 7
+EDGE_VDS = ["-0.6", "-0.4", "-0.2", "0", "0.1", "0.2", "0.3", "0.4", "0.6", "0.8", "1", "1.5", "2", "3", "4", "5"]
+EDGE_SETTLE = 0.05
+LOW_VDRAIN = 0.3
+SWEEP_POINTS = 12
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -55,7 +58,7 @@ xcap off gcap dcap off 0 pa_core
 vdiode ddio 0 0
 xdiode off gdio ddio off 0 pa_core
 
-* gate edges with the drain held at 0 V, DRV edges as the taper gives them at ss_cold.
+* gate edges with the drain held at each of several voltages, DRV edges as the taper gives them at ss_cold.
 * The DC value is given, because the operating point would otherwise take 0 V
 * for DRV, and at ff, -40 C it then failed to converge.
 vedge esrc 0 dc {{vdd}} pulse({{vdd}} 0 2n 115p 55p 2n 40n)
@@ -83,13 +86,27 @@ wrdata diode.dat idiode
 tran 2p 22n
 let vcap = v(dcap)
 let icap = -i(vcap)
-let iedge = i(vedgedrain)
-let vedge = v(gedge)
-wrdata transient.dat vcap icap iedge vedge
+wrdata transient.dat vcap icap
 ac dec 20 1meg 10g
 let yreal = real(-i(vdec))
 let yimag = imag(-i(vdec))
 wrdata decap.dat yreal yimag
+* With the drain held above 0 V the channel conducts as the gate rises, so each
+* edge run has the channel's DC current beside it, from the channel fixture at
+* the same drain voltage. Its gate runs past the rail, because GATE overshoots
+* VDRV at the falling edge and the edge fixture's own DC sweep stops at VDRV.
+foreach vd {edge_vds}
+alter vedgedrain dc=$vd
+alter vchan dc=$vd
+dc vgate 0 {gate_top} 0.002
+let iedge = i(vchan)
+let vedge = v(gchan)
+wrdata edge_dc_$vd iedge vedge
+tran 1p 6n
+let iedge = i(vedgedrain)
+let vedge = v(gedge)
+wrdata edge_tran_$vd iedge vedge
+end
 .endc
 .end
 """
@@ -128,8 +145,12 @@ def capacitance_table(time, volts, current, low=CDS_RANGE[0], high=CDS_RANGE[1],
     return centres, capacitance
 
 
-def edge_charge(time, current, vgate):
-    """Charge that the gate's rising and falling edges push through the drain, and the gate swing."""
+def edge_charges(time, current, vgate, dc_vgate, dc_current):
+    """Charge that the rising gate pushes out of the drain and the falling gate draws into it, and the gate swing.
+
+    The channel's DC current at the same gate voltage, from a DC sweep with
+    the drain held at the same voltage, is taken off first.
+    """
     low, high = float(vgate.min()), float(vgate.max())
     swing = high - low
     if swing <= 0:
@@ -141,11 +162,23 @@ def edge_charge(time, current, vgate):
     half = (falling[0] - rising[0]) / 2
     if half <= 0:
         raise BenchError("edge run falls before it rises")
+    if not dc_vgate.max() >= high:
+        raise BenchError(f"DC sweep takes the gate to {dc_vgate.max():.3g} V, "
+                         f"below the edge run's {high:.3g} V")
+
+    gate_axis, first = np.unique(dc_vgate, return_index=True)
+    excess = current - np.interp(vgate, gate_axis, dc_current[first])
     charges = []
     for centre in (rising[0], falling[0]):
-        t, i = measure.window(time, current, centre - half, centre + half)
+        t, i = measure.window(time, excess, centre - half, centre + half)
         charges.append(measure.integral(t, i))
-    return charges[0], charges[1], swing
+
+    # What is left between the edges must be the edges' own tail, not a DC mismatch.
+    t, i = measure.window(time, excess, rising[0] + half / 2, falling[0] - half / 2)
+    if abs(measure.mean(t, i)) * 2 * half > EDGE_SETTLE * abs(charges[0]):
+        raise BenchError(f"drain current between the edges is {1e3 * measure.mean(t, i):.3g} mA "
+                         f"off its DC value")
+    return charges[0], -charges[1], swing
 
 
 def diode_table(volts, current):
@@ -236,21 +269,38 @@ def block_tables(folder, vdd):
         raise BenchError("saturation and channel sweeps are on different gate voltages")
     diode = measure.load(folder / "diode.dat", ["idiode"], scale="v-sweep")
     diode_v, diode_a = diode_table(diode["v-sweep"], diode["idiode"])
-    ramp = measure.load(folder / "transient.dat", ["vcap", "icap", "iedge", "vedge"])
+    ramp = measure.load(folder / "transient.dat", ["vcap", "icap"])
     in_ramp = (ramp["time"] >= 1e-9) & (ramp["time"] <= 21.001e-9)
     cds_v, cds_f = capacitance_table(ramp["time"][in_ramp], ramp["vcap"][in_ramp], ramp["icap"][in_ramp])
-    rise_c, fall_c, swing = edge_charge(ramp["time"], ramp["iedge"], ramp["vedge"])
+    edge_v, rise_f, fall_f = edge_table(folder)
     switch = Switch(ron, gate["v-sweep"], share, np.clip(saturation["isat"], 0, None), cds_v, cds_f,
-                    diode_v, diode_a, (abs(rise_c) + abs(fall_c)) / 2 / swing)
+                    diode_v, diode_a, edge_v, rise_f, fall_f)
     decap = measure.load(folder / "decap.dat", ["yreal", "yimag"], scale="frequency")
     decoupling = decoupling_fit(decap["frequency"], decap["yreal"] + 1j * decap["yimag"])
     return switch, decoupling
 
 
+def edge_table(folder, drain_volts=EDGE_VDS):
+    """Edge charges per volt of gate swing, against the held drain voltage."""
+    rise, fall = [], []
+    for volts in drain_volts:
+        static = measure.load(folder / f"edge_dc_{volts}", ["iedge", "vedge"], scale="v-sweep")
+        run = measure.load(folder / f"edge_tran_{volts}", ["iedge", "vedge"])
+        try:
+            rise_c, fall_c, swing = edge_charges(run["time"], run["iedge"], run["vedge"],
+                                                 static["vedge"], static["iedge"])
+        except BenchError as error:
+            raise BenchError(f"edge run with the drain at {volts} V: {error}") from None
+        rise.append(rise_c / swing)
+        fall.append(fall_c / swing)
+    return np.array([float(volts) for volts in drain_volts]), np.array(rise), np.array(fall)
+
+
 def save_tables(folder, switch, decoupling, gate):
     np.savez(folder / "model_tables.npz", ron_ohm=switch.ron_ohm, gate_v=switch.gate_v,
              conductance_share=switch.conductance_share, saturation_a=switch.saturation_a, cds_v=switch.cds_v, cds_f=switch.cds_f,
-             diode_v=switch.diode_v, diode_a=switch.diode_a, cgd_f=switch.cgd_f,
+             diode_v=switch.diode_v, diode_a=switch.diode_a,
+             edge_v=switch.edge_v, rise_f=switch.rise_f, fall_f=switch.fall_f,
              decoupling=[decoupling.local_f, decoupling.bulk_f, decoupling.bulk_ohm],
              gate_time=gate.time_s, gate_volts=gate.volts, period=gate.period_s)
 
@@ -263,39 +313,82 @@ def load_stage(folder):
     tables = np.load(path)
     switch = Switch(float(tables["ron_ohm"]), tables["gate_v"], tables["conductance_share"],
                     tables["saturation_a"], tables["cds_v"], tables["cds_f"], tables["diode_v"], tables["diode_a"],
-                    float(tables["cgd_f"]))
+                    tables["edge_v"], tables["rise_f"], tables["fall_f"])
     gate = Gate(tables["gate_time"], tables["gate_volts"], float(tables["period"]))
     return Stage(switch, gate, Network.from_spice(), Decoupling(*tables["decoupling"]))
+
+
+def header_at(text, vdrain):
+    """The corner's header with VDRAIN replaced."""
+    text, found = re.subn(r"(?m)^\.param vdrain=\S+$", f".param vdrain={vdrain:g}", text)
+    if found != 1:
+        raise BenchError("corner header has no single '.param vdrain=...' line")
+    return text
+
+
+def stage_run(folder, header, netlist):
+    """The whole stage: its figures, its output over the measuring window, and its gate record."""
+    ngspice(folder, "stage.sp", stage_deck(header, netlist))
+    figures = measure.measure_top(folder)
+    record = measure.load(folder / "top.dat", ["out", "vgate"])
+    window = measure.window(record["time"], record["out"], *measure.last_cycles(record["time"], F0))
+    return figures, window, record
+
+
+def wrap_deg(angle):
+    return (angle + 180.0) % 360.0 - 180.0
 
 
 def run(folder, header, netlist, vdd, vdrain):
     ngspice(folder, "blocks.sp", BLOCKS_DECK.format(header=header, netlist=netlist,
                                                    channel_vds=CHANNEL_VDS, saturation_vds=SATURATION_VDS,
-                                                   cds_top=CDS_RANGE[1],
-                                                   gate_top=round(vdd + 0.2, 2)))
+                                                   cds_top=CDS_RANGE[1], gate_top=round(vdd + 0.2, 2),
+                                                   vdd=vdd, edge_vds=" ".join(EDGE_VDS)))
     switch, decoupling = block_tables(folder, vdd)
 
-    ngspice(folder, "stage.sp", stage_deck(header, netlist))
-    transistors = measure.measure_top(folder)
-    record = measure.load(folder / "top.dat", ["vgate"])
+    # the whole stage at the corner's VDRAIN, which also gives the model its gate
+    transistors, output, record = stage_run(folder, header, netlist)
     gate = gate_period(record["time"], record["vgate"])
     save_tables(folder, switch, decoupling, gate)
 
+    # and again at the envelope's floor
+    low_folder = folder / "low"
+    low_folder.mkdir(exist_ok=True)
+    low_header = low_folder / "header.spice"
+    low_header.write_text(header_at(Path(header).read_text(), LOW_VDRAIN))
+    transistors_low, output_low, _ = stage_run(low_folder, low_header, netlist)
+
     stage = Stage(switch, gate, Network.from_spice(), decoupling)
     point = stage.run(vdrain)
-    if point.settle_db() > 0.05:
-        raise BenchError(f"model not settled at VDRAIN {vdrain} V ({point.settle_db():.3f} dB)")
-
     vdrains = np.linspace(*VDRAIN_RANGE, SWEEP_POINTS)
-    table = sweep(stage, vdrains)
+    points = sweep(stage, vdrains)
+    low = points[0]
+    for each in (point, low):
+        if each.settle_db() > 0.05:
+            raise BenchError(f"model not settled at VDRAIN {each.vdrain} V ({each.settle_db():.3f} dB)")
+
+    # phases on the stage's clock
+    stage_phase = measure.carrier_phase_deg(*output, F0)
+    stage_phase_low = wrap_deg(measure.carrier_phase_deg(*output_low, F0) - stage_phase)
+    model_phase = measure.carrier_phase_deg(*point.output_v(), F0)
+    model_phase_low = wrap_deg(measure.carrier_phase_deg(*low.output_v(), F0) - model_phase)
+
     with open(folder / "model_sweep.csv", "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["vdrain", "pout_dbm", "eff_pct"])
-        writer.writerows(table.round(5).tolist())
-    pout_fit = parabola(vdrains, 10 ** (table[:, 1] / 10))
-    eff_fit = parabola(vdrains, table[:, 2])
+        writer.writerow(["vdrain", "pout_dbm", "eff_pct", "idrain_ma", "phase_deg"])
+        for each in points:
+            phase = wrap_deg(measure.carrier_phase_deg(*each.output_v(), F0) - model_phase)
+            writer.writerow([round(value, 5) for value in (each.vdrain, each.pout_dbm(), each.drain_eff_pct(),
+                                                           1e3 * each.idrain_a(), phase)])
+    fit = envelope_fit(points)
 
+    stage_idrain_low_ma = transistors_low["pdrain_mw"] / LOW_VDRAIN
+    current_error = 100 * (1e3 * low.idrain_a() - stage_idrain_low_ma) / stage_idrain_low_ma
     difference = point.pout_dbm() - transistors["pout_dbm"]
+    at_volt = [list(switch.edge_v).index(volts) for volts in (0.0, 1.0)]
+
+    # signoff shows 30 figures on a result line, and the crossings runner reads
+    # that line, so the bench prints no more than 30
     figures = {
         "pout_error_db": abs(difference),
         "pout_model_less_stage_db": difference,
@@ -303,20 +396,29 @@ def run(folder, header, netlist, vdd, vdrain):
         "stage_pout_dbm": transistors["pout_dbm"],
         "model_eff_pct": point.drain_eff_pct(),
         "stage_eff_pct": transistors["drain_eff_pct"],
-        "model_vds_peak_v": point.vds_peak_v(),
-        "stage_vds_peak_v": transistors["vds_peak_settled_v"],
+        "idrain_error_pct_low": abs(current_error),
+        "idrain_model_less_stage_pct_low": current_error,
+        "model_idrain_low_ma": 1e3 * low.idrain_a(),
+        "stage_idrain_low_ma": stage_idrain_low_ma,
+        "phase_error_deg": wrap_deg(model_phase - stage_phase),
+        "phase_error_low_deg": wrap_deg(model_phase_low - stage_phase_low),
+        "model_phase_low_deg": model_phase_low,
+        "stage_phase_low_deg": stage_phase_low,
         "ron_ohm": switch.ron_ohm,
         "isat_ma": 1e3 * float(np.interp(vdd, switch.gate_v, switch.saturation_a)),
         "cds_0v_ff": 1e15 * switch.capacitance_f(0.0),
         "cds_5v_ff": 1e15 * switch.capacitance_f(5.0),
-        "cgd_edge_ff": 1e15 * switch.cgd_f,
-        "vdrain_local_pf": 1e12 * decoupling.local_f,
-        "vdrain_bulk_pf": 1e12 * decoupling.bulk_f,
-        "vdrain_bulk_ohm": decoupling.bulk_ohm,
+        "edge_0v_ff": 1e15 * switch.edge_f[at_volt[0]],
+        "edge_rise_1v_ff": 1e15 * switch.rise_f[at_volt[1]],
+        "edge_fall_1v_ff": 1e15 * switch.fall_f[at_volt[1]],
     }
-    for name, fit in (("pout_mw", pout_fit), ("eff_pct", eff_fit)):
-        for order, value in enumerate(fit):
+    for name in ("pout_mw", "idrain_ma"):
+        coefficients, residual = fit[name]
+        for order, value in enumerate(coefficients):
             figures[f"{name}_a{order}"] = value
+    figures["pout_fit_residual_mw"] = fit["pout_mw"][1]
+    figures["idrain_fit_residual_ma"] = fit["idrain_ma"][1]
+    figures["eff_fit_error_pct"] = fit["eff_error_pct"]
     return figures
 
 

@@ -1,4 +1,4 @@
-"""Class-E stage model: output power and drain efficiency against VDRAIN."""
+"""Class-E stage model: output power, VDRAIN current and output phase against VDRAIN."""
 
 import re
 from dataclasses import dataclass, field
@@ -31,6 +31,15 @@ class Switch:
     At a small drain voltage the channel conducts v / ron_ohm at full gate
     drive and the share conductance_share(vg) of that below it. Its current
     bends over to saturation_a(vg) as the drain voltage rises.
+
+    A rising gate pushes rise_f(v) per volt into the drain and a falling gate
+    draws fall_f(v) per volt out of it, both taken with the drain held at v.
+    Their mean edge_f(v) is the channel's share of the drain charge, so both
+    edges move edge_f(v) dvg and the drain sees -vg d(edge_f)/dv as more
+    capacitance while the gate is up. The drain charge is then a function of
+    vg and v alone, as in the transistor. What is left of each table is the
+    channel current lagging the gate, which scales with the current that the
+    held drain keeps flowing, and is left out (doc/model.md).
     """
     ron_ohm: float
     gate_v: np.ndarray
@@ -40,10 +49,14 @@ class Switch:
     cds_f: np.ndarray
     diode_v: np.ndarray
     diode_a: np.ndarray
-    cgd_f: float
+    edge_v: np.ndarray
+    rise_f: np.ndarray
+    fall_f: np.ndarray
+    edge_f: np.ndarray = field(init=False)
+    channel_slope: np.ndarray = field(init=False)
 
     def __post_init__(self):
-        for name in ("gate_v", "cds_v", "diode_v"):
+        for name in ("gate_v", "cds_v", "diode_v", "edge_v"):
             axis = getattr(self, name)
             if len(axis) < 2 or np.any(np.diff(axis) <= 0):
                 raise ModelError(f"switch table {name} must rise and hold two points or more")
@@ -55,6 +68,17 @@ class Switch:
             raise ModelError("diode table must end at 0 A at 0 V")
         if np.any(self.cds_f <= 0):
             raise ModelError("drain capacitance table has a value at or below zero")
+        if not len(self.rise_f) == len(self.fall_f) == len(self.edge_v):
+            raise ModelError("edge charge tables must be on the edge table's drain voltages")
+        if np.any(self.rise_f < 0) or np.any(self.fall_f < 0):
+            raise ModelError("edge charge table has a value below zero")
+
+        # The slope is that of the interpolated table, one a segment, so that the
+        # charge that the edges move is returned exactly while the gate is up.
+        self.edge_f = (self.rise_f + self.fall_f) / 2
+        self.channel_slope = np.diff(self.edge_f) / np.diff(self.edge_v)
+        if np.min(self.cds_f) - self.gate_v[-1] * max(np.max(self.channel_slope), 0) <= 0:
+            raise ModelError("edge charge tables make the drain capacitance negative")
 
     def channel_a(self, vgate, vdrain):
         # Below 0 V the drain acts as the source, so the gate's drive is taken from it.
@@ -75,14 +99,26 @@ class Switch:
             return self.diode_a[0] + slope * (vdrain - self.diode_v[0])
         return float(np.interp(vdrain, self.diode_v, self.diode_a))
 
-    def capacitance_f(self, vdrain):
-        return float(np.interp(vdrain, self.cds_v, self.cds_f))
+    def edge_current_a(self, vdrain, dvgate):
+        return float(np.interp(vdrain, self.edge_v, self.edge_f)) * dvgate
+
+    def capacitance_f(self, vdrain, vgate=0.0):
+        off = float(np.interp(vdrain, self.cds_v, self.cds_f))
+        segment = int(np.searchsorted(self.edge_v, vdrain)) - 1
+        if 0 <= segment < len(self.channel_slope):
+            return off - vgate * self.channel_slope[segment]
+        return off
 
 
 # gate waveform, one carrier period
 
 @dataclass
 class Gate:
+    """One period of the gate, repeated.
+
+    The table keeps the stage's own times, so the model runs on the stage's
+    clock, one period apart, and its output phase compares with the stage's.
+    """
     time_s: np.ndarray
     volts: np.ndarray
     period_s: float = 1 / F0
@@ -194,11 +230,11 @@ class Stage:
         net, pkg, dec = self.network, self.package, self.decoupling
         vgate, dvgate = self.gate.at(time)
 
-        # drain node: C(v) dv/dt = feed - resonator - channel + diode + gate edge charge
+        # drain node: C(vg, v) dv/dt = feed - resonator - channel + diode + gate edge charge
         i_channel = self.switch.channel_a(vgate, v_drain)
         i_diode = self.switch.diode_current_a(v_drain)
-        i_gate = self.switch.cgd_f * dvgate
-        dv_drain = (i_feed - i_l0 - i_channel + i_diode + i_gate) / self.switch.capacitance_f(v_drain)
+        i_edge = self.switch.edge_current_a(v_drain, dvgate)
+        dv_drain = (i_feed - i_l0 - i_channel + i_diode + i_edge) / self.switch.capacitance_f(v_drain, vgate)
 
         # DC feed from the on-chip supply
         di_feed = (v_supply - v_drain - net.inductor_ohm(net.lfeed_h) * i_feed) / net.lfeed_h
@@ -225,10 +261,11 @@ class Stage:
         lw, lg = pkg.wire_h, pkg.ground_h()
         rw, rg = pkg.wire_ohm, pkg.ground_ohm()
         i_ground = i_out - i_supply
-        inductance = np.array([[lw + lg, -lg], [-lg, lw + lg]])
-        drive = np.array([vdrain - v_supply - rw * i_supply + rg * i_ground,
-                          v_out - (rw + self.load_ohm) * i_out - rg * i_ground])
-        di_supply, di_out = np.linalg.solve(inductance, drive)
+        drive_supply = vdrain - v_supply - rw * i_supply + rg * i_ground
+        drive_out = v_out - (rw + self.load_ohm) * i_out - rg * i_ground
+        determinant = (lw + lg) ** 2 - lg ** 2
+        di_supply = ((lw + lg) * drive_supply + lg * drive_out) / determinant
+        di_out = (lg * drive_supply + (lw + lg) * drive_out) / determinant
 
         return [dv_drain, di_feed, di_l0, dv_c0, dv_cm, di_lm, dv_out, di_out,
                 dv_supply, dv_bulk, di_supply]
@@ -289,10 +326,19 @@ class Operating:
         b = 2 * trapezoid(v * np.sin(phase), t) / (t[-1] - t[0])
         return (a ** 2 + b ** 2) / (2 * self.load_ohm)
 
-    def pdrain_w(self):
+    def idrain_a(self):
+        """Mean current drawn from the VDRAIN pin."""
         inside = self.span()
         t = self.time[inside]
-        return self.vdrain * trapezoid(self.trace("i_supply")[inside], t) / (t[-1] - t[0])
+        return trapezoid(self.trace("i_supply")[inside], t) / (t[-1] - t[0])
+
+    def pdrain_w(self):
+        return self.vdrain * self.idrain_a()
+
+    def output_v(self):
+        """Load voltage over the measuring window."""
+        inside = self.span()
+        return self.time[inside], self.load_ohm * self.trace("i_out")[inside]
 
     def pout_dbm(self):
         return 10 * np.log10(self.pout_w() / 1e-3)
@@ -311,11 +357,7 @@ class Operating:
 # envelope fit
 
 def sweep(stage, vdrains):
-    rows = []
-    for vdrain in vdrains:
-        point = stage.run(vdrain)
-        rows.append((vdrain, point.pout_dbm(), point.drain_eff_pct()))
-    return np.array(rows)
+    return [stage.run(vdrain) for vdrain in vdrains]
 
 
 def parabola(vdrain, values):
@@ -324,6 +366,32 @@ def parabola(vdrain, values):
         raise ModelError("a parabola needs three VDRAIN points or more")
     a2, a1, a0 = np.polyfit(vdrain, values, 2)
     return a0, a1, a2
+
+
+def parabola_at(coefficients, vdrain):
+    a0, a1, a2 = coefficients
+    return a0 + a1 * np.asarray(vdrain) + a2 * np.asarray(vdrain) ** 2
+
+
+def envelope_fit(points):
+    """Parabolas of Pout (mW) and VDRAIN current (mA) over the points, and how far each is off.
+
+    The efficiency is not fitted. It is Pout / (VDRAIN I) of the two
+    parabolas, and its error is taken against the model's own efficiency at
+    each point, in percentage points.
+    """
+    vdrain = np.array([point.vdrain for point in points])
+    pout_mw = np.array([1e3 * point.pout_w() for point in points])
+    idrain_ma = np.array([1e3 * point.idrain_a() for point in points])
+    eff_pct = np.array([point.drain_eff_pct() for point in points])
+    pout_fit = parabola(vdrain, pout_mw)
+    idrain_fit = parabola(vdrain, idrain_ma)
+    fitted_eff = 100 * parabola_at(pout_fit, vdrain) / (vdrain * parabola_at(idrain_fit, vdrain))
+    return {
+        "pout_mw": (pout_fit, float(np.max(np.abs(parabola_at(pout_fit, vdrain) - pout_mw)))),
+        "idrain_ma": (idrain_fit, float(np.max(np.abs(parabola_at(idrain_fit, vdrain) - idrain_ma)))),
+        "eff_error_pct": float(np.max(np.abs(fitted_eff - eff_pct))),
+    }
 
 
 def spice_number(text):
