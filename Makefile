@@ -41,10 +41,10 @@ top: extracted
 crossings: extracted
 	python3 benches/crossings.py > doc/crossings.md
 
-# the model against the transistors at VDRAIN 0.3, 0.8 and 1.35 V, outside CI
+# the model against the transistors at VDRAIN 0.3, 0.5, 0.8, 1.1 and 1.35 V, outside CI
 model: extracted
 	@mkdir -p build/model
-	python3 model/compare.py > build/model/check.md
+	python3 model/compare.py --jobs 2 > build/model/check.md
 	cp build/model/check.md doc/model-check.md
 
 # Driver power by stage at tt, ss_cold and ff_hot, outside CI: the power bench
