@@ -59,13 +59,13 @@ Left out: the driver and its VDRV current (the gate waveform is taken as given, 
 
 | figure | meaning |
 |---|---|
-| pout_error_db | the magnitude of the model's Pout less the transistors' at the corner's VDRAIN, in dB; row model_agreement holds it to 1 dB |
+| pout_error_db | the magnitude of the model's Pout less the transistors' at the corner's VDRAIN, in dB, which row model_agreement holds to 1 dB |
 | pout_model_less_stage_db | the same difference with its sign |
 | model_pout_dbm, stage_pout_dbm, model_eff_pct, stage_eff_pct | the two sides at the corner's VDRAIN |
-| idrain_error_pct_low | the magnitude of the model's VDRAIN current less the transistors', over the transistors', at 0.3 V, in %; row model_current_agreement holds it to 10% |
+| idrain_error_pct_low | the magnitude of the model's VDRAIN current less the transistors', over the transistors', at 0.3 V, in %, which row model_current_agreement holds to 10% |
 | idrain_model_less_stage_pct_low, model_idrain_low_ma, stage_idrain_low_ma | the same with its sign, and the two currents |
-| phase_error_deg | the model's output phase less the transistors' at the corner's VDRAIN, wrapped to +-180 degrees; stretch row model_phase_error |
-| phase_error_low_deg | the model's phase at 0.3 V relative to the corner's VDRAIN, less the transistors' relative phase; stretch row model_phase_error_low |
+| phase_error_deg | the model's output phase less the transistors' at the corner's VDRAIN, wrapped to +-180 degrees (stretch row model_phase_error) |
+| phase_error_low_deg | the model's phase at 0.3 V relative to the corner's VDRAIN, less the transistors' relative phase (stretch row model_phase_error_low) |
 | model_phase_low_deg, stage_phase_low_deg | the two relative phases |
 | ron_ohm, isat_ma, cds_0v_ff, cds_5v_ff | the switch as the block runs give it |
 | edge_0v_ff, edge_rise_1v_ff, edge_fall_1v_ff | edge charge per volt of gate with the drain at 0 V (the same for both edges), and for each edge at 1 V |
@@ -79,7 +79,7 @@ A first version of the channel was a plain on-resistance. It agreed within 0.3 d
 
 ## Results
 
-`signoff sim signoff/pintail.toml model --corner tt,ss_cold,ff_hot,ss_cold_rc_low --samples 0 -j 2` (5.1 minutes on 2 cores) gives:
+`signoff sim signoff/pintail.toml model --corner tt,ss_cold,ff_hot,ss_cold_rc_low --samples 0 -j 2` (5.0 minutes on 2 cores) gives:
 
 | figure | tt | ss_cold | ff_hot | ss_cold_rc_low |
 |---|---|---|---|---|
