@@ -134,7 +134,36 @@ def test_model_is_read_by_corner():
     assert model["tt"]["fit"]["pout_mw"] == (0.2, 0.5, 7.6)
     assert [row["vdrain"] for row in model["ss_cold"]["stage"]] == [0.3, 0.8, 1.35]
     assert plots.parabola(model["tt"]["fit"]["pout_mw"], 1.0) == pytest.approx(8.3)
-    assert plots.milliwatts(10.0) == pytest.approx(10.0)
+    assert plots.dbm(10.0) == pytest.approx(10.0)
+    with pytest.raises(plots.PlotError, match="no dBm"):
+        plots.dbm([1.0, -0.1])
+
+
+def test_efficiency_from_the_two_parabolas():
+    fit = {"pout_mw": (0.0, 0.0, 8.0), "idrain_ma": (0.0, 20.0, 0.0)}
+    # 8 mW at 1 V from 20 mA is 40%; at 0.5 V, 2 mW from 10 mA at 0.5 V is 40% too
+    assert plots.fitted_efficiency_pct(fit, np.array([1.0, 0.5])) == pytest.approx([40.0, 40.0])
+    fit["idrain_ma"] = (2.0, 20.0, 0.0)
+    assert plots.fitted_efficiency_pct(fit, np.array([1.0]))[0] == pytest.approx(100 * 8 / 22)
+
+
+def stage_rows(errors):
+    return {"tt": {"stage": [{"vdrain": volts, "eff_error_pct": error} for volts, error in errors]}}
+
+
+def test_efficiency_holds_above_the_last_miss_in_both_orders():
+    assert plots.efficiency_holds_from(stage_rows([(0.3, 9.0), (0.5, 1.0), (0.8, 0.5)])) == 0.5
+    assert plots.efficiency_holds_from(stage_rows([(0.8, 0.5), (0.5, -9.0), (0.3, 1.0)])) == 0.8
+    assert plots.efficiency_holds_from(stage_rows([(0.3, 4.0), (0.8, -4.0)])) == 0.3
+    with pytest.raises(plots.PlotError, match="highest check point"):
+        plots.efficiency_holds_from(stage_rows([(0.3, 1.0), (0.8, 6.0)]))
+
+
+def test_ampm_plot_from_the_case_files(tmp_path):
+    png = tmp_path / "ampm.png"
+    plots.plot_ampm(MODEL_CASE, png, "case")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 10_000 < png.stat().st_size < 200_000
 
 
 @pytest.mark.parametrize("name", ["fit.csv", "compare.csv", "sweep_ss_cold.csv"])
@@ -146,7 +175,8 @@ def test_model_file_missing_fails(tmp_path, name):
 
 
 @pytest.mark.parametrize("name, column", [
-    ("fit.csv", "a2"), ("compare.csv", "eff_stage_pct"), ("sweep_tt.csv", "pout_dbm")])
+    ("fit.csv", "a2"), ("compare.csv", "eff_stage_pct"), ("compare.csv", "phase_stage_deg"),
+    ("sweep_tt.csv", "pout_dbm"), ("sweep_tt.csv", "phase_deg")])
 def test_model_column_missing_fails(tmp_path, name, column):
     folder = model_copy(tmp_path)
     path = folder / name
@@ -170,8 +200,8 @@ def test_model_fit_of_one_quantity_missing_fails(tmp_path):
     folder = model_copy(tmp_path)
     path = folder / "fit.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if not line.startswith("ss_cold,eff_pct")))
-    with pytest.raises(plots.PlotError, match="no eff_pct fit at ss_cold"):
+                            if not line.startswith("ss_cold,idrain_ma")))
+    with pytest.raises(plots.PlotError, match="no idrain_ma fit at ss_cold"):
         plots.read_model(folder)
 
 
