@@ -56,7 +56,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - medium
      - At VDRAIN 0.3 V, the gate-drain charge injected at each edge is comparable with the load current, so a model of Ron and C(V) alone departs by 1.4-4 dB.
      - The model injects the gate edges' charge into the drain from the gate waveform (an effective 750-940 fF of the gate swing, measured on the extracted core with the drain held at 0 V) and includes the drain-body diode and reverse conduction.
-     - Row model_agreement at every corner. ``make model`` compares model and transistors at VDRAIN 0.3, 0.8 and 1.35 V at three corners (doc/model-check.md): Pout within 0.34 dB at every point, but drain efficiency at 0.3 V reads 60-150 points high in the model (doc/model.md).
+     - Rows model_agreement and model_current_agreement at every corner. ``make model`` compares model and transistors at VDRAIN 0.3, 0.5, 0.8, 1.1 and 1.35 V at three corners (doc/model-check.md): Pout within 0.29 dB and the VDRAIN current within 7.3% at every point. An earlier model, with one edge charge at every drain voltage, read the drain efficiency at 0.3 V 60-150 points high (LR8).
    * - DR10
      - low
      - Driver power is about 30 mW at tt, so PAE is under 30%.
@@ -167,6 +167,11 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - No row read the harmonics at the port: H2 was -17.8 dBc at tt and -17.2 dBc at ff, -40 C, H3 -37 to -38 dBc.
      - No change to the circuit. H2 and H3 are printed at every corner, and the datasheet states them with the network's trade: a higher loaded Q or a 2f0 trap in the resonator against the Q-30 loss that each adds.
      - Rows harmonic_h2 and harmonic_h3 (top bench) at every corner, printed.
+   * - LR8
+     - medium
+     - The efficiency parabola was no fit: a0 369%, a1 -601%/V, a2 281%/V^2 at tt, with a worst residual of 39 to 88 points over 0.3-1.42 V, because efficiency above 100% at 0.3 V was inside it. The model's VDRAIN current at 0.3 V was about a third below the transistors'.
+     - Pout and the VDRAIN current are fitted as parabolas and the efficiency is taken from the two. The gate edge charge is taken against the drain's voltage, from edge runs with the drain held at 16 voltages, so that less of the gate's charge reaches the load at a high drain and VDRAIN supplies the rest (design notes "Model VDRAIN current at the envelope's floor" and "Edge charge read against a DC sweep that stops at VDRV"). The model also gives the output's phase, and ``make envelope`` runs a W-CDMA uplink through it.
+     - Row model_current_agreement (at most 10%, model bench at every corner: 0.2 to 7.2%), and printed rows model_pout_fit_residual, model_current_fit_residual, model_efficiency_fit_error, model_phase_error and model_phase_error_low. ``make model`` compares Pout, current and phase at five VDRAIN points (doc/model-check.md), and ``make envelope`` records the leakage with its misses (doc/envelope.md).
    * - LR9
      - low
      - On a machine whose python3 refuses pip into its own environment, ``make setup`` failed. A missing or wrong PDK_ROOT failed with xschem's exit code alone, and ``make test`` ended on the pending list, not the verdict.

@@ -60,7 +60,7 @@ More rows run the top bench at crossings of the corner ranges. At ff, -40 C the 
 
 The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test` (7.2 minutes on 8 cores, with other work on the machine). `make test` is what CI runs, and `.ci/run` in a fresh clone took 6.6 minutes on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
 
-The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core: Pout is 10.89 dBm at ss_cold and 10.50 dBm at ss, 85 C with 1 mW available, 10.81 and 10.45 dBm with 0.5 mW, and the gate fall 50.7 and 55.0 ps (doc/layout.md). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. The model's drain efficiency at VDRAIN 0.3 V is not usable (doc/model.md). Not run for this table: the RC extraction with mismatch samples or with any bench but the top bench, and `make model` and `make power` on this revision.
+The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core: Pout is 10.89 dBm at ss_cold and 10.50 dBm at ss, 85 C with 1 mW available, 10.81 and 10.45 dBm with 0.5 mW, and the gate fall 50.7 and 55.0 ps (doc/layout.md). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. Not run for this table: the RC extraction with mismatch samples or with any bench but the top bench, and `make model` and `make power` on this revision.
 
 ## Running it
 
@@ -121,7 +121,7 @@ While VDDA falls, the input stage's output rises for a few nanoseconds, because 
 
 Every supply has an undamped local decoupling and a larger bulk behind a damping resistor, which keeps its resonance with the 1 nH wire below 1.1 GHz. VDRV has 33 pF local and 79 pF behind 3 ohm, and VDDA 4 pF local and 35 pF behind 3 ohm, all of them MOS. The local parts are drawn in 1 um fingers, because the channel under a long finger is a distributed resistance that the kit's quasi-static model leaves out: 1000 by 4 um would put about 1.2 ohm in series with its 33 pF at ss_cold, a time constant as long as the gate edges it supplies. The bulks keep 4 um fingers, whose channel adds 0.5 to 1 ohm to the damping in silicon. VDRAIN is decoupled with MIM capacitors (9 pF local and 20 pF behind 4 ohm), which hold their value at a 0.3 V envelope. The VDRAIN node resonates with its wire at 0.81 to 0.89 GHz with a Q of 4 to 5. We keep it that way, because RC damping that lowers the peak also changes the node's impedance at f0 and its harmonics, which is part of the class-E feed, and the slew limit above bounds how hard an edge can ring it (design note "Drain overshoot on a fast VDRAIN edge").
 
-The Python model (model/classe.py, doc/model.md) gives Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V for the envelope restoration that comes later, and fits each as a parabola. It integrates the class-E loop in time: the switch as a channel that follows its on-resistance and saturates, with its drain capacitance against voltage, its body diode and the charge that the gate edges push into the drain, then the DC feed, the resonator and the match with their Q, the package with the shared ground wires, and the MIM decoupling of VDRAIN. The command bench `model` takes all of the switch's and the decoupling's parts from block runs of the extracted pa_core and of pa_decap at the same corner, takes the gate waveform from one run of the whole stage at the corner's VDRAIN, and prints the model's Pout less the transistors'. At 0.3 V the gate edges supply more power to the load than VDRAIN does, so the drain efficiency there is above 100% in both, and the model reads it 60 to 150 points high (doc/model-check.md).
+The Python model (model/classe.py, doc/model.md) gives Pout, the VDRAIN current and the output's phase against VDRAIN from 0.3 to 1.42 V for the envelope restoration that comes later. Pout and the current are each fitted as a parabola, and the efficiency is taken from the two, since the efficiency itself is no parabola. It integrates the class-E loop in time: the switch as a channel that follows its on-resistance and saturates, with its drain capacitance against voltage, its body diode and the charge that the gate edges move through the drain against the drain's voltage, then the DC feed, the resonator and the match with their Q, the package with the shared ground wires, and the MIM decoupling of VDRAIN. The command bench `model` takes all of the switch's and the decoupling's parts from block runs of the extracted pa_core and of pa_decap at the same corner, takes the gate waveform from one run of the whole stage at the corner's VDRAIN, runs the stage again at 0.3 V, and prints the model's Pout, VDRAIN current and phase against the transistors', and each fit's worst residual. At 0.3 V the gate edges supply more power to the load than VDRAIN does, so the drain efficiency there is above 100% in both. `make model` compares the two at five VDRAIN points at tt, ss_cold and ff_hot: Pout within 0.29 dB, the current within 7.3% and the relative phase within 4.7 degrees (doc/model-check.md). The output lags by 47 to 49 degrees at 0.3 V, and `make envelope` shows that this AM-PM, not the 0.3 V floor or the 20 MHz envelope path, sets the W-CDMA leakage at 5 MHz: 25.7 to 27.7 dB against the 33 dB of 3GPP TS 25.101, so the phase must be predistorted too (doc/envelope.md).
 
 The stage has three planted faults, each a patch in tests/faults/ that the sign-off applies to a copy: the replica's offset resistor shorted (row bias_offset), the switch drawn and netlisted with half its fingers (row pout, and the model's on-resistance doubles), and a drain finger wired to the source in the layout (LVS of signoff/pa_core.toml).
 

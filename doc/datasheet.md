@@ -1,6 +1,6 @@
 # pintail datasheet
 
-pintail is the class-E driver stage of a UMTS transmit path on SKY130. It takes a carrier at 1.92-1.98 GHz from 50 ohm, from -3 to +3 dBm available, and delivers at least 10 dBm into a 50 ohm port at a drain efficiency of at least 35%. An input step-up (the kit's 5.8 nH spiral into a 174 ohm termination) raises the carrier 1.8 times at the input stage. Two input inverters, biased just below their trip point by a replica, amplify it, and a five-stage taper and a final inverter square it up to drive one thick-oxide switch (nfet_g5v0d10v5, 1.2 mm in 160 fingers). A second spiral from the switch gate to a bypassed node, the gate tank, carries part of the gate's charge from one half-cycle to the next. A lumped network with a finite DC feed shapes the drain and matches it to the port. The switch's own drain capacitance and its routing are the class-E shunt capacitance. The drain supply VDRAIN has a pin of its own, so that an envelope modulator can drive it later. A small hold in the VDRV domain, pa_hold, keeps the switch off if VDDA falls while VDRAIN is up. A Python model gives Pout and drain efficiency against VDRAIN for the envelope restoration (doc/model.md).
+pintail is the class-E driver stage of a UMTS transmit path on SKY130. It takes a carrier at 1.92-1.98 GHz from 50 ohm, from -3 to +3 dBm available, and delivers at least 10 dBm into a 50 ohm port at a drain efficiency of at least 35%. An input step-up (the kit's 5.8 nH spiral into a 174 ohm termination) raises the carrier 1.8 times at the input stage. Two input inverters, biased just below their trip point by a replica, amplify it, and a five-stage taper and a final inverter square it up to drive one thick-oxide switch (nfet_g5v0d10v5, 1.2 mm in 160 fingers). A second spiral from the switch gate to a bypassed node, the gate tank, carries part of the gate's charge from one half-cycle to the next. A lumped network with a finite DC feed shapes the drain and matches it to the port. The switch's own drain capacitance and its routing are the class-E shunt capacitance. The drain supply VDRAIN has a pin of its own, so that an envelope modulator can drive it later. A small hold in the VDRV domain, pa_hold, keeps the switch off if VDDA falls while VDRAIN is up. A Python model gives Pout, the VDRAIN current and the output's phase against VDRAIN for the envelope restoration (doc/model.md), and a W-CDMA uplink run through it shows what the envelope path costs in adjacent-channel leakage (doc/envelope.md).
 
 ## Pins
 
@@ -236,4 +236,27 @@ The plots are made by `make plots`, which runs the top bench with `signoff sim` 
 
 ![Pout and drain efficiency against VDRAIN, model and transistors](plots/model_vdrain.png)
 
-*Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V at tt, ss_cold and ff_hot: the model on twelve points (line), its parabola (dashed) and the whole stage with the extracted core at 0.3, 0.8 and 1.35 V (dots), from `make model` and `make plot-model`.* This plot and doc/model-check.md are from the stage before the input step-up, the gate tank and the 90 ohm match, and `make model` has not been run again since. The model_agreement row of the tables above is from the present stage. Pout agrees within 0.34 dB at every point, and the parabola follows the model's Pout within 0.06 mW. The drain efficiency rises above 100% at low VDRAIN in both, because the gate edges push power from VDRV into the load. There the model reads 60 to 150 points high, and a parabola does not follow the curve, so the model's efficiency below about 0.5 V is not for use (doc/model.md). The coefficients and the comparison are in doc/model-check.md.
+*Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V at tt, ss_cold and ff_hot: the model on 23 points (line), the Pout parabola and the efficiency from the Pout and current parabolas (dashed), and the whole stage with the extracted core at 0.3, 0.5, 0.8, 1.1 and 1.35 V (dots), from `make model` and `make plot-model`.* Pout agrees within 0.29 dB and the VDRAIN current within 7.3% at every point (doc/model-check.md). The drain efficiency rises above 100% at low VDRAIN in both, because the gate edges push power from VDRV into the load. The shaded range, 0.8 V and up, is where the model's efficiency is within 5 points of the transistors' at every corner. Below it the model misses by up to 10.3 points (ss_cold at 0.3 V), still close in a figure that is 150-200% there.
+
+![Phase of the output against VDRAIN, model and transistors](plots/ampm.png)
+
+*AM-PM: the phase of the output's f0 component against VDRAIN, relative to its phase at the corner's VDRAIN, from the model (line) and the stage (dots), from `make model` and `make plot-model`.* The output lags by 47 to 49 degrees at 0.3 V at every corner. The model follows the transistors within 4.6 degrees, the worst at 0.3 V.
+
+## Envelope operation
+
+For envelope elimination and restoration VDRAIN carries the amplitude (0.3 to 1.42 V, at most 0.2 V/ns) and IN carries the phase at a constant level. Over that range the model's parabolas at tt are
+
+    Pout = 1.022 - 1.235 VDRAIN + 9.631 VDRAIN^2  (mW)
+    I(VDRAIN) = -1.697 + 15.01 VDRAIN + 0.541 VDRAIN^2  (mA)
+
+and the other corners are in doc/model-check.md. They follow the model within 0.07 mW and 0.05 mA at every corner, and the efficiency taken from the two follows the model's own within 9 points (printed rows model_pout_fit_residual, model_current_fit_residual and model_efficiency_fit_error, from the model bench at every corner).
+
+`make envelope` drives the model's sweep with a seeded W-CDMA uplink (3.84 Mcps, 12.2 kbps reference channel, RRC 0.22, 15 slots), its envelope mapped to VDRAIN through the inverse of the Pout parabola, floored at 0.3 V, through a 20 MHz single pole and the slew limit, with the phase path delayed by the pole's 8 ns (doc/envelope.md). The adjacent-channel leakage misses 3GPP TS 25.101 ("Adjacent Channel Leakage power Ratio", 33 dB at 5 MHz and 43 dB at 10 MHz) at every corner:
+
+| corner | 5 MHz, worse side (dB) | 10 MHz, worse side (dB) | mean Pout (dBm) |
+|---|---|---|---|
+| tt | 26.3 | 39.8 | 9.24 |
+| ss_cold | 25.7 | 38.0 | 8.94 |
+| ff_hot | 27.7 | 41.0 | 9.40 |
+
+The AM-PM is what limits it. Applied alone to an ideal stage it gives 26.7 to 28.6 dB at 5 MHz, while the 0.3 V floor alone gives 49.7 dB, the aligned 20 MHz path 58.9 dB and the slew limit nothing measurable (the steepest VDRAIN slope is 0.016 V/ns). Without the 8 ns alignment the path alone gives 39.2 dB, not the 25 dB of an earlier estimate. An integrator should therefore predistort the phase as well as the amplitude, from the AM-PM curve above. That has not been simulated here, and the model's own phase error of up to 4.6 degrees at 0.3 V bounds how far the model can take it. Note also that the mean Pout of an envelope-tracked W-CDMA carrier is about 3.5 dB (its peak-to-average ratio) below the carrier's constant-envelope Pout, since the envelope's peak is mapped to 1.42 V.
