@@ -38,7 +38,9 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
 | bias loop phase margin (deg) | at least 60 | 95.6 | 113.3 | 97.9 | 119.9 | schematic |
 | bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.1 | 116.5 | 98.0 | 109.5 | extracted core |
 | BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 19.3 to 31.5 | 23.2 to 34.9 | 22.4 to 33.8 |  | extracted core |
-| model Pout against the transistors' (dB) | at most 1 | 0.075 | 0.064 | 0.062 | 0.058 | model |
+| model Pout against the transistors' (dB) | at most 1 | 0.058 | 0.130 | 0.044 | 0.145 | model |
+| model VDRAIN current against the transistors' at VDRAIN 0.3 V (%) | at most 10 | 0.19 | 7.23 | 1.89 | 7.00 | model |
+| model output phase less the transistors', corner's VDRAIN / 0.3 V (deg) | printed | -0.76 / +1.81 | +0.06 / -4.62 | -0.93 / +4.35 | +0.10 / -4.42 | model |
 | PAE (%), stretch | at least 30 | 25.2 | 26.4 | 22.4 | 26.4 | extracted core |
 | idle VDRAIN current, worst supply order (mA) | at most 1 | 5.0e-06 | 3.0e-06 | 4.0e-05 | 4.5e-06 | extracted core |
 | idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 5.2e-06 at most |  |  |  | extracted core |
@@ -54,9 +56,13 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
 | VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.58 | 4.40 | 4.90 | 4.73 | extracted core |
 | PGND bounce at f0 (V peak) | at most 0.12 | 0.037 | 0.033 | 0.037 | 0.030 | extracted core |
 | switch gate duty cycle, whole stage (%) | printed | 52.6 | 55.3 | 51.6 | 54.8 | extracted core |
+| H2 / H3 at the port (dBc) | printed | -17.4 / -37.2 | -18.4 / -36.8 | -17.0 / -36.1 | -18.3 / -36.6 | extracted core |
+| S11 at the IN pad, 1.95 GHz / worst over the band (dB) | printed | -13.2 / -12.5 | -13.8 / -13.0 | -13.1 / -12.6 | -11.1 / -10.8 | extracted core |
+| VDRAIN / VDRV / VDDA current, carrier on (mA) | printed | 19.5 / 19.1 / 0.87 | 17.4 / 15.7 / 0.28 | 21.1 / 23.5 / 2.55 | 17.5 / 15.7 / 0.28 | extracted core |
+| VDRAIN / VDRV / VDDA current, carrier off (mA) | printed | 0.0000006 / 0.025 / 1.01 | 0.00000001 / 0.005 / 0.042 | 0.00004 / 0.077 / 3.40 | 0.00000001 / 0.005 / 0.043 | extracted core |
 | drawn core alone: switch gate fall (ps) | at most 60 | 37.2 | 33.4 | 39.4 |  | extracted |
 
-More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.32 V, at 5.29 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.33 V for a step from a settled 0.3 V in 5.6 ns and at 5.32 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.047 V of the on-chip rails over the whole run (row gate_overshoot, at most 0.1 V), and the final inverter's peak VDS and VGS are 2.09 and 2.15 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 10.95 dBm (at least 10.5), 10.91 dBm with 0.5 mW available, and the gate fall 45.8 ps (at most 60). Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at two ff, 85 C crossings (11.7 and 15.4 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists.
+More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.32 V, at 5.29 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.33 V for a step from a settled 0.3 V in 5.6 ns and at 5.32 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.047 V of the on-chip rails over the whole run (row gate_overshoot, at most 0.1 V), and the final inverter's peak VDS and VGS are 2.09 and 2.15 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 10.95 dBm (at least 10.5), 10.91 dBm with 0.5 mW available, and the gate fall 45.8 ps (at most 60). Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at two ff, 85 C crossings (11.7 and 15.4 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists. Into a 2:1 mismatched load at ff, -40 C (loadpull bench, eight phases) the drain peaks at up to 6.11 V at 135 to 225 degrees, above the specification's 5.5 V, which holds for the 50 ohm port, and below the 11.0 V to which the kit documents the switch's models (datasheet, "Load mismatch").
 
 The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test` (7.2 minutes on 8 cores, with other work on the machine). `make test` is what CI runs, and `.ci/run` in a fresh clone took 6.6 minutes on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
 
