@@ -224,11 +224,11 @@ The plots are made by `make plots`, which runs the top bench with `signoff sim` 
 
 ![Pout and drain efficiency against available input power](plots/input_power.png)
 
-*Pout and drain efficiency against the available input power from -6 to +3 dBm at tt, ss_cold and ff_hot.* Over the specified -3 to +3 dBm Pout moves by at most 0.14 dB, and at -6 dBm the ss_cold curve is 0.3 dB below its 0 dBm figure, because the input stage starts to lose its full swing there.
+*Pout and drain efficiency against the available input power from -6 to +3 dBm at tt, ss_cold and ff_hot.* Over the specified -3 to +3 dBm Pout moves by at most 0.1 dB (ss_cold), and at -6 dBm the ss_cold curve is 0.3 dB below its 0 dBm figure, because the input stage starts to lose its full swing there. The points are in build/plots/input_power.csv.
 
 ![Pout, drain efficiency and PAE against VDRV](plots/vdrv.png)
 
-*Pout, drain efficiency and PAE against the driver rail VDRV from 1.5 to 1.98 V, VDDA at the corner's value.* A lower VDRV saves driver power and raises PAE (about 2 points for each 0.1 V), but slows the gate's fall and takes Pout down by about 0.15 dB for each 0.1 V. The rows hold VDRV at 1.62-1.98 V.
+*Pout, drain efficiency and PAE against the driver rail VDRV from 1.5 to 1.98 V, VDDA at the corner's value.* A lower VDRV saves driver power and raises PAE by about 1 point for each 0.1 V, but takes Pout down by 0.15 to 0.18 dB for each 0.1 V and slows the gate's fall, from 34 to 45 ps at tt and from 34 to 49 ps at ss_cold between 1.8 and 1.5 V. The rows hold VDRV at 1.62-1.98 V, and the points are in build/plots/vdrv.csv.
 
 ![pa_core as drawn](plots/pa_core_layout.png)
 
