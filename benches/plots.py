@@ -94,8 +94,9 @@ def revision():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                                 text=True, check=True).stdout.strip()
+        # The plots themselves are tracked, and the first plot of a run rewrites its file.
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  f":!{PLOTS}"], capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise PlotError(f"cannot name the revision: {error}") from None
     return f"{commit} with uncommitted changes" if changed else commit
@@ -222,7 +223,10 @@ def plot_curves(curves, path, xlabel, panels, title):
         axes.set_xlabel(xlabel)
         axes.set_ylabel(label)
         axes.grid(alpha=0.3)
-    np.atleast_1d(axes_row)[0].legend(fontsize=7, loc="best")
+    if len(panels) == 1:
+        axes_row.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    else:
+        axes_row[0].legend(fontsize=7, loc="best")
     figure.suptitle(title, fontsize=8)
     figure.tight_layout()
     save(figure, path)
