@@ -220,7 +220,7 @@ The plots are made by `make plots`, which runs the top bench with `signoff sim` 
 
 ![Pout from 1.92 to 1.98 GHz at every corner and crossing with a Pout row](plots/band.png)
 
-*Pout at seven carriers from 1.92 to 1.98 GHz at tt, ss_cold, ff_hot, ss_cold_rc_low and ss, 85 C, each measured at its own carrier.* Pout falls by 0.17 to 0.24 dB across the band, the same as the flatness row gives from three carriers. The bench's own measurement step takes Pout at 1.95 GHz whatever f0 is set to, so `make plots` measures each run's waveforms again at its own carrier. The lowest curve, ss at 85 C, stays above 10.8 dBm across the band.
+*Pout at seven carriers from 1.92 to 1.98 GHz at tt, ss_cold, ff_hot, ss_cold_rc_low and ss, 85 C, each measured at its own carrier.* Pout falls by 0.17 to 0.24 dB across the band, the same as the flatness row gives from three carriers. The bench's own measurement step takes Pout at 1.95 GHz whatever f0 is set to, so `make plots` measures each run's waveforms again at its own carrier. The ss_cold and ss_cold_rc_low curves lie within 0.01 dB of each other, so one hides the other. The lowest curve, ss at 85 C, stays above 10.8 dBm across the band.
 
 ![Pout and drain efficiency against available input power](plots/input_power.png)
 
