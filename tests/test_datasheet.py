@@ -67,7 +67,7 @@ def without_model(lines):
 
 def test_model_row_of_the_run(stage):
     cells = row_cells(datasheet.table(stage, datasheet.read_values(STAGE_VALUES, stage)), "model_agreement")
-    assert cells[4:] == ["0.07456 (+0.925)", "0.06383 (+0.936)", "0.06207 (+0.938)", "0.05827 (+0.942)", "model"]
+    assert cells[4:] == ["0.058 (+0.942)", "0.1301 (+0.87)", "0.04356 (+0.956)", "0.1452 (+0.855)", "model"]
 
 
 def test_model_row_without_values_is_not_measured(stage, tmp_path):

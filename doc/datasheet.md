@@ -14,7 +14,7 @@ pintail is the class-E driver stage of a UMTS transmit path on SKY130. It takes 
 | PGND | ground | | 0 | | V | switch source, taper, final inverter, substrate. Eight bond wires |
 | AGND | ground | | 0 | | V | termination, input stage and bias. Own pad and wire |
 
-The supply current of each rail at every corner, with the carrier on and off, is in the table "Supply current" below the row tables.
+The supply current of each rail at every corner, with the carrier on and off, is in the table "Supply current" below the row tables. With the carrier off, VDDA draws 0.04 to 3.4 mA, more than with the carrier at tt and ff_hot, because the replica and the input inverter then rest at their trip point and conduct through both devices. VDRAIN draws under 0.1 uA, and VDRV under 0.1 mA, most of it pa_hold's mirror.
 
 ## Where the block ends
 
@@ -35,7 +35,7 @@ The die holds the seven cells, the two spirals and every decoupling capacitor. T
 | match Cm (to PGND), Lm (to the pad) | passive die | 0.714 pF, 2.199 nH | 100, 30 | netlist/network.spice |
 | bond wires | package | 1 nH and 50 mohm each, eight on PGND (K 0.3 and 0.2), 170 fF pads | | netlist/package.spice |
 
-The area of each block is in the table "Area" below the row tables. Only pa_core is drawn. The other cells are estimated from their devices, and the two spirals take their footprint from the kit's coil cell of the same turns and inner size, 270 x 265 um each, with no keep-out added. The spirals are about 0.14 mm2 of the stage's 0.25 mm2, and the decoupling capacitors most of the rest.
+The area of each block is in the table "Area" below the row tables. Only pa_core is drawn. The other cells are estimated from their devices, and the two spirals take their footprint from the kit's coil cell of the same turns and inner size, 270 x 265 um each, with no keep-out added. The spirals are about 0.14 mm2 of the stage's 0.25 mm2, and the decoupling capacitors most of the rest. The ratio taken from the drawn core carries its routing, so it likely overstates the decoupling arrays, whose devices tile densely.
 
 ## Operating conditions
 
@@ -125,7 +125,7 @@ The source column says what was simulated:
 | extracted core | the whole stage (pa_top in its package, with the network), with pa_core from its C-only extraction with the fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads |
 | schematic | schematic cells only, with no pa_core |
 | extracted | the drawn core alone, from its extraction, in its own configuration signoff/pa_core.toml |
-| model | the Python model of Pout against VDRAIN, compared with the transistors |
+| model | the Python model of Pout, VDRAIN current and output phase against VDRAIN, compared with the transistors |
 
 Every bench of the stage instantiates the whole stage, the bias and offset benches included, so their rows come from the extracted core. The one exception is the bias loop's phase margin, which the bias bench takes on its own copy of pa_bias, loaded by pa_input, pa_taper and pa_decap with no core. Note that signoff's own table (spec/table.md in the run folder) and the netlist column of its values.csv say "schematic" for every row of the stage, although pa_core is simulated from its extraction there.
 
@@ -149,7 +149,7 @@ Made by `make signoff`, which runs `signoff run -v signoff/pintail.toml`, and re
 | duty_mismatch | switch gate duty cycle over mismatch samples | % | 40 to 60 | 52.79 (+7.21), sample 6 |  |  |  | extracted core |
 | bias_stability | phase margin of the replica bias loop | deg | at least 60 | 95.57 (+35.6) | 113.3 (+53.3) | 97.86 (+37.9) | 119.9 (+59.9) | schematic |
 | bias_startup | bias settled within 1% after the VDDA ramp | ns | at most 500 | 98.13 (+402) | 116.5 (+384) | 97.98 (+402) | 109.5 (+391) | extracted core |
-| model_agreement | model output power against the transistors at the same corner | dB | at most 1 | 0.07456 (+0.925) | 0.06383 (+0.936) | 0.06207 (+0.938) | 0.05827 (+0.942) | model |
+| model_agreement | model output power against the transistors at the same corner | dB | at most 1 | 0.058 (+0.942) | 0.1301 (+0.87) | 0.04356 (+0.956) | 0.1452 (+0.855) | model |
 | pae | power-added efficiency counting the driver and bias supplies and the 1 mW input | % | at least 30 (stretch) | 25.2 (-4.8) | 26.4 (-3.6) | 22.38 (-7.62) | 26.38 (-3.62) | extracted core |
 | idle_current | VDRAIN current with no carrier, after the supplies are ramped in each order | mA | at most 1 | 4.963e-06 (+1) | 2.984e-06 (+1) | 3.979e-05 (+1) | 4.458e-06 (+1) | extracted core |
 | idle_current_mismatch | VDRAIN current with no carrier, over mismatch samples | mA | at most 1 | 5.202e-06 (+1), sample 7 |  |  |  | extracted core |
@@ -198,6 +198,38 @@ Made by `make signoff`, which runs `signoff run -v signoff/pintail.toml`, and re
 | substrate_vds_min_floor | least switch drain voltage against PGND over the last ten cycles, carrier on, VDRAIN held at 0.3 V, the envelope's floor, at vdrain_hold=0.3 | V | none (stretch) | -0.6088 | -0.5711 | -0.6084 | -0.5693 | extracted core |
 | substrate_vds_min_run_floor | least switch drain voltage against PGND from the carrier's start to the end of the run, VDRAIN held at 0.3 V, at vdrain_hold=0.3 | V | none (stretch) | -0.7509 | -0.7608 | -0.7342 | -0.7584 | extracted core |
 | substrate_charge_floor | drain-body forward charge per cycle over the last ten cycles, from the switch's DC diode current at the drain voltage, VDRAIN held at 0.3 V, at vdrain_hold=0.3 | pC | none (stretch) | 0.01284 | 0.0003186 | 0.06229 | 0.0003003 | extracted core |
+| harmonic_h2 | second harmonic at the 50 ohm port against the carrier, over the last ten cycles | dBc | none (stretch) | -17.41 | -18.39 | -17.03 | -18.27 | extracted core |
+| harmonic_h3 | third harmonic at the 50 ohm port against the carrier, over the last ten cycles | dBc | none (stretch) | -37.15 | -36.82 | -36.13 | -36.63 | extracted core |
+| supply_current_vdrain | mean VDRAIN current with the carrier on, over the last ten cycles | mA | none (stretch) | 19.49 | 17.42 | 21.09 | 17.48 | extracted core |
+| supply_current_vdrv | mean VDRV current with the carrier on, over the last ten cycles | mA | none (stretch) | 19.11 | 15.71 | 23.48 | 15.67 | extracted core |
+| supply_current_vdda | mean VDDA current with the carrier on, over the last ten cycles | mA | none (stretch) | 0.8741 | 0.2818 | 2.553 | 0.2813 | extracted core |
+| rest_current_vdrain | mean VDRAIN current with every supply up and no carrier, over the last 100 ns of each power-up run, largest of the six supply orders | mA | none (stretch) | 5.866e-07 | 7.203e-09 | 3.979e-05 | 5.788e-09 | extracted core |
+| rest_current_vdrv | mean VDRV current with every supply up and no carrier, over the last 100 ns of each power-up run, largest of the six supply orders | mA | none (stretch) | 0.02528 | 0.005083 | 0.07656 | 0.005083 | extracted core |
+| rest_current_vdda | mean VDDA current with every supply up and no carrier, over the last 100 ns of each power-up run, largest of the six supply orders | mA | none (stretch) | 1.008 | 0.04217 | 3.402 | 0.0431 | extracted core |
+| loadpull_vds_peak | peak switch drain voltage over the whole run into a 2:1 load (|Gamma| 1/3 against 50 ohm) at the phase load_phase, ff, -40 C, at load_phase=[0, 45, 90, 135, 180, 225, 270, 315], temp=-40 | V | none (stretch) |  |  | 4.418 to 6.115 |  | extracted core |
+| loadpull_vds_min | least switch drain voltage over the last ten cycles into the same 2:1 load, ff, -40 C, at load_phase=[0, 45, 90, 135, 180, 225, 270, 315], temp=-40 | V | none (stretch) |  |  | -0.772 to -0.118 |  | extracted core |
+| loadpull_power | power delivered into the same 2:1 load, 0.5 Re(V I*) of the f0 components of the port's voltage and current over the last ten cycles, ff, -40 C, at load_phase=[0, 45, 90, 135, 180, 225, 270, 315], temp=-40 | dBm | none (stretch) |  |  | 11.32 to 14.36 |  | extracted core |
+| input_match_worst | largest S11 at the IN pad against 50 ohm over 1.92-1.98 GHz, whole stage at its operating point with no carrier | dB | none (stretch) | -12.53 | -12.98 | -12.6 | -10.76 | extracted core |
+| input_match_f0 | S11 at the IN pad against 50 ohm at 1.95 GHz, whole stage at its operating point with no carrier | dB | none (stretch) | -13.21 | -13.83 | -13.05 | -11.09 | extracted core |
+| model_current_agreement | model VDRAIN current against the transistors' at VDRAIN 0.3 V, magnitude of the difference over the transistors' current | % | at most 10 | 0.1926 (+9.81) | 7.23 (+2.77) | 1.892 (+8.11) | 7.003 (+3) | model |
+| model_phase_error | phase of the model's output at f0 less the transistors', at the corner's VDRAIN, wrapped to +-180 | deg | none (stretch) | -0.7603 | 0.06344 | -0.9274 | 0.09926 | model |
+| model_phase_error_low | model's output phase at VDRAIN 0.3 V relative to the corner's VDRAIN, less the transistors' relative phase | deg | none (stretch) | 1.805 | -4.622 | 4.348 | -4.417 | model |
+| model_pout_fit_residual | worst residual of the Pout parabola against the model over VDRAIN 0.3-1.42 V | mW | none (stretch) | 0.05484 | 0.03891 | 0.02516 | 0.04391 | model |
+| model_current_fit_residual | worst residual of the VDRAIN current parabola against the model over VDRAIN 0.3-1.42 V | mA | none (stretch) | 0.01736 | 0.03918 | 0.01623 | 0.04221 | model |
+| model_efficiency_fit_error | worst difference of the efficiency from the two parabolas against the model's own, over VDRAIN 0.3-1.42 V, in points | % | none (stretch) | 7.385 | 1.501 | 3.713 | 1.167 | model |
+
+### Supply current
+
+Mean current of each rail in mA, from the same run. With the carrier on it is taken over the last ten cycles of the top bench at 0 dBm, and with the carrier off over the last 100 ns of the idle bench's power-up runs, the worst of its six supply orders.
+
+| rail | carrier | tt | ss_cold | ff_hot | ss_cold_rc_low |
+|---|---|---|---|---|---|
+| VDRAIN | on | 19.49 | 17.42 | 21.09 | 17.48 |
+| VDRAIN | off | 5.866e-07 | 7.203e-09 | 3.979e-05 | 5.788e-09 |
+| VDRV | on | 19.11 | 15.71 | 23.48 | 15.67 |
+| VDRV | off | 0.02528 | 0.005083 | 0.07656 | 0.005083 |
+| VDDA | on | 0.8741 | 0.2818 | 2.553 | 0.2813 |
+| VDDA | off | 1.008 | 0.04217 | 3.402 | 0.0431 |
 
 ### The drawn core alone
 
@@ -207,6 +239,25 @@ Made by `make signoff`, which runs `signoff run -v signoff/pa_core.toml`, and re
 |---|---|---|---|---|---|---|---|
 | core_gate_fall | switch gate fall time, 10 to 90%, of the drawn core alone, DRV driven like the taper, drain on the lumped network | ps | at most 60 | 37.22 (+22.8) | 33.43 (+26.6) | 39.38 (+20.6) | extracted |
 | drain_shunt_c | large-signal DRAIN capacitance from 0 V to 3.65 x VDRAIN with the switch off, devices and wiring | fF | none (stretch) | 623.7 | 627 | 619.6 | extracted |
+| core_width | width of the drawn core's box | um | none (stretch) | 73.28 |  |  | drawn |
+| core_height | height of the drawn core's box | um | none (stretch) | 43.6 |  |  | drawn |
+
+### Area
+
+The drawn core's box comes from build/signoff/pa_core/spec/values.csv. Every other block is estimated from its devices in build/cells: the gate and S/D strips of each MOS, each MIM plate and each resistor body, times the ratio of the drawn core's box to its own devices (2.27). The spirals are the footprints of the kit's coil cells, counted from netlist/pa_top.spice.
+
+| block | devices (um2) | area (um2) | how |
+|---|---|---|---|
+| pa_input | 1208 | 2735 | estimated, its devices times 2.27 |
+| pa_bias | 809 | 1833 | estimated, its devices times 2.27 |
+| pa_taper | 336 | 760 | estimated, its devices times 2.27 |
+| pa_core | 1411 | 3195 | drawn, the box of make layout |
+| pa_decap | 35685 | 80827 | estimated, its devices times 2.27 |
+| pa_hold | 592 | 1340 | estimated, its devices times 2.27 |
+| pa_tank | 7210 | 16331 | estimated, its devices times 2.27 |
+| sky130_fd_pr__ind_05_125 | | 71550 | the kit's coil sky130_fd_pr__rf_test_coil2, 270 x 265 um, matched by turns and inner size, no keep-out |
+| sky130_fd_pr__ind_05_125 | | 71550 | the kit's coil sky130_fd_pr__rf_test_coil2, 270 x 265 um, matched by turns and inner size, no keep-out |
+| total | | 250122 | |
 
 <!-- end of the row tables -->
 
