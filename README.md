@@ -64,7 +64,7 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
 
 More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.32 V, at 5.29 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.33 V for a step from a settled 0.3 V in 5.6 ns and at 5.32 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.047 V of the on-chip rails over the whole run (row gate_overshoot, at most 0.1 V), and the final inverter's peak VDS and VGS are 2.09 and 2.15 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 10.95 dBm (at least 10.5), 10.91 dBm with 0.5 mW available, and the gate fall 45.8 ps (at most 60). Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at two ff, 85 C crossings (11.7 and 15.4 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists. Into a 2:1 mismatched load at ff, -40 C (loadpull bench, eight phases) the drain peaks at up to 6.11 V at 135 to 225 degrees, above the specification's 5.5 V, which holds for the 50 ohm port, and below the 11.0 V to which the kit documents the switch's models (datasheet, "Load mismatch").
 
-The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 8.0 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took CI_MINUTES minutes on 8 cores. Outside CI, `make model` took 14 minutes, `make crossings` 14 minutes, `make plots` 3 minutes and `make envelope` 35 s on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
+The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 8.0 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took 8.5 minutes on 8 cores. Outside CI, `make model` took 14 minutes, `make crossings` 14 minutes, `make plots` 3 minutes and `make envelope` 35 s on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
 
 The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core: Pout is 10.89 dBm at ss_cold and 10.50 dBm at ss, 85 C with 1 mW available, 10.81 and 10.45 dBm with 0.5 mW, and the gate fall 50.7 and 55.0 ps (doc/layout.md). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. Not run for this table: the RC extraction with mismatch samples or with any bench but the top bench, and `make rc` and `make power` on this revision.
 
