@@ -18,12 +18,12 @@ endif
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := pa_input pa_bias pa_taper pa_core pa_decap pa_hold pa_tank
+CELLS := pa_input pa_bias pa_taper pa_core pa_decap pa_hold pa_tank pa_enable pa_enable_drv
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
 CORE_CONFIG := signoff/pa_core.toml
 
-.PHONY: all setup netlists layout extracted top rc power unit signoff test crossings model envelope plots plot-model datasheet clean
+.PHONY: all setup netlists layout extracted probe top rc power unit signoff test crossings model envelope plots plot-model datasheet clean
 
 all: netlists
 
@@ -58,7 +58,7 @@ top: extracted
 
 # every bench once at the crossings of the corner ranges, outside CI
 crossings: extracted
-	python3 benches/crossings.py > doc/crossings.md
+	python3 benches/crossings.py --jobs 8 > doc/crossings.md
 
 # the model against the transistors at VDRAIN 0.3, 0.5, 0.8, 1.1 and 1.35 V, outside CI
 model: extracted
@@ -73,13 +73,15 @@ envelope:
 	python3 model/envelope.py > build/envelope/envelope.md
 	cp build/envelope/envelope.md doc/envelope.md
 
-# Driver power by stage at tt, ss_cold and ff_hot, outside CI: the power bench
-# simulates copies of the taper and the merged core with ammeters in them.
-power: extracted
+# The power bench simulates copies of the taper and the merged core with ammeters
+# in them, and pa_top with those copies in place, which probe.py writes.
+probe: extracted
 	@mkdir -p build/power
-	python3 benches/probe.py build/cells/pa_taper.spice build/extracted/pa_core.merged.spice > build/power/probe.spice
-	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "power"\ndeck = "benches/power.sp"\n' > build/power/power.toml
-	signoff sim build/power/power.toml power --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/power/runs
+	python3 benches/probe.py build/cells/pa_taper.spice build/extracted/pa_core.merged.spice netlist/pa_top.spice > build/power/probe.spice
+
+# Driver power by stage at tt, ss_cold and ff_hot; make signoff prints the same as rows.
+power: probe
+	signoff sim $(CONFIG) power --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/power/runs
 
 # The core's wire and contact resistance, outside CI: the top bench on a copy of the
 # configuration that asks for an RC extraction of pa_core and keeps only the locked rows.
@@ -110,7 +112,7 @@ unit:
 
 # Both configurations run even when the first fails. Each run's output is kept
 # in build/verdict, so that make test can end on the two verdicts.
-signoff: extracted
+signoff: extracted probe
 	@mkdir -p build/verdict
 	@status=0; for config in $(CORE_CONFIG) $(CONFIG); do \
 	  log=build/verdict/$$(basename $$config .toml).log; \
@@ -119,7 +121,7 @@ signoff: extracted
 	  cat $$log; \
 	done; exit $$status
 
-test: extracted unit
+test: extracted probe unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; echo; \
 	for config in $(CORE_CONFIG) $(CONFIG); do \

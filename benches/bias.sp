@@ -9,10 +9,15 @@
 .subckt replica_open GATE REP BIAS VDDA AGND
 xmp1 REP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmn1 REP GATE AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmn1 REP GATE FOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xrx BIAS REP AGND sky130_fd_pr__res_high_po_1p41 l=10 mult=1 m=1
-xrd AGND BIAS AGND sky130_fd_pr__res_high_po_0p35 l=80 mult=1 m=1
+xrd RDF BIAS AGND sky130_fd_pr__res_high_po_0p35 l=80 mult=1 m=1
+* the enable's footer and divider switch, held on
+xmnf FOOT VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmrd RDF VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xcu VDDA BIAS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 xcr REP AGND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1 m=1
 .ends replica_open
@@ -23,10 +28,11 @@ vloop_drv loop_vdrv_b 0 {vdd}
 vloop_dda loop_vdda_b 0 {vdd}
 rloop_src loop_in_b 0 50
 rloop_out loop_out_b 0 50
-xloop_pkg loop_in_b loop_in_c loop_out_c loop_out_b loop_vdrain_b loop_vdrain_c loop_vdrv_b loop_vdrv_c loop_vdda_b loop_vdda_c loop_agnd_c loop_pgnd_c 0 package
+xloop_pkg loop_in_b loop_in_c loop_out_c loop_out_b loop_vdrain_b loop_vdrain_c loop_vdrv_b loop_vdrv_c loop_vdda_b loop_vdda_c loop_agnd_c loop_pgnd_c 0 loop_en_b loop_en_c package
 xloop_bias loop_gate loop_rep loop_bias loop_vdda_c loop_agnd_c replica_open
-xloop_input loop_in_c loop_bias loop_inv loop_vdda_c loop_agnd_c pa_input
-xloop_taper loop_inv loop_drv loop_vdrv_c loop_pgnd_c pa_taper
+vloop_en loop_en_b 0 {vdd}
+xloop_input loop_in_c loop_bias loop_inv loop_vdda_c loop_agnd_c loop_vdda_c pa_input
+xloop_taper loop_inv loop_drv loop_vdrv_c loop_pgnd_c loop_vdrv_c pa_taper
 xloop_decap loop_vdrv_c loop_vdda_c loop_vdrain_c loop_pgnd_c loop_agnd_c pa_decap
 cloop_wire loop_bias loop_agnd_c 5f
 

@@ -38,6 +38,8 @@ CROSSINGS = [
 CROSSING_TEMPS = {"slow_cold": -40, "fast_hot_low": 85, "slow_hot": 85, "fast_cold": -40,
                   "slow_rc_low": -40, "fast_rc_high": 85}
 LOADPULL_SETTINGS = ["load_phase=180"]
+# the stop phase that gives the highest drain peak at ss_cold
+CARRIER_STOP_SETTINGS = ["stop_phase=90"]
 
 # bench, figure, words, limit
 FIGURES = [
@@ -74,6 +76,18 @@ FIGURES = [
     ("input_match", "s11_worst_db", "worst S11 over 1.92-1.98 GHz (dB)", "printed"),
     ("offset", "offset_mv", "bias offset (mV)", "at least 15"),
     ("model", "pout_error_db", "model against transistors (dB)", "at most 1"),
+    ("enable_off", "idrain_off_ua", "VDRAIN current, EN low (uA)", "at most 10"),
+    ("enable_off", "idrv_off_ua", "VDRV current, EN low (uA)", "at most 10"),
+    ("enable_off", "idda_off_ua", "VDDA current, EN low (uA)", "at most 10"),
+    ("enable_off", "pout_off_dbm", "Pout with EN low, 2 mW available (dBm)", "at most -40"),
+    ("enable_ready", "ready_ns", "ready time after EN rises (ns)", "at most 1000"),
+    ("enable_ready", "pout_gap_db", "Pout, enabled against enabled throughout (dB)", "at most 0.1"),
+    ("enable_ready", "vds_peak_v", "drain peak, enable then 10 ns VDDA fall (V)", "at most 5.5"),
+    ("enable_ready", "vdrain_current_after_ma", "VDRAIN current after that fall (mA)", "at most 1"),
+    ("enable_toggle", "vds_peak_v", "drain peak, EN toggled at VDRAIN 0.3 V (V)", "at most 5.5"),
+    ("enable_toggle", "vdrain_current_off_ma", "VDRAIN current 50 ns after EN falls (mA)", "at most 1"),
+    ("enable_toggle", "gate_excursion_v", "gate beyond its rails over the toggle (V)", "at most 0.1 at ff"),
+    ("carrier_stop", "vds_peak_v", "drain peak, carrier stopped at 90 degrees (V)", "at most 5.5, pending"),
 ]
 
 FIGURE_LINE = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")
@@ -90,6 +104,8 @@ def run(config, bench, crossing):
     name, corner, settings, _ = crossing
     if bench == "loadpull":
         settings = bench_settings(settings, CROSSING_TEMPS[name])
+    if bench == "carrier_stop":
+        settings = settings + CARRIER_STOP_SETTINGS
     return simulate(config, bench, corner, settings, OUT / f"{name}.{bench}", name)
 
 

@@ -465,18 +465,19 @@ def section(config, values, values_path):
             f"{summary(config, values)}\n\n{table(config, values)}")
 
 
-# rail, its row with the carrier on, its row with the carrier off
-SUPPLY_ROWS = [("VDRAIN", "supply_current_vdrain", "rest_current_vdrain"),
-               ("VDRV", "supply_current_vdrv", "rest_current_vdrv"),
-               ("VDDA", "supply_current_vdda", "rest_current_vdda")]
+# rail, its row with the carrier on, with the carrier off, and with EN low (in uA)
+SUPPLY_ROWS = [("VDRAIN", "supply_current_vdrain", "rest_current_vdrain", "off_current_vdrain"),
+               ("VDRV", "supply_current_vdrv", "rest_current_vdrv", "off_current_vdrv"),
+               ("VDDA", "supply_current_vdda", "rest_current_vdda", "off_current_vdda")]
 
 
 def supply_table(config, values):
-    """Each rail's current at each corner, carrier on and off, from the rows' plain runs."""
+    """Each rail's current in mA at each corner, carrier on, carrier off and EN low, from the rows' plain runs."""
     corners = config["corners"]
-    lines = ["| rail | carrier | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for rail, on_row, off_row in SUPPLY_ROWS:
-        for words, row in (("on", on_row), ("off", off_row)):
+    lines = ["| rail | state | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for rail, on_row, off_row, disabled_row in SUPPLY_ROWS:
+        for words, row, scale in (("carrier on", on_row, 1.0), ("carrier off", off_row, 1.0),
+                                  ("EN low, +3 dBm carrier", disabled_row, 1e-3)):
             if row not in values:
                 raise DatasheetError(f"no row {row} in {config['path']}")
             cells = []
@@ -484,7 +485,7 @@ def supply_table(config, values):
                 value = values[row].get((corner, None, ()))
                 if value is None:
                     raise DatasheetError(f"row {row} has no plain value at {corner}")
-                cells.append(number(value))
+                cells.append(number(scale * value))
             lines.append(f"| {rail} | {words} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -498,7 +499,8 @@ def generated(stage, stage_values, core, core_values, stage_path, core_path, are
         "### Supply current",
         "Mean current of each rail in mA, from the same run. With the carrier on it is taken over the last "
         "ten cycles of the top bench at 0 dBm, and with the carrier off over the last 100 ns of the idle "
-        "bench's power-up runs, the worst of its six supply orders.",
+        "bench's power-up runs, the worst of its six supply orders. With EN low it is taken over the last "
+        "ten cycles of the enable_off bench, with 2 mW (+3 dBm) available and VDRAIN at the corner's value.",
         supply_table(stage, stage_values),
         "### The drawn core alone",
         section(core, core_values, core_path),

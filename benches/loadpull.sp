@@ -10,8 +10,8 @@
 .param load_phase=180
 
 * the stage as in stage.spice, with the mismatched load in place of the 50 ohm port
-xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
-xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top
+xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 en_b en_c package
+xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c en_c pa_top
 xnet vdrain_c drain out_c pgnd_c network
 
 * 2:1 load: 100 ohm behind a lossless 50 ohm line, from the port (out_b).
@@ -41,6 +41,7 @@ vphase phase_w 0 {load_phase}
 vvdrain vdrain_b 0 pwl(0 0 2n 0 12n {vdrain})
 vvdrv vdrv_b 0 {vdd}
 vvdda vdda_b 0 {vdd}
+ven en_b 0 {vdd}
 
 .save v(out_b) i(vload) v(drain) v(pgnd_c) v(phase_w) v(gamma_in) v(gamma_src)
 

@@ -358,7 +358,8 @@ def reflection(path, record):
 
 def constant_column(path, value, what):
     level = float(value[0])
-    if np.max(np.abs(value - level)) > 1e-9 * max(abs(level), 1.0):
+    # relative, since some columns are times of a few nanoseconds
+    if np.max(np.abs(value - level)) > 1e-9 * abs(level) + 1e-30:
         raise MeasureError(f"{path}: {what} is not constant ({np.min(value):g} to {np.max(value):g})")
     return level
 
@@ -541,6 +542,173 @@ def measure_vdda_fall_carrier(folder):
         "vds_peak_v": float(np.max(record["vds"])),
         **gate_rail_figures(record["vgate"], record["vdrv"]),
         "vdrain_current_after_ma": 1e3 * float(mean(*after)),
+    }
+
+
+# the enable
+
+READY_DUTY_POINTS = 1.0
+READY_SENSE_V = 5e-3
+AFTER_EN_FALL_S = 50e-9
+
+
+def cycle_duties(time, value, level, start, f0, count):
+    """Duty in % of each of `count` carrier periods from start: the share of each period above level."""
+    period = 1 / f0
+    duties = []
+    for k in range(count):
+        t, v = window(time, value, start + k * period, start + (k + 1) * period)
+        duties.append(100 * mean(t, (v > level).astype(float)))
+    return np.array(duties)
+
+
+def cycle_means(time, value, start, f0, count):
+    """Mean of value over each of `count` carrier periods from start."""
+    period = 1 / f0
+    return np.array([mean(*window(time, value, start + k * period, start + (k + 1) * period))
+                     for k in range(count)])
+
+
+def settled_from(values, tolerance):
+    """Index of the first value from which every later one is within tolerance of zero, or None."""
+    outside = np.flatnonzero(np.abs(values) > tolerance)
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(values) - 1:
+        return None
+    return int(outside[-1]) + 1
+
+
+def edge_times(path, time, value, level):
+    """Rising and falling crossings of level, which must exist."""
+    rising, falling = crossings(time, value, level)
+    if len(rising) == 0:
+        raise MeasureError(f"{path}: EN never rises through {level:g} V")
+    return rising, falling
+
+
+def measure_enable_off(folder, f0=F0):
+    """Pout and the mean current of each rail with EN low and the carrier on, over the last ten cycles."""
+    path = Path(folder) / "enable_off.dat"
+    record = load(path, ["out", "vds", "vgate", "vdrvg", "idrain", "idrv", "idda"])
+    time = record["time"]
+    start, stop = last_cycles(time, f0)
+    cut = {name: window(time, record[name], start, stop) for name in ("out", "idrain", "idrv", "idda")}
+    return {
+        "pout_off_dbm": fundamental_dbm(*cut["out"], f0),
+        "idrain_off_ua": 1e6 * mean(*cut["idrain"]),
+        "idrv_off_ua": 1e6 * mean(*cut["idrv"]),
+        "idda_off_ua": 1e6 * mean(*cut["idda"]),
+        "gate_peak_off_v": float(np.max(record["vgate"])),
+        "vds_peak_off_v": float(np.max(record["vds"])),
+        "vdrvg_off_v": float(record["vdrvg"][-1]),
+    }
+
+
+def measure_enable_ready(folder, f0=F0):
+    """Ready time and Pout of a stage enabled with the carrier on, against one enabled throughout.
+
+    Stage b's EN rises at t_en. Its duty is compared with stage a's period by
+    period from t_en, at half of stage a's settled gate peak, and its pa_hold
+    sense node (as VDRV less SENSE) likewise. The ready time is the later of
+    the starts of the runs that then stay within READY_DUTY_POINTS and
+    READY_SENSE_V up to t_meas. Pout of both is taken over the ten periods
+    before t_meas, after VDRAIN has risen at the deck's ready time. Stage b's
+    VDDA then falls: the drain peak covers its whole run and the VDRAIN
+    current its last 50 ns.
+    """
+    path = Path(folder) / "enable_ready.dat"
+    record = load(path, ["out_a", "out_b", "gate_a", "gate_b", "sense_a", "sense_b", "vds", "vdrv",
+                         "vdda", "idrain", "t_en", "t_meas", "t_ready"])
+    time = record["time"]
+    t_en = constant_column(path, record["t_en"], "t_en")
+    t_meas = constant_column(path, record["t_meas"], "t_meas")
+    t_ready = constant_column(path, record["t_ready"], "t_ready")
+    if not time[0] <= t_en < t_meas - WINDOW_CYCLES / f0:
+        raise MeasureError(f"{path}: t_en {t_en * 1e9:g} ns and t_meas {t_meas * 1e9:g} ns leave no window")
+    count = int((t_meas - t_en) * f0)
+    meas_start = t_meas - WINDOW_CYCLES / f0
+    level = 0.5 * float(np.max(window(time, record["gate_a"], meas_start, t_meas)[1]))
+    duty_gap = (cycle_duties(time, record["gate_b"], level, t_en, f0, count)
+                - cycle_duties(time, record["gate_a"], level, t_en, f0, count))
+    sense_gap = (cycle_means(time, record["sense_b"], t_en, f0, count)
+                 - cycle_means(time, record["sense_a"], t_en, f0, count))
+    duty_k = settled_from(duty_gap, READY_DUTY_POINTS)
+    sense_k = settled_from(sense_gap, READY_SENSE_V)
+    if duty_k is None:
+        raise MeasureError(f"{path}: stage b's duty is not within {READY_DUTY_POINTS:g} point of stage a's by t_meas")
+    if sense_k is None:
+        raise MeasureError(f"{path}: stage b's pa_hold is not back at rest by t_meas")
+    pout_a = fundamental_dbm(*window(time, record["out_a"], meas_start, t_meas), f0)
+    pout_b = fundamental_dbm(*window(time, record["out_b"], meas_start, t_meas), f0)
+    vdda_fall_times(path, time, record["vdda"])
+    after = window(time, np.abs(record["idrain"]), time[-1] - CARRIER_FALL_WINDOW_S, time[-1])
+    return {
+        "ready_ns": 1e9 * max(duty_k, sense_k) / f0,
+        "duty_ready_ns": 1e9 * duty_k / f0,
+        "hold_ready_ns": 1e9 * sense_k / f0,
+        "deck_ready_ns": 1e9 * t_ready,
+        "pout_enabled_dbm": pout_b,
+        "pout_reference_dbm": pout_a,
+        "pout_gap_db": abs(pout_b - pout_a),
+        "vds_peak_v": float(np.max(record["vds"])),
+        **gate_rail_figures(record["gate_b"], record["vdrv"]),
+        "vdrain_current_after_ma": 1e3 * float(mean(*after)),
+    }
+
+
+def measure_enable_toggle(folder, f0=F0):
+    """Drain and gate over EN rising, falling and rising again, and the VDRAIN current after the fall.
+
+    The current is the mean of its magnitude over ten periods from
+    AFTER_EN_FALL_S after EN's first fall through half of its swing.
+    """
+    path = Path(folder) / "enable_toggle.dat"
+    record = load(path, ["en", "vds", "vgate", "vdrv", "idrain"])
+    time = record["time"]
+    level = 0.5 * float(np.max(record["en"]))
+    rising, falling = edge_times(path, time, record["en"], level)
+    if len(falling) == 0:
+        raise MeasureError(f"{path}: EN never falls")
+    start = falling[0] + AFTER_EN_FALL_S
+    later = rising[rising > falling[0]]
+    stop = start + WINDOW_CYCLES / f0
+    if stop > time[-1] or (len(later) and stop > later[0]):
+        raise MeasureError(f"{path}: no ten periods from {AFTER_EN_FALL_S * 1e9:g} ns after EN falls")
+    return {
+        "vds_peak_v": float(np.max(record["vds"])),
+        **gate_rail_figures(record["vgate"], record["vdrv"]),
+        "vdrain_current_off_ma": 1e3 * float(mean(*window(time, np.abs(record["idrain"]), start, stop))),
+    }
+
+
+# the carrier lost under a settled VDRAIN
+
+AFTER_STOP_S = 100e-9
+
+
+def measure_carrier_stop(folder, f0=F0):
+    """Drain and gate over a run in which the carrier stops, and the VDRAIN current after the stop.
+
+    The drain peak before the stop is over the ten periods before it, the
+    whole-run peak over the whole record. The current is the mean of its
+    magnitude over ten periods from AFTER_STOP_S after the stop.
+    """
+    path = Path(folder) / "carrier_stop.dat"
+    record = load(path, ["vds", "vgate", "vdrv", "idrain", "t_cut"])
+    time = record["time"]
+    t_cut = constant_column(path, record["t_cut"], "t_cut")
+    start = t_cut + AFTER_STOP_S
+    stop = start + WINDOW_CYCLES / f0
+    if stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"{path}: record ends {(time[-1] - t_cut) * 1e9:.1f} ns after the stop, "
+                           f"need {(stop - t_cut) * 1e9:.1f} ns")
+    before = window(time, record["vds"], t_cut - WINDOW_CYCLES / f0, t_cut)
+    return {
+        "vds_peak_v": float(np.max(record["vds"])),
+        "vds_peak_before_v": float(np.max(before[1])),
+        **gate_rail_figures(record["vgate"], record["vdrv"]),
+        "vdrain_current_after_ma": 1e3 * float(mean(*window(time, np.abs(record["idrain"]), start, min(stop, time[-1])))),
     }
 
 
@@ -735,13 +903,22 @@ def measure(bench, folder, f0=F0):
         return measure_loadpull(folder, f0)
     if bench == "input_match":
         return measure_input_match(folder, f0)
+    if bench == "carrier_stop":
+        return measure_carrier_stop(folder, f0)
+    if bench == "enable_off":
+        return measure_enable_off(folder, f0)
+    if bench == "enable_ready":
+        return measure_enable_ready(folder, f0)
+    if bench == "enable_toggle":
+        return measure_enable_toggle(folder, f0)
     raise MeasureError(f"unknown bench {bench!r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
     parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply", "substrate",
-                                          "vdda_fall", "input_range", "loadpull", "input_match"])
+                                          "vdda_fall", "input_range", "loadpull", "input_match",
+                                          "enable_off", "enable_ready", "enable_toggle", "carrier_stop"])
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
                         help="carrier frequency in Hz for top, driver, core, supply, substrate, "

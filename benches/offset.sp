@@ -22,7 +22,8 @@ let bias_rest = v(xdut.xinput.gin) - v(agnd_c)
 
 * the same instance's trip point: GIN swept until MID equals GIN
 alter rforce = 1m
-dc vforce 0.4 1.2 0.5m
+* 2 mV steps: the trip is interpolated between them, within 1 uV of a 0.5 mV sweep at tt
+dc vforce 0.4 1.2 2m
 let gin = v(xdut.xinput.gin) - v(agnd_c)
 let gap = v(xdut.xinput.mid) - v(xdut.xinput.gin)
 let trip = -1

@@ -5,26 +5,10 @@
 .include ../netlist/network.spice
 .include ../build/power/probe.spice
 
-* pa_top with the probed copies of the taper and the core (make power writes them)
-.subckt pa_top_probe IN DRAIN VDRAIN VDRV VDDA PGND AGND
-xstep IN in_high step_tap PGND sky130_fd_pr__ind_05_125
-xinput in_high bias inv VDDA AGND pa_input
-xbias bias VDDA AGND pa_bias
-xtaper inv drv VDRV PGND pa_taper_probe
-xcore drv gate DRAIN VDRV PGND pa_core_probe
-xdecap VDRV VDDA VDRAIN PGND AGND pa_decap
-xhold inv VDDA VDRV PGND pa_hold
-xgate_tank gate gmean tank_tap PGND sky130_fd_pr__ind_05_125
-xtank gmean PGND pa_tank
-cw_inv inv PGND 10f
-cw_bias bias AGND 5f
-cw_drv drv PGND 120f
-cw_high in_high AGND 10f
-cw_gmean gmean PGND 10f
-.ends pa_top_probe
+* pa_top_probe, pa_top with the probed copies of the taper and the core, is in probe.spice
 
-xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 package
-xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c pa_top_probe
+xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 en_b en_c package
+xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c en_c pa_top_probe
 xnet vdrain_c drain out_c pgnd_c network
 rload out_b 0 50
 
@@ -38,9 +22,10 @@ rsrc src in_b 50
 vvdrain vdrain_b 0 pwl(0 0 2n 0 12n {vdrain})
 vvdrv vdrv_b 0 {vdd}
 vvdda vdda_b 0 {vdd}
+ven en_b 0 {vdd}
 
-.save v(vdrv_b) v(vdrv_c) v(pgnd_c) v(xdut.gate) i(vvdrv)
-+ i(v.xdut.xtaper.vxmp1) i(v.xdut.xtaper.vxmp2) i(v.xdut.xtaper.vxmp3) i(v.xdut.xtaper.vxmp4) i(v.xdut.xtaper.vxmp5)
+.save v(vdrv_b) v(xdut.vdrvg) v(pgnd_c) v(xdut.gate) i(vvdrv)
++ i(v.xdut.xtaper.vxmp1) i(v.xdut.xtaper.vxmpe) i(v.xdut.xtaper.vxmp2) i(v.xdut.xtaper.vxmp3) i(v.xdut.xtaper.vxmp4) i(v.xdut.xtaper.vxmp5)
 + i(v.xdut.xcore.vpu) i(v.xdut.xcore.vpd) i(v.xdut.xcore.vgate)
 
 .control
@@ -49,13 +34,15 @@ linearize
 
 * last ten cycles
 let from = 24n - 10/1.95g
-let vrail = v(vdrv_c) - v(pgnd_c)
+* the driver's rail, behind the enable's header
+let vrail = v(xdut.vdrvg) - v(pgnd_c)
 meas tran vrail_v avg vrail from=from to=24n
 let pdrv = -1000*v(vdrv_b)*i(vvdrv)
 meas tran pdrv_mw avg pdrv from=from to=24n
 
 * taper stages: each pull-up carries all that its stage draws from VDRV
-let pstage1 = 1000*vrail*i(v.xdut.xtaper.vxmp1)
+* the first stage is a NAND with the enable: its two pull-ups
+let pstage1 = 1000*vrail*(i(v.xdut.xtaper.vxmp1) + i(v.xdut.xtaper.vxmpe))
 let pstage2 = 1000*vrail*i(v.xdut.xtaper.vxmp2)
 let pstage3 = 1000*vrail*i(v.xdut.xtaper.vxmp3)
 let pstage4 = 1000*vrail*i(v.xdut.xtaper.vxmp4)

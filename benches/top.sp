@@ -24,7 +24,7 @@ vvdrain vdrain_b vdrain_base pwl(0 0 {vdrain_edge} 0 {vdrain_edge+vdrain_rise} {
 vvdrv vdrv_b 0 {vdrv}
 vvdda vdda_b 0 {vdd}
 
-.save v(vdrain_b) v(vdrv_b) v(vdrv_c) v(vdda_b) v(out_b) v(drain) v(pgnd_c) v(xdut.gate) v(vdda_c) v(agnd_c) i(vvdrain) i(vvdrv) i(vvdda)
+.save v(vdrain_b) v(vdrv_b) v(xdut.vdrvg) v(vdda_b) v(out_b) v(drain) v(pgnd_c) v(xdut.gate) v(vdda_c) v(agnd_c) i(vvdrain) i(vvdrv) i(vvdda)
 .save v(xdut.drv) v(pin_w)
 
 .control
@@ -36,7 +36,8 @@ let vgate = v(xdut.gate) - v(pgnd_c)
 let drv = v(xdut.drv) - v(pgnd_c)
 let pgnd = v(pgnd_c)
 let vdda = v(vdda_c) - v(agnd_c)
-let vdrv = v(vdrv_c) - v(pgnd_c)
+* the driver's rail, behind the enable's header
+let vdrv = v(xdut.vdrvg) - v(pgnd_c)
 let pdrain = -v(vdrain_b)*i(vvdrain)
 let pdrv = -v(vdrv_b)*i(vvdrv)
 let pdda = -v(vdda_b)*i(vvdda)

@@ -16,7 +16,7 @@ vvdrain vdrain_b 0 pwl(0 0 2n 0 12n {vdrain})
 vvdrv vdrv_b 0 {vdd}
 vvdda vdda_b 0 pwl(0 {vdd} {vdda_cut} {vdd} {vdda_cut+vdda_fall} 0)
 
-.save v(drain) v(pgnd_c) v(xdut.gate) v(vdrv_c) v(vdda_c) v(agnd_c) i(vvdrain)
+.save v(drain) v(pgnd_c) v(xdut.gate) v(xdut.vdrvg) v(vdda_c) v(agnd_c) i(vvdrain)
 
 .control
 * The measurement needs 100 ns of record once VDDA is down, and reads the
@@ -26,7 +26,8 @@ linearize
 let idrain = -i(vvdrain)
 let vds = v(drain) - v(pgnd_c)
 let vgate = v(xdut.gate) - v(pgnd_c)
-let vdrv = v(vdrv_c) - v(pgnd_c)
+* the driver's rail, behind the enable's header
+let vdrv = v(xdut.vdrvg) - v(pgnd_c)
 let vdda = v(vdda_c) - v(agnd_c)
 set wr_singlescale
 set wr_vecnames

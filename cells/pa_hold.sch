@@ -61,7 +61,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 300 0 0 {name=gmr lab=VDRV}
-C {lab_pin.sym} -280 270 0 1 {name=dmr lab=VDRV}
+C {lab_pin.sym} -280 270 0 1 {name=dmr lab=MRD}
 C {lab_pin.sym} -280 330 0 1 {name=smr lab=BIASN}
 C {lab_pin.sym} -280 300 0 1 {name=bmr lab=PGND}
 T {12/20 nfet as a resistor: about 5 uA of reference at tt, 1 uA at ss_cold, 11 uA at ff_hot} -320 350 0 0 0.2 0.2 {}
@@ -169,3 +169,74 @@ C {iopin.sym} -400 -100 0 0 {name=p1 lab=INV}
 C {iopin.sym} -400 -80 0 0 {name=p2 lab=VDDA}
 C {iopin.sym} -400 -60 0 0 {name=p3 lab=VDRV}
 C {iopin.sym} -400 -40 0 0 {name=p4 lab=PGND}
+T {ENH low (EN low): MRS opens the reference, MBD and MFD hold BIASN and FALL at PGND, and the hold draws nothing. ENH's rise turns MKE on for about 10 ns through CKE and RKE, which pulls SENSE below its rest, so the mirror re-arms from below: the bias alone, 2 uA at ss_cold, took over 200 ns to pull SENSE down from where it floats with EN low.} -400 -210 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 300 0 0 {name=MRS W=2 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 300 0 0 {name=gMRS lab=ENHB}
+C {lab_pin.sym} -580 270 0 1 {name=tMRS lab=VDRV}
+C {lab_pin.sym} -580 300 0 1 {name=bMRS lab=VDRV}
+C {lab_pin.sym} -580 330 0 1 {name=sMRS lab=MRD}
+T {switch at the top of the reference: MR's gate stays at VDRV, so its channel is there at once when the switch closes; a switch at its source left a 60 ns tail at ss_cold} -620 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 450 0 0 {name=MBD W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 450 0 0 {name=gMBD lab=ENHB}
+C {lab_pin.sym} -580 420 0 1 {name=tMBD lab=BIASN}
+C {lab_pin.sym} -580 450 0 1 {name=bMBD lab=PGND}
+C {lab_pin.sym} -580 480 0 1 {name=sMBD lab=PGND}
+T {holds the mirror off with EN low} -620 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MFD W=0.42 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 300 0 0 {name=gMFD lab=ENHB}
+C {lab_pin.sym} 620 270 0 1 {name=tMFD lab=FALL}
+C {lab_pin.sym} 620 300 0 1 {name=bMFD lab=PGND}
+C {lab_pin.sym} 620 330 0 1 {name=sMFD lab=PGND}
+T {holds FALL low with EN low, so the weak pull-up MPA draws nothing} 580 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -40 0 0 {name=MPI W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -920 -40 0 0 {name=gMPI lab=ENH}
+C {lab_pin.sym} -880 -70 0 1 {name=tMPI lab=VDRV}
+C {lab_pin.sym} -880 -40 0 1 {name=bMPI lab=VDRV}
+C {lab_pin.sym} -880 -10 0 1 {name=sMPI lab=ENHB}
+T {ENHB for the two holds} -920 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 40 0 0 {name=MNI W=0.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -920 40 0 0 {name=gMNI lab=ENH}
+C {lab_pin.sym} -880 10 0 1 {name=tMNI lab=ENHB}
+C {lab_pin.sym} -880 40 0 1 {name=bMNI lab=PGND}
+C {lab_pin.sym} -880 70 0 1 {name=sMNI lab=PGND}
+T {ENHB pull-down} -920 90 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -20 0 0 {name=p5 lab=ENH}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 900 0 0 {name=CKE model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} -300 870 0 1 {name=tCKE lab=PK}
+C {lab_pin.sym} -300 930 0 1 {name=uCKE lab=ENH}
+T {75 fF MIM: couples ENH's rise onto PK} -280 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -100 900 0 0 {name=RKE L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -100 870 0 1 {name=pRKE lab=PK}
+C {lab_pin.sym} -100 930 0 1 {name=mRKE lab=PGND}
+C {lab_pin.sym} -120 900 0 0 {name=bRKE lab=PGND}
+T {about 107 kohm: with CKE, PK decays in about 8 ns} -80 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MKE W=4 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 900 0 0 {name=gMKE lab=PK}
+C {lab_pin.sym} 220 870 0 1 {name=tMKE lab=SENSE}
+C {lab_pin.sym} 220 900 0 1 {name=bMKE lab=PGND}
+C {lab_pin.sym} 220 930 0 1 {name=sMKE lab=PGND}
+T {4 um: pulls the 0.57 pF of SENSE down by half a volt in a few ns while PK is up} 180 950 0 0 0.2 0.2 {}

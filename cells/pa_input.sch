@@ -41,7 +41,7 @@ C {lab_pin.sym} 120 10 0 1 {name=d1 lab=MID}
 C {lab_pin.sym} 120 -70 0 1 {name=e1 lab=VDDA}
 C {lab_pin.sym} 120 -40 0 1 {name=f1 lab=VDDA}
 C {lab_pin.sym} 120 40 0 1 {name=g1 lab=AGND}
-C {lab_pin.sym} 120 70 0 1 {name=h1 lab=AGND}
+C {lab_pin.sym} 120 70 0 1 {name=h1 lab=FOOT}
 T {Wn/Wp 18/36 in 6 um fingers, the same as the replica: enough gain at f0 that the edges move little with the termination's spread, and a 2.2 mV offset sigma} 140 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -40 0 0 {name=MP2 W=8 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,3 +67,25 @@ C {ipin.sym} -1400 -80 0 0 {name=p2 lab=BIAS}
 C {opin.sym} -1360 -60 0 0 {name=p3 lab=OUT}
 C {iopin.sym} -1400 -40 0 0 {name=p4 lab=VDDA}
 C {iopin.sym} -1400 -20 0 0 {name=p5 lab=AGND}
+C {sky130_fd_pr/nfet_01v8.sym} 100 240 0 0 {name=MNF W=144 L=0.15 nf=24 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 240 0 0 {name=gMNF lab=EN}
+C {lab_pin.sym} 120 210 0 1 {name=tMNF lab=FOOT}
+C {lab_pin.sym} 120 240 0 1 {name=bMNF lab=AGND}
+C {lab_pin.sym} 120 270 0 1 {name=sMNF lab=AGND}
+T {footer, the same as the replica's in pa_bias: off with EN low} 80 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=MPU W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -240 0 0 {name=gMPU lab=EN}
+C {lab_pin.sym} 420 -270 0 1 {name=tMPU lab=VDDA}
+C {lab_pin.sym} 420 -240 0 1 {name=bMPU lab=VDDA}
+C {lab_pin.sym} 420 -210 0 1 {name=sMPU lab=MID}
+T {holds MID high with EN low, so OUT rests at AGND whatever the carrier does at GIN} 380 -190 0 0 0.2 0.2 {}
+T {EN low: the footer cuts the first inverter, MPU holds MID high and the second inverter holds OUT at AGND with no current.} -1400 -270 0 0 0.3 0.3 {}
+C {ipin.sym} -1400 0 0 0 {name=p6 lab=EN}

@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 10 0 1 {name=d1 lab=N1}
 C {lab_pin.sym} 20 -70 0 1 {name=e1 lab=VDRV}
 C {lab_pin.sym} 20 -40 0 1 {name=f1 lab=VDRV}
 C {lab_pin.sym} 20 40 0 1 {name=g1 lab=PGND}
-C {lab_pin.sym} 20 70 0 1 {name=h1 lab=PGND}
+C {lab_pin.sym} 20 70 0 1 {name=h1 lab=N1S}
 T {light load on the input inverter. MN1 is skewed strong, which lengthens the gate's high time to about 55% at ss: the network was tuned with excess reactance and gives 0.4 dB more there} -20 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 0 {name=MP2 W=16 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,3 +105,24 @@ C {ipin.sym} -200 -120 0 0 {name=p1 lab=IN}
 C {opin.sym} -160 -100 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 -80 0 0 {name=p3 lab=VDRV}
 C {iopin.sym} -200 -60 0 0 {name=p4 lab=PGND}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MNE W=96 L=0.15 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 240 0 0 {name=gMNE lab=EN}
+C {lab_pin.sym} 20 210 0 1 {name=tMNE lab=N1S}
+C {lab_pin.sym} 20 240 0 1 {name=bMNE lab=PGND}
+C {lab_pin.sym} 20 270 0 1 {name=sMNE lab=PGND}
+T {with MNE and MPE the first stage is a NAND: END low forces N1 high and so the switch gate low. 96 um, twelve times MN1, so the skew and the duty move little: 24 um cost 0.05 dB at ss, 85 C} -20 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 240 0 0 {name=MPE W=1 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -220 240 0 0 {name=gMPE lab=EN}
+C {lab_pin.sym} -180 210 0 1 {name=tMPE lab=VDRV}
+C {lab_pin.sym} -180 240 0 1 {name=bMPE lab=VDRV}
+C {lab_pin.sym} -180 270 0 1 {name=sMPE lab=N1}
+T {pulls N1 high with END low; 1 um adds little to N1} -220 290 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -40 0 0 {name=p5 lab=EN}

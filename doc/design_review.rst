@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). The landed first cut was then read as built, with its netlists, decks and waveforms (FC rows), and so was the landed stage with its core drawn, its model and its datasheet, with the top bench also run at other input levels, over mismatch at the slow crossings and into a mismatched load (LR rows). LR6 to LR9 are covered by benches and runs added after that review. Each case below held for the design it was found in. The last column names the run that covers it; the figures are those quoted in the README.
+The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). The landed first cut was then read as built, with its netlists, decks and waveforms (FC rows), and so was the landed stage with its core drawn, its model and its datasheet, with the top bench also run at other input levels, over mismatch at the slow crossings and into a mismatched load (LR rows). LR6 to LR9 are covered by benches and runs added after that review. The stage with its margin work, the gate tank and the double guard ring was then read again (MR rows), and MR1 to MR5 are covered by the enable's revision. Each case below held for the design it was found in. The last column names the run that covers it; the figures are those quoted in the README.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,28 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - On a machine whose python3 refuses pip into its own environment, ``make setup`` failed. A missing or wrong PDK_ROOT failed with xschem's exit code alone, and ``make test`` ended on the pending list, not the verdict.
      - ``make setup`` makes a virtual environment (.venv) and installs there, and the Makefile puts .venv/bin first on PATH, so every python3 that make and the benches call finds the packages. make checks PDK_ROOT, the kit's xschemrc and each tool before any target that needs them, and ``make test`` ends on the two configurations' verdicts.
      - Run recorded: in a clone with /usr/bin/python3 (Debian's 3.13, which answers ``pip install`` with "externally-managed-environment") first on PATH, ``make setup`` took 14 s and ``make unit`` passed in the environment. ``PDK_ROOT=/nokit make netlists`` stops at once with "PDK_ROOT is /nokit, which holds no sky130A PDK (no sky130A/libs.tech/xschem/xschemrc)", an unset PDK_ROOT with "PDK_ROOT is not set", and xschem off PATH with "xschem is not on PATH". ``.ci/run`` runs ``make setup`` and ``make test``.
+   * - MR1
+     - high
+     - PAE at the worst corner is 22.4% (ff_hot): 30% needs at most 60.8 mW of DC power, and VDRV took 46.5 mW, most of it the switch gate and the final inverter's input. The "about 32%" of signoff/pending came from an older circuit.
+     - No design time beyond the bound. The driver's split is printed as rows, and the design note "Power-added efficiency: the bound on this circuit" bounds PAE from them: 30% at ff_hot needs the taper's and final inverter's own power under 7.3 mW against 27.4 mW, a final inverter about a quarter of today's, which the 60 ps fall at ss, 85 C with the core's resistance forbids; a driver charging the switch gate alone would give 34.1%. The levers (tank, final inverter, switch width, VDRV level) are weighed there with the attempts made.
+     - Rows driver_stage1 to driver_stage5, driver_final, driver_crowbar, driver_switch_gate_charge, driver_switch_gate_power and driver_vdrv_total (power bench, printed at tt, ss_cold and ff_hot; ``make power`` runs the same). The pae row in signoff/pending cites the note with 22.5%.
+   * - MR2
+     - medium
+     - The datasheet budgeted each spiral at 0.02 mm2 from the model's name; the kit's coil of the same turns and inner size spans 270 x 265 um.
+     - Each spiral's footprint is taken from the kit's coil cell sky130_fd_pr__rf_test_coil2, matched by turns and inner size, and the datasheet's area counts both (about 0.14 mm2). The floorplan with the GATE and IN wires to the spirals is not drawn yet.
+     - The datasheet's generated Area table (``make datasheet``). The drawn floorplan is open.
+   * - MR3
+     - medium
+     - The README stated S11 under -25 dB at f0 from a hand model; the same values give -21.5 dB without the input inverter's load.
+     - The claim is taken from a simulation: the input_match bench runs an AC S11 at the IN pad of the whole stage with the kit's spiral model and the input stage's own load, at every corner, so the termination sits at its high end (ss_cold) and its low end (ff_hot, ss_cold_rc_low). S11 is -13.2 dB at f0 at tt and -10.8 dB at worst, and the design note "Input match of the whole stage" records the miss of the hand figure.
+     - Rows input_match_f0 and input_match_worst (input_match bench, printed at every corner), quoted in the datasheet's "Input match".
+   * - MR4
+     - medium
+     - The carrier lost with VDRAIN up: no bench stopped the carrier under a settled VDRAIN; a deck outside the project gave up to 6.01 V at ss_cold.
+     - The carrier_stop bench cuts the carrier within 1 ps at eight phases of a cycle at every corner. The drain reaches 6.21 V at ss_cold_rc_low and 5.97 V at ss_cold, because the input stage, biased just below its trip, leaves a last gate pulse of up to 0.9 ns at ss. Three attempts (design note "Drain peak when the carrier stops under a settled VDRAIN") either left the peak above 5.5 V or cost the Pout margin at ss, 85 C. The datasheet says what the stage does and that the integrator must take VDRAIN to 0.3 V when the carrier is lost.
+     - Row carrier_stop_vds_peak (at most 5.5 V, eight phases at every corner), in signoff/pending with its best figure; rows carrier_stop_gate (printed) and carrier_stop_current (at most 1 mA). ``make crossings`` runs the bench at 90 degrees at six crossings.
+   * - MR5
+     - low
+     - A 2:1 load at ff, -40 C drives the drain to about 6.1 V at 135 to 225 degrees, below the 11.0 V to which the kit documents the switch's models.
+     - As LR6: the load-pull bench and the datasheet's "Load mismatch" with the rating.
+     - Rows loadpull_vds_peak, loadpull_vds_min and loadpull_power (loadpull bench, eight phases at ff, -40 C, printed).

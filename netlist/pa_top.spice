@@ -4,16 +4,21 @@
 * 20 at f0 from its series resistance, with substrate branches of its own. The kit here has the
 * model but no layout of it; its name suggests about 125 um across, so each spiral is budgeted at
 * 0.02 mm2 with its keep-out, an estimate. Their centre taps are left open.
-.subckt pa_top IN DRAIN VDRAIN VDRV VDDA PGND AGND
+.subckt pa_top IN DRAIN VDRAIN VDRV VDDA PGND AGND EN
 
 * input step-up, pad to the 174 ohm termination in pa_input
 xstep IN in_high step_tap PGND sky130_fd_pr__ind_05_125
-xinput in_high bias inv VDDA AGND pa_input
-xbias bias VDDA AGND pa_bias
-xtaper inv drv VDRV PGND pa_taper
-xcore drv gate DRAIN VDRV PGND pa_core
-xdecap VDRV VDDA VDRAIN PGND AGND pa_decap
-xhold inv VDDA VDRV PGND pa_hold
+xinput in_high bias inv VDDA AGND enf pa_input
+xbias bias VDDA AGND enf pa_bias
+xtaper inv drv vdrvg PGND end pa_taper
+xcore drv gate DRAIN vdrvg PGND pa_core
+xdecap vdrvg VDDA VDRAIN PGND AGND pa_decap
+xhold inv VDDA VDRV PGND enh pa_hold
+
+* Enable: EN is read in the VDDA domain, which passes ENA to one gate input of the VDRV
+* domain. The taper, the final inverter and their decoupling sit on vdrvg, behind the header.
+xenable EN ena enf VDDA AGND pa_enable
+xenable_drv ena end enh VDRV vdrvg PGND pa_enable_drv
 
 * Gate tank: the spiral carries part of the switch gate's charge from one half cycle
 * to the next, so the final inverter supplies less of it, and holds GATE near its rails
@@ -27,4 +32,8 @@ cw_bias bias AGND 5f
 cw_drv drv PGND 120f
 cw_high in_high AGND 10f
 cw_gmean gmean PGND 10f
+cw_ena ena PGND 10f
+cw_enf enf AGND 10f
+cw_end end PGND 10f
+cw_enh enh PGND 10f
 .ends pa_top

@@ -1,6 +1,6 @@
 * package: bond wires and pads of pa_top
 
-.subckt package in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c board
+.subckt package in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c board en_b en_c
 
 * signal and supply pins: 1 nH, 50 mohm, 170 fF pad to the substrate (PGND)
 lin in_b in_w 1n
@@ -22,6 +22,11 @@ cdrv vdrv_c pgnd_c 170f
 ldda vdda_b dda_w 1n
 rdda dda_w vdda_c 50m
 cdda vdda_c pgnd_c 170f
+
+* EN, a logic input, on a wire and pad like the others
+len en_b en_w 1n
+ren en_w en_c 50m
+cen en_c pgnd_c 170f
 
 * AGND: own wire, beside the first PGND wire in the ground row
 lag board ag_w 1n

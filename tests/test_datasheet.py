@@ -50,15 +50,16 @@ def test_project_values_give_both_tables(stage, core):
 
     # row, figure, unit, limit, tt, ss_cold, ff_hot, ss_cold_rc_low, source
     pout = row_cells(text, "pout")
-    assert pout[2:8] == ["dBm", "at least 10", "12.23 (+2.23)", "11.37 (+1.37)", "12.84 (+2.84)", "11.37 (+1.37)"]
+    assert pout[2:8] == ["dBm", "at least 10", "12.2 (+2.2)", "11.33 (+1.33)", "12.81 (+2.81)", "11.32 (+1.32)"]
     assert pout[8] == "extracted core"
-    assert row_cells(text, "vds_peak")[4:8] == ["4.731 (+0.769)", "4.23 (+1.27)", "5.108 (+0.392)", "4.241 (+1.26)"]
+    assert row_cells(text, "vds_peak")[4:8] == ["4.718 (+0.782)", "4.201 (+1.3)", "5.093 (+0.407)", "4.21 (+1.29)"]
     assert row_cells(text, "bias_offset")[4:8] == [
-        "19.35 (+4.35), sample 1", "23.23 (+8.23), sample 1", "22.41 (+7.41), sample 1", ""]
+        "22.19 (+7.19), sample 10", "26.06 (+11.1), sample 10", "25.18 (+10.2), sample 10", ""]
     assert row_cells(text, "pae")[3] == "at least 30 (stretch)"
-    assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.596", "", ""]
+    assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.582", "", ""]
     assert row_cells(text, "core_gate_fall")[4:] == ["37.22 (+22.8)", "33.43 (+26.6)", "39.38 (+20.6)", "extracted"]
-    assert "Missed: pae at tt, ss_cold, ff_hot, ss_cold_rc_low (stretch)." in text
+    assert ("Missed: pae at tt, ss_cold, ff_hot, ss_cold_rc_low (stretch); "
+            "carrier_stop_vds_peak at ss_cold, ss_cold_rc_low.") in text
 
 
 def without_model(lines):
@@ -67,7 +68,7 @@ def without_model(lines):
 
 def test_model_row_of_the_run(stage):
     cells = row_cells(datasheet.table(stage, datasheet.read_values(STAGE_VALUES, stage)), "model_agreement")
-    assert cells[4:] == ["0.058 (+0.942)", "0.1301 (+0.87)", "0.04356 (+0.956)", "0.1452 (+0.855)", "model"]
+    assert cells[4:] == ["0.06293 (+0.937)", "0.1421 (+0.858)", "0.04812 (+0.952)", "0.1582 (+0.842)", "model"]
 
 
 def test_model_row_without_values_is_not_measured(stage, tmp_path):
@@ -173,10 +174,10 @@ def test_missing_values_file_fails(stage, tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda lines: ["row;where;value;unit;netlist"] + lines[1:], "header"),
     (lambda lines: [], "header"),
-    (lambda lines: [line.replace("pout,tt,12.227,", "pout,tt,eleven,") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,tt,12.1989,", "pout,tt,eleven,") for line in lines], "not a number"),
     (lambda lines: lines + ["pout,tt,11.6,dBm"], "fields"),
-    (lambda lines: [line.replace("pout,ss_cold,11.3748,", "pout,ss_cold,nan,") for line in lines], "nan"),
-    (lambda lines: [line.replace("pout,ss_cold,11.3748,", "pout,ss_cold,,") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,ss_cold,11.3263,", "pout,ss_cold,nan,") for line in lines], "nan"),
+    (lambda lines: [line.replace("pout,ss_cold,11.3263,", "pout,ss_cold,,") for line in lines], "not a number"),
 ])
 def test_garbled_values_file_fails(stage, tmp_path, change, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
@@ -312,7 +313,7 @@ def test_area_fails_on_what_it_cannot_read(tmp_path):
 # supply current
 
 def supply_values(corners):
-    rows = [row for _, on, off in datasheet.SUPPLY_ROWS for row in (on, off)]
+    rows = [row for _, on, off, disabled in datasheet.SUPPLY_ROWS for row in (on, off, disabled)]
     return {row: {(corner, None, ()): 10.0 * index + position for position, corner in enumerate(corners)}
             for index, row in enumerate(rows)}
 
@@ -321,10 +322,11 @@ def test_supply_table_puts_each_rail_and_carrier_on_its_line():
     config = {"corners": ["tt", "ss_cold"], "path": "case"}
     text = datasheet.supply_table(config, supply_values(config["corners"]))
     lines = text.splitlines()
-    assert lines[0] == "| rail | carrier | tt | ss_cold |"
-    assert lines[2] == "| VDRAIN | on | 0 | 1 |"
-    assert lines[3] == "| VDRAIN | off | 10 | 11 |"
-    assert lines[7] == "| VDDA | off | 50 | 51 |"
+    assert lines[0] == "| rail | state | tt | ss_cold |"
+    assert lines[2] == "| VDRAIN | carrier on | 0 | 1 |"
+    assert lines[3] == "| VDRAIN | carrier off | 10 | 11 |"
+    assert lines[4] == "| VDRAIN | EN low, +3 dBm carrier | 0.02 | 0.021 |"
+    assert lines[9] == "| VDDA | carrier off | 70 | 71 |"
 
 
 def test_supply_table_fails_without_a_value():

@@ -60,3 +60,22 @@ def test_netlist_without_transistors_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         probe.probed("pa_taper", str(tmp_path / "none.spice"), by_model=False)
+
+
+def test_top_probe_swaps_the_taper_and_the_core(tmp_path):
+    top = tmp_path / "pa_top.spice"
+    top.write_text("* a stage\n.subckt pa_top IN OUT VDD GND\nxt in mid VDD GND en pa_taper\n"
+                   "xc mid OUT VDD GND pa_core\nxh mid VDD GND pa_hold\ncw mid GND 10f\n.ends pa_top\n")
+    lines = probe.top_probe(top)
+    assert lines[0] == ".subckt pa_top_probe IN OUT VDD GND"
+    assert "xt in mid VDD GND en pa_taper_probe" in lines
+    assert "xc mid OUT VDD GND pa_core_probe" in lines
+    assert "xh mid VDD GND pa_hold" in lines
+    assert lines[-1] == ".ends pa_top_probe"
+
+
+def test_top_probe_without_a_core_fails(tmp_path):
+    top = tmp_path / "pa_top.spice"
+    top.write_text(".subckt pa_top IN OUT VDD GND\nxt in mid VDD GND en pa_taper\n.ends pa_top\n")
+    with pytest.raises(ValueError):
+        probe.top_probe(top)

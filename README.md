@@ -11,60 +11,74 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
    |                                                 |
  pa_input --> pa_taper --> pa_core: final inverter -GATE-> switch -DRAIN-+- L0 C0 -+- match -[pad+wire]- 50 ohm port
  (174 ohm,    (5 stages,   Wn/Wp 440 (LVT)/600 um | 1.2 mm, nf 160   |  series   |  Cm, Lm
-  2 inverters, PGND)                             |                  |  resonator
-  AGND)                           5.8 nH spiral to pa_tank (GMEAN, 5.4 pF + 9 pF behind 30 ohm)
-   ^                                                               PGND -[8 coupled bond wires]- board
+  2 inverters, first a NAND|                     |                  |  resonator
+  AGND)        with END,  5.8 nH spiral to pa_tank (GMEAN, 5.4 pF + 9 pF behind 30 ohm)
+   ^           PGND)                                               PGND -[8 coupled bond wires]- board
  pa_bias (replica, AGND)                                           AGND -[own wire]- board
  pa_hold (VDRV, PGND): pulls inv low while VDDA falls
- pa_decap: VDRV, VDDA (MOS) and VDRAIN (MIM), each with a damped bulk
+ pa_decap: VDRV behind the header, VDDA (MOS) and VDRAIN (MIM), each with a damped bulk
+ EN -> pa_enable (VDDA, AGND): ENF to the footers of the replica and the input inverter,
+       ENA -> pa_enable_drv (VDRV, PGND): END to the taper's NAND, ENH to pa_hold,
+              and the 6 mm header from VDRV to the driver's rail
 ```
 
 ## Results
 
 | figure | limit | tt | ss_cold | ff_hot | ss_cold_rc_low | source |
 |---|---|---|---|---|---|---|
-| Pout at 1.95 GHz into 50 ohm, 1 mW available (dBm) | at least 10 | 12.23 | 11.37 | 12.84 | 11.37 | extracted core |
-| Pout, held 0.5 dB above the specification at the slow corners (dBm) | at least 10.5 |  | 11.37 | | 11.37 | extracted core |
-| Pout, 0.5 mW (-3 dBm) available (dBm) | at least 10 | 12.19 | 11.31 | 12.82 | 11.25 | extracted core |
-| Pout from 1 mW to 0.5 mW available (dB) | at most 0.3 | 0.032 | 0.063 | 0.025 | 0.124 | extracted core |
-| Pout, 10 mismatch samples (dBm) | at least 10 | 12.20 to 12.24 | 11.31 to 11.41 | 12.82 to 12.85 | 11.30 to 11.41 | extracted core |
-| Pout, 10 mismatch samples, 0.5 mW available (dBm) | at least 10 |  |  |  | 11.11 to 11.33 | extracted core |
-| drain efficiency (%) | at least 35 | 63.5 | 61.5 | 64.2 | 61.3 | extracted core |
-| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.217 | 0.170 | 0.243 | 0.167 | extracted core |
-| switch gate fall, 10-90% (ps) | at most 60 | 34.2 | 42.6 | 31.5 | 42.7 | extracted core |
-| peak switch drain voltage, whole run (V) | at most 5.5 | 4.73 | 4.23 | 5.11 | 4.24 | extracted core |
-| total DC power (mW) | at most 65 | 62.3 |  |  |  | extracted core |
-| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 52.0 to 52.8 | 54.4 to 55.8 | 48.9 to 51.8 |  | extracted core |
-| bias loop phase margin (deg) | at least 60 | 95.6 | 113.3 | 97.9 | 119.9 | schematic |
-| bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.1 | 116.5 | 98.0 | 109.5 | extracted core |
-| BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 19.3 to 31.5 | 23.2 to 34.9 | 22.4 to 33.8 |  | extracted core |
-| model Pout against the transistors' (dB) | at most 1 | 0.058 | 0.130 | 0.044 | 0.145 | model |
-| model VDRAIN current against the transistors' at VDRAIN 0.3 V (%) | at most 10 | 0.19 | 7.23 | 1.89 | 7.00 | model |
-| model output phase less the transistors', corner's VDRAIN / 0.3 V (deg) | printed | -0.76 / +1.81 | +0.06 / -4.62 | -0.93 / +4.35 | +0.10 / -4.42 | model |
-| PAE (%), stretch | at least 30 | 25.2 | 26.4 | 22.4 | 26.4 | extracted core |
-| idle VDRAIN current, worst supply order (mA) | at most 1 | 5.0e-06 | 3.0e-06 | 4.0e-05 | 4.5e-06 | extracted core |
-| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 5.2e-06 at most |  |  |  | extracted core |
-| idle peak drain voltage, every supply order (V) | at most 5.5 | 1.35 | 1.29 | 1.42 | 1.29 | extracted core |
+| Pout at 1.95 GHz into 50 ohm, 1 mW available (dBm) | at least 10 | 12.20 | 11.33 | 12.81 | 11.32 | extracted core |
+| Pout, held 0.5 dB above the specification at the slow corners (dBm) | at least 10.5 |  | 11.33 | | 11.32 | extracted core |
+| Pout, 0.5 mW (-3 dBm) available (dBm) | at least 10 | 12.16 | 11.26 | 12.78 | 11.18 | extracted core |
+| Pout from 1 mW to 0.5 mW available (dB) | at most 0.3 | 0.034 | 0.070 | 0.027 | 0.137 | extracted core |
+| Pout, 10 mismatch samples (dBm) | at least 10 | 12.18 to 12.22 | 11.29 to 11.37 | 12.79 to 12.82 | 11.28 to 11.37 | extracted core |
+| Pout, 10 mismatch samples, 0.5 mW available (dBm) | at least 10 |  |  |  | 11.08 to 11.26 | extracted core |
+| drain efficiency (%) | at least 35 | 63.2 | 61.2 | 63.9 | 61.0 | extracted core |
+| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.219 | 0.173 | 0.238 | 0.169 | extracted core |
+| switch gate fall, 10-90% (ps) | at most 60 | 34.5 | 43.4 | 31.8 | 43.5 | extracted core |
+| peak switch drain voltage, whole run (V) | at most 5.5 | 4.72 | 4.20 | 5.09 | 4.21 | extracted core |
+| total DC power (mW) | at most 65 | 61.8 |  |  |  | extracted core |
+| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 52.1 to 52.8 | 55.0 to 56.2 | 50.9 to 51.7 |  | extracted core |
+| bias loop phase margin (deg) | at least 60 | 95.7 | 113.4 | 98.0 | 120.0 | schematic |
+| bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.2 | 111.2 | 98.1 | 106.9 | extracted core |
+| BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 22.2 to 31.7 | 26.1 to 35.2 | 25.2 to 34.0 |  | extracted core |
+| model Pout against the transistors' (dB) | at most 1 | 0.063 | 0.142 | 0.048 | 0.158 | model |
+| model VDRAIN current against the transistors' at VDRAIN 0.3 V (%) | at most 10 | 0.28 | 7.46 | 1.87 | 7.24 | model |
+| model output phase less the transistors', corner's VDRAIN / 0.3 V (deg) | printed | -0.78 / +1.81 | +0.01 / -5.52 | -0.95 / +4.25 | +0.05 / -5.22 | model |
+| PAE (%), stretch | at least 30 | 25.2 | 26.3 | 22.5 | 26.3 | extracted core |
+| driver supply: taper stages 1-4 / stage 5 / final inverter / of it the switch gate (mW) | printed | 6.9 / 11.8 / 14.9 / 12.7 | 5.0 / 8.9 / 11.0 / 10.0 | 8.9 / 15.0 / 20.7 / 17.1 |  | extracted core |
+| idle VDRAIN current, worst supply order (mA) | at most 1 | 2.8e-06 | 3.0e-06 | 4.0e-05 | 2.9e-06 | extracted core |
+| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 3.1e-06 at most |  |  |  | extracted core |
+| idle peak drain voltage, every supply order (V) | at most 5.5 | 1.36 | 1.30 | 1.43 | 1.30 | extracted core |
 | peak drain voltage, VDDA falling to 0 V in 5 ns under VDRV and VDRAIN (V) | at most 5.5 | 1.35 | 1.28 | 1.42 | 1.28 | extracted core |
-| peak VDRAIN current over that fall (mA) | at most 1 | 0.21 | 0.23 | 0.16 | 0.22 | extracted core |
-| drain peak, 10 ns VDDA fall with the carrier on, VDRAIN at the corner's value / 0.3 V (V) | at most 5.5 | 4.73 / 1.21 | 4.25 / 1.18 | 5.11 / 1.24 | 4.26 / 1.17 | extracted core |
-| VDRAIN current after that fall, VDRAIN at the corner's value / 0.3 V (mA) | at most 1 | 0.064 / 0.065 | 0.066 / 0.066 | 0.085 / 0.085 | 0.079 / 0.079 | extracted core |
-| GATE's peak over the whole run (V) | printed | 1.88 | 1.67 | 2.08 | 1.68 | extracted core |
-| GATE beyond the on-chip rails, whole run (V) | printed | 0.050 | 0.126 | 0.053 | 0.112 | extracted core |
-| least drain voltage, carrier on, VDRAIN held at 0 V / 0.3 V (V) | printed | -0.73 / -0.61 | -0.75 / -0.57 | -0.71 / -0.61 | -0.75 / -0.57 | extracted core |
-| drain-body forward charge per cycle, VDRAIN at 0 V / 0.3 V (pC) | printed | 0.19 / 0.013 | 0.089 / 0.0003 | 0.31 / 0.062 | 0.090 / 0.0003 | extracted core |
-| VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.58 | 4.40 | 4.90 | 4.73 | extracted core |
+| peak VDRAIN current over that fall (mA) | at most 1 | 0.23 | 0.24 | 0.16 | 0.24 | extracted core |
+| drain peak, 10 ns VDDA fall with the carrier on, VDRAIN at the corner's value / 0.3 V (V) | at most 5.5 | 4.72 / 1.21 | 4.23 / 1.16 | 5.09 / 1.24 | 4.24 / 1.16 | extracted core |
+| VDRAIN current after that fall, VDRAIN at the corner's value / 0.3 V (mA) | at most 1 | 0.096 / 0.096 | 0.098 / 0.098 | 0.120 / 0.120 | 0.112 / 0.112 | extracted core |
+| current with EN low, +3 dBm carrier: VDRAIN / VDRV / VDDA (uA) | at most 10 each | 0.0007 / 0.0003 / 0.22 | 0.00 / 0.00 / 0.23 | 0.085 / 0.52 / 0.66 | 0.001 / 0.00 / 0.29 | extracted core |
+| the same at ff_hot, 10 mismatch samples (uA) | printed |  |  | 0.087 / 0.57 / 0.72 at most |  | extracted core |
+| Pout with EN low, +3 dBm available (dBm) | at most -40 | -53.4 | -53.9 | -53.0 | -53.5 | extracted core |
+| ready time after EN rises (ns) | at most 1000 | 88.7 | 109.2 | 68.2 | 107.7 | extracted core |
+| Pout once VDRAIN rises 200 ns after EN, against a stage enabled throughout (dB) | at most 0.1 | 0.0002 | 0.0008 | 0.0002 | 0.0003 | extracted core |
+| drain peak / VDRAIN current, EN rise then a 10 ns VDDA fall (V / mA) | at most 5.5 / 1 | 4.70 / 0.096 | 4.23 / 0.098 | 5.10 / 0.119 | 4.24 / 0.112 | extracted core |
+| drain peak / VDRAIN current 50 ns after EN falls, EN toggled at VDRAIN 0.3 V (V / mA) | at most 5.5 / 1 | 1.31 / 0.136 | 1.28 / 0.125 | 1.27 / 0.124 | 1.24 / 0.150 | extracted core |
+| the same, 10 mismatch samples (V / mA) | at most 5.5 / 1 |  | 1.33 / 0.126 at most |  |  | extracted core |
+| drain peak, EN toggled at VDRAIN 1.42 V, outside the sequence (V) | printed | 5.01 | 4.68 | 5.18 | 4.75 | extracted core |
+| drain peak, carrier stopped under a settled VDRAIN, worst of eight phases (V) | at most 5.5, pending | 5.34 | 5.97 | 5.28 | 6.21 | extracted core |
+| GATE's peak over the whole run (V) | printed | 1.85 | 1.64 | 2.02 | 1.64 | extracted core |
+| GATE beyond the driver's rails, whole run (V) | printed | 0.050 | 0.125 | 0.053 | 0.113 | extracted core |
+| least drain voltage, carrier on, VDRAIN held at 0 V / 0.3 V (V) | printed | -0.73 / -0.60 | -0.75 / -0.56 | -0.70 / -0.60 | -0.75 / -0.56 | extracted core |
+| drain-body forward charge per cycle, VDRAIN at 0 V / 0.3 V (pC) | printed | 0.19 / 0.012 | 0.084 / 0.0002 | 0.30 / 0.058 | 0.085 / 0.0002 | extracted core |
+| VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.57 | 4.39 | 4.89 | 4.72 | extracted core |
 | PGND bounce at f0 (V peak) | at most 0.12 | 0.037 | 0.033 | 0.037 | 0.030 | extracted core |
-| switch gate duty cycle, whole stage (%) | printed | 52.6 | 55.3 | 51.6 | 54.8 | extracted core |
-| H2 / H3 at the port (dBc) | printed | -17.4 / -37.2 | -18.4 / -36.8 | -17.0 / -36.1 | -18.3 / -36.6 | extracted core |
-| S11 at the IN pad, 1.95 GHz / worst over the band (dB) | printed | -13.2 / -12.5 | -13.8 / -13.0 | -13.1 / -12.6 | -11.1 / -10.8 | extracted core |
-| VDRAIN / VDRV / VDDA current, carrier on (mA) | printed | 19.5 / 19.1 / 0.87 | 17.4 / 15.7 / 0.28 | 21.1 / 23.5 / 2.55 | 17.5 / 15.7 / 0.28 | extracted core |
-| VDRAIN / VDRV / VDDA current, carrier off (mA) | printed | 0.0000006 / 0.025 / 1.01 | 0.00000001 / 0.005 / 0.042 | 0.00004 / 0.077 / 3.40 | 0.00000001 / 0.005 / 0.043 | extracted core |
+| switch gate duty cycle, whole stage (%) | printed | 52.5 | 55.6 | 51.5 | 55.2 | extracted core |
+| H2 / H3 at the port (dBc) | printed | -17.4 / -37.3 | -18.5 / -36.9 | -17.1 / -36.1 | -18.4 / -36.7 | extracted core |
+| S11 at the IN pad, 1.95 GHz / worst over the band (dB) | printed | -13.2 / -12.5 | -13.8 / -13.0 | -13.0 / -12.6 | -11.1 / -10.8 | extracted core |
+| VDRAIN / VDRV / VDDA current, carrier on (mA) | printed | 19.4 / 18.9 / 0.87 | 17.3 / 15.5 / 0.28 | 21.0 / 23.0 / 2.50 | 17.4 / 15.5 / 0.28 | extracted core |
+| VDRAIN / VDRV / VDDA current, carrier off (mA) | printed | 0.0000006 / 0.025 / 0.99 | 0.00000002 / 0.005 / 0.042 | 0.00004 / 0.077 / 3.32 | 0.00000001 / 0.005 / 0.043 | extracted core |
 | drawn core alone: switch gate fall (ps) | at most 60 | 37.2 | 33.4 | 39.4 |  | extracted |
 
-More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.32 V, at 5.29 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.33 V for a step from a settled 0.3 V in 5.6 ns and at 5.32 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.047 V of the on-chip rails over the whole run (row gate_overshoot, at most 0.1 V), and the final inverter's peak VDS and VGS are 2.09 and 2.15 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 10.95 dBm (at least 10.5), 10.91 dBm with 0.5 mW available, and the gate fall 45.8 ps (at most 60). Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at two ff, 85 C crossings (11.7 and 15.4 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists. Into a 2:1 mismatched load at ff, -40 C (loadpull bench, eight phases) the drain peaks at up to 6.11 V at 135 to 225 degrees, above the specification's 5.5 V, which holds for the 50 ohm port, and below the 11.0 V to which the kit documents the switch's models (datasheet, "Load mismatch").
+More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.30 V, at 5.28 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.32 V for a step from a settled 0.3 V in 5.6 ns and at 5.30 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.050 V of the driver's rails over the whole run (row gate_overshoot, at most 0.1 V), and within 0.050 V over an EN toggle (row enable_toggle_gate, 0.047 V at ff_hot and 0.050 V at ff, 85 C with the rails at 1.62 V), and the final inverter's peak VDS and VGS are 2.02 and 2.08 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 10.90 dBm (at least 10.5), 10.85 dBm with 0.5 mW available, and the gate fall 46.4 ps (at most 60). At ff, 85 C with the rails at 1.62 V, the enable's rows hold too: each rail draws under 0.31 uA with EN low, the drain peaks at 4.31 V when VDDA falls after an enable, and an EN toggle leaves the switch off. Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at two ff, 85 C crossings (11.7 and 15.4 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists. Into a 2:1 mismatched load at ff, -40 C (loadpull bench, eight phases) the drain peaks at up to 6.11 V at 135 to 225 degrees, above the specification's 5.5 V, which holds for the 50 ohm port, and below the 11.0 V to which the kit documents the switch's models (datasheet, "Load mismatch").
 
-The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 8.0 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took 8.5 minutes on 8 cores. Outside CI, `make model` took 14 minutes, `make crossings` 14 minutes, `make plots` 3 minutes and `make envelope` 35 s on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
+The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 19 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took CI_MINUTES minutes on 8 cores. Outside CI, `make model` took 14 minutes (on the revision before the enable), `make crossings` CROSSINGS_MINUTES minutes, `make plots` 3 minutes and `make envelope` 35 s on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
 
 The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core: Pout is 10.89 dBm at ss_cold and 10.50 dBm at ss, 85 C with 1 mW available, 10.81 and 10.45 dBm with 0.5 mW, and the gate fall 50.7 and 55.0 ps (doc/layout.md). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. Not run for this table: the RC extraction with mismatch samples or with any bench but the top bench, and `make rc` and `make power` on this revision.
 
@@ -97,7 +111,7 @@ which is what CI runs (`.ci/run`, which also installs make and Python's venv mod
 | `make datasheet` | the datasheet's row, supply-current and area tables, from the last `make signoff` | doc/datasheet.md |
 | `make crossings` | every bench once at six crossings of the corner ranges | doc/crossings.md |
 | `make rc` | the top bench with the core's wire and contact resistance at ss_cold and at ss, 85 C, each with 1 mW and 0.5 mW available, and at tt and ff_hot (about an hour on 8 cores) | build/rc |
-| `make power` | the driver supply split by stage at tt, ss_cold and ff_hot (benches/power.sp) | build/power |
+| `make power` | the driver supply split by stage at tt, ss_cold and ff_hot (benches/power.sp), which `make signoff` prints as the rows driver_* | build/power |
 
 ## Ports
 
@@ -110,8 +124,13 @@ which is what CI runs (`.ci/run`, which also installs make and Python's venv mod
 | VDDA | supply | 1.62-1.98 V | input stage and bias; may fall in 10 ns or more, also with VDRAIN up (see below) |
 | PGND | ground | | switch source, taper, final inverter, substrate; eight bond wires |
 | AGND | ground | | termination, input stage and bias; own pad and wire |
+| EN | logic input | 0 or VDDA | 1.8 V CMOS in the VDDA domain (AGND), high for on; read at one gate input of pa_enable. Changes only with VDRAIN at 0.3 V or below; ready 200 ns after it rises (see below) |
 
 VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At two ff, 85 C crossings, with VDRV and VDDA at 1.62 V and with R and C high, a 5 ns fall still turns it partly on (11.7 and 15.4 mA, doc/crossings.md) and a 10 ns fall is clean (0.125 and 0.115 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN. The vdda_fall bench covers a fall with the carrier on: VDRAIN settles at the corner's value or at 0.3 V, then VDDA falls to 0 V in 10 ns and stays down for 110 ns, and its rows hold the drain peak over the whole run and the VDRAIN current over the last 50 ns.
+
+EN switches the stage on and off, and it changes only while VDRAIN is at 0.3 V or below, the envelope's floor. With VDRAIN up, an enable is an abrupt carrier start on a settled VDRAIN, which overshoots the drain (5.58 V at ff_hot in design note "Drain overshoot when the carrier starts"). To turn the stage on: VDDA and VDRV up, the carrier present, VDRAIN at 0.3 V or below, EN high; then, after the ready time of 200 ns, VDRAIN may rise at up to 0.2 V/ns. To turn it off: VDRAIN down to 0.3 V or below, then EN low. With EN low the bias, the input stage and pa_hold draw nothing, the driver's rail is cut off VDRV by a header, and the switch gate is held low, so each rail draws under 1 uA at every corner with the carrier on at +3 dBm and VDRAIN at its value (rows off_current_*), and Pout at the port is under -53 dBm (row isolation, at most -40 dBm). After EN rises, the switch gate stays low for about 100 ns while BIAS settles and pa_hold is armed again; the gate's duty and pa_hold's sense node are at rest 68 to 109 ns after EN (row enable_ready_time, at most 1 us), and a stage enabled that way gives the same Pout to 0.001 dB as one enabled throughout, once VDRAIN has risen at EN plus 200 ns (row enable_ready_pout, at most 0.1 dB). The enable_ready bench then drops VDDA in 10 ns under the enabled stage, and pa_hold keeps the switch off (rows enable_rearm_*). EN toggled with VDRAIN at 0.3 V keeps the drain under 1.4 V and the switch off after EN falls (rows enable_toggle_*); toggled with VDRAIN at 1.42 V, outside the sequence, the drain reaches 4.7 to 5.2 V (row enable_toggle_high_vds_peak, printed).
+
+If the carrier is lost while VDRAIN is up (an upconverter or synthesizer can drop it at any time), the switch stops with the feed's current still flowing. The carrier_stop bench cuts the carrier within 1 ps at eight phases of a cycle: the drain stays under 5.5 V at tt and ff_hot but reaches up to 6.21 V at the slow corners, below the 11.0 V to which the kit documents the switch's models, and the row carrier_stop_vds_peak stays in signoff/pending (design note "Drain peak when the carrier stops under a settled VDRAIN"). After the stop the switch is off and VDRAIN draws under 0.1 uA. The integrator should bring VDRAIN down to 0.3 V when the carrier goes, as the supply sequence asks.
 
 VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes down or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. A faster edge overshoots the drain: at ff and -40 C, a 1 ns step from a settled 0.3 V reaches 5.61 V (design note "Drain overshoot on a fast VDRAIN edge"). The limit still gives the envelope path the bandwidth it needs. The envelope of a W-CDMA carrier (3.84 Mcps in a 5 MHz channel) is several times wider than the channel, so we budget the envelope modulator at four channels, 20 MHz. A single-pole path of 20 MHz has a time constant of 8 ns and a 10-90% rise of 17.5 ns, and on the largest step (0.3 to 1.42 V) its steepest slope is 1.12 V / 8 ns = 0.14 V/ns. The limit leaves room for a path of up to about 28 MHz, and its 5.6 ns step is far inside the 17.5 ns rise that 20 MHz asks for. The top bench can hold VDRAIN at a starting level with the carrier on and then move it at any rate (the parameters vdrain_start, vdrain_edge and vdrain_rise), and two rows hold the drain peak at the fastest allowed rise and step at ff, -40 C.
 
@@ -121,22 +140,24 @@ The lumped network around the core is solved with the package and the extracted 
 
 The carrier reaches the input stage through a step-up: the kit's spiral sky130_fd_pr__ind_05_125 (5.8 nH and 3.5 ohm in the kit's model) runs from the pad to the input node, which carries a 174 ohm poly termination and 0.67 pF of MIM to AGND. The values come from a hand model of the match (the spiral as 5.8 nH and 3.5 ohm, the pad and its wire), which gives the input inverter 1.8 times the carrier that a 50 ohm termination would give it, about 0.57 V peak with 1 mW available. The hand model put S11 under -25 dB at f0, but the input_match bench, with the kit's full spiral model and the input stage's own load, gives -13.2 dB at f0 at tt and -10.8 dB at worst over the band (design note "Input match of the whole stage"). The kit has the spiral's model but no layout under its name. Its GDS holds a coil of the same turns and inner size (sky130_fd_pr__rf_test_coil2, matched by turns and size), 270 by 265 um, so the two spirals take about 0.14 mm2, far more than the drawn core. The input stage works as a linear amplifier on that carrier. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. GIN follows BIAS through 560 ohm (design note "Switch on during a 5 ns VDDA fall, after the input step-up"). At the bottom of the input range, 0.5 mW available, the offset still costs at most 0.12 dB of Pout (rows pout_input_low and input_range_drop). The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7, and its first nfet is skewed strong (8 um against a 6 um pfet), which lengthens the gate's high time to 52-56%: the network, tuned with excess reactance, gives about 0.08 dB more at ss for each point of duty. The final inverter is skewed to its 440 um low-Vt pull-down, which sets the switch gate fall time from less DRV load than 560 um of nfet_01v8 would need, and its pull-up is 600 um.
 
-The gate tank is a second ind_05_125 from GATE to GMEAN, which pa_tank bypasses with 5.4 pF of MIM and a 9 pF bulk behind 30 ohm. GMEAN settles at the gate's mean, and the spiral carries part of the switch gate's charge from one half-cycle to the next, so the final inverter supplies less of it. It also holds GATE within 30 mV of its on-chip rails against the kicks of DRV and the drain, where the stage without it reached 81 mV above VDRV at ff, -40 C. The damped bulk keeps the carrier start inside 50 mV too, because GMEAN starts at 0 V with the gate at rest (design note "Switch gate past its rails when the carrier starts, with the gate tank"). The stretch row for PAE is not met (22.4% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only about 32% at ff_hot, so 30% is out of reach with this switch. Three attempts are recorded in doc/notes/pae-attempts.md.
+The gate tank is a second ind_05_125 from GATE to GMEAN, which pa_tank bypasses with 5.4 pF of MIM and a 9 pF bulk behind 30 ohm. GMEAN settles at the gate's mean, and the spiral carries part of the switch gate's charge from one half-cycle to the next, so the final inverter supplies less of it. It also holds GATE within 30 mV of its on-chip rails against the kicks of DRV and the drain, where the stage without it reached 81 mV above VDRV at ff, -40 C. The damped bulk keeps the carrier start inside 50 mV too, because GMEAN starts at 0 V with the gate at rest (design note "Switch gate past its rails when the carrier starts, with the gate tank"). The stretch row for PAE is not met (22.5% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only 34.1% at ff_hot. The design note "Power-added efficiency: the bound on this circuit" takes the driver's split from the rows driver_* and shows that with the 60 ps fall held at ss, 85 C with the core's resistance, PAE stays near 23% on this circuit. Three earlier attempts are recorded in doc/notes/pae-attempts.md.
 
 While VDDA falls, the input stage's output rises for a few nanoseconds, because the gate input lags the falling trip point, and with VDRV up the taper passes that on to the switch. The hold pa_hold, in the VDRV domain, catches this. It couples VDDA through 0.5 pF onto the gate of a pfet mirror that rests one pfet drop below VDRV, so a quick drop of about 50 mV on VDDA multiplies the mirror's output current. Once that current passes 1.5 times its rest value, two inverters turn on a 4 um nfet that pulls net inv to PGND, where the input stage holds it anyway with no carrier. The hold looks at how fast VDDA moves and not at its level, since VDDA may sit 0.36 V below VDRV in normal operation. It draws 25 uA from VDRV at tt (5 uA at ss_cold, 53 uA at ff_hot) and nothing from VDDA.
+
+The enable is split by domain, and the two halves meet only at a gate input. pa_enable, in the VDDA domain on AGND, reads EN and gives ENA, which follows EN both ways, and ENF, which turns on at once and off about 4 ns after EN falls (an RC of 43 kohm and 0.13 pF). ENF drives a 144 um footer under the replica and an identical one under the input inverter, so their trip points still track, opens the divider that sets the replica's offset, and holds the input stage's middle node high, so its output rests at AGND whatever the carrier does. pa_enable_drv, in the VDRV domain on PGND, reads ENA at one gate input (a high-Vt pfet, since ENA may sit 0.36 V below VDRV) and gives END, which falls at once and rises about 90 ns after ENA (107 kohm and 1.25 pF), and ENH, which follows ENA. END turns the taper's first stage into a NAND that holds N1 high and so the switch gate low; the series nfet is 96 um, twelve times the stage's pull-down, which keeps the duty within 0.1 point (design note "Output power lost to the enable's switches"). ENH switches pa_hold's reference at its top and, through 75 fF and 107 kohm, turns a 4 um nfet on SENSE on for about 8 ns, so the mirror re-arms from below (design note "pa_hold slow to re-arm after EN rises"). ENH also drives the gate of a 6 mm high-Vt header from VDRV to the driver's rail through 5.4 kohm, so the rail behind it, where the taper, the final inverter and the VDRV decoupling sit, comes up over some 30 ns. The header is needed because the final inverter's 600 um pull-up alone leaks 19 uA at ff_hot with its gate at its rail (design note "Driver leakage with the stage off"); it drops about 15 mV. Since ENA also falls when VDDA goes away, a VDDA fall holds the switch gate from the taper too, once VDDA is below about half of VDRV. The benches measure GATE's excursion against the driver's rail behind the header. With the enable the stage gives 0.03 to 0.05 dB less Pout than without it.
 
 Every supply has an undamped local decoupling and a larger bulk behind a damping resistor, which keeps its resonance with the 1 nH wire below 1.1 GHz. VDRV has 33 pF local and 79 pF behind 3 ohm, and VDDA 4 pF local and 35 pF behind 3 ohm, all of them MOS. The local parts are drawn in 1 um fingers, because the channel under a long finger is a distributed resistance that the kit's quasi-static model leaves out: 1000 by 4 um would put about 1.2 ohm in series with its 33 pF at ss_cold, a time constant as long as the gate edges it supplies. The bulks keep 4 um fingers, whose channel adds 0.5 to 1 ohm to the damping in silicon. VDRAIN is decoupled with MIM capacitors (9 pF local and 20 pF behind 4 ohm), which hold their value at a 0.3 V envelope. The VDRAIN node resonates with its wire at 0.81 to 0.89 GHz with a Q of 4 to 5. We keep it that way, because RC damping that lowers the peak also changes the node's impedance at f0 and its harmonics, which is part of the class-E feed, and the slew limit above bounds how hard an edge can ring it (design note "Drain overshoot on a fast VDRAIN edge").
 
 The Python model (model/classe.py, doc/model.md) gives Pout, the VDRAIN current and the output's phase against VDRAIN from 0.3 to 1.42 V for the envelope restoration that comes later. Pout and the current are each fitted as a parabola, and the efficiency is taken from the two, since the efficiency itself is no parabola. It integrates the class-E loop in time: the switch as a channel that follows its on-resistance and saturates, with its drain capacitance against voltage, its body diode and the charge that the gate edges move through the drain against the drain's voltage, then the DC feed, the resonator and the match with their Q, the package with the shared ground wires, and the MIM decoupling of VDRAIN. The command bench `model` takes all of the switch's and the decoupling's parts from block runs of the extracted pa_core and of pa_decap at the same corner, takes the gate waveform from one run of the whole stage at the corner's VDRAIN, runs the stage again at 0.3 V, and prints the model's Pout, VDRAIN current and phase against the transistors', and each fit's worst residual. At 0.3 V the gate edges supply more power to the load than VDRAIN does, so the drain efficiency there is above 100% in both. `make model` compares the two at five VDRAIN points at tt, ss_cold and ff_hot: Pout within 0.29 dB, the current within 7.3% and the relative phase within 4.7 degrees (doc/model-check.md). The output lags by 47 to 49 degrees at 0.3 V, and `make envelope` shows that this AM-PM, not the 0.3 V floor or the 20 MHz envelope path, sets the W-CDMA leakage at 5 MHz: 25.7 to 27.7 dB against the 33 dB of 3GPP TS 25.101, so the phase must be predistorted too (doc/envelope.md).
 
-The stage has three planted faults, each a patch in tests/faults/ that the sign-off applies to a copy: the replica's offset resistor shorted (row bias_offset), the switch drawn and netlisted with half its fingers (row pout, and the model's on-resistance doubles), and a drain finger wired to the source in the layout (LVS of signoff/pa_core.toml).
+The stage has four planted faults, each a patch in tests/faults/ that the sign-off applies to a copy: the replica's offset resistor shorted (row bias_offset), the switch drawn and netlisted with half its fingers (row pout, and the model's on-resistance doubles), the replica's footer held on with EN low (row off_current_vdda), and a drain finger wired to the source in the layout (LVS of signoff/pa_core.toml).
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap, pa_hold, pa_tank |
+| cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap, pa_hold, pa_tank, pa_enable, pa_enable_drv |
 | layout/ | Magic script of the drawn core, pa_core, and the finger merge of its extraction |
 | netlist/ | SPICE above the leaves: pa_top (with the kit's two spirals), package, network |
-| benches/ | ngspice benches (top, input_range, band, driver, idle, vdda_fall, substrate, bias, supply, offset, loadpull, input_match, and core and core_cap on the drawn core alone), the driver power bench, the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
+| benches/ | ngspice benches (top, input_range, band, driver, idle, vdda_fall, substrate, bias, supply, offset, loadpull, input_match, enable_off, enable_ready, enable_toggle, carrier_stop, power, and core and core_cap on the drawn core alone), the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
 | model/ | the Python model of the stage, its command bench, the comparison with the transistors and the W-CDMA envelope run |
 | signoff/ | sign-off configurations of the stage and of the drawn core, the locked limits and the open items |
 | tests/ | unit tests of the measurements, and the planted faults |
