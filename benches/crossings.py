@@ -38,6 +38,8 @@ CROSSINGS = [
 CROSSING_TEMPS = {"slow_cold": -40, "fast_hot_low": 85, "slow_hot": 85, "fast_cold": -40,
                   "slow_rc_low": -40, "fast_rc_high": 85}
 LOADPULL_SETTINGS = ["load_phase=180"]
+# benches that hold VDRAIN at a level of their own, so a crossing's VDRAIN does not apply
+OWN_VDRAIN = {"enable_toggle"}
 # the stop phase that gives the highest drain peak at ss_cold
 CARRIER_STOP_SETTINGS = ["stop_phase=90"]
 
@@ -106,6 +108,8 @@ def run(config, bench, crossing):
         settings = bench_settings(settings, CROSSING_TEMPS[name])
     if bench == "carrier_stop":
         settings = settings + CARRIER_STOP_SETTINGS
+    if bench in OWN_VDRAIN:
+        settings = [setting for setting in settings if not setting.startswith("vdrain=")]
     return simulate(config, bench, corner, settings, OUT / f"{name}.{bench}", name)
 
 

@@ -301,7 +301,7 @@ def available_input_w(path, value):
     return level
 
 
-# switch gate against the on-chip rails
+# switch gate against the on-chip rails: PGND and the driver's rail that the bench writes as vdrv
 
 def gate_rail_figures(vgate, vdrv):
     """Peak of GATE against PGND and its excursions beyond VDRV and PGND, all against PGND."""
@@ -880,49 +880,39 @@ def format_figure(name, value):
     return f"{name} = {number}"
 
 
+# each bench's measurement, called with its folder and the carrier frequency
+BENCHES = {
+    "top": measure_top,
+    "band": lambda folder, f0: measure_band(folder),
+    "driver": measure_driver,
+    "core": measure_core,
+    "idle": lambda folder, f0: {**measure_idle(folder), **measure_idle_supplies(folder),
+                                **measure_vdda_fall(folder)},
+    "supply": measure_supply,
+    "substrate": measure_substrate,
+    "vdda_fall": lambda folder, f0: measure_vdda_fall_carrier(folder),
+    "input_range": measure_input_range,
+    "loadpull": measure_loadpull,
+    "input_match": measure_input_match,
+    "carrier_stop": measure_carrier_stop,
+    "enable_off": measure_enable_off,
+    "enable_ready": measure_enable_ready,
+    "enable_toggle": measure_enable_toggle,
+}
+
+
 def measure(bench, folder, f0=F0):
-    if bench == "top":
-        return measure_top(folder, f0)
-    if bench == "band":
-        return measure_band(folder)
-    if bench == "driver":
-        return measure_driver(folder, f0)
-    if bench == "core":
-        return measure_core(folder, f0)
-    if bench == "idle":
-        return {**measure_idle(folder), **measure_idle_supplies(folder), **measure_vdda_fall(folder)}
-    if bench == "supply":
-        return measure_supply(folder, f0)
-    if bench == "substrate":
-        return measure_substrate(folder, f0)
-    if bench == "vdda_fall":
-        return measure_vdda_fall_carrier(folder)
-    if bench == "input_range":
-        return measure_input_range(folder, f0)
-    if bench == "loadpull":
-        return measure_loadpull(folder, f0)
-    if bench == "input_match":
-        return measure_input_match(folder, f0)
-    if bench == "carrier_stop":
-        return measure_carrier_stop(folder, f0)
-    if bench == "enable_off":
-        return measure_enable_off(folder, f0)
-    if bench == "enable_ready":
-        return measure_enable_ready(folder, f0)
-    if bench == "enable_toggle":
-        return measure_enable_toggle(folder, f0)
-    raise MeasureError(f"unknown bench {bench!r}")
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench {bench!r}")
+    return BENCHES[bench](folder, f0)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the waveforms an ngspice bench wrote.")
-    parser.add_argument("bench", choices=["top", "band", "driver", "core", "idle", "supply", "substrate",
-                                          "vdda_fall", "input_range", "loadpull", "input_match",
-                                          "enable_off", "enable_ready", "enable_toggle", "carrier_stop"])
+    parser.add_argument("bench", choices=list(BENCHES))
     parser.add_argument("--dir", help="folder holding the data files (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0,
-                        help="carrier frequency in Hz for top, driver, core, supply, substrate, "
-                             "loadpull and input_match "
+                        help="carrier frequency in Hz for every bench but band, idle and vdda_fall "
                              "(default: 1.95e9)")
     args = parser.parse_args(argv)
 

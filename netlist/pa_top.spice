@@ -1,9 +1,10 @@
 * pa_top: class-E driver stage, the seven leaf cells, two of the kit's spirals and the wires between them
 
 * Both spirals are the kit's sky130_fd_pr__ind_05_125 model: 5.8 nH and 3.5 ohm, a Q of about
-* 20 at f0 from its series resistance, with substrate branches of its own. The kit here has the
-* model but no layout of it; its name suggests about 125 um across, so each spiral is budgeted at
-* 0.02 mm2 with its keep-out, an estimate. Their centre taps are left open.
+* 20 at f0 from its series resistance, with substrate branches of its own. The kit has the model
+* but no layout under its name; its coil cell of the same turns and inner size (rf_test_coil2,
+* matched by turns and size) spans 270 x 265 um, which the datasheet's area counts for each.
+* Their centre taps are left open.
 .subckt pa_top IN DRAIN VDRAIN VDRV VDDA PGND AGND EN
 
 * input step-up, pad to the 174 ohm termination in pa_input

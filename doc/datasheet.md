@@ -160,7 +160,7 @@ The source column says what was simulated:
 
 Every bench of the stage instantiates the whole stage, the bias and offset benches included, so their rows come from the extracted core. The one exception is the bias loop's phase margin, which the bias bench takes on its own copy of pa_bias, loaded by pa_input, pa_taper and pa_decap with no core. Note that signoff's own table (spec/table.md in the run folder) and the netlist column of its values.csv say "schematic" for every row of the stage, although pa_core is simulated from its extraction there.
 
-Wire and contact resistance inside the core are not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core: Pout is 10.89 dBm at ss_cold and 10.50 dBm at ss, 85 C with 1 mW available, 10.81 and 10.45 dBm with 0.5 mW, and the gate fall 50.7 and 55.0 ps, each inside its limit (doc/layout.md, which also gives tt and ff_hot). The PAE stretch row is not met, and its three attempts are in the design note "Power-added efficiency: three attempts". Not run for these tables: the RC extraction with mismatch samples or with any bench other than the top bench.
+Wire and contact resistance inside the core are not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core. With the enable, at ss, 85 C, Pout is 10.44 dBm with 1 mW available and 10.39 dBm with 0.5 mW, and the gate fall 55.6 ps, each inside the specification's limit but 0.06 dB short of the project's own 0.5 dB margin, which its rows hold on the C-only core. Before the enable, `make rc` gave 10.89 and 10.50 dBm at ss_cold and ss, 85 C with 1 mW (doc/layout.md, which also gives tt and ff_hot); those four points were not run again. The PAE stretch row is not met, and its three attempts are in the design note "Power-added efficiency: three attempts". Not run for these tables: the RC extraction with mismatch samples or with any bench other than the top bench.
 
 <!-- row tables: written by `make datasheet` (benches/datasheet.py) from the last sign-off run; do not edit by hand -->
 
@@ -350,11 +350,11 @@ The plots are made by `make plots`, which runs the top bench with `signoff sim` 
 
 ![Pout and drain efficiency against available input power](plots/input_power.png)
 
-*Pout and drain efficiency against the available input power from -6 to +3 dBm at tt, ss_cold and ff_hot.* Over the specified -3 to +3 dBm Pout moves by at most 0.1 dB (ss_cold), and at -6 dBm the ss_cold curve is 0.3 dB below its 0 dBm figure, because the input stage starts to lose its full swing there. The points are in build/plots/input_power.csv.
+*Pout and drain efficiency against the available input power from -6 to +3 dBm at tt, ss_cold and ff_hot.* Over the specified -3 to +3 dBm Pout moves by at most 0.11 dB (ss_cold), and at -6 dBm the ss_cold curve is 0.37 dB below its 0 dBm figure, because the input stage starts to lose its full swing there. The points are in build/plots/input_power.csv.
 
 ![Pout, drain efficiency and PAE against VDRV](plots/vdrv.png)
 
-*Pout, drain efficiency and PAE against the driver rail VDRV from 1.5 to 1.98 V, VDDA at the corner's value.* A lower VDRV saves driver power and raises PAE by about 1 point for each 0.1 V, but takes Pout down by 0.15 to 0.18 dB for each 0.1 V and slows the gate's fall, from 34 to 45 ps at tt and from 34 to 49 ps at ss_cold between 1.8 and 1.5 V. The rows hold VDRV at 1.62-1.98 V, and the points are in build/plots/vdrv.csv.
+*Pout, drain efficiency and PAE against the driver rail VDRV from 1.5 to 1.98 V, VDDA at the corner's value.* A lower VDRV saves driver power and raises PAE by 0.5 to 1.3 points for each 0.1 V, but takes Pout down by 0.15 to 0.22 dB for each 0.1 V and slows the gate's fall, from 34 to 46 ps at tt and from 35 to 53 ps at ss_cold between 1.8 and 1.5 V. The rows hold VDRV at 1.62-1.98 V, and the points are in build/plots/vdrv.csv.
 
 ![pa_core as drawn](plots/pa_core_layout.png)
 

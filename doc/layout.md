@@ -120,7 +120,7 @@ With the first drawing (1.44 mm switch) the top bench gave 65.78 mW of DC power 
 
 `make rc` runs the top bench on a copy of the configuration (build/rc/rc.toml) in which pa_core has `parasitics = "rc"` and only the locked rows are kept, at ss_cold and at ss, 85 C, each with 1 mW and 0.5 mW available, and then at tt and ff_hot. Magic then extracts the resistance of every wire, via and contact of the core, with each licon at 185 ohm on n-diffusion, 585 ohm on p-diffusion and 152 ohm on poly (the kit's tech file). It attaches each gate at the middle of its finger, so the poly of every finger is a lumped resistor to its contacts: 275 ohm for a switch finger, contacted at both ends, and about 1 kohm for an inverter finger, which the generator contacts at one end only. Distributed, the switch finger's poly is about 70 ohm. Each RC run takes 20 to 40 minutes of one core (design note "RC runs of the stage cut off at 30 minutes").
 
-With the stage as it is now (input step-up, gate tank, 90 ohm match, 600 um pull-up and 440 um low-Vt pull-down), `make rc` gives:
+With the stage before the enable (input step-up, gate tank, 90 ohm match, 600 um pull-up and 440 um low-Vt pull-down), `make rc` gave the table below. With the enable, the same two runs at ss, 85 C give 10.44 dBm with 1 mW and 10.39 dBm with 0.5 mW available, and a gate fall of 55.6 and 55.7 ps (`signoff sim` of build/rc/rc.toml at ss_cold with temp=85, on the revision that added the enable); the other four points were not run again.
 
 | figure | limit | ss_cold, 1 mW | ss_cold, 0.5 mW | ss, 85 C, 1 mW | ss, 85 C, 0.5 mW | tt, 1 mW | ff_hot, 1 mW |
 |---|---|---|---|---|---|---|---|

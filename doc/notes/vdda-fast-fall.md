@@ -32,3 +32,5 @@ The crossings run (`make crossings`) then found one case that the hold does not 
 None is kept, because the last one spends most of the Pout margin at ss. The README's supply sequence lets VDDA fall in 10 ns or more with VDRAIN up, where it asked for 100 ns before, and the 5 ns rows hold at every corner. The case is listed in signoff/pending. VDRV still must not move faster than 0.02 V/ns while VDRAIN is up, and VDDA must not come back while VDRAIN is up, since neither case has been simulated.
 
 With the input step-up, the gate tank and the 560 ohm bias resistor (design notes "Pout margin at the slow corners: attempts" and "Switch on during a 5 ns VDDA fall, after the input step-up"), `make crossings` gives 11.7 mA for a 5 ns fall at ff, 85 C with the rails at 1.62 V (10.3 mA before), and 15.4 mA at ff, 85 C with resistors and capacitors high, which drew 0.17 mA before. A 10 ns fall draws 0.125 and 0.115 mA there, and a 7 ns fall 0.18 mA at the second (`signoff sim build/crossings/crossings.toml idle --corner ff_hot_rc_high --at vdda_fall=10n,7n --samples 0`, and `--corner ff_hot --at vdd=1.62 --at vdrain=1.28 --at vdda_fall=10n`). The supply sequence's 10 ns therefore still holds, and both 5 ns cases are listed in signoff/pending.
+
+With the enable (pa_enable and pa_enable_drv, which also hold the switch gate from the taper once VDDA is below about half of VDRV), `make crossings` gives 15.7 and 16.2 mA for the same two 5 ns falls, and a 10 ns fall draws 0.13 to 0.14 mA there (the same two `signoff sim` commands with `--at vdda_fall=10n`). The enable's hold comes too late in a 5 ns fall to help. Why the current rose from 11.7 and 15.4 mA was not analysed. The 5 ns cases stay in signoff/pending.
