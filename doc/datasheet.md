@@ -194,18 +194,18 @@ Made by `make signoff`, which runs `signoff run -v signoff/pintail.toml`, and re
 | pgnd_bounce_2f0 | PGND against the board ground at 2f0, peak | V | none (stretch) | 0.02483 | 0.01844 | 0.02866 | 0.01842 | extracted core |
 | vdda_ripple | VDDA against AGND on chip at f0, peak | V | none (stretch) | 0.00841 | 0.008984 | 0.007664 | 0.00609 | extracted core |
 | gate_duty | switch gate duty cycle in the whole stage | % | none (stretch) | 52.53 | 55.65 | 51.45 | 55.16 | extracted core |
-| vdrv_min | least on-chip VDRV against PGND over the last ten cycles | V | none (stretch) |  | 1.582 |  |  | extracted core |
+| vdrv_min | least on-chip driver rail (VDRV behind the enable's header) against PGND over the last ten cycles | V | none (stretch) |  | 1.582 |  |  | extracted core |
 | vds_peak_vdrain_rise | peak switch drain voltage, VDRAIN rising from 0 to 1.42 V in 7.1 ns, ff, -40 C, at temp=-40, vdrain_rise=7.1n | V | at most 5.5 |  |  | 5.281 (+0.219) |  | extracted core |
 | vds_peak_envelope_step | peak switch drain voltage, VDRAIN stepping from 0.3 to 1.42 V in 5.6 ns with the carrier on, ff, -40 C, at temp=-40, vdrain_edge=8n, vdrain_rise=5.6n, vdrain_start=0.3 | V | at most 5.5 |  |  | 5.322 (+0.178) |  | extracted core |
 | vds_peak_ff_cold | peak switch drain voltage at ff, -40 C, 1.98 V, VDRAIN 1.42 V, at temp=-40 | V | at most 5.5 |  |  | 5.304 (+0.196) |  | extracted core |
 | pout_ss_hot | output power at ss, 85 C, 1.62 V, VDRAIN 1.28 V, at temp=85 | dBm | at least 10 |  | 10.9 (+0.898) |  |  | extracted core |
 | gate_fall_ss_hot | switch gate fall time, 10 to 90%, at ss, 85 C, 1.62 V, at temp=85 | ps | at most 60 |  | 46.41 (+13.6) |  |  | extracted core |
 | vds_turn_on | switch drain voltage at the gate's rising 50% crossing, worst cycle of the window | V | none (stretch) | 0.877 | 0.9 | 0.869 | 0.8445 | extracted core |
-| gate_overshoot | GATE above the on-chip VDRV or below PGND over the whole run, the larger of the two, ff, -40 C, at temp=-40 | V | at most 0.1 |  |  | 0.04963 (+0.0504) |  | extracted core |
+| gate_overshoot | GATE above the driver's rail (VDRV behind the enable's header) or below PGND over the whole run, the larger of the two, ff, -40 C, at temp=-40 | V | at most 0.1 |  |  | 0.04963 (+0.0504) |  | extracted core |
 | final_vds_peak | final inverter's peak drain-source voltage over its nfet and pfet, ff, -40 C, at temp=-40 | V | none (stretch) |  |  | 2.023 |  | extracted core |
 | final_vgs_peak | final inverter's peak gate-source voltage over its nfet and pfet, ff, -40 C, at temp=-40 | V | none (stretch) |  |  | 2.078 |  | extracted core |
 | gate_peak | highest switch gate voltage against PGND over the whole run | V | none (stretch) | 1.847 | 1.638 | 2.02 | 1.644 | extracted core |
-| gate_excursion | GATE above the on-chip VDRV or below PGND over the whole run, the larger of the two | V | none (stretch) | 0.04994 | 0.1254 | 0.05274 | 0.1129 | extracted core |
+| gate_excursion | GATE above the driver's rail (VDRV behind the enable's header) or below PGND over the whole run, the larger of the two | V | none (stretch) | 0.04994 | 0.1254 | 0.05274 | 0.1129 | extracted core |
 | carrier_vdda_fall_vds_peak | peak switch drain voltage over the whole run, carrier start and VDDA fall included | V | at most 5.5 | 4.718 (+0.782) | 4.226 (+1.27) | 5.093 (+0.407) | 4.236 (+1.26) | extracted core |
 | carrier_vdda_fall_vds_peak_low | peak switch drain voltage over the same run with VDRAIN at 0.3 V, at vdrain=0.3 | V | at most 5.5 | 1.205 (+4.29) | 1.164 (+4.34) | 1.237 (+4.26) | 1.16 (+4.34) | extracted core |
 | carrier_vdda_fall_current | mean magnitude of the VDRAIN current over the last 50 ns of the run, from 60 ns after VDDA is down | mA | at most 1 | 0.09581 (+0.904) | 0.09778 (+0.902) | 0.1195 (+0.88) | 0.1116 (+0.888) | extracted core |
