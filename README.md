@@ -78,7 +78,7 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
 
 More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.30 V, at 5.28 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.32 V for a step from a settled 0.3 V in 5.6 ns and at 5.30 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.050 V of the driver's rails over the whole run (row gate_overshoot, at most 0.1 V), and within 0.050 V over an EN toggle (row enable_toggle_gate, 0.047 V at ff_hot and 0.050 V at ff, 85 C with the rails at 1.62 V), and the final inverter's peak VDS and VGS are 2.02 and 2.08 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 10.90 dBm (at least 10.5), 10.85 dBm with 0.5 mW available, and the gate fall 46.4 ps (at most 60). At ff, 85 C with the rails at 1.62 V, the enable's rows hold too: each rail draws under 0.31 uA with EN low, the drain peaks at 4.31 V when VDDA falls after an enable, and an EN toggle leaves the switch off. Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at two ff, 85 C crossings (15.7 and 16.2 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists. Into a 2:1 mismatched load at ff, -40 C (loadpull bench, eight phases) the drain peaks at up to 6.11 V at 135 to 225 degrees, above the specification's 5.5 V, which holds for the 50 ohm port, and below the 11.0 V to which the kit documents the switch's models (datasheet, "Load mismatch").
 
-The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 19 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took CI_MINUTES minutes on 8 cores. Outside CI, `make model` took 14 minutes (on the revision before the enable), `make crossings` 33 minutes (on this revision, beside two `make rc` runs), `make plots` 6 minutes and `make envelope` 35 s (on the revision before the enable) on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
+The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 19 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took 18.8 minutes on 8 cores (revision ab2f243). Outside CI, `make model` took 14 minutes (on the revision before the enable), `make crossings` 33 minutes (on this revision, beside two `make rc` runs), `make plots` 6 minutes and `make envelope` 35 s (on the revision before the enable) on 8 cores. The source column says what was simulated. "extracted core" is the whole stage with pa_core from its C-only extraction with its parallel fingers merged (`make extracted`) and the other cells from their schematics with estimated wire loads, "schematic" is the bias loop's copy of pa_bias with no core, "model" is the Python model against the whole stage at the same corner, and "extracted" is the drawn core alone in its own configuration, signoff/pa_core.toml. doc/datasheet.md gives every row with its margin from the same run.
 
 The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core. On this revision, the ss, 85 C crossing alone was run that way (its two runs of `make rc`, by hand, 51 minutes on 2 cores beside other work): Pout is 10.44 dBm with 1 mW available and 10.39 dBm with 0.5 mW, and the gate fall 55.6 ps (at most 60). That is 0.44 dB above the specification's 10 dBm, but below the 0.5 dB that the row pout_margin_ss_hot holds on the C-only core; the enable cost 0.06 dB of it. On the revision before the enable, `make rc` gave 10.89 dBm at ss_cold and 10.50 dBm at ss, 85 C with 1 mW, 10.81 and 10.45 dBm with 0.5 mW, and a gate fall of 50.7 and 55.0 ps (doc/layout.md). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. Not run for this table: the RC extraction with mismatch samples or with any bench but the top bench, and `make rc` at ss_cold, tt and ff_hot on this revision.
 
@@ -128,7 +128,7 @@ which is what CI runs (`.ci/run`, which also installs make and Python's venv mod
 
 VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At two ff, 85 C crossings, with VDRV and VDDA at 1.62 V and with R and C high, a 5 ns fall still turns it partly on (15.7 and 16.2 mA, doc/crossings.md) and a 10 ns fall is clean (0.13 to 0.14 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN. The vdda_fall bench covers a fall with the carrier on: VDRAIN settles at the corner's value or at 0.3 V, then VDDA falls to 0 V in 10 ns and stays down for 110 ns, and its rows hold the drain peak over the whole run and the VDRAIN current over the last 50 ns.
 
-EN switches the stage on and off, and it changes only while VDRAIN is at 0.3 V or below, the envelope's floor. With VDRAIN up, an enable is an abrupt carrier start on a settled VDRAIN, which overshoots the drain (5.58 V at ff_hot in design note "Drain overshoot when the carrier starts"). To turn the stage on: VDDA and VDRV up, the carrier present, VDRAIN at 0.3 V or below, EN high; then, after the ready time of 200 ns, VDRAIN may rise at up to 0.2 V/ns. To turn it off: VDRAIN down to 0.3 V or below, then EN low. With EN low the bias, the input stage and pa_hold draw nothing, the driver's rail is cut off VDRV by a header, and the switch gate is held low, so each rail draws under 1 uA at every corner with the carrier on at +3 dBm and VDRAIN at its value (rows off_current_*), and Pout at the port is at most -53.0 dBm (row isolation, at most -40 dBm). After EN rises, the switch gate stays low for about 100 ns while BIAS settles and pa_hold is armed again; the gate's duty and pa_hold's sense node are at rest 68 to 109 ns after EN (row enable_ready_time, at most 1 us), and a stage enabled that way gives the same Pout to 0.001 dB as one enabled throughout, once VDRAIN has risen at EN plus 200 ns (row enable_ready_pout, at most 0.1 dB). The enable_ready bench then drops VDDA in 10 ns under the enabled stage, and pa_hold keeps the switch off (rows enable_rearm_*). EN toggled with VDRAIN at 0.3 V keeps the drain under 1.4 V and the switch off after EN falls (rows enable_toggle_*); toggled with VDRAIN at 1.42 V, outside the sequence, the drain reaches 4.7 to 5.2 V (row enable_toggle_high_vds_peak, printed).
+EN switches the stage on and off, and it changes only while VDRAIN is at 0.3 V or below, the envelope's floor. With VDRAIN up, an enable is an abrupt carrier start on a settled VDRAIN, which overshoots the drain (5.58 V at ff_hot in design note "Drain overshoot when the carrier starts"). To turn the stage on: VDDA and VDRV up, the carrier present, VDRAIN at 0.3 V or below, EN high; then, after the ready time of 200 ns, VDRAIN may rise at up to 0.2 V/ns. To turn it off: VDRAIN down to 0.3 V or below, then EN low. With EN low the bias, the input stage and pa_hold draw nothing, the driver's rail is cut off VDRV by a header, and the switch gate is held low, so each rail draws under 1 uA at every corner with the carrier on at +3 dBm and VDRAIN at its value (rows off_current_*), and Pout at the port is at most -53.0 dBm (row isolation, at most -40 dBm). After EN rises, the switch gate stays low for about 100 ns while BIAS settles and pa_hold is armed again; the gate's duty and pa_hold's sense node are at rest 68 to 109 ns after EN at the corners and 120 ns at ss, 85 C (row enable_ready_time, at most 1 us; doc/crossings.md), and a stage enabled that way gives the same Pout to 0.001 dB as one enabled throughout, once VDRAIN has risen at EN plus 200 ns (row enable_ready_pout, at most 0.1 dB). The enable_ready bench then drops VDDA in 10 ns under the enabled stage, and pa_hold keeps the switch off (rows enable_rearm_*). EN toggled with VDRAIN at 0.3 V keeps the drain under 1.4 V and the switch off after EN falls (rows enable_toggle_*); toggled with VDRAIN at 1.42 V, outside the sequence, the drain reaches 4.7 to 5.2 V (row enable_toggle_high_vds_peak, printed).
 
 If the carrier is lost while VDRAIN is up (an upconverter or synthesizer can drop it at any time), the switch stops with the feed's current still flowing. The carrier_stop bench cuts the carrier within 1 ps at eight phases of a cycle: the drain stays under 5.5 V at tt and ff_hot but reaches up to 6.21 V at the slow corners, below the 11.0 V to which the kit documents the switch's models, and the row carrier_stop_vds_peak stays in signoff/pending (design note "Drain peak when the carrier stops under a settled VDRAIN"). After the stop the switch is off and VDRAIN draws under 0.1 uA. The integrator should bring VDRAIN down to 0.3 V when the carrier goes, as the supply sequence asks.
 

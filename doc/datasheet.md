@@ -87,7 +87,7 @@ VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows 
 |---|---|---|---|---|---|
 | EN high, as the benches drive it | | VDDA | | V | |
 | EN low, as the benches drive it | | 0 | | V | |
-| ready time after EN rises | | 68 to 109 | 200 | ns | enable_ready_time (at most 1 us); 200 ns is the figure the enable_ready bench uses |
+| ready time after EN rises | | 68 to 109 | 200 | ns | enable_ready_time (at most 1 us), 120 ns at ss, 85 C (doc/crossings.md); 200 ns is the figure the enable_ready bench uses |
 | Pout once ready, against a stage enabled throughout | | | 0.001 | dB | enable_ready_pout (at most 0.1) |
 | current of each rail with EN low | | under 1 | 10 | uA | off_current_* |
 | Pout with EN low and +3 dBm available | | -53 | -40 | dBm | isolation |
