@@ -552,21 +552,20 @@ READY_SENSE_V = 5e-3
 AFTER_EN_FALL_S = 50e-9
 
 
+def periods(time, value, start, f0, count):
+    """Windows of value over each of `count` carrier periods from start."""
+    period = 1 / f0
+    return [window(time, value, start + k * period, start + (k + 1) * period) for k in range(count)]
+
+
 def cycle_duties(time, value, level, start, f0, count):
     """Duty in % of each of `count` carrier periods from start: the share of each period above level."""
-    period = 1 / f0
-    duties = []
-    for k in range(count):
-        t, v = window(time, value, start + k * period, start + (k + 1) * period)
-        duties.append(100 * mean(t, (v > level).astype(float)))
-    return np.array(duties)
+    return np.array([100 * mean(t, (v > level).astype(float)) for t, v in periods(time, value, start, f0, count)])
 
 
 def cycle_means(time, value, start, f0, count):
     """Mean of value over each of `count` carrier periods from start."""
-    period = 1 / f0
-    return np.array([mean(*window(time, value, start + k * period, start + (k + 1) * period))
-                     for k in range(count)])
+    return np.array([mean(t, v) for t, v in periods(time, value, start, f0, count)])
 
 
 def settled_from(values, tolerance):
@@ -577,14 +576,6 @@ def settled_from(values, tolerance):
     if outside[-1] == len(values) - 1:
         return None
     return int(outside[-1]) + 1
-
-
-def edge_times(path, time, value, level):
-    """Rising and falling crossings of level, which must exist."""
-    rising, falling = crossings(time, value, level)
-    if len(rising) == 0:
-        raise MeasureError(f"{path}: EN never rises through {level:g} V")
-    return rising, falling
 
 
 def measure_enable_off(folder, f0=F0):
@@ -667,7 +658,9 @@ def measure_enable_toggle(folder, f0=F0):
     record = load(path, ["en", "vds", "vgate", "vdrv", "idrain"])
     time = record["time"]
     level = 0.5 * float(np.max(record["en"]))
-    rising, falling = edge_times(path, time, record["en"], level)
+    rising, falling = crossings(time, record["en"], level)
+    if len(rising) == 0:
+        raise MeasureError(f"{path}: EN never rises through {level:g} V")
     if len(falling) == 0:
         raise MeasureError(f"{path}: EN never falls")
     start = falling[0] + AFTER_EN_FALL_S
