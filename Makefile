@@ -21,9 +21,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := pa_input pa_bias pa_taper pa_core pa_decap pa_hold pa_tank pa_enable pa_enable_drv
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
-CORE_CONFIG := signoff/pa_core.toml
 
-.PHONY: all setup netlists layout extracted probe top rc power unit signoff test crossings model envelope plots plot-model datasheet clean
+.PHONY: FORCE all setup netlists layout extracted probe top rc power unit signoff test crossings model envelope plots plot-model datasheet clean
 
 all: netlists
 
@@ -38,19 +37,29 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/cells -N $*.spice $<
 	@test -s $@
 
-# The GDS is always rebuilt (under a second), so that a patched script never
-# leaves an older layout in place.
-layout:
-	@mkdir -p build/layout
-	rm -f build/layout/pa_core.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl </dev/null >pa_core.log 2>&1
-	@test -s build/layout/pa_core.gds || { tail -20 build/layout/pa_core.log; exit 1; }
+# One Magic script a drawn block in layout/, each with its own configuration
+# signoff/BLOCK.toml. A GDS is always rebuilt (a second or two), so that a
+# patched script never leaves an older layout in place.
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
 
-# The stage simulates the core's C-only extraction with its parallel fingers
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl FORCE
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# The stage simulates each block's C-only extraction with its parallel fingers
 # merged into one device each, which is the same circuit and ten times faster.
-extracted: netlists layout
-	signoff extract $(CORE_CONFIG) pa_core
-	python3 layout/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core.merged.spice
+extracted: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds netlists FORCE
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
+FORCE:
 
 # the whole stage at the typical corner
 top: extracted
@@ -114,7 +123,7 @@ unit:
 # in build/verdict, so that make test can end on the two verdicts.
 signoff: extracted probe
 	@mkdir -p build/verdict
-	@status=0; for config in $(CORE_CONFIG) $(CONFIG); do \
+	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
 	  log=build/verdict/$$(basename $$config .toml).log; \
 	  echo "signoff run -v $$config"; \
 	  signoff run -v $$config > $$log 2>&1 || status=1; \
@@ -124,7 +133,7 @@ signoff: extracted probe
 test: extracted probe unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; echo; \
-	for config in $(CORE_CONFIG) $(CONFIG); do \
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do \
 	  log=build/verdict/$$(basename $$config .toml).log; \
 	  echo "$$config: $$(tail -n 1 $$log 2>/dev/null || echo 'no verdict: the run left no log')"; \
 	done; exit $$status
