@@ -67,7 +67,7 @@ top: extracted
 
 # every bench once at the crossings of the corner ranges, outside CI
 crossings: extracted
-	python3 benches/crossings.py --jobs 8 > doc/crossings.md
+	python3 report/crossings.py --jobs 8 > doc/crossings.md
 
 # the model against the transistors at VDRAIN 0.3, 0.5, 0.8, 1.1 and 1.35 V, outside CI
 model: extracted
@@ -106,15 +106,15 @@ rc: netlists layout
 # Datasheet plots, outside CI. The top bench runs once at tt and at seven
 # carriers at three corners, one signoff sim at a time.
 plots: extracted
-	python3 benches/plots.py waveforms band input vdrv layout
+	python3 report/plots.py waveforms band input vdrv layout
 
 # Pout and efficiency against VDRAIN; fails until the model's files are in build/model
 plot-model:
-	python3 benches/plots.py model
+	python3 report/plots.py model
 
 # the datasheet's row tables, from the last make signoff
 datasheet:
-	python3 benches/datasheet.py
+	python3 report/datasheet.py
 
 unit:
 	python3 -m pytest -q tests

@@ -5,7 +5,7 @@ Magic writes every finger of pa_core as a transistor of its own (380 of them),
 which makes the whole-stage benches ten to twenty times slower than the
 schematic. With capacitance only, fingers on the same nets are exactly one
 device with the summed width, finger count and junctions, so we merge them.
-Wiring capacitors are kept as they are.
+Wiring capacitors and the kit's MIM capacitors and resistors are kept as they are.
 """
 
 import argparse
@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 SIZE_KEYS = ("ad", "as", "pd", "ps")
+PASSIVE = re.compile(r"^sky130_fd_pr__(cap_mim|res_)", re.IGNORECASE)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -59,6 +60,8 @@ def merge(lines):
             (rest if devices else head).append(line.rstrip("\n"))
         elif text.lower().startswith(".subckt"):
             head.append(line.rstrip("\n"))
+        elif text[0] in "xX" and any(PASSIVE.match(field) for field in text.split()[1:]):
+            rest.append(line.rstrip("\n"))
         elif text[0] in "xX":
             drain, gate, source, body, model, sizes = parse_device(text, where)
             # either S/D orientation is the same device; keep the junctions on their nets
@@ -80,12 +83,13 @@ def merge(lines):
     if not any(line.strip().lower().startswith(".ends") for line in rest):
         raise MergeError("no .ends line")
 
+    # Magic names its devices X0, X1, ..., which the kept passives still carry
     merged = []
     for index, (key, total) in enumerate(devices.items()):
         model, drain, gate, source, body, length, width = key
         fingers = total["nf"]
         sizes = " ".join(f"{size}={total[size]:.6g}" for size in SIZE_KEYS)
-        merged.append(f"X{index} {drain} {gate} {source} {body} {model} "
+        merged.append(f"XM{index} {drain} {gate} {source} {body} {model} "
                       f"w={width * fingers:.6g} l={length:.6g} nf={fingers} {sizes}")
     return head + merged + rest
 

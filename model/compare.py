@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "report"))
 
 from model.bench import LOW_VDRAIN, load_stage, wrap_deg  # noqa: E402
 from model.classe import F0, VDRAIN_RANGE, envelope_fit  # noqa: E402

@@ -13,13 +13,15 @@ EXTRACTED = """* cell, extracted by Magic
 X0 D G S S nmos ad=1 pd=2 as=3 ps=4 w=5 l=0.5
 X1 S G D S nmos ad=10 pd=20 as=30 ps=40 w=5 l=0.5
 X2 D G S S nmos ad=1 pd=2 as=3 ps=4 w=5 l=1
+X3 D S sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+X4 D G S sky130_fd_pr__res_high_po_0p35 l=80
 C0 D S 1e-15
 .ends cell
 """.splitlines()
 
 
 def devices(lines):
-    return [line.split() for line in lines if line.startswith("X")]
+    return [line.split() for line in lines if line.startswith("X") and "nmos" in line]
 
 
 def sizes(fields):
@@ -38,6 +40,14 @@ def test_other_length_stays_apart_and_capacitors_are_kept():
     assert len(devices(lines)) == 2
     assert "C0 D S 1e-15" in lines
     assert lines[-1] == ".ends cell"
+
+
+def test_capacitors_and_resistors_of_the_kit_pass_through():
+    lines = merge_fingers.merge(EXTRACTED)
+    assert "X3 D S sky130_fd_pr__cap_mim_m3_1 w=16 l=16" in lines
+    assert "X4 D G S sky130_fd_pr__res_high_po_0p35 l=80" in lines
+    names = [line.split()[0] for line in lines if line.startswith("X")]
+    assert len(names) == len(set(names)) == 4
 
 
 @pytest.mark.parametrize("bad", ["X0 D G S S nmos w=5 l=0.5 ad=1 pd=2 as=3",

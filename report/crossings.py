@@ -196,7 +196,7 @@ def main(argv=None):
                 failures.append(str(error))
 
     print("# Crossings of the corner ranges\n")
-    print("Written by `make crossings` (benches/crossings.py), which runs each bench once at each "
+    print("Written by `make crossings` (report/crossings.py), which runs each bench once at each "
           "crossing with `signoff sim` and no mismatch samples. Cells simulated from their "
           "schematics: " + ", ".join(sorted(views)) + ". The other cells are simulated from "
           "their extraction.\n")

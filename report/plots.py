@@ -18,7 +18,7 @@ import matplotlib.image  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 CONFIG = "signoff/pintail.toml"
@@ -55,7 +55,7 @@ WAVEFORM_RUNS = [
 POUT_MIN_DBM = 10
 VDS_MAX_V = 5.5
 DPI = 100
-MARK = {"Software": None, "Description": "written by benches/plots.py"}
+MARK = {"Software": None, "Description": "written by report/plots.py"}
 
 
 class PlotError(Exception):

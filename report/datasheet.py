@@ -18,7 +18,7 @@ CELL_NETLISTS = Path("build/cells")
 TOP_NETLIST = Path("netlist/pa_top.spice")
 DRAWN_CELL = "pa_core"
 
-BEGIN = "<!-- row tables: written by `make datasheet` (benches/datasheet.py) from the last sign-off run; do not edit by hand -->"
+BEGIN = "<!-- row tables: written by `make datasheet` (report/datasheet.py) from the last sign-off run; do not edit by hand -->"
 END = "<!-- end of the row tables -->"
 
 HEADER = ["row", "where", "value", "unit", "netlist"]

@@ -1,6 +1,6 @@
 # Crossings of the corner ranges
 
-Written by `make crossings` (benches/crossings.py), which runs each bench once at each crossing with `signoff sim` and no mismatch samples. Cells simulated from their schematics: pa_bias, pa_decap, pa_hold and 3 more, pa_input, pa_taper. The other cells are simulated from their extraction.
+Written by `make crossings` (report/crossings.py), which runs each bench once at each crossing with `signoff sim` and no mismatch samples. Cells simulated from their schematics: pa_bias, pa_decap, pa_hold and 3 more, pa_input, pa_taper. The other cells are simulated from their extraction.
 
 | crossing | conditions |
 |---|---|

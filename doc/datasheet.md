@@ -162,7 +162,7 @@ Every bench of the stage instantiates the whole stage, the bias and offset bench
 
 Wire and contact resistance inside the core are not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core. With the enable, at ss, 85 C, Pout is 10.44 dBm with 1 mW available and 10.39 dBm with 0.5 mW, and the gate fall 55.6 ps, each inside the specification's limit but 0.06 dB short of the project's own 0.5 dB margin, which its rows hold on the C-only core. Before the enable, `make rc` gave 10.89 and 10.50 dBm at ss_cold and ss, 85 C with 1 mW (doc/layout.md, which also gives tt and ff_hot); those four points were not run again. The PAE stretch row is not met, and its three attempts are in the design note "Power-added efficiency: three attempts". Not run for these tables: the RC extraction with mismatch samples or with any bench other than the top bench.
 
-<!-- row tables: written by `make datasheet` (benches/datasheet.py) from the last sign-off run; do not edit by hand -->
+<!-- row tables: written by `make datasheet` (report/datasheet.py) from the last sign-off run; do not edit by hand -->
 
 ### The whole stage
 

@@ -15,7 +15,7 @@
 
 With an ideal driver that charges the switch gate and nothing else, PAE would be 36.3% at tt, 34.6% at ss_cold and 32.0% at ff_hot. To reach 30% at ff_hot, the whole driver would have to fit in 19.9 mW, which leaves 3.3 mW for the taper and the final inverter after the switch gate's 16.6 mW, against 33 mW today. At ss_cold it leaves 4.5 mW against 20 mW. VDDA, which feeds the input stage and the replica at their trip point, adds 5.6 mW at ff_hot and is not part of the driver. The 30% row is out of reach with this switch, whose width is fixed by the class-E shunt capacitance (doc/notes/extracted-core-dc-power.md).
 
-**Fix.** Three attempts were made, each judged on the re-extracted core at the four corners and on the top bench at the six crossings of benches/crossings.py. None is kept, so the design is the one that gave the figures under Seen, and the row stays printed as a stretch at 19.2% (ff_hot), or 19.1% in `make test` once pa_hold and the reworked core buses were added. The best worst-corner figure reached was 19.7% (attempt 2, ff_hot), which costs margin on two other rows. The best single figure was 20.9% at ff_hot (attempt 1), whose Pout at ss fell below 10 dBm.
+**Fix.** Three attempts were made, each judged on the re-extracted core at the four corners and on the top bench at the six crossings of report/crossings.py. None is kept, so the design is the one that gave the figures under Seen, and the row stays printed as a stretch at 19.2% (ff_hot), or 19.1% in `make test` once pa_hold and the reworked core buses were added. The best worst-corner figure reached was 19.7% (attempt 2, ff_hot), which costs margin on two other rows. The best single figure was 20.9% at ff_hot (attempt 1), whose Pout at ss fell below 10 dBm.
 
 ## Attempt 1: a weaker final pull-up
 
@@ -58,7 +58,7 @@ It saved 3.2 mW of driver power at tt and gave 20.0% at ff_hot, but the first st
 
 ## Results
 
-Every figure below is from `signoff sim signoff/pintail.toml top --corner CORNER --samples 0` on the re-extracted core (`make netlists extracted` first). The crossings were run with the configuration that benches/crossings.py writes (build/crossings/crossings.toml, which adds the corner ff_hot_rc_high), as `signoff sim build/crossings/crossings.toml top --corner CORNER --samples 0` with the corner and `--at` settings listed for each crossing in benches/crossings.py. Attempt 1 starts from the present design, and attempt 3 from attempt 2.
+Every figure below is from `signoff sim signoff/pintail.toml top --corner CORNER --samples 0` on the re-extracted core (`make netlists extracted` first). The crossings were run with the configuration that report/crossings.py writes (build/crossings/crossings.toml, which adds the corner ff_hot_rc_high), as `signoff sim build/crossings/crossings.toml top --corner CORNER --samples 0` with the corner and `--at` settings listed for each crossing in report/crossings.py. Attempt 1 starts from the present design, and attempt 3 from attempt 2.
 
 | figure | before | attempt 1 | attempt 2 | attempt 3 |
 |---|---|---|---|---|
