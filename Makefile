@@ -82,11 +82,11 @@ envelope:
 	python3 model/envelope.py > build/envelope/envelope.md
 	cp build/envelope/envelope.md doc/envelope.md
 
-# The power bench simulates copies of the taper and the merged core with ammeters
-# in them, and pa_top with those copies in place, which probe.py writes.
+# The power bench simulates copies of the merged taper and core with ammeters in
+# them, and pa_top with those copies in place, which probe.py writes.
 probe: extracted
 	@mkdir -p build/power
-	python3 benches/probe.py build/cells/pa_taper.spice build/extracted/pa_core.merged.spice netlist/pa_top.spice > build/power/probe.spice
+	python3 benches/probe.py build/extracted/pa_taper.merged.spice build/cells/pa_taper.spice build/extracted/pa_core.merged.spice netlist/pa_top.spice > build/power/probe.spice
 
 # Driver power by stage at tt, ss_cold and ff_hot; make signoff prints the same as rows.
 power: probe

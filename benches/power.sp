@@ -1,16 +1,11 @@
 * power: where the driver supply goes, from ammeters in the taper, the final inverter and the switch gate
 
 .include ../netlist/pa_top.spice
-.include ../netlist/package.spice
-.include ../netlist/network.spice
 .include ../build/power/probe.spice
+.include board.spice
 
 * pa_top_probe, pa_top with the probed copies of the taper and the core, is in probe.spice
-
-xpkg in_b in_c out_c out_b vdrain_b vdrain_c vdrv_b vdrv_c vdda_b vdda_c agnd_c pgnd_c 0 en_b en_c package
 xdut in_c drain vdrain_c vdrv_c vdda_c pgnd_c agnd_c en_c pa_top_probe
-xnet vdrain_c drain out_c pgnd_c network
-rload out_b 0 50
 
 .param vdd=1.8 vdrain=1.35
 .param f0=1.95g pin_avail=1m twopi=6.283185307
@@ -22,7 +17,6 @@ rsrc src in_b 50
 vvdrain vdrain_b 0 pwl(0 0 2n 0 12n {vdrain})
 vvdrv vdrv_b 0 {vdd}
 vvdda vdda_b 0 {vdd}
-ven en_b 0 {vdd}
 
 .save v(vdrv_b) v(xdut.vdrvg) v(pgnd_c) v(xdut.gate) i(vvdrv)
 + i(v.xdut.xtaper.vxmp1) i(v.xdut.xtaper.vxmpe) i(v.xdut.xtaper.vxmp2) i(v.xdut.xtaper.vxmp3) i(v.xdut.xtaper.vxmp4) i(v.xdut.xtaper.vxmp5)

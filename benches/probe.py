@@ -2,6 +2,10 @@
 """Copy pa_taper and the merged pa_core with an ammeter in every source and in the switch gate,
 and pa_top as pa_top_probe with the two copies in their places."""
 
+# The taper's meters carry the names of its schematic devices (vxmp1, ...), found in an
+# extraction by model, gate and channel nets, so the power bench reads the same names
+# from a schematic or a drawn taper.
+
 import argparse
 import re
 import sys
@@ -24,16 +28,42 @@ def devices(path):
     return ports, lines
 
 
-def role(name, model):
-    """Ammeter name for a device: by its model in the core, by its own name in the taper."""
-    if "g5v0d10v5" in model:
-        return "sw"
-    if name is None:
-        return "pu" if "pfet" in model else "pd"
-    return name.lower()
+def channel(fields):
+    """Model, gate and the unordered channel nets of a device line, in lower case."""
+    drain, gate, source, _, model = (field.lower() for field in fields[1:6])
+    return model, gate, frozenset((drain, source))
 
 
-def probed(name, path, by_model):
+def schematic_names(path):
+    """Device name and source net of a schematic netlist's devices, by model, gate and channel nets."""
+    names = {}
+    for line in devices(path)[1]:
+        fields = line.split()
+        if fields[0][0] not in "Xx":
+            continue
+        key = channel(fields)
+        if key in names:
+            raise ValueError(f"{path}: {names[key]} and {fields[0]} share model, gate and channel nets")
+        names[key] = (fields[0].lower(), fields[3].lower())
+    return names
+
+
+def role(fields, names):
+    """Ammeter name and the terminal it sits in (3 for the line's source, 1 for its drain): by
+    model in the core, by schematic name in the taper, where it sits in the schematic's source."""
+    model = fields[5]
+    if names is None:
+        if "g5v0d10v5" in model:
+            return "sw", 3
+        return ("pu" if "pfet" in model else "pd"), 3
+    key = channel(fields)
+    if key not in names:
+        raise ValueError(f"{' '.join(fields[:6])}: no schematic device on these nets")
+    name, source = names[key]
+    return name, (3 if fields[3].lower() == source else 1)
+
+
+def probed(name, path, names=None):
     ports, lines = devices(path)
     out = [f".subckt {name}_probe {' '.join(ports)}"]
     seen = set()
@@ -42,13 +72,14 @@ def probed(name, path, by_model):
         if fields[0][0] not in "Xx":
             out.append(line)
             continue
-        drain, gate, source, body, model = fields[1:6]
-        meter = role(None if by_model else fields[0], model)
+        gate = fields[2]
+        meter, terminal = role(fields, names)
+        source = fields[terminal]
         if meter in seen:
             raise ValueError(f"{path}: two devices for ammeter {meter}; merge the fingers first")
         seen.add(meter)
         out.append(f"v{meter} {source} {source}_{meter} 0")
-        fields[3] = f"{source}_{meter}"
+        fields[terminal] = f"{source}_{meter}"
         if meter == "sw":
             out.append(f"vgate {gate} {gate}_sw 0")
             fields[2] = f"{gate}_sw"
@@ -85,13 +116,14 @@ def top_probe(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("taper", help="netlist of pa_taper (build/cells/pa_taper.spice)")
+    parser.add_argument("taper", help="merged extraction of pa_taper")
+    parser.add_argument("taper_schematic", help="schematic netlist of pa_taper (build/cells/pa_taper.spice)")
     parser.add_argument("core", help="merged extraction of pa_core")
     parser.add_argument("top", help="netlist of pa_top (netlist/pa_top.spice)")
     args = parser.parse_args(argv)
-    lines = [f"* written by benches/probe.py from {args.taper}, {args.core} and {args.top}"]
-    lines += probed("pa_taper", args.taper, by_model=False)
-    lines += probed("pa_core", args.core, by_model=True)
+    lines = [f"* written by benches/probe.py from {args.taper}, {args.taper_schematic}, {args.core} and {args.top}"]
+    lines += probed("pa_taper", args.taper, schematic_names(args.taper_schematic))
+    lines += probed("pa_core", args.core)
     lines += top_probe(args.top)
     print("\n".join(lines))
     return 0
