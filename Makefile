@@ -18,7 +18,7 @@ endif
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := pa_input pa_bias pa_taper pa_core pa_decap pa_hold pa_tank pa_enable pa_enable_drv
+CELLS := pa_input pa_taper pa_core pa_decap pa_hold pa_tank pa_enable pa_enable_drv
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/pintail.toml
 

@@ -4,37 +4,54 @@
 
 .param vdd=1.8 vdrain=1.35
 
-* pa_bias with the replica's gates on their own pin, so the loop can be opened there.
-* Keep it equal to cells/pa_bias.sch: the control block stops if its DC point drifts from the cell's.
-.subckt replica_open GATE REP BIAS VDDA AGND
-xmp1 REP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* pa_input with the replica's gates on their own pin, so the loop can be opened there, and EN
+* held high. Keep it equal to cells/pa_input.sch: the control block stops if its DC point drifts
+* from the cell's.
+.subckt pair_open GATE REP IN BIAS OUT VDDA AGND
+* input stage
+xrt AGND IN sky130_fd_pr__res_generic_po w=10 l=36.2 m=1
+xcx IN AGND sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mf=1 m=1
+xcc GIN IN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+xrb GIN BIAS AGND sky130_fd_pr__res_high_po_1p41 l=2 mult=1 m=1
+xmp1 MID GIN VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmn1 REP GATE FOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmn1 MID GIN FOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmp2 OUT MID VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmn2 OUT MID AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmnf FOOT VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmpu MID VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* replica, its gates on GATE
+xmpr REP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmnr REP GATE RFOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xrx BIAS REP AGND sky130_fd_pr__res_high_po_1p41 l=10 mult=1 m=1
 xrd RDF BIAS AGND sky130_fd_pr__res_high_po_0p35 l=80 mult=1 m=1
-* the enable's footer and divider switch, held on
-xmnf FOOT VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xcu VDDA BIAS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
+xcr REP AGND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1 m=1
+xmnfr RFOOT VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xmrd RDF VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xcu VDDA BIAS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
-xcr REP AGND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1 m=1
-.ends replica_open
+.ends pair_open
 
-* loop gain: the open replica loaded by pa_input, pa_taper and pa_decap, through the package
+* loop gain: the open pair, loaded by pa_taper and pa_decap, through the package
 vloop_drain loop_vdrain_b 0 {vdrain}
 vloop_drv loop_vdrv_b 0 {vdd}
 vloop_dda loop_vdda_b 0 {vdd}
 rloop_src loop_in_b 0 50
 rloop_out loop_out_b 0 50
 xloop_pkg loop_in_b loop_in_c loop_out_c loop_out_b loop_vdrain_b loop_vdrain_c loop_vdrv_b loop_vdrv_c loop_vdda_b loop_vdda_c loop_agnd_c loop_pgnd_c 0 loop_en_b loop_en_c package
-xloop_bias loop_gate loop_rep loop_bias loop_vdda_c loop_agnd_c replica_open
 vloop_en loop_en_b 0 {vdd}
-xloop_input loop_in_c loop_bias loop_inv loop_vdda_c loop_agnd_c loop_vdda_c pa_input
+xloop_pair loop_gate loop_rep loop_in_c loop_bias loop_inv loop_vdda_c loop_agnd_c pair_open
 xloop_taper loop_inv loop_drv loop_vdrv_c loop_pgnd_c loop_vdrv_c pa_taper
 xloop_decap loop_vdrv_c loop_vdda_c loop_vdrain_c loop_pgnd_c loop_agnd_c pa_decap
-cloop_wire loop_bias loop_agnd_c 5f
 
 * 1 MH closes the loop at DC, 1 F brings in the test signal
 lbreak loop_rep loop_gate 1meg
@@ -81,7 +98,7 @@ meas tran t_settle when band=0 cross=last
 * the copy's DC point must match the real cell's, or the loop gain belongs to another circuit
 let copy_error = abs(op1.copy_bias - final)
 if copy_error > 1e-3
-  echo "error: replica_open is at $&op1.copy_bias V, pa_bias at $&final V; update the copy"
+  echo "error: pair_open is at $&op1.copy_bias V, pa_input at $&final V; update the copy"
 else
   if ac1.f_unity > 0
     if ac1.phase_unity > -1000

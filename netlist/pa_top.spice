@@ -7,10 +7,9 @@
 * Their centre taps are left open.
 .subckt pa_top IN DRAIN VDRAIN VDRV VDDA PGND AGND EN
 
-* input step-up, pad to the 174 ohm termination in pa_input
+* input step-up, pad to the 174 ohm termination in pa_input, which holds the bias replica too
 xstep IN in_high step_tap PGND sky130_fd_pr__ind_05_125
 xinput in_high bias inv VDDA AGND enf pa_input
-xbias bias VDDA AGND enf pa_bias
 xtaper inv drv vdrvg PGND end pa_taper
 xcore drv gate DRAIN vdrvg PGND pa_core
 xdecap vdrvg VDDA VDRAIN PGND AGND pa_decap
@@ -29,7 +28,6 @@ xtank gmean PGND pa_tank
 
 * estimated wire loads of the nets outside the drawn core (drv: the taper side only)
 cw_inv inv PGND 10f
-cw_bias bias AGND 5f
 cw_drv drv PGND 120f
 cw_high in_high AGND 10f
 cw_gmean gmean PGND 10f
