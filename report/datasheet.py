@@ -10,21 +10,20 @@ import tomllib
 from pathlib import Path
 
 STAGE_CONFIG = Path("signoff/pintail.toml")
-CORE_CONFIG = Path("signoff/pa_core.toml")
 STAGE_VALUES = Path("build/signoff/pintail/spec/values.csv")
-CORE_VALUES = Path("build/signoff/pa_core/spec/values.csv")
+RUNS = Path("build/signoff")
+LAYOUTS = Path("layout")
 DATASHEET = Path("doc/datasheet.md")
 CELL_NETLISTS = Path("build/cells")
 TOP_NETLIST = Path("netlist/pa_top.spice")
-DRAWN_CELL = "pa_core"
 
 BEGIN = "<!-- row tables: written by `make datasheet` (report/datasheet.py) from the last sign-off run; do not edit by hand -->"
 END = "<!-- end of the row tables -->"
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# The bias bench opens the loop on its own copy of pa_bias, loaded by pa_input,
-# pa_taper and pa_decap. The core is in the deck (start-up) but not in that loop.
+# The bias bench opens the loop on its own schematic copy of pa_input, loaded by
+# pa_taper and pa_decap. The whole stage is in the deck (start-up) but not in that loop.
 FIGURE_SOURCES = {"bias.phase_margin_deg": "schematic"}
 
 # figures that signoff reads from a drawn cell's box rather than from a bench
@@ -164,10 +163,9 @@ def bench_source(config, bench_name):
         raise DatasheetError(f"{config['path']}: no bench {bench_name!r}")
     if "deck" not in bench:
         raise DatasheetError(f"{config['path']}: bench {bench_name!r} has no deck, so its source is unknown")
-    if "pa_core" not in instantiated(included_lines(bench["deck"])):
-        return "schematic"
-    core = config["cells"].get("pa_core", {})
-    return "extracted core" if core.get("extracted") or core.get("layout") else "schematic"
+    cells = instantiated(included_lines(bench["deck"]))
+    drawn = [name for name, cell in config["cells"].items() if name in cells and (cell.get("extracted") or cell.get("layout"))]
+    return "extracted" if drawn else "schematic"
 
 
 def box_cell(spec):
@@ -187,6 +185,31 @@ def row_source(config, spec):
 
 def is_model_row(spec):
     return spec["figure"].split(".")[0] == "model"
+
+
+# drawn blocks
+
+def drawn_blocks(layouts=LAYOUTS):
+    """Names of the drawn blocks: one Magic script each, and a configuration signoff/NAME.toml."""
+    names = sorted(path.stem for path in Path(layouts).glob("*.tcl"))
+    if not names:
+        raise DatasheetError(f"{layouts}: no block scripts")
+    return names
+
+
+def drawn_box(name, config, values):
+    """Width and height of a drawn block, from its configuration's box rows."""
+    sizes = {}
+    for spec in config["specs"]:
+        cell, _, figure = spec["figure"].partition(".")
+        if cell == name and figure in ("width_um", "height_um"):
+            found = values.get(spec["name"], {})
+            if len(found) != 1:
+                raise DatasheetError(f"{config['path']}: row {spec['name']} has {len(found)} values, not one")
+            sizes[figure] = next(iter(found.values()))
+    if set(sizes) != {"width_um", "height_um"}:
+        raise DatasheetError(f"{config['path']}: no rows for the width and height of {name}")
+    return sizes["width_um"], sizes["height_um"]
 
 
 # area
@@ -265,19 +288,22 @@ def coil_instances(path):
     return [model for model, _ in netlist_devices(path) if model.startswith("sky130_fd_pr__ind_")]
 
 
-def area_table(cells, core_values, netlists=CELL_NETLISTS, top=TOP_NETLIST):
-    """Each block's area: the drawn core's box, the others estimated from their devices."""
-    try:
-        box = core_values["core_width"][("tt", None, ())] * core_values["core_height"][("tt", None, ())]
-    except KeyError:
-        raise DatasheetError("the drawn core's box (rows core_width and core_height at tt) has no value") from None
+def area_table(cells, boxes, netlists=CELL_NETLISTS, top=TOP_NETLIST):
+    """Each block's area: a drawn block's box, the others estimated from their devices
+    times the ratio of the drawn boxes to the drawn blocks' own devices."""
+    missing = sorted(set(boxes) - set(cells))
+    if missing:
+        raise DatasheetError(f"drawn block {', '.join(missing)} is no cell of the stage")
+    if not boxes:
+        raise DatasheetError("no drawn block to scale the others by")
     devices = {cell: cell_device_area_um2(Path(netlists) / f"{cell}.spice") for cell in cells}
-    ratio = box / devices[DRAWN_CELL]
+    ratio = sum(width * height for width, height in boxes.values()) / sum(devices[cell] for cell in boxes)
     lines = ["| block | devices (um2) | area (um2) | how |", "|---|---|---|---|"]
     total = 0.0
     for cell in cells:
-        if cell == DRAWN_CELL:
-            area, how = box, "drawn, the box of make layout"
+        if cell in boxes:
+            width, height = boxes[cell]
+            area, how = width * height, f"drawn, {width:.2f} x {height:.2f} um (layout/{cell}.tcl)"
         else:
             area, how = ratio * devices[cell], f"estimated, its devices times {ratio:.2f}"
         total += area
@@ -490,8 +516,12 @@ def supply_table(config, values):
     return "\n".join(lines)
 
 
-def generated(stage, stage_values, core, core_values, stage_path, core_path, areas):
+def generated(stage, stage_values, stage_path, blocks, areas):
+    """The marked part of the datasheet; blocks holds (name, configuration, values, values path)."""
     ratio, area_text = areas
+    block_sections = []
+    for name, config, values, path in blocks:
+        block_sections += [f"#### {name}", section(config, values, path)]
     return "\n\n".join([
         BEGIN,
         "### The whole stage",
@@ -502,13 +532,15 @@ def generated(stage, stage_values, core, core_values, stage_path, core_path, are
         "bench's power-up runs, the worst of its six supply orders. With EN low it is taken over the last "
         "ten cycles of the enable_off bench, with 2 mW (+3 dBm) available and VDRAIN at the corner's value.",
         supply_table(stage, stage_values),
-        "### The drawn core alone",
-        section(core, core_values, core_path),
+        "### The drawn blocks alone",
+        "Each drawn block has a configuration of its own, which checks its layout and runs one bench "
+        "on its extraction alone.",
+        *block_sections,
         "### Area",
-        f"The drawn core's box comes from {core_path}. Every other block is estimated from its devices "
-        f"in {CELL_NETLISTS}: the gate and S/D strips of each MOS, each MIM plate and each resistor body, "
-        f"times the ratio of the drawn core's box to its own devices ({ratio:.2f}). The spirals are "
-        f"the footprints of the kit's coil cells, counted from {TOP_NETLIST}.",
+        "A drawn block's box comes from its own run's width and height rows. Every other block is "
+        f"estimated from its devices in {CELL_NETLISTS}: the gate and S/D strips of each MOS, each MIM "
+        "plate and each resistor body, times the ratio of the drawn boxes to the drawn blocks' own devices "
+        f"({ratio:.2f}). The spirals are the footprints of the kit's coil cells, counted from {TOP_NETLIST}.",
         area_text,
         END])
 
@@ -527,19 +559,24 @@ def replace_section(text, body):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage-values", type=Path, default=STAGE_VALUES)
-    parser.add_argument("--core-values", type=Path, default=CORE_VALUES)
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the drawn blocks' run folders")
     parser.add_argument("--datasheet", type=Path, default=DATASHEET)
     args = parser.parse_args(argv)
 
     try:
         stage = load_config(STAGE_CONFIG)
-        core = load_config(CORE_CONFIG)
         stage_values = read_values(args.stage_values, stage)
-        core_values = read_values(args.core_values, core)
+        blocks, boxes = [], {}
+        for name in drawn_blocks():
+            config = load_config(Path("signoff") / f"{name}.toml")
+            path = args.runs / name / "spec" / "values.csv"
+            values = read_values(path, config)
+            blocks.append((name, config, values, path))
+            boxes[name] = drawn_box(name, config, values)
         if not args.datasheet.is_file():
             raise DatasheetError(f"{args.datasheet}: file not found")
-        areas = area_table(stage["library"]["cells"], core_values)
-        body = generated(stage, stage_values, core, core_values, args.stage_values, args.core_values, areas)
+        areas = area_table(stage["library"]["cells"], boxes)
+        body = generated(stage, stage_values, args.stage_values, blocks, areas)
         text = replace_section(args.datasheet.read_text(), body)
     except DatasheetError as error:
         print(f"datasheet.py: error: {error}", file=sys.stderr)

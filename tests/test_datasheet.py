@@ -26,7 +26,7 @@ def stage():
 
 @pytest.fixture
 def core():
-    return datasheet.load_config(datasheet.CORE_CONFIG)
+    return datasheet.load_config(ROOT / "signoff" / "pa_core.toml")
 
 
 def edited(tmp_path, change, source=STAGE_VALUES):
@@ -46,12 +46,14 @@ def row_cells(text, name):
 def test_project_values_give_both_tables(stage, core):
     stage_values = datasheet.read_values(STAGE_VALUES, stage)
     core_values = datasheet.read_values(CORE_VALUES, core)
-    text = datasheet.generated(stage, stage_values, core, core_values, STAGE_VALUES, CORE_VALUES, (2.0, "area"))
+    text = datasheet.generated(stage, stage_values, STAGE_VALUES, [("pa_core", core, core_values, CORE_VALUES)],
+                               (2.0, "area"))
 
     # row, figure, unit, limit, tt, ss_cold, ff_hot, ss_cold_rc_low, source
     pout = row_cells(text, "pout")
     assert pout[2:8] == ["dBm", "at least 10", "12.2 (+2.2)", "11.33 (+1.33)", "12.81 (+2.81)", "11.32 (+1.32)"]
-    assert pout[8] == "extracted core"
+    assert pout[8] == "extracted"
+    assert "#### pa_core" in text
     assert row_cells(text, "vds_peak")[4:8] == ["4.718 (+0.782)", "4.201 (+1.3)", "5.093 (+0.407)", "4.21 (+1.29)"]
     assert row_cells(text, "bias_offset")[4:8] == [
         "22.19 (+7.19), sample 10", "26.06 (+11.1), sample 10", "25.18 (+10.2), sample 10", ""]
@@ -86,9 +88,9 @@ def test_model_row_with_values_is_printed(stage, tmp_path):
 
 # sources
 
-def test_every_stage_bench_simulates_the_extracted_core(stage):
+def test_every_stage_bench_simulates_the_drawn_blocks(stage):
     for bench in ("top", "band", "driver", "idle", "supply", "offset", "bias"):
-        assert datasheet.bench_source(stage, bench) == "extracted core"
+        assert datasheet.bench_source(stage, bench) == "extracted"
 
 
 def test_bias_loop_copy_holds_no_core(stage):
@@ -98,7 +100,7 @@ def test_bias_loop_copy_holds_no_core(stage):
     assert not datasheet.instantiated(loop) & {"pa_core", "pa_top"}
     spec = {"figure": "bias.phase_margin_deg"}
     assert datasheet.row_source(stage, spec) == "schematic"
-    assert datasheet.row_source(stage, {"figure": "bias.startup_ns"}) == "extracted core"
+    assert datasheet.row_source(stage, {"figure": "bias.startup_ns"}) == "extracted"
 
 
 def test_core_without_layout_is_schematic(stage):
@@ -108,7 +110,7 @@ def test_core_without_layout_is_schematic(stage):
 
 def test_deck_without_core_is_schematic(stage, tmp_path):
     deck = tmp_path / "alone.sp"
-    deck.write_text("* alone\nxbias bias vdda agnd pa_bias\n.end\n")
+    deck.write_text("* alone\nxdecap a b c d e pa_decap\n.end\n")
     stage["benches"]["alone"] = {"name": "alone", "deck": str(deck)}
     assert datasheet.bench_source(stage, "alone") == "schematic"
 
@@ -251,7 +253,7 @@ def test_missing_or_misplaced_markers_fail(text):
 def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
     sheet = tmp_path / "sheet.md"
     sheet.write_text(f"{datasheet.BEGIN}\n{datasheet.END}\n")
-    code = datasheet.main(["--stage-values", str(tmp_path / "none.csv"), "--core-values", str(CORE_VALUES),
+    code = datasheet.main(["--stage-values", str(tmp_path / "none.csv"), "--runs", str(tmp_path),
                            "--datasheet", str(sheet)])
     assert code == 1
     assert "not found" in capsys.readouterr().err
@@ -282,17 +284,39 @@ def test_device_areas_of_a_known_netlist(tmp_path):
     assert datasheet.cell_device_area_um2(path) == pytest.approx(sum(areas))
 
 
-def test_area_table_scales_by_the_drawn_core(tmp_path):
+def test_area_table_scales_by_the_drawn_blocks(tmp_path):
     (tmp_path / "pa_core.spice").write_text("XC a b sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n")
+    (tmp_path / "pa_pair.spice").write_text("XC a b sky130_fd_pr__cap_mim_m3_1 W=10 L=20 MF=1 m=1\n")
     (tmp_path / "pa_small.spice").write_text("XC a b sky130_fd_pr__cap_mim_m3_1 W=10 L=5 MF=1 m=1\n")
     top = tmp_path / "top.spice"
     top.write_text("xl a b c d sky130_fd_pr__ind_05_125\n")
-    box = {"core_width": {("tt", None, ()): 20.0}, "core_height": {("tt", None, ()): 15.0}}
-    ratio, text = datasheet.area_table(["pa_small", "pa_core"], box, tmp_path, top)
+    # 300 and 600 um2 drawn over 100 and 200 um2 of devices
+    boxes = {"pa_core": (20.0, 15.0), "pa_pair": (30.0, 20.0)}
+    ratio, text = datasheet.area_table(["pa_small", "pa_core", "pa_pair"], boxes, tmp_path, top)
     assert ratio == pytest.approx(3.0)
     assert row_cells(text, "pa_small")[:3] == ["pa_small", "50", "150"]
     assert row_cells(text, "pa_core")[:3] == ["pa_core", "100", "300"]
-    assert row_cells(text, "total")[2] == f"{300 + 150 + 270 * 265:.0f}"
+    assert row_cells(text, "pa_pair")[1:4] == ["200", "600", "drawn, 30.00 x 20.00 um (layout/pa_pair.tcl)"]
+    assert row_cells(text, "total")[2] == f"{300 + 600 + 150 + 270 * 265:.0f}"
+
+
+def test_box_of_a_drawn_block_from_its_rows(core):
+    values = datasheet.read_values(CORE_VALUES, core)
+    assert datasheet.drawn_box("pa_core", core, values) == (73.285, 43.6)
+    with pytest.raises(datasheet.DatasheetError, match="no rows for the width and height of pa_other"):
+        datasheet.drawn_box("pa_other", core, values)
+    del values["core_height"][("tt", None, ())]
+    with pytest.raises(datasheet.DatasheetError, match="core_height has 0 values"):
+        datasheet.drawn_box("pa_core", core, values)
+
+
+def test_drawn_blocks_follow_the_layout_scripts(tmp_path):
+    (tmp_path / "pa_b.tcl").write_text("")
+    (tmp_path / "pa_a.tcl").write_text("")
+    (tmp_path / "notes.md").write_text("")
+    assert datasheet.drawn_blocks(tmp_path) == ["pa_a", "pa_b"]
+    with pytest.raises(datasheet.DatasheetError, match="no block scripts"):
+        datasheet.drawn_blocks(tmp_path / "none")
 
 
 def test_area_fails_on_what_it_cannot_read(tmp_path):
@@ -304,10 +328,11 @@ def test_area_fails_on_what_it_cannot_read(tmp_path):
         datasheet.device_area_um2("sky130_fd_pr__nfet_01v8", {"l": "0.15", "w": "wide"})
     (tmp_path / "pa_core.spice").write_text("* nothing\n")
     with pytest.raises(datasheet.DatasheetError, match="no devices"):
-        datasheet.area_table(["pa_core"], {"core_width": {("tt", None, ()): 1.0},
-                                           "core_height": {("tt", None, ()): 1.0}}, tmp_path)
-    with pytest.raises(datasheet.DatasheetError, match="box"):
+        datasheet.area_table(["pa_core"], {"pa_core": (1.0, 1.0)}, tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="no drawn block"):
         datasheet.area_table(["pa_core"], {}, tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="no cell of the stage"):
+        datasheet.area_table(["pa_core"], {"pa_other": (1.0, 1.0)}, tmp_path)
 
 
 # supply current
