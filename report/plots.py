@@ -29,7 +29,8 @@ PLOT_CONFIG = Path("build/plots/plots.toml")
 OWN_ROWS = "# the project's own rows"
 JOBS = 3
 EFFICIENCY_AGREEMENT_PCT = 5
-GDS = Path("build/layout/pa_core.gds")
+LAYOUTS = Path("layout")
+GDS_FOLDER = Path("build/layout")
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 WAVEFORM_CYCLES = 4
@@ -256,7 +257,7 @@ def plot_layout(gds, path, source):
     gds = Path(gds)
     if not gds.is_file():
         raise PlotError(f"{gds}: file not found (make layout writes it)")
-    raw = Path("build/plots/pa_core_raw.png")
+    raw = Path("build/plots") / f"{gds.stem}_raw.png"
     raw.parent.mkdir(parents=True, exist_ok=True)
     left, bottom, right, top = render_layout(gds, raw)
     width, height = right - left, top - bottom
@@ -273,7 +274,7 @@ def plot_layout(gds, path, source):
     axes.imshow(image, extent=(0, width, 0, height), interpolation="none", aspect="auto")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"pa_core as drawn, {width:.2f} x {height:.2f} um\n{source}", fontsize=9)
+    axes.set_title(f"{gds.stem} as drawn, {width:.2f} x {height:.2f} um\n{source}", fontsize=9)
     save(figure, path)
 
 
@@ -506,7 +507,14 @@ def make_vdrv():
 
 
 def make_layout():
-    plot_layout(GDS, PLOTS / "pa_core_layout.png", f"make layout ({GDS}), KLayout with the kit's layer colours")
+    """Every drawn block, one Magic script each in layout/."""
+    blocks = sorted(path.stem for path in LAYOUTS.glob("*.tcl"))
+    if not blocks:
+        raise PlotError(f"{LAYOUTS}: no block scripts")
+    for block in blocks:
+        gds = GDS_FOLDER / f"{block}.gds"
+        plot_layout(gds, PLOTS / f"{block}_layout.png",
+                    f"layout/{block}.tcl by make layout ({gds}), KLayout with the kit's layer colours")
 
 
 def make_model():
