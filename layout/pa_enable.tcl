@@ -168,17 +168,17 @@ rect nwell -0.3 [expr {$p_bottom - 0.9}] $logic_right [expr {$vdda_y + 0.5}]
 # RX, 0.35 um high-po in four bends of the generator, with its own p-tap
 # ring on AGND. An l of 10.95 gives 40.03 um in Magic's extraction, which
 # counts the bends and leaves out the ends beyond the contacts.
+set rx_length 10.95
 set rx [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-    w 0.35 l 10.95 nx 4 snake 1 guard 1]
+    w 0.35 l $rx_length nx 4 snake 1 guard 1]
 load pa_enable_placed
 set rx_x [expr {$logic_right + 2.4}]
-set rx_y [expr {$agnd_y + 6.04}]           ;# ring's lower side on the AGND tap strip
+set rx_y [expr {$agnd_y + $rx_length / 2 + 0.565}]  ;# ring's lower side on the AGND tap strip
 place $rx $rx_x $rx_y
 set rx_half 2.195
-set rx_top [expr {$rx_y + 6.25}]
 
 # RX's end contacts, both at the bottom: XR on the left, X on the right
-set pad_y [expr {$rx_y - 4.4}]
+set pad_y [expr {$rx_y - $rx_length / 2 + 1.08}]
 foreach x [list [expr {$rx_x - 1.245}] [expr {$rx_x + 1.245}]] {
     via mcon [expr {$x - 0.085}] [expr {$pad_y - 0.5}] [expr {$x + 0.085}] [expr {$pad_y + 0.5}]
     drop $x [expr {$pad_y + 0.2}]
