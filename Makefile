@@ -119,16 +119,26 @@ datasheet:
 unit:
 	python3 -m pytest -q tests
 
-# Both configurations run even when the first fails. Each run's output is kept
-# in build/verdict, so that make test can end on the two verdicts.
+# Every configuration runs even when another fails. The drawn blocks' own
+# configurations are short and run side by side on two cores each, then the
+# stage's on all of them. Each run's output is kept in build/verdict, so that
+# make test can end on the verdicts.
 signoff: extracted probe
 	@mkdir -p build/verdict
-	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	@for config in $(BLOCK_CONFIGS); do \
 	  log=build/verdict/$$(basename $$config .toml).log; \
-	  echo "signoff run -v $$config"; \
-	  signoff run -v $$config > $$log 2>&1 || status=1; \
-	  cat $$log; \
-	done; exit $$status
+	  rm -f $$log.failed; \
+	  { signoff run -v -j 2 $$config > $$log 2>&1 || touch $$log.failed; } & \
+	done; wait; \
+	status=0; for config in $(BLOCK_CONFIGS); do \
+	  log=build/verdict/$$(basename $$config .toml).log; \
+	  echo "signoff run -v -j 2 $$config"; cat $$log; \
+	  if [ -e $$log.failed ] || [ ! -s $$log ]; then status=1; fi; \
+	done; \
+	log=build/verdict/$$(basename $(CONFIG) .toml).log; \
+	echo "signoff run -v $(CONFIG)"; \
+	signoff run -v $(CONFIG) > $$log 2>&1 || status=1; \
+	cat $$log; exit $$status
 
 test: extracted probe unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

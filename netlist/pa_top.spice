@@ -1,4 +1,4 @@
-* pa_top: class-E driver stage, the seven leaf cells, two of the kit's spirals and the wires between them
+* pa_top: class-E driver stage, its eight leaf cells, two of the kit's spirals and the wires between them
 
 * Both spirals are the kit's sky130_fd_pr__ind_05_125 model: 5.8 nH and 3.5 ohm, a Q of about
 * 20 at f0 from its series resistance, with substrate branches of its own. The kit has the model
@@ -26,7 +26,9 @@ xenable_drv ena end enh VDRV vdrvg PGND pa_enable_drv
 xgate_tank gate gmean tank_tap PGND sky130_fd_pr__ind_05_125
 xtank gmean PGND pa_tank
 
-* estimated wire loads of the nets outside the drawn core (drv: the taper side only)
+* Estimated loads of the wires between the blocks, until a floorplan gives them. Each drawn
+* block's own wiring is in its extraction, and drv's 120 fF stands for the run from the
+* taper's output to the core.
 cw_inv inv PGND 10f
 cw_drv drv PGND 120f
 cw_high in_high AGND 10f
