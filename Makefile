@@ -93,12 +93,13 @@ power: probe
 	signoff sim $(CONFIG) power --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/power/runs
 
 # The core's wire and contact resistance, outside CI: the top bench on a copy of the
-# configuration that asks for an RC extraction of pa_core and keeps only the locked rows.
+# configuration that asks for an RC extraction of pa_core (the other drawn blocks stay
+# C-only and merged) and keeps only the locked rows.
 # ss_cold and the ss, 85 C crossing run at 1 mW and 0.5 mW available, tt and ff_hot at 1 mW.
 # One RC run takes 20 to 40 minutes, so the bench is given 90.
-rc: netlists layout
+rc: extracted
 	@mkdir -p build/rc
-	sed -n '1,/^# the project.s own rows/p' $(CONFIG) | sed 's/^parasitics = "c"$$/parasitics = "rc"/; /^extracted = /d; /^deck = "benches\/top.sp"$$/a minutes = 90' > build/rc/rc.toml
+	sed -n '1,/^# the project.s own rows/p' $(CONFIG) | sed '/^name = "pa_core"$$/,/^extracted = /{s/^parasitics = "c"$$/parasitics = "rc"/; /^extracted = /d}; /^deck = "benches\/top.sp"$$/a minutes = 90' > build/rc/rc.toml
 	grep -q '^parasitics = "rc"$$' build/rc/rc.toml
 	signoff sim build/rc/rc.toml top --corner ss_cold --at temp=-40,85 --at pin_avail=0.5m,1m --samples 0 -j 4 > build/rc/slow.log 2>&1; status=$$?; cat build/rc/slow.log; exit $$status
 	signoff sim build/rc/rc.toml top --corner tt,ff_hot --samples 0 -j 2 > build/rc/typical_fast.log 2>&1; status=$$?; cat build/rc/typical_fast.log; exit $$status
