@@ -6,7 +6,7 @@ S {}
 E {}
 T {Keeps the switch off while VDDA falls with VDRV up: a fast VDDA fall pulls SENSE below its rest level, MPO's current outgrows MS, and MH pulls net inv to PGND.} -400 -300 0 0 0.3 0.3 {}
 T {SENSE rests one pfet drop below VDRV, so the hold looks at how fast VDDA moves and not at where it sits; VDDA may sit anywhere in its range against VDRV.} -400 -270 0 0 0.3 0.3 {}
-T {Draws 25 uA from VDRV at tt (5 uA at ss_cold, 53 uA at ff_hot) and nothing from VDDA.} -400 -240 0 0 0.3 0.3 {}
+T {Draws 35 uA from VDRV at tt (7 uA at ss_cold, 74 uA at ff_hot) and nothing from VDDA.} -400 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 0 0 {name=CD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -30 0 1 {name=tCD lab=SENSE}
 C {lab_pin.sym} -300 30 0 1 {name=uCD lab=VDDA}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 20 130 0 1 {name=dmb lab=SENSE}
 C {lab_pin.sym} 20 190 0 1 {name=smb lab=PGND}
 C {lab_pin.sym} 20 160 0 1 {name=bmb lab=PGND}
 T {2x MNR: about 10 uA of bias for MPD at tt} -20 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=MS W=1.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=MS W=3 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -94,8 +94,8 @@ C {lab_pin.sym} 280 160 0 0 {name=gms lab=BIASN}
 C {lab_pin.sym} 320 130 0 1 {name=dms lab=FALL}
 C {lab_pin.sym} 320 190 0 1 {name=sms lab=PGND}
 C {lab_pin.sym} 320 160 0 1 {name=bms lab=PGND}
-T {1.5x MB: FALL rises only once MPO carries 1.5x its rest current, a 50% margin over mirror mismatch} 280 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -40 0 0 {name=MPO W=15 L=0.25 nf=2 mult=1
+T {3x MB in 2 fingers, against MPO at 2x MPD: FALL rises only once MPO carries 1.5x its rest current, a 50% margin over mirror mismatch} 280 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -40 0 0 {name=MPO W=30 L=0.25 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -104,7 +104,7 @@ C {lab_pin.sym} 280 -40 0 0 {name=gmpo lab=SENSE}
 C {lab_pin.sym} 320 -10 0 1 {name=dmpo lab=CASCODE}
 C {lab_pin.sym} 320 -70 0 1 {name=smpo lab=VDRV}
 C {lab_pin.sym} 320 -40 0 1 {name=bmpo lab=VDRV}
-T {same as MPD, so its rest current is MPD's} 280 10 0 0 0.2 0.2 {}
+T {2x MPD in 4 fingers: twice MPD's rest current, so FALL charges twice as fast once the mirror trips} 280 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 40 0 0 {name=MPC W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

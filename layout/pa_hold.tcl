@@ -50,6 +50,7 @@ proc tap {contact diffusion x1 x2 y} {
     paint $diffusion
     area $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     sky130::mcon_draw
+    rect m1 [expr {$x1 - 0.06}] [expr {$y - 0.13}] [expr {$x2 + 0.06}] [expr {$y + 0.13}]
     for {set x $x1} {$x + 1.5 <= $x2} {set x [expr {$x + 2.0}]} {
         via via1 $x [expr {$y - 0.13}] [expr {$x + 1.5}] [expr {$y + 0.13}]
     }
@@ -58,21 +59,15 @@ proc tap {contact diffusion x1 x2 y} {
 drc off
 cellname create pa_hold_placed
 
-# Transistors: one generated cell per finger, with its gate contact on the
-# outer side of its row, so every S/D strip can run straight into the
-# channel between the rows. Columns: name, type, W, L, row, gate side,
-# left strip, gate, right strip. A strip on the row's own supply goes out to
-# the rail; the others, and every gate, drop to their net's track.
+# Transistors of the rows: one generated cell per finger, with its gate
+# contact on the outer side of its row, so every S/D strip can run straight
+# into the channel between the rows. Columns: name, type, W, L, row, gate
+# side, left strip, gate, right strip. A strip on the row's own supply goes
+# out to the rail; the others, and every gate, drop to their net's track.
+# The detector chain from MPO to MH is drawn apart, further down.
 set devices {}
 lappend devices MPI  pfet 1    0.15 p R ENHB    ENH     VDRV      ;# ENHB for the two holds
 lappend devices MRS  pfet 2    0.15 p R MRD     ENHB    VDRV      ;# switch at the top of the reference
-lappend devices MPD1 pfet 7.5  0.25 p R SENSE   SENSE   VDRV      ;# MPD, 15/0.25 in two fingers, near weak inversion
-lappend devices MPD2 pfet 7.5  0.25 p R SENSE   SENSE   VDRV
-lappend devices MPO1 pfet 7.5  0.25 p R CASCODE SENSE   VDRV      ;# MPO, as MPD and beside it, so the mirror matches
-lappend devices MPO2 pfet 7.5  0.25 p R CASCODE SENSE   VDRV
-lappend devices MPC  pfet 2    0.15 p R FALL    PGND    CASCODE   ;# cascode against DIBL; 2 um keeps FALL light
-lappend devices MPA  pfet 0.42 2    p R FALL_N  PGND    VDRV      ;# weak pull-up, on only while the hold is
-lappend devices MPB  pfet 2    0.15 p R HOLD    FALL_N  VDRV      ;# HOLD's rise sets when MH takes INV
 
 lappend devices MNI  nfet 0.5  0.15 n R ENHB    ENH     PGND      ;# ENHB pull-down
 lappend devices MBD  nfet 0.42 0.15 n R BIASN   ENHB    PGND      ;# holds the mirror off with EN low
@@ -81,12 +76,6 @@ lappend devices MB   nfet 1    0.5  n R SENSE   BIASN   PGND      ;# 2x MNR, MPD
 lappend devices MK   nfet 1    0.15 n R SENSE   KICK    PGND      ;# holds SENSE down during a VDDA rise
 lappend devices MKE1 nfet 2    0.15 n R SENSE   PK      PGND      ;# MKE, 4 um in two fingers, re-arms SENSE
 lappend devices MKE2 nfet 2    0.15 n R SENSE   PK      PGND
-lappend devices MFD  nfet 0.42 0.15 n R FALL    ENHB    PGND      ;# holds FALL low with EN low
-lappend devices MS   nfet 1.5  0.5  n R FALL    BIASN   PGND      ;# 1.5x MB, the trip ratio
-lappend devices MNA  nfet 1.5  0.15 n R FALL_N  FALL    PGND      ;# pulls FALL_N down once FALL passes 0.6 V
-lappend devices MNB  nfet 0.42 0.15 n R HOLD    FALL_N  PGND      ;# HOLD's fall is not timed
-lappend devices MH1  nfet 2    0.15 n R INV     HOLD    PGND      ;# MH, 4 um in two fingers, outdrives MP2 of pa_input
-lappend devices MH2  nfet 2    0.15 n R INV     HOLD    PGND
 lappend devices MKL1 nfet 0.5  20   n L KICK    VDRV    KICK_LEAK ;# KICK's slow leak; MKL2 hangs below it
 
 # cells and their geometry: diffusion, the two S/D contacts and the gate contact
@@ -108,8 +97,9 @@ generate MR nfet 12 20 bottom                       ;# 12/20 as a resistor: the 
 load pa_hold_placed
 
 # Channel tracks, top to bottom: nets with drops from the pfet row above,
-# then the shared ones, then those of the nfet row and the capacitors.
-set tracks {VDRV PGND CASCODE MRD ENH ENHB SENSE FALL_N BIASN HOLD FALL KICK PK INV VDDA}
+# then those of the nfet row and the capacitors. The last three also run
+# left under the detector's nfets, which drop onto them.
+set tracks {VDRV MRD ENH SENSE KICK PK VDDA PGND ENHB BIASN}
 set track_pitch 0.56
 set p_line 0.0
 set first_track [expr {$p_line - 0.8}]
@@ -216,10 +206,9 @@ proc finger {name type row side left gate right x rail_net rail_y {check 0}} {
     return [expr {max($drop_x, [lindex $strip_x 1])}]
 }
 
-# VDRV and PGND also have tracks, for the gates tied to them, and reach
-# them from one source strip each
+# VDRV also has a track, for the gates tied to it, and reaches it from
+# one source strip
 set tie(MPI) right
-set tie(MH2) right
 
 # rows: the pfets left to right from x = 0, then the nfets, each moved on
 # until none of its drops meets one from above
@@ -285,6 +274,270 @@ rect m2 [expr {$cx1 + 0.085 + $dx2 - 0.13}] $c1 [expr {$cx1 + 0.085 + $dx2 + 0.1
 lassign $placed(MKL1,KICK_LEAK) sx k1 k2
 via via1 [expr {$sx - 0.13}] $k1 [expr {$sx + 0.13}] [expr {max($k2, $k1 + 0.26)}]
 rect m2 [expr {$sx - 0.13}] $k1 [expr {$sx + 0.13}] $c2
+
+# The detector chain stands left of the rows with a short gap of its own
+# between its pfets and nfets. FALL is charged by only a few uA, so every
+# fF of wiring on it, on CASCODE or on FALL_N delays the hold (design
+# note "Drawn hold too slow in a fast VDDA fall"). The pfets share the
+# row line and the VDRV rail:
+# MPB, MPA, MPC, then MPO and MPD on one diffusion. The nfets hang from a
+# line 1.7 um below: MH, MNB, MNA under MPC, MFD and MS. FALL is one m1
+# drop from MPC onto MNA's gate contact and one m1 bar to MFD and MS,
+# CASCODE one m1 bar under the mirror, HOLD one m1 bar along the nfets.
+
+# a generated finger, made once for each size and gate side
+proc make {type w l pad {coverage 100}} {
+    global made
+    set key "$type $w $l $pad $coverage"
+    if {![info exists made($key)]} {
+        set contacts [expr {$pad eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+        set name [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+            w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 diffcov $coverage {*}$contacts]
+        load $name
+        set d [string index $type 0]
+        set made($key) [list $name [extent ${d}diff] [extent ${d}diffc] [extent polycont]]
+        load pa_hold_placed
+    }
+    return $made($key)
+}
+
+# strip pitch of a finger: its two S/D strips' distance
+proc span {type w l pad {coverage 100}} {
+    lassign [make $type $w $l $pad $coverage] name diffusion contacts
+    return [expr {[lindex $contacts 2] - [lindex $contacts 0] - 0.17}]
+}
+
+# One finger with its left strip at x and the bottom or top edge of its
+# diffusion on y. Returns its strips, their contact's ends, its gate and
+# the m1 over its gate contact.
+proc put {type w l pad x edge y {coverage 100}} {
+    lassign [make $type $w $l $pad $coverage] name diffusion contacts poly
+    lassign $contacts cx1 cy1 cx2 cy2
+    lassign $poly px1 py1 px2 py2
+    set dx [expr {$x - ($cx1 + 0.085)}]
+    set dy [expr {$y - [lindex $diffusion [expr {$edge eq "bottom" ? 1 : 3}]]}]
+    place $name $dx $dy
+    return [dict create left $x right [expr {$cx2 - 0.085 + $dx}] \
+        low [expr {$cy1 + $dy}] high [expr {$cy2 + $dy}] gate [expr {($px1 + $px2) / 2.0 + $dx}] \
+        pad [list [expr {$px1 + $dx - 0.06}] [expr {$py1 + $dy - 0.03}] [expr {$px2 + $dx + 0.06}] [expr {$py2 + $dy + 0.03}]]]
+}
+
+# mcon and m1 over part of an S/D strip
+proc strap {x y1 y2} {
+    area [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    sky130::mcon_draw vert
+}
+
+# an S/D strip out to a supply: m1 over the end of its contact that faces
+# the supply, via1, and an m2 plate to y
+proc supply {x low high side y} {
+    if {$side eq "up"} {
+        strap $x [expr {max($low, $high - 1.5)}] $high
+        via via1 [expr {$x - 0.13}] [expr {$high - 0.26}] [expr {$x + 0.13}] $high
+        rect m2 [expr {$x - 0.13}] [expr {$high - 0.26}] [expr {$x + 0.13}] $y
+    } else {
+        strap $x $low [expr {min($high, $low + 0.7)}]
+        via via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {$low + 0.26}]
+        rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$low + 0.26}]
+    }
+}
+
+# an m1 drop from y onto a track
+proc drop {net x y} {
+    global track_y
+    rect m1 [expr {$x - 0.13}] [expr {min($y, $track_y($net))}] [expr {$x + 0.13}] [expr {max($y, $track_y($net))}]
+    tap_track $net $x
+}
+
+set detector_line [expr {$p_line - 1.7}]                ;# the nfets' top edge
+
+# MPO (30/0.25, four fingers, 2x MPD for twice the current into FALL) and
+# MPD (15/0.25, two fingers, near weak inversion at 10 uA): six 7.5 um
+# fingers on one diffusion, MPD's two in the middle, so the mirror is
+# common-centroid. The strips read VDRV CASCODE VDRV SENSE VDRV CASCODE
+# VDRV. SENSE leaves from the gate bar on the right, 0.7 um left of MR's
+# gate column. The S/D contacts cover only the middle 40% of each strip:
+# full-length li strips faced each other across every gate and put 2 fF
+# between CASCODE and VDRV, and the 2.2 um of diffusion left at each end
+# adds little resistance at these currents.
+set sense_x -2.0
+set coverage 40
+set pitch [span pfet 7.5 0.25 top $coverage]
+set mirror_nets {VDRV CASCODE VDRV SENSE VDRV CASCODE VDRV}
+set s0 [expr {$sense_x - 0.6 - 6 * $pitch}]
+set fingers {}
+for {set i 0} {$i < 6} {incr i} {
+    lappend fingers [put pfet 7.5 0.25 top [expr {$s0 + $i * $pitch}] bottom $p_line $coverage]
+}
+set low [dict get [lindex $fingers 0] low]
+set high [dict get [lindex $fingers 0] high]
+
+# gate bar: poly and m1 across all six gate contacts, out to the SENSE drop
+lassign [dict get [lindex $fingers 0] pad] gx1 gy1
+lassign [dict get [lindex $fingers end] pad] - - gx2 gy2
+rect poly [expr {$gx1 + 0.04}] [expr {$gy1 + 0.03 - 0.08}] [expr {$gx2 - 0.04}] [expr {$gy2 - 0.03 + 0.08}]
+rect m1 $gx1 $gy1 [expr {$sense_x + 0.13}] $gy2
+rect m1 [expr {$sense_x - 0.13}] $gy1 [expr {$sense_x + 0.13}] [expr {$track_y(SENSE) - 0.13}]
+tap_track SENSE $sense_x
+
+# CASCODE leaves the strips' lower ends in li to an m1 bar under the row
+set cascode_y [expr {$p_line - 0.35}]
+set cascode_x {}
+foreach net $mirror_nets index {0 1 2 3 4 5 6} {
+    set sx [expr {$s0 + $index * $pitch}]
+    switch $net {
+        VDRV {supply $sx $low $high up $vdrv_y}
+        SENSE {
+            strap $sx [expr {$high - 1.0}] $high
+            rect m1 [expr {$sx - 0.115}] $high [expr {$sx + 0.115}] $gy1
+        }
+        CASCODE {lappend cascode_x $sx $low}
+    }
+}
+
+# MPC, 2/0.15, the cascode against DIBL, beside the mirror: FALL on the
+# left strip, CASCODE on the right. 2 um keeps its drain on FALL small.
+set mpc [put pfet 2 0.15 top [expr {$s0 - 0.6 - [span pfet 2 0.15 top]}] bottom $p_line]
+set fall_x [dict get $mpc left]
+lappend cascode_x [dict get $mpc right] [dict get $mpc low]
+foreach {sx top} $cascode_x {
+    rect li [expr {$sx - 0.085}] [expr {$cascode_y - 0.085}] [expr {$sx + 0.085}] $top
+    area [expr {$sx - 0.085}] [expr {$cascode_y - 0.085}] [expr {$sx + 0.085}] [expr {$cascode_y + 0.085}]
+    sky130::mcon_draw
+}
+rect m1 [expr {[dict get $mpc right] - 0.145}] [expr {$cascode_y - 0.115}] \
+    [expr {[lindex $cascode_x 2] + 0.145}] [expr {$cascode_y + 0.115}]
+
+# MPA, 0.42/2, the weak pull-up of FALL_N: FALL_N on the right strip, VDRV
+# on the left. It stands 0.8 um from MPC's FALL strip, since FALL_N swings
+# opposite to FALL and every 0.1 fF between them counts several times.
+set mpa [put pfet 0.42 2 top [expr {$fall_x - 0.8 - [span pfet 0.42 2 top]}] bottom $p_line]
+supply [dict get $mpa left] [dict get $mpa low] [dict get $mpa high] up $vdrv_y
+set fall_n_x [dict get $mpa right]
+strap $fall_n_x [dict get $mpa low] [dict get $mpa high]
+
+# MPB, 2/0.15, whose pull-up sets when MH takes INV, with its gate contact
+# below, where FALL_N runs in m1 from MPA's strip. HOLD leaves the right
+# strip in m2 over that contact, VDRV the left one.
+set mpb [put pfet 2 0.15 bottom [expr {[dict get $mpa left] - 0.6 - [span pfet 2 0.15 bottom]}] bottom $p_line]
+supply [dict get $mpb left] [dict get $mpb low] [dict get $mpb high] up $vdrv_y
+lassign [dict get $mpb pad] x1 fall_n_y1 x2 fall_n_y2
+rect m1 $x1 $fall_n_y1 [expr {$fall_n_x + 0.115}] $fall_n_y2
+rect m1 [expr {$fall_n_x - 0.115}] $fall_n_y1 [expr {$fall_n_x + 0.115}] [dict get $mpa low]
+
+# PGND for the gates of MPC and MPA: an m1 line above the short pfets,
+# and a strap at the left edge down to the rail
+set strap_x [expr {[dict get $mpb left] - 0.6}]
+set line_y [expr {$p_line + 2.6}]
+lassign [dict get $mpc pad] x1 y1 x2 y2
+rect m1 [expr {$strap_x - 0.13}] $line_y $x2 [expr {$line_y + 0.26}]
+rect m1 $x1 $y1 $x2 [expr {$line_y + 0.26}]
+set gate [dict get $mpa gate]
+lassign [dict get $mpa pad] x1 y1 x2 y2
+rect m1 [expr {$gate - 0.13}] $y2 [expr {$gate + 0.13}] $line_y
+
+# MNA, 1.5/0.15, which pulls FALL_N down once FALL passes 0.6 V, with its
+# gate contact up against the FALL drop: FALL_N on the left strip, PGND on
+# the right
+set mna [put nfet 1.5 0.15 top [expr {$fall_x - 0.1 - [span nfet 1.5 0.15 top] / 2.0}] top $detector_line]
+lassign [dict get $mna pad] pad_x1 fall_y1 pad_x2 fall_y2
+set low [dict get $mna low]
+set high [dict get $mna high]
+rect m1 [expr {$fall_x - 0.115}] $fall_y1 [expr {$fall_x + 0.115}] [expr {$p_line + 0.36}]
+strap $fall_x [expr {$p_line + 0.06}] [expr {$p_line + 0.3}]
+
+# FALL_N leaves the foot of MNA's left strip, where MNB's gate joins it,
+# and rises in m2 to MPA's strip, away from FALL's m1 around MNA's gate
+# contact
+set sx [dict get $mna left]
+set riser_y [expr {($fall_n_y1 + $fall_n_y2) / 2.0}]
+set via_y [expr {$low + 0.4}]                          ;# clear of the PGND via beside it
+strap $sx $low [expr {$low + 0.7}]
+via via1 [expr {$sx - 0.13}] $via_y [expr {$sx + 0.13}] [expr {$via_y + 0.26}]
+rect m2 [expr {$fall_n_x - 0.13}] [expr {$via_y - 0.05}] [expr {$sx + 0.13}] [expr {$via_y + 0.31}]
+rect m2 [expr {$fall_n_x - 0.13}] [expr {$via_y - 0.05}] [expr {$fall_n_x + 0.13}] [expr {$riser_y + 0.18}]
+via via1 [expr {$fall_n_x - 0.13}] [expr {$riser_y - 0.13}] [expr {$fall_n_x + 0.13}] [expr {$riser_y + 0.13}]
+supply [dict get $mna right] $low $high down $track_y(PGND)
+lappend track_ends(PGND) [dict get $mna right]
+
+# MFD, 0.42/0.15, holds FALL low with EN low: FALL on the left strip,
+# PGND on the right, ENHB below
+set mfd [put nfet 0.42 0.15 bottom [expr {[dict get $mna right] + 0.56}] top $detector_line]
+set fall_ends [list [expr {$fall_x - 0.115}]]
+set sx [dict get $mfd left]
+strap $sx [dict get $mfd low] [dict get $mfd high]
+rect m1 [expr {$sx - 0.115}] [dict get $mfd high] [expr {$sx + 0.115}] $fall_y2
+supply [dict get $mfd right] [dict get $mfd low] [dict get $mfd high] down $track_y(PGND)
+lappend track_ends(PGND) [dict get $mfd right]
+lassign [dict get $mfd pad] x1 y1 x2 y2
+drop ENHB [dict get $mfd gate] $y2
+
+# MS, 3/0.5 (3x MB against MPO at 2x MPD, the 1.5 trip ratio) in two
+# fingers on one diffusion: FALL in the middle, PGND outside, BIASN on a
+# bar under both gate contacts
+set pitch [span nfet 1.5 0.5 bottom]
+set ms_left [expr {[dict get $mfd right] + 0.56}]
+set ms [list [put nfet 1.5 0.5 bottom $ms_left top $detector_line] \
+    [put nfet 1.5 0.5 bottom [expr {$ms_left + $pitch}] top $detector_line]]
+set low [dict get [lindex $ms 0] low]
+set high [dict get [lindex $ms 0] high]
+set sx [expr {$ms_left + $pitch}]
+strap $sx [expr {$high - 0.5}] $high
+rect m1 [expr {$sx - 0.115}] $high [expr {$sx + 0.115}] $fall_y2
+lappend fall_ends $sx
+foreach sx [list $ms_left [expr {$ms_left + 2 * $pitch}]] {
+    supply $sx $low $high down $track_y(PGND)
+    lappend track_ends(PGND) $sx
+}
+lassign [dict get [lindex $ms 0] pad] x1 y1
+lassign [dict get [lindex $ms 1] pad] - - x2 y2
+rect m1 $x1 $y1 $x2 $y2
+drop BIASN [expr {$ms_left + $pitch}] $y1
+
+# the FALL bar at the height of MNA's gate contact
+rect m1 [lindex $fall_ends 0] $fall_y1 [expr {[lindex $fall_ends end] + 0.115}] $fall_y2
+
+# MNB, 0.42/0.15, minimum since HOLD's fall is not timed: HOLD on the
+# right strip, PGND on the left; FALL_N reaches its gate from the foot of
+# MNA's strip
+set mnb [put nfet 0.42 0.15 bottom [expr {[dict get $mna left] - 0.56 - [span nfet 0.42 0.15 bottom]}] top $detector_line]
+set sx [dict get $mnb right]
+strap $sx [dict get $mnb low] [dict get $mnb high]
+rect m1 [expr {$sx - 0.115}] [dict get $mnb high] [expr {$sx + 0.115}] $fall_y2
+supply [dict get $mnb left] [dict get $mnb low] [dict get $mnb high] down $track_y(PGND)
+lappend track_ends(PGND) [dict get $mnb left]
+lassign [dict get $mnb pad] x1 y1 x2 y2
+rect m1 $x1 $y1 [expr {[dict get $mna left] + 0.115}] $y2
+
+# MH, 4/0.15 in two fingers that outdrive the input stage's MP2, with INV
+# between them. HOLD is one m1 bar over both gate contacts, from MPB's
+# strip, which comes down in m2, to MNB's.
+set span_h [span nfet 2 0.15 top]
+set mh2 [put nfet 2 0.15 top [expr {[dict get $mnb left] - 0.56 - $span_h}] top $detector_line]
+set mh1 [put nfet 2 0.15 top [expr {[dict get $mh2 left] - 0.56 - $span_h}] top $detector_line]
+set low [dict get $mh1 low]
+set high [dict get $mh1 high]
+foreach supply_x [list [dict get $mh1 left] [dict get $mh2 right]] {
+    supply $supply_x $low $high down $track_y(PGND)
+    lappend track_ends(PGND) $supply_x
+}
+set sx [dict get $mpb right]
+rect m1 [expr {$sx - 0.115}] $fall_y1 [expr {[dict get $mnb right] + 0.115}] $fall_y2
+strap $sx [dict get $mpb low] [expr {[dict get $mpb low] + 0.3}]
+via via1 [expr {$sx - 0.13}] [dict get $mpb low] [expr {$sx + 0.13}] [expr {[dict get $mpb low] + 0.26}]
+rect m2 [expr {$sx - 0.13}] [expr {$fall_y1 + 0.02}] [expr {$sx + 0.13}] [expr {[dict get $mpb low] + 0.26}]
+via via1 [expr {$sx - 0.13}] [expr {$fall_y1 + 0.02}] [expr {$sx + 0.13}] [expr {$fall_y1 + 0.28}]
+set inv_left [dict get $mh1 right]
+set inv_right [dict get $mh2 left]
+foreach sx [list $inv_left $inv_right] {strap $sx $low $high}
+set inv_y [expr {$low + 0.12}]
+rect m1 [expr {$inv_left - 0.115}] [expr {$inv_y - 0.18}] [expr {$inv_right + 0.115}] [expr {$inv_y + 0.18}]
+
+# the PGND strap, with via1 onto the PGND track
+rect m1 [expr {$strap_x - 0.13}] $pgnd_y [expr {$strap_x + 0.13}] [expr {$line_y + 0.26}]
+tap_track PGND $strap_x
+via via1 [expr {$strap_x - 0.13}] [expr {$pgnd_y - 0.13}] [expr {$strap_x + 0.13}] [expr {$pgnd_y + 0.13}]
+set left [expr {$strap_x - 0.5}]
 
 # tracks, each from its first drop to its last
 proc draw_tracks {} {
@@ -379,7 +632,6 @@ lassign [mim CD 16 $cd_x $cd_y up SENSE VDDA] sense_x vdda2_x
 set bottom_right [expr {$cd_x + 8.93 + 0.3}]
 
 # supply rails in m2 over their taps, and the pfets' n-well
-set left -1.8
 rect m2 $left [expr {$vdrv_y - 0.6}] $p_right [expr {$vdrv_y + 0.6}]
 tap nsc nsd [expr {$left + 0.3}] [expr {$p_right - 0.3}] $vdrv_y
 rect nwell [expr {$left - 0.1}] [expr {$p_line - 0.6}] [expr {$p_right + 0.1}] [expr {$vdrv_y + 0.6}]
@@ -387,21 +639,22 @@ set right [expr {max($n_right, $bottom_right, $top_right)}]
 rect m2 $left [expr {$pgnd_y - 0.6}] $right [expr {$pgnd_y + 0.6}]
 tap psc psd [expr {$left + 0.3}] [expr {$right - 0.3}] $pgnd_y
 
-# A second substrate tap between the small nfets and MR keeps them within
-# 15 um of a tap. Its m1 stops short of MR's columns and meets PGND where
-# the nfets' source plates cross it.
+# A second substrate tap between the small nfets and MR, out to the left
+# edge under the detector, keeps every nfet within 15 um of a tap. Its m1
+# stops short of MR's columns and meets PGND where the nfets' source plates
+# and the detector's strap cross it.
 set mid_tap [expr {$n_line - 2.9}]
-area -0.3 [expr {$mid_tap - 0.085}] [expr {$n_right - 0.3}] [expr {$mid_tap + 0.085}]
+area [expr {$left + 0.3}] [expr {$mid_tap - 0.085}] [expr {$n_right - 0.3}] [expr {$mid_tap + 0.085}]
 paint psc
 box grow e 0.12um
 box grow w 0.12um
 paint psd
-area -0.3 [expr {$mid_tap - 0.085}] [expr {$n_right - 0.3}] [expr {$mid_tap + 0.085}]
+area [expr {$left + 0.3}] [expr {$mid_tap - 0.085}] [expr {$n_right - 0.3}] [expr {$mid_tap + 0.085}]
 box grow e 0.08um
 box grow w 0.08um
 paint li
-set from -0.3
-foreach column [concat [lsort -real [lrange $reserved 2 end]] [expr {$n_right + 0.35}]] {
+set from [expr {$left + 0.3}]
+foreach column [concat [lsort -real $reserved] [expr {$n_right + 0.35}]] {
     set to [expr {$column - 0.65}]
     if {$to - $from > 0.5} {
         area $from [expr {$mid_tap - 0.085}] $to [expr {$mid_tap + 0.085}]
@@ -418,8 +671,7 @@ foreach column [concat [lsort -real [lrange $reserved 2 end]] [expr {$n_right + 
 draw_tracks
 
 # ports
-set inv_ends [lsort -real $track_ends(INV)]
-pin INV metal2 [lindex $inv_ends 0] [expr {$track_y(INV) - 0.13}] [lindex $inv_ends end] [expr {$track_y(INV) + 0.13}]
+pin INV metal1 $inv_left [expr {$inv_y - 0.18}] $inv_right [expr {$inv_y + 0.18}]
 pin VDDA metal3 [expr {$vdda_x - 0.25}] [expr {$track_y(VDDA) + 0.5}] [expr {$vdda_x + 0.25}] [expr {$track_y(VDDA) + 1.5}]
 pin ENH metal3 [expr {$enh_x - 0.25}] [expr {$track_y(ENH) + 0.5}] [expr {$enh_x + 0.25}] [expr {$track_y(ENH) + 1.5}]
 pin VDRV metal2 $left [expr {$vdrv_y - 0.6}] [expr {$left + 2.0}] [expr {$vdrv_y + 0.6}]
