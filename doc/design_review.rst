@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). The landed first cut was then read as built, with its netlists, decks and waveforms (FC rows), and so was the landed stage with its core drawn, its model and its datasheet, with the top bench also run at other input levels, over mismatch at the slow crossings and into a mismatched load (LR rows). LR6 to LR9 are covered by benches and runs added after that review. The stage with its margin work, the gate tank and the double guard ring was then read again (MR rows), and MR1 to MR5 are covered by the enable's revision. Each case below held for the design it was found in. The last column names the run that covers it; the figures are those quoted in the README.
+The plan of the class-E stage was reviewed twice before the first cut. The first review recomputed the plan's budgets by hand (DR1 to DR11). The second read the plan for supply sequences, start-up transients and the low end of the envelope supply (SR1 to SR3). The first cut changed the architecture (a second input inverter, a resistor-offset replica, a five-stage taper, a stronger final pull-up, a wider switch, MIM decoupling on VDRAIN and a supply sequence), and those changes were reviewed again, with hand calculations and short simulations of the project's netlists outside the repository (AR1 to AR5). The landed first cut was then read as built, with its netlists, decks and waveforms (FC rows), and so was the landed stage with its core drawn, its model and its datasheet, with the top bench also run at other input levels, over mismatch at the slow crossings and into a mismatched load (LR rows). LR6 to LR9 are covered by benches and runs added after that review. The stage with its margin work, the gate tank and the double guard ring was then read again (MR rows), and MR1 to MR5 are covered by the enable's revision, MR2 in part: its floorplan is open. Each case below held for the design it was found in. The last column names the run that covers it; the figures are those quoted in the README.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,8 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - MR2
      - medium
      - The datasheet budgeted each spiral at 0.02 mm2 from the model's name; the kit's coil of the same turns and inner size spans 270 x 265 um.
-     - Each spiral's footprint is taken from the kit's coil cell sky130_fd_pr__rf_test_coil2, matched by turns and inner size, and the datasheet's area counts both (about 0.14 mm2). The floorplan with the GATE and IN wires to the spirals is not drawn yet.
-     - The datasheet's generated Area table (``make datasheet``). The drawn floorplan is open.
+     - Each spiral's footprint is taken from the kit's coil cell sky130_fd_pr__rf_test_coil2, matched by turns and inner size, and the datasheet's area counts both (about 0.14 mm2). The active blocks are drawn since (the taper, the input stage with its replica as a matched pair, the hold and the enable's two cells, doc/blocks.md), so the area takes their drawn boxes and the stage simulates their extractions. The decoupling and the tank's bypass are still estimated from their devices, and the floorplan with the GATE and IN wires to the spirals is not drawn yet.
+     - The datasheet's generated Area table (``make datasheet``), with each drawn block's box from its own configuration's run. The drawn floorplan is open.
    * - MR3
      - medium
      - The README stated S11 under -25 dB at f0 from a hand model; the same values give -21.5 dB without the input inverter's load.

@@ -14,7 +14,7 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
   2 inverters, first a NAND|                     |                  |  resonator
   AGND)        with END,  5.8 nH spiral to pa_tank (GMEAN, 5.4 pF + 9 pF behind 30 ohm)
    ^           PGND)                                               PGND -[8 coupled bond wires]- board
- pa_bias (replica, AGND)                                           AGND -[own wire]- board
+ pa_input holds the bias replica, matched to its first inverter     AGND -[own wire]- board
  pa_hold (VDRV, PGND): pulls inv low while VDDA falls
  pa_decap: VDRV behind the header, VDDA (MOS) and VDRAIN (MIM), each with a damped bulk
  EN -> pa_enable (VDDA, AGND): ENF to the footers of the replica and the input inverter,
@@ -95,13 +95,13 @@ make top
 
 `make setup` makes a virtual environment in .venv and installs the Python packages there (numpy, scipy, matplotlib, pytest), since a distribution's python3 may refuse pip into its own environment. The Makefile puts .venv/bin first on PATH, so every python3 that make and the benches call finds them. To run `signoff sim` or a script by hand, put .venv/bin first on PATH the same way.
 
-The tests (the unit tests of the measurements, the layout of the core, the `signoff run` of the drawn core and the whole `signoff run` of the stage, then the list of open items and the two verdicts, last) are run by
+The tests (the unit tests of the measurements and generators, the layout of every drawn block, the `signoff run` of each drawn block and the whole `signoff run` of the stage, then the list of open items and every verdict, last) are run by
 
 ```
 make test
 ```
 
-which is what CI runs (`.ci/run`, which also installs make and Python's venv module). `make layout` writes the core's GDS alone (build/layout/pa_core.gds), and `make extracted` its C-only extraction with the fingers merged, which the stage's benches simulate. Several targets are not run in CI:
+which is what CI runs (`.ci/run`, which also installs make and Python's venv module). `make layout` writes the GDS of every drawn block (build/layout), and `make extracted` their C-only extractions with the fingers merged, which the stage's benches simulate. Several targets are not run in CI:
 
 | target | what it does | writes |
 |---|---|---|
@@ -138,11 +138,11 @@ VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes do
 
 The lumped network around the core is solved with the package and the extracted core inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. The switch is 1.2 mm wide in 160 fingers of 7.5 um. Drawn, its drain carries 624 fF at tt, large-signal over the drain swing, of which 470 fF are the devices and 153 fF the wiring (doc/layout.md). The network is solved for that drain: Lfeed 6.24 nH, L0 18.77 nH with C0 0.40 pF, and an L match of Cm 0.714 pF to PGND and Lm 2.199 nH to the pad, so that the series branch shows 90 + j26 ohm at f0. The first match showed 105 + j30 ohm, and the lower resistance gives 0.4 dB more at every corner for 2.4 mW more DC power at tt, which the gate tank pays for. The excess reactance brings the drain down before the switch turns on, as far as the drain peak at ff, -40 C allows (doc/notes/drain-at-turn-on.md, doc/notes/margin-attempts.md). Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
 
-The carrier reaches the input stage through a step-up: the kit's spiral sky130_fd_pr__ind_05_125 (5.8 nH and 3.5 ohm in the kit's model) runs from the pad to the input node, which carries a 174 ohm poly termination and 0.67 pF of MIM to AGND. The values come from a hand model of the match (the spiral as 5.8 nH and 3.5 ohm, the pad and its wire), which gives the input inverter 1.8 times the carrier that a 50 ohm termination would give it, about 0.57 V peak with 1 mW available. The hand model put S11 under -25 dB at f0, but the input_match bench, with the kit's full spiral model and the input stage's own load, gives -13.2 dB at f0 at tt and -10.8 dB at worst over the band (design note "Input match of the whole stage"). The kit has the spiral's model but no layout under its name. Its GDS holds a coil of the same turns and inner size (sky130_fd_pr__rf_test_coil2, matched by turns and size), 270 by 265 um, so the two spirals take about 0.14 mm2, far more than the drawn core. The input stage works as a linear amplifier on that carrier. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica in pa_bias is a copy of the first inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. GIN follows BIAS through 560 ohm (design note "Switch on during a 5 ns VDDA fall, after the input step-up"). At the bottom of the input range, 0.5 mW available, the offset still costs at most 0.12 dB of Pout (rows pout_input_low and input_range_drop). The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7, and its first nfet is skewed strong (8 um against a 6 um pfet), which lengthens the gate's high time to 52-56%: the network, tuned with excess reactance, gives about 0.08 dB more at ss for each point of duty. The final inverter is skewed to its 440 um low-Vt pull-down, which sets the switch gate fall time from less DRV load than 560 um of nfet_01v8 would need, and its pull-up is 600 um.
+The carrier reaches the input stage through a step-up: the kit's spiral sky130_fd_pr__ind_05_125 (5.8 nH and 3.5 ohm in the kit's model) runs from the pad to the input node, which carries a 174 ohm poly termination and 0.67 pF of MIM to AGND. The values come from a hand model of the match (the spiral as 5.8 nH and 3.5 ohm, the pad and its wire), which gives the input inverter 1.8 times the carrier that a 50 ohm termination would give it, about 0.57 V peak with 1 mW available. The hand model put S11 under -25 dB at f0, but the input_match bench, with the kit's full spiral model and the input stage's own load, gives -13.2 dB at f0 at tt and -10.8 dB at worst over the band (design note "Input match of the whole stage"). The kit has the spiral's model but no layout under its name. Its GDS holds a coil of the same turns and inner size (sky130_fd_pr__rf_test_coil2, matched by turns and size), 270 by 265 um, so the two spirals take about 0.14 mm2, far more than the drawn core. The input stage works as a linear amplifier on that carrier. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica, drawn in pa_input as a matched pair with the first inverter, is a copy of that inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. GIN follows BIAS through 560 ohm (design note "Switch on during a 5 ns VDDA fall, after the input step-up"). At the bottom of the input range, 0.5 mW available, the offset still costs at most 0.12 dB of Pout (rows pout_input_low and input_range_drop). The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7, and its first nfet is skewed strong (8 um against a 6 um pfet), which lengthens the gate's high time to 52-56%: the network, tuned with excess reactance, gives about 0.08 dB more at ss for each point of duty. The final inverter is skewed to its 440 um low-Vt pull-down, which sets the switch gate fall time from less DRV load than 560 um of nfet_01v8 would need, and its pull-up is 600 um.
 
 The gate tank is a second ind_05_125 from GATE to GMEAN, which pa_tank bypasses with 5.4 pF of MIM and a 9 pF bulk behind 30 ohm. GMEAN settles at the gate's mean, and the spiral carries part of the switch gate's charge from one half-cycle to the next, so the final inverter supplies less of it. It also holds GATE within 30 mV of its on-chip rails against the kicks of DRV and the drain, where the stage without it reached 81 mV above VDRV at ff, -40 C. The damped bulk keeps the carrier start inside 50 mV too, because GMEAN starts at 0 V with the gate at rest (design note "Switch gate past its rails when the carrier starts, with the gate tank"). The stretch row for PAE is not met (22.5% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only 34.1% at ff_hot. The design note "Power-added efficiency: the bound on this circuit" takes the driver's split from the rows driver_* and shows that with the 60 ps fall held at ss, 85 C with the core's resistance, PAE stays near 23% on this circuit. Three earlier attempts are recorded in doc/notes/pae-attempts.md.
 
-While VDDA falls, the input stage's output rises for a few nanoseconds, because the gate input lags the falling trip point, and with VDRV up the taper passes that on to the switch. The hold pa_hold, in the VDRV domain, catches this. It couples VDDA through 0.5 pF onto the gate of a pfet mirror that rests one pfet drop below VDRV, so a quick drop of about 50 mV on VDDA multiplies the mirror's output current. Once that current passes 1.5 times its rest value, two inverters turn on a 4 um nfet that pulls net inv to PGND, where the input stage holds it anyway with no carrier. The hold looks at how fast VDDA moves and not at its level, since VDDA may sit 0.36 V below VDRV in normal operation. It draws 25 uA from VDRV at tt (5 uA at ss_cold, 53 uA at ff_hot) and nothing from VDDA.
+While VDDA falls, the input stage's output rises for a few nanoseconds, because the gate input lags the falling trip point, and with VDRV up the taper passes that on to the switch. The hold pa_hold, in the VDRV domain, catches this. It couples VDDA through 0.5 pF onto the gate of a pfet mirror that rests one pfet drop below VDRV, so a quick drop of about 50 mV on VDDA multiplies the mirror's output current. Once that current passes 1.5 times its rest value, two inverters turn on a 4 um nfet that pulls net inv to PGND, where the input stage holds it anyway with no carrier. The hold looks at how fast VDDA moves and not at its level, since VDDA may sit 0.36 V below VDRV in normal operation. It draws 35 uA from VDRV at tt (7 uA at ss_cold, 74 uA at ff_hot) and nothing from VDDA. Its detector node is charged by a few microamperes, so the hold is drawn with that node and the mirror's cascode node a few femtofarads each: the first drawing put 6 fF on each and let the switch turn on in a 5 ns VDDA fall (design note "Drawn hold too slow in a fast VDDA fall").
 
 The enable is split by domain, and the two halves meet only at a gate input. pa_enable, in the VDDA domain on AGND, reads EN and gives ENA, which follows EN both ways, and ENF, which turns on at once and off about 4 ns after EN falls (an RC of 43 kohm and 0.13 pF). ENF drives a 144 um footer under the replica and an identical one under the input inverter, so their trip points still track, opens the divider that sets the replica's offset, and holds the input stage's middle node high, so its output rests at AGND whatever the carrier does. pa_enable_drv, in the VDRV domain on PGND, reads ENA at one gate input (a high-Vt pfet, since ENA may sit 0.36 V below VDRV) and gives END, which falls at once and rises about 90 ns after ENA (107 kohm and 1.25 pF), and ENH, which follows ENA. END turns the taper's first stage into a NAND that holds N1 high and so the switch gate low; the series nfet is 96 um, twelve times the stage's pull-down, which keeps the duty within 0.1 point (design note "Output power lost to the enable's switches"). ENH switches pa_hold's reference at its top and, through 75 fF and 107 kohm, turns a 4 um nfet on SENSE on for about 8 ns, so the mirror re-arms from below (design note "pa_hold slow to re-arm after EN rises"). ENH also drives the gate of a 6 mm high-Vt header from VDRV to the driver's rail through 5.4 kohm, so the rail behind it, where the taper, the final inverter and the VDRV decoupling sit, comes up over some 30 ns. The header is needed because the final inverter's 600 um pull-up alone leaks 19 uA at ff_hot with its gate at its rail (design note "Driver leakage with the stage off"); it drops about 15 mV. Since ENA also falls when VDDA goes away, a VDDA fall holds the switch gate from the taper too, once VDDA is below about half of VDRV. The benches measure GATE's excursion against the driver's rail behind the header. With the enable the stage gives 0.03 to 0.05 dB less Pout than without it.
 
@@ -150,17 +150,18 @@ Every supply has an undamped local decoupling and a larger bulk behind a damping
 
 The Python model (model/classe.py, doc/model.md) gives Pout, the VDRAIN current and the output's phase against VDRAIN from 0.3 to 1.42 V for the envelope restoration that comes later. Pout and the current are each fitted as a parabola, and the efficiency is taken from the two, since the efficiency itself is no parabola. It integrates the class-E loop in time: the switch as a channel that follows its on-resistance and saturates, with its drain capacitance against voltage, its body diode and the charge that the gate edges move through the drain against the drain's voltage, then the DC feed, the resonator and the match with their Q, the package with the shared ground wires, and the MIM decoupling of VDRAIN. The command bench `model` takes all of the switch's and the decoupling's parts from block runs of the extracted pa_core and of pa_decap at the same corner, takes the gate waveform from one run of the whole stage at the corner's VDRAIN, runs the stage again at 0.3 V, and prints the model's Pout, VDRAIN current and phase against the transistors', and each fit's worst residual. At 0.3 V the gate edges supply more power to the load than VDRAIN does, so the drain efficiency there is above 100% in both. `make model` compares the two at five VDRAIN points at tt, ss_cold and ff_hot: Pout within 0.29 dB, the current within 7.3% and the relative phase within 4.7 degrees (doc/model-check.md). The output lags by 47 to 49 degrees at 0.3 V, and `make envelope` shows that this AM-PM, not the 0.3 V floor or the 20 MHz envelope path, sets the W-CDMA leakage at 5 MHz: 25.7 to 27.7 dB against the 33 dB of 3GPP TS 25.101, so the phase must be predistorted too (doc/envelope.md).
 
-The stage has four planted faults, each a patch in tests/faults/ that the sign-off applies to a copy: the replica's offset resistor shorted (row bias_offset), the switch drawn and netlisted with half its fingers (row pout, and the model's on-resistance doubles), the replica's footer held on with EN low (row off_current_vdda), and a drain finger wired to the source in the layout (LVS of signoff/pa_core.toml).
+The stage has five planted faults, each a patch in tests/faults/ that the sign-off applies to a copy: the replica's offset resistor shorted in the schematic and the layout alike (row bias_offset, and row pair_offset of signoff/pa_input.toml), the switch drawn and netlisted with half its fingers (row pout, and the model's on-resistance doubles), the replica's footer held on with EN low in both (row off_current_vdda), a drain finger wired to the source in the core's layout (LVS of signoff/pa_core.toml), and a replica pull-up's drain wired to the input inverter's MID in the input stage's layout (LVS of signoff/pa_input.toml).
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells: pa_input, pa_bias, pa_taper, pa_core, pa_decap, pa_hold, pa_tank, pa_enable, pa_enable_drv |
-| layout/ | Magic script of the drawn core, pa_core, and the finger merge of its extraction |
+| cells/ | xschem leaf cells: pa_input (with the bias replica), pa_taper, pa_core, pa_decap, pa_hold, pa_tank, pa_enable, pa_enable_drv |
+| layout/ | one Magic script a drawn block (pa_input, pa_taper, pa_core, pa_hold, pa_enable, pa_enable_drv), and the finger merge of their extractions |
 | netlist/ | SPICE above the leaves: pa_top (with the kit's two spirals), package, network |
-| benches/ | ngspice benches (top, input_range, band, driver, idle, vdda_fall, substrate, bias, supply, offset, loadpull, input_match, enable_off, enable_ready, enable_toggle, carrier_stop, power, and core and core_cap on the drawn core alone), the waveform measurements, the crossings runner, and the datasheet's table and plot generators |
+| benches/ | ngspice benches (top, input_range, band, driver, idle, vdda_fall, substrate, bias, supply, offset, loadpull, input_match, enable_off, enable_ready, enable_toggle, carrier_stop, power, and on the drawn blocks alone core, core_cap, pair_offset, taper, hold_fall, enable_cell and header), the board around the stage, the waveform measurements and the power bench's probe writer |
+| report/ | generators of the datasheet's tables, its plots and layout pictures, and the crossings runner |
 | model/ | the Python model of the stage, its command bench, the comparison with the transistors and the W-CDMA envelope run |
-| signoff/ | sign-off configurations of the stage and of the drawn core, the locked limits and the open items |
+| signoff/ | sign-off configurations of the stage and of each drawn block, the locked limits and the open items |
 | tests/ | unit tests of the measurements, and the planted faults |
-| doc/ | datasheet, design review, the drawn core, the model, the envelope run, the crossings table and notes on the design failures met |
+| doc/ | datasheet, design review, the drawn core and the other drawn blocks, the model, the envelope run, the crossings table and notes on the design failures met |
 
 Figures are measured by `benches/measure.py` from the waveforms that each bench writes: Pout is the 1.95 GHz Fourier component in the 50 ohm load over the last 10 cycles, drain efficiency divides it by the mean VDRAIN power, and PAE subtracts the available input power and divides by the power of all three supplies. The top bench writes the available input power beside its waveforms from its parameter pin_avail (1 mW), so a run with `--at pin_avail=0.5m` counts 0.5 mW. The least VDRV is the lowest on-chip driver rail (VDRV behind the enable's header, where the taper and the final inverter sit) against PGND in the same 10 cycles, which falls at the gate edges. GATE's excursion is the larger of its rise above that rail and its dip below PGND over the whole run, and the final inverter's peak VDS and VGS are the worst of its nfet and pfet, also over the whole run. After a VDDA fall with the carrier on, the VDRAIN current is the mean of its magnitude over the last 50 ns of the record. By then the decoupling has settled, within a few nanoseconds of the fall, and what is left is the carrier at IN reaching VDRAIN at f0. The VDRAIN impedance peak is the largest value of the supply bench's sweep from 1 MHz up to f0, with its frequency. The input_range bench runs the stage at 1 mW and then at 0.5 mW available in one deck, so its drop is the difference of two Pout figures of the same sample. The substrate bench holds VDRAIN at 0 V or 0.3 V with the carrier on, and its forward charge per cycle integrates the switch's drain-body diode current, from a DC sweep of the diode in the same deck, at the drain voltage over the last 10 cycles. The core's guard rings and what the drain does below the substrate are described in doc/layout.md. With EN low (enable_off bench), each rail's current is its mean over the last 10 cycles of a 20 ns run from the operating point of the stage held off, with 2 mW available and VDRAIN at the corner's value, and the isolation is Pout there. The enable_ready bench runs two copies of the stage in one deck, one enabled throughout and one whose EN rises at 5 ns, both with VDRAIN at 0.3 V until EN plus the deck's ready time (200 ns) and then rising at 0.2 V/ns; the ready time is the start of the run of carrier periods from which the second copy's gate duty (share of each period above half of the first copy's gate peak) stays within 1 point of the first copy's, and its pa_hold sense node (VDRV less SENSE, mean of each period) within 5 mV, whichever comes later, and the Pout gap is taken over the 10 periods before 20 ns after VDRAIN has risen; then VDDA falls in 10 ns under the second copy. The enable_toggle bench raises EN at 5 ns, drops it at 160 ns and raises it again at 220 ns, and its VDRAIN current is the mean magnitude over 10 periods from 50 ns after EN's first fall. The carrier_stop bench cuts the carrier within 1 ps at stop_phase degrees of its 40th period; its VDRAIN current is the mean magnitude over 10 periods from 100 ns after the stop.

@@ -8,7 +8,7 @@ Each block has a configuration of its own, signoff/BLOCK.toml of kind analog, at
 |---|---|---|---|---|---|
 | pa_input | layout/pa_input.tcl | 88.18 x 46.50 | 4,100 | VDDA, AGND | pair_offset: BIAS below the input inverter's trip, 10 mismatch samples (benches/pair_offset.sp) |
 | pa_taper | layout/pa_taper.tcl | 66.06 x 17.50 | 1,156 | VDRV, PGND | taper_drv_rise: OUT rise into the final inverter's input and the DRV wire, 1.6 pF (benches/taper.sp) |
-| pa_hold | layout/pa_hold.tcl | HOLD_BOX | HOLD_AREA | VDRV, PGND | hold_inv_low: INV pulled below 0.3 V in a 5 ns VDDA fall (benches/hold_fall.sp) |
+| pa_hold | layout/pa_hold.tcl | 60.44 x 32.90 | 1,989 | VDRV, PGND | hold_inv_low: INV pulled below 0.3 V in a 5 ns VDDA fall (benches/hold_fall.sp) |
 | pa_enable | layout/pa_enable.tcl | 26.10 x 12.59 | 329 | VDDA, AGND | enf_off_delay: ENF's fall behind EN's (benches/enable_cell.sp) |
 | pa_enable_drv | layout/pa_enable_drv.tcl | 129.68 x 51.00 | 6,614 | VDRV, PGND | header_drop: VDRV less VDRVG at 20 mA (benches/header.sp) |
 
@@ -28,7 +28,7 @@ The EN column (MPE, MNE) comes first, then the IN column (MP1, MN1) and the four
 
 ## Hold (pa_hold)
 
-HOLD_TEXT
+The hold's detector node FALL is charged by the few microamperes by which MPO's current exceeds MS's, so every femtofarad on it costs time in a fast VDDA fall. The detector chain (the mirror MPD and MPO, the cascode MPC, MS, MNA, MPA and MPB) is therefore drawn on its own at the left, with a 1.7 um gap between its pfets and nfets. MPO and MPD share one common-centroid diffusion whose S/D contacts cover the middle 40% of each strip, CASCODE is one m1 bar under the mirror, FALL one m1 drop from MPC onto MNA's gate contact and one bar to MFD and MS, and FALL_N and HOLD are short. The rest of the devices stand in a pfet row and an nfet row around a channel of m2 tracks, with MR (12/20 um) below the nfets and the MIM capacitors and RKE beside them. The first drawing ran every net through that channel, which put about 6 fF on each of FALL, CASCODE, FALL_N and HOLD, and the stage's switch turned on in a 5 ns VDDA fall at tt and ff_hot. Now they carry 1.5, 2.1, 1.9 and 1.7 fF, and MPO and MS are twice their first size, which doubles the current into FALL at the same trip ratio (design note "Drawn hold too slow in a fast VDDA fall").
 
 ## Enable (pa_enable and pa_enable_drv)
 
@@ -46,7 +46,9 @@ pa_enable_drv holds the enable logic, RY (a snake of eight fingers), RH, CY and 
 | pa_taper | IN, EN | m1, inside the block between the EN and IN columns (IN) and at the left edge (EN) |
 | pa_taper | OUT | m2, right end |
 | pa_taper | VDRV, PGND | m3, right end |
-| pa_hold | HOLD_PORTS |
+| pa_hold | INV | m1 |
+| pa_hold | VDDA, ENH | m3, leads from the capacitors |
+| pa_hold | VDRV, PGND | m2, left edge |
 | pa_enable | EN, ENA, ENF, VDDA, AGND | m1 |
 | pa_enable_drv | ENA, END, ENH, PGND | m1 |
 | pa_enable_drv | VDRV, VDRVG | m4 buses |

@@ -19,17 +19,19 @@ The supply current of each rail at every corner, with the carrier on and off, is
 
 ## Where the block ends
 
-The die holds the nine cells, the two spirals and every decoupling capacitor. The DC feed, the series resonator and the output match are not on the die. They sit between the drain and the die side of the output and VDRAIN bond wires, since the output pad is on the 50 ohm side of the match, so they belong on a passive die (or thick-metal passives) bonded next to the drain with no wire of its own. Their inductors need a Q of 30 at 1.95 GHz, which the kit's spirals do not reach (the 5.8 nH sky130_fd_pr__ind_05_125 has about 20).
+The die holds the eight cells, the two spirals and every decoupling capacitor. The DC feed, the series resonator and the output match are not on the die. They sit between the drain and the die side of the output and VDRAIN bond wires, since the output pad is on the 50 ohm side of the match, so they belong on a passive die (or thick-metal passives) bonded next to the drain with no wire of its own. Their inductors need a Q of 30 at 1.95 GHz, which the kit's spirals do not reach (the 5.8 nH sky130_fd_pr__ind_05_125 has about 20).
 
 | part | where | value | Q at 1.95 GHz | cell or netlist |
 |---|---|---|---|---|
 | switch and final inverter | die, drawn | nfet_g5v0d10v5 1.2 mm in 160 fingers, pull-down 440 um (low-Vt), pull-up 600 um | | pa_core |
-| input termination | die | 174 ohm poly, 0.67 pF MIM to AGND | | pa_input |
+| input stage, termination and bias replica | die, drawn | 174 ohm poly, 0.67 pF MIM to AGND, two inverters, the replica matched to the first | | pa_input |
 | input step-up | die | sky130_fd_pr__ind_05_125, 5.8 nH, 3.5 ohm | about 20 | netlist/pa_top.spice |
 | gate tank spiral | die | sky130_fd_pr__ind_05_125, 5.8 nH, 3.5 ohm | about 20 | netlist/pa_top.spice |
 | gate tank bypass | die | 5.4 pF MIM, and 9 pF MIM behind 30 ohm | | pa_tank |
-| enable, VDDA domain | die | footer drive and ENA, 4 ns delayed off | | pa_enable |
-| enable, VDRV domain | die | END (90 ns delayed on), ENH, and the 6 mm high-Vt header of the driver's rail | | pa_enable_drv |
+| driver taper | die, drawn | five stages, the first a NAND with END, up to 300/150 um | | pa_taper |
+| VDDA-fall hold | die, drawn | a 0.5 pF MIM onto a pfet mirror, 4 um pull-down on the taper input | | pa_hold |
+| enable, VDDA domain | die, drawn | footer drive and ENA, ENF 4-9 ns delayed off | | pa_enable |
+| enable, VDRV domain | die, drawn | END (90 ns delayed on), ENH, and the 6 mm high-Vt header of the driver's rail | | pa_enable_drv |
 | VDRV decoupling | die, behind the header | 33 pF MOS, and 79 pF MOS behind 3 ohm | | pa_decap |
 | VDDA decoupling | die | 4 pF MOS, and 35 pF MOS behind 3 ohm | | pa_decap |
 | VDRAIN decoupling | die | 9 pF MIM, and 20 pF MIM behind 4 ohm | | pa_decap |
@@ -38,7 +40,7 @@ The die holds the nine cells, the two spirals and every decoupling capacitor. Th
 | match Cm (to PGND), Lm (to the pad) | passive die | 0.714 pF, 2.199 nH | 100, 30 | netlist/network.spice |
 | bond wires | package | 1 nH and 50 mohm each, eight on PGND (K 0.3 and 0.2), 170 fF pads | | netlist/package.spice |
 
-The area of each block is in the table "Area" below the row tables. Only pa_core is drawn. The other cells are estimated from their devices, and the two spirals take their footprint from the kit's coil cell of the same turns and inner size, 270 x 265 um each, with no keep-out added. The spirals are about 0.14 mm2 of the stage's 0.26 mm2, and the decoupling capacitors most of the rest. The ratio taken from the drawn core carries its routing, so it likely overstates the decoupling arrays, whose devices tile densely.
+The area of each block is in the table "Area" below the row tables, and a picture of each drawn block is with the plots further down. Every active block is drawn, each by its own script in layout/ (doc/layout.md for the core, doc/blocks.md for the others). The decoupling and the tank's bypass are estimated from their devices, and the two spirals take their footprint from the kit's coil cell of the same turns and inner size, 270 x 265 um each, with no keep-out added. The spirals are about 0.14 mm2 of the stage's AREA_TOTAL mm2, and the decoupling capacitors most of the rest. The ratio taken from the drawn blocks carries their routing, so it likely overstates the decoupling arrays, whose devices tile densely. The blocks are not yet placed in a floorplan, so the wires between them and to the spirals are estimates.
 
 ## Operating conditions
 
@@ -359,6 +361,28 @@ The plots are made by `make plots`, which runs the top bench with `signoff sim` 
 ![pa_core as drawn](plots/pa_core_layout.png)
 
 *The drawn core pa_core, 73.28 by 43.60 um, from build/layout/pa_core.gds (`make layout`), rendered by KLayout with the kit's layer colours (run by `make plots`).* The final inverter is on the left, pull-up and pull-down pieces side by side in four slices. The switch rows sit inside their double guard ring on the right, a p+ ring at PGND and an n-well ring at VDRV around it, with the DRAIN bus at the right edge (doc/layout.md). The m2 strips along the top and bottom edges bring VDRV to the n-well ring.
+
+The other drawn blocks follow, each from its own script and build/layout/BLOCK.gds (`make layout`), rendered the same way by `make plots` (doc/blocks.md describes them).
+
+![pa_input as drawn](plots/pa_input_layout.png)
+
+*The input stage with its bias replica, pa_input (layout/pa_input.tcl).* The 174 ohm termination stands at the left edge and the four MIM capacitors in two columns. The matched rows of the two inverters and their footers are on the right, pull-ups on top, footers at the bottom, each row with a dummy at both ends, and the resistors above them.
+
+![pa_taper as drawn](plots/pa_taper_layout.png)
+
+*The taper, pa_taper (layout/pa_taper.tcl).* The EN column comes first on the left, then the IN column and the four inverters, pfets above and nfets below, with DRV, VDRV and PGND leaving at the right end.
+
+![pa_hold as drawn](plots/pa_hold_layout.png)
+
+*The hold, pa_hold (layout/pa_hold.tcl).* The detector chain stands on its own at the left, the other devices in a pfet row and an nfet row around a channel of m2 tracks, and the MIM capacitors and RKE beside them.
+
+![pa_enable as drawn](plots/pa_enable_layout.png)
+
+*The enable's VDDA half, pa_enable (layout/pa_enable.tcl):* five inverter columns, RX in its own ring and CX beside it.
+
+![pa_enable_drv as drawn](plots/pa_enable_drv_layout.png)
+
+*The enable's VDRV half, pa_enable_drv (layout/pa_enable_drv.tcl).* The logic, RY, RH and CY are on the left, and the 6 mm header fills the rest in six rows of 200 fingers, with VDRV and VDRVG in alternating m3 and m4 stripes.
 
 ![Pout and drain efficiency against VDRAIN, model and transistors](plots/model_vdrain.png)
 
