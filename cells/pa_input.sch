@@ -29,7 +29,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 100 40 0 0 {name=MN1 W=18 L=0.15 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 40 0 0 {name=MN1 W=18 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -42,7 +42,7 @@ C {lab_pin.sym} 120 -70 0 1 {name=e1 lab=VDDA}
 C {lab_pin.sym} 120 -40 0 1 {name=f1 lab=VDDA}
 C {lab_pin.sym} 120 40 0 1 {name=g1 lab=AGND}
 C {lab_pin.sym} 120 70 0 1 {name=h1 lab=FOOT}
-T {Wn/Wp 18/36 in 6 um fingers, the same as the replica: enough gain at f0 that the edges move little with the termination's spread, and a 2.2 mV offset sigma} 140 80 0 0 0.2 0.2 {}
+T {Wn/Wp 18/36, MN1 in 4.5 um fingers two to an island so that MID has half the drain, MP1 in 6 um fingers; the same as the replica: enough gain at f0 that the edges move little with the termination's spread, and a 2.2 mV offset sigma} 140 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -40 0 0 {name=MP2 W=8 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 740 0 0 {name=MNR W=18 L=0.15 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 740 0 0 {name=MNR W=18 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -102,14 +102,17 @@ proc tie_dummy {x1 y1 x2 y2} {
 }
 
 # sizes
-set finger 6                    ;# every matched device in 6 um fingers, as drawn in the schematic
+set finger 6                    ;# the pull-ups and footers in 6 um fingers, as drawn in the schematic
+set n_finger 4.5                ;# MN1 and MNR in 4.5 um fingers, two an island
 set unit_pitch 0.96             ;# two fingers of 0.48 um, sources shared with the next unit
-set island_pitch 1.0            ;# one-finger islands, 0.27 um of diffusion apart
-set inverter_pattern {A B B A A B}            ;# three units each, centroids 1/3 unit apart
+set island_pitch 1.52           ;# two-finger islands, 0.27 um of diffusion apart
+set inverter_pattern {A B B A A B}            ;# pull-ups: three units each, centroids 1/3 unit apart
+set island_pattern {A B B A}                  ;# MN1 and MNR: two islands each, common centroid
 set footer_pattern {A B B A A B B A A B B A}  ;# six units each, common centroid
 set footer_fingers 4                          ;# 12 x 4 x 6 um = 2 x 144 um
 set n_pad [expr {$finger / 2 + 0.275}]        ;# gate pad centres of the kit's nfet
 set p_pad [expr {$finger / 2 + 0.32}]         ;# and of its pfet
+set island_pad [expr {$n_finger / 2 + 0.275}]  ;# and of the islands
 
 # floorplan, left to right: the termination RT, the MIM columns (CC over CX,
 # CU over CR), then the transistor block with the bias resistors above it
@@ -119,7 +122,7 @@ set inverter_y 14.1             ;# 8.5 um above the footers: the GIN gate line l
 set pull_up_y 22.1              ;# 8 um above: the REP gate line between them is shared
 
 set gin_x [expr {$rows_x - 1.6}]
-set mid_x $rows_x
+set mid_riser_x [expr {$rows_x + 4.85}]  ;# MID's one riser, right of the rows, out of the pairs' lines
 set rep_x [expr {$rows_x + 1.6}]
 set foot_x [expr {$rows_x - 3.2}]
 set rfoot_x [expr {$rows_x + 3.2}]
@@ -135,7 +138,7 @@ proc device {kind args} {
     return $cell
 }
 set p_unit [device pfet_01v8 w $finger l 0.15 nf 2]          ;# MP1 and MPR, 3 units each
-set n_island [device nfet_01v8 w $finger l 0.15 nf 1]        ;# MN1 and MNR, 3 islands each
+set n_island [device nfet_01v8 w $n_finger l 0.15 nf 2]  ;# MN1 and MNR, 2 islands each
 set n_footer [device nfet_01v8 w $finger l 0.15 nf $footer_fingers]  ;# MNF and MNFR, 6 units each
 set n_dummy [device nfet_01v8 w $finger l 0.15 nf 2]         ;# footer row ends
 set second_up [device pfet_01v8 w 4 l 0.15 nf 2]             ;# MP2
@@ -144,8 +147,8 @@ set hold_up [device pfet_01v8 w 1 l 0.15 nf 1]               ;# MPU
 set divider_switch [device nfet_01v8 w 2 l 0.15 nf 1]        ;# MRD
 
 # the m2 lines of each row, as offsets from its centre line
-set p_lines {mid {1.6 2.8} rep {0.2 1.4} vdda {-2.8 -0.8} gin {3.65 4.35} rep_gate {-4.35 -3.65}}
-set n_lines {rep {1.6 2.8} mid {0.2 1.4} foot {-1.4 -0.2} rfoot {-2.8 -1.6} gin {-4.35 -3.65}}
+set p_lines {mid {2.0 2.6} rep {0.2 1.2} vdda {-2.8 -0.8} gin {3.65 4.35} rep_gate {-4.35 -3.65}}
+set n_lines {rep {1.5 2.1} mid {0.3 0.9} foot {-1.1 -0.3} rfoot {-2.3 -1.5} gin {-4.35 -3.65}}
 set f_lines {foot {1.6 2.8} rfoot {0.2 1.4} agnd {-2.8 -0.8} en {3.05 3.85} en_replica {-3.85 -3.05}}
 
 proc line_y {lines name y {inset 0.15}} {
@@ -173,6 +176,8 @@ set y $pull_up_y
 set units [concat D $inverter_pattern D]
 set last [expr {[llength $units] - 1}]
 set full [list [expr {$y - 2.85}] [expr {$y + 2.85}]]
+set upper [list $y [expr {$y + 2.85}]]
+set p_mid_left {}
 for {set i 0} {$i <= $last} {incr i} {
     set c [expr {$rows_x + ($i - $last / 2.0) * $unit_pitch}]
     set left [expr {$c - $unit_pitch / 2}]
@@ -193,13 +198,14 @@ for {set i 0} {$i <= $last} {incr i} {
         }
         A {
             join_gates $c $y [expr {$finger / 2.0}] $p_pad
-            strap $c {*}$full {*}[line_y $p_lines mid $y]
+            strap $c {*}$upper {*}[line_y $p_lines mid $y]
+            if {$p_mid_left eq {}} {set p_mid_left [expr {$c - 0.3}]}
             gate_via [expr {$c + 0.24}] [expr {$y + $p_pad}] [expr {$y + 4.0}]
             pad_area [expr {$c - 0.24}] [expr {$y - $p_pad}] -1
         }
         B {
             join_gates $c $y [expr {$finger / 2.0}] $p_pad
-            strap $c {*}$full {*}[line_y $p_lines rep $y]
+            strap $c {*}$upper {*}[line_y $p_lines rep $y]
             gate_via [expr {$c - 0.24}] [expr {$y - $p_pad}] [expr {$y - 4.0}]
             pad_area [expr {$c + 0.24}] [expr {$y + $p_pad}] 1
         }
@@ -208,41 +214,53 @@ for {set i 0} {$i <= $last} {incr i} {
 set p_left [expr {$rows_x - ($last + 1) / 2.0 * $unit_pitch}]
 set p_right [expr {$rows_x + ($last + 1) / 2.0 * $unit_pitch}]
 
-# Inverter row: MN1 (A) and the replica's MNR (B) as one-finger islands, since
-# their sources differ (FOOT and RFOOT); dummy islands at the ends tied to those
+# Inverter row: MN1 (A) and the replica's MNR (B) as two-finger islands, since
+# their sources differ (FOOT and RFOOT). Each island's drain is its centre
+# strip, so MID and REP have half the strip of one-finger islands, and half
+# their drain junction. Dummy islands at the ends are tied to FOOT.
 set y $inverter_y
-set full [list [expr {$y - 2.85}] [expr {$y + 2.85}]]
+set units [concat D $island_pattern D]
+set last [expr {[llength $units] - 1}]
+set strip_half [expr {$n_finger / 2 - 0.15}]
+set full [list [expr {$y - $strip_half}] [expr {$y + $strip_half}]]
+set upper [list $y [expr {$y + $strip_half}]]
+set n_mid_left {}
 for {set i 0} {$i <= $last} {incr i} {
     set c [expr {$rows_x + ($i - $last / 2.0) * $island_pitch}]
-    set source [expr {$c - 0.22}]
-    set drain [expr {$c + 0.22}]
+    set sources [list [expr {$c - 0.48}] [expr {$c + 0.48}]]
     place $n_island $c $y
     switch [lindex $units $i] {
         D {
-            set net [expr {$i == 0 ? "foot" : "rfoot"}]
-            strap $source {*}$full {*}[line_y $n_lines $net $y]
-            strap $drain {*}$full
-            tie_dummy [expr {$c - 0.305}] [expr {$y - $n_pad - 0.115}] [expr {$c + 0.305}] [expr {$y + $n_pad + 0.115}]
+            foreach x $sources {
+                strap $x {*}$full
+            }
+            strap $c {*}$full {*}[line_y $n_lines foot $y]
+            tie_dummy [expr {$c - 0.565}] [expr {$y - $island_pad - 0.115}] [expr {$c + 0.565}] [expr {$y + $island_pad + 0.115}]
         }
         A {
-            strap $source {*}$full {*}[line_y $n_lines foot $y]
-            strap $drain {*}$full {*}[line_y $n_lines mid $y]
-            gate_via $c [expr {$y - $n_pad}] [expr {$y - 4.0}]
-            pad_area $c [expr {$y + $n_pad}] 1
+            join_gates $c $y [expr {$n_finger / 2.0}] $island_pad
+            foreach x $sources {
+                strap $x {*}$full {*}[line_y $n_lines foot $y]
+            }
+            strap $c {*}$upper {*}[line_y $n_lines mid $y]
+            if {$n_mid_left eq {}} {set n_mid_left [expr {$c - 0.3}]}
+            gate_via [expr {$c - 0.24}] [expr {$y - $island_pad}] [expr {$y - 4.0}]
+            pad_area [expr {$c + 0.24}] [expr {$y + $island_pad}] 1
         }
         B {
-            strap $source {*}$full {*}[line_y $n_lines rfoot $y]
-            strap $drain {*}$full {*}[line_y $n_lines rep $y]
-            gate_via $c [expr {$y + $n_pad}] [expr {$y + 4.0}]
-            pad_area $c [expr {$y - $n_pad}] -1
-            # joined to the pull-up unit's via above, which may stand too close to it
-            set above [expr {$rows_x + ($i - $last / 2.0) * $unit_pitch - 0.24}]
-            rect m1 [expr {min($c, $above) - 0.145}] [expr {$y + 3.65}] [expr {max($c, $above) + 0.145}] [expr {$y + 4.35}]
+            join_gates $c $y [expr {$n_finger / 2.0}] $island_pad
+            foreach x $sources {
+                strap $x {*}$full {*}[line_y $n_lines rfoot $y]
+            }
+            strap $c {*}$upper {*}[line_y $n_lines rep $y]
+            # up to the pull-ups' REP gate line, which lies 4 um above
+            gate_via [expr {$c + 0.24}] [expr {$y + $island_pad}] [expr {$y + 4.0}]
+            pad_area [expr {$c - 0.24}] [expr {$y - $island_pad}] -1
         }
     }
 }
-set n_left [expr {$rows_x - ($last / 2.0) * $island_pitch - 0.6}]
-set n_right [expr {$rows_x + ($last / 2.0) * $island_pitch + 0.6}]
+set n_left [expr {$rows_x - ($last / 2.0) * $island_pitch - 0.8}]
+set n_right [expr {$rows_x + ($last / 2.0) * $island_pitch + 0.8}]
 
 # Footer row: MNF (A) and the replica's MNFR (B) in four-finger units on one
 # diffusion, AGND on the shared strips, a two-finger dummy at each end
@@ -313,15 +331,17 @@ set u_last [expr {$f_first + ([llength $footer_pattern] - 1) * $unit_step}]
 
 # row lines
 set y $pull_up_y
-foreach net {mid rep vdda} {
+foreach net {rep vdda} {
     line $p_lines $net $y [expr {$p_left - 0.2}] [expr {$p_right + 0.2}]
 }
+line $p_lines mid $y $p_mid_left [expr {$mid_riser_x + 0.3}]
 line $p_lines gin $y [expr {$rows_x - 2.5}] [expr {$rows_x + 2.0}]
 line $p_lines rep_gate $y [expr {$rows_x - 2.1}] [expr {$rows_x + 2.8}]
-foreach net {rep mid foot rfoot} {
+foreach net {rep foot rfoot} {
     line $n_lines $net $inverter_y $n_left $n_right
 }
-line $n_lines gin $inverter_y [expr {$rows_x - 2.8}] [expr {$rows_x + 1.8}]
+line $n_lines mid $inverter_y $n_mid_left [expr {$mid_riser_x + 0.3}]
+line $n_lines gin $inverter_y [expr {$rows_x - 2.8}] [expr {$rows_x + 2.4}]
 foreach net {foot rfoot agnd} {
     line $f_lines $net $footer_y [expr {$f_left - 0.2}] [expr {$f_right + 0.2}]
 }
@@ -329,19 +349,16 @@ foreach net {foot rfoot agnd} {
 # risers between the rows
 riser $gin_x [expr {$inverter_y - 4.35}] [expr {$pull_up_y + 4.35}] \
     {*}[line_y $n_lines gin $inverter_y] {*}[line_y $p_lines gin $pull_up_y]
-riser $mid_x [expr {$inverter_y + 0.2}] [expr {$pull_up_y + 2.8}] \
-    {*}[line_y $n_lines mid $inverter_y] {*}[line_y $p_lines mid $pull_up_y]
-riser $rep_x [expr {$inverter_y + 1.6}] [expr {$pull_up_y + 1.4}] \
+riser $rep_x [expr {$inverter_y + 1.5}] [expr {$pull_up_y + 1.4}] \
     {*}[line_y $n_lines rep $inverter_y] {*}[line_y $p_lines rep_gate $pull_up_y] {*}[line_y $p_lines rep $pull_up_y]
-riser $foot_x [expr {$footer_y + 1.6}] [expr {$inverter_y - 0.2}] \
+riser $foot_x [expr {$footer_y + 1.6}] [expr {$inverter_y - 0.3}] \
     {*}[line_y $f_lines foot $footer_y] {*}[line_y $n_lines foot $inverter_y]
-riser $rfoot_x [expr {$footer_y + 0.2}] [expr {$inverter_y - 1.6}] \
+riser $rfoot_x [expr {$footer_y + 0.2}] [expr {$inverter_y - 1.5}] \
     {*}[line_y $f_lines rfoot $footer_y] {*}[line_y $n_lines rfoot $inverter_y]
 
 # second inverter, MID's hold-up and the divider switch, right of the pairs
 set x2 [expr {$rows_x + 6.5}]           ;# MP2 over MN2, OUT between them in m3
 set x3 [expr {$rows_x + 8.8}]           ;# MPU over MRD
-set mid_riser_x [expr {$rows_x + 5.3}]
 set en_x [expr {$rows_x + 11.0}]
 set rdf_x [expr {$rows_x + 10.0}]
 set agnd_right_x [expr {$rows_x + 7.6}]
@@ -376,7 +393,6 @@ via_at via2 $en_x [expr {$y + 0.66}] [expr {$y + 0.98}]
 
 # P-side lines: MID out to its riser and on to MP2's gate and MPU's drain,
 # VDDA on to MP2 and MPU
-rect m2 [expr {$p_right + 0.2}] [expr {$y + 1.6}] [expr {$mid_riser_x + 0.3}] [expr {$y + 2.8}]
 rect m2 [expr {$mid_riser_x - 0.3}] [expr {$y + 3.65}] [expr {$x3 + 0.35}] [expr {$y + 4.35}]
 rect m2 [expr {$p_right + 0.2}] [expr {$y - 2.8}] [expr {$x3 - 0.09}] [expr {$y - 0.8}]
 
@@ -406,8 +422,8 @@ via_at via2 $en_x [expr {$y + 1.115}] [expr {$y + 1.435}]
 rect m2 [expr {$x2 - 0.6}] [expr {$y - 2.8}] [expr {$x3 - 0.09}] [expr {$y - 0.8}]
 
 # risers on the right: MID, OUT, EN and RDF
-riser $mid_riser_x [expr {$inverter_y + 3.65}] [expr {$pull_up_y + 4.35}] \
-    [expr {$inverter_y + 3.8}] [expr {$inverter_y + 4.2}] \
+riser $mid_riser_x [expr {$inverter_y + 0.3}] [expr {$pull_up_y + 4.35}] \
+    {*}[line_y $n_lines mid $inverter_y] [expr {$inverter_y + 3.8}] [expr {$inverter_y + 4.2}] \
     {*}[line_y $p_lines mid $pull_up_y] [expr {$pull_up_y + 3.8}] [expr {$pull_up_y + 4.2}]
 riser $x2 [expr {$inverter_y + 1.25}] [expr {$pull_up_y + 2.65}]
 rect m3 [expr {$en_x - 0.3}] [expr {$footer_y - 3.85}] [expr {$en_x + 0.3}] [expr {$pull_up_y + 1.03}]
