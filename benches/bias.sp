@@ -15,7 +15,7 @@ xcc GIN IN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 xrb GIN BIAS AGND sky130_fd_pr__res_high_po_1p41 l=2 mult=1 m=1
 xmp1 MID GIN VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmn1 MID GIN FOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmn1 MID GIN FOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xmp2 OUT MID VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -29,7 +29,7 @@ xmpu MID VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad='int((nf+1)/2
 * replica, its gates on GATE
 xmpr REP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmnr REP GATE RFOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmnr REP GATE RFOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xrx BIAS REP AGND sky130_fd_pr__res_high_po_1p41 l=10 mult=1 m=1
 xrd RDF BIAS AGND sky130_fd_pr__res_high_po_0p35 l=80 mult=1 m=1

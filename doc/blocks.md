@@ -18,7 +18,7 @@ Every block has one ground. Two grounds that both tap the substrate would be sho
 
 The bias replica used to be a cell of its own. It now sits in pa_input, because its inverter must be drawn as a matched pair with the input inverter: their trip points differ only by mismatch, and mismatch eats into the 27-31 mV offset that keeps the switch off with no carrier. The replica's devices are MPR, MNR and MNFR, and its footer's net is RFOOT.
 
-The two inverters and their footers lie in three rows, each with a dummy at both ends. The pull-ups (MP1 and MPR, 36 um each) are two-finger units on one diffusion in the order A B B A A B, whose centroids lie a third of a unit apart. The inverter nfets (MN1 and MNR, 18 um each) are one-finger islands in the same order, since their sources differ (FOOT and RFOOT). The footers (MNF and MNFR, 144 um each) are four-finger units in A B B A three times, exactly common-centroid. The second inverter, MPU and MRD stand to the right, the resistors RB, RX and RD above, the four MIM capacitors in two columns, and the 174 ohm termination RT at the left edge. RD is the generator's own snake of eight stripes, which Magic reads as 79.95 um (design note "RD's snake read short in LVS").
+The two inverters and their footers lie in three rows, each with a dummy at both ends. The pull-ups (MP1 and MPR, 36 um each) are two-finger units on one diffusion in the order A B B A A B, whose centroids lie a third of a unit apart. The inverter nfets (MN1 and MNR, 18 um each) are two-finger islands of 4.5 um fingers in the order A B B A, exactly common-centroid; they stand apart because their sources differ (FOOT and RFOOT), and each island's drain is its centre strip, so MID and REP carry half the drain strip and junction of one-finger islands. The drain straps cover the upper half of each strip only, MID leaves each row on a 0.6 um line kept 0.6 um or more from its neighbours, and one riser right of the rows joins the two lines to the second inverter and MPU (design note "Drawn input stage: wiring on MID"). The footers (MNF and MNFR, 144 um each) are four-finger units in A B B A three times, exactly common-centroid. The second inverter, MPU and MRD stand to the right, the resistors RB, RX and RD above, the four MIM capacitors in two columns, and the 174 ohm termination RT at the left edge. RD is the generator's own snake of eight stripes, which Magic reads as 79.95 um (design note "RD's snake read short in LVS").
 
 The planted layout fault (`tests/faults/replica_drain_on_mid.patch`) wires the first replica pull-up unit's drain to MID, and LVS of signoff/pa_input.toml catches it. The replica faults of the stage (offset resistor shorted, footer held on) patch the schematic and the script alike, so that the stage simulates them from the extraction.
 

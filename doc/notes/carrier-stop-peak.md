@@ -10,3 +10,5 @@
 3. A larger offset of BIAS below the trip (RD 57 kohm, about 40 mV): 5.35 V at worst at ss_cold, but 5.69 V at ss_cold_rc_low, with Pout at ss, 85 C and 0.5 mW available down by 0.1 dB. With RD 43 kohm (about 50 mV) the worst at ss_cold rose again to 5.59 V at 90 degrees, and Pout at ss, 85 C fell to 10.80 dBm at 1 mW and 10.69 dBm at 0.5 mW, which leaves the resistance of the drawn core (0.4 dB at ss, 85 C) without its margin.
 
 **Where it stands.** The row carrier_stop_vds_peak (at most 5.5 V, eight stop phases at every corner) stays in signoff/pending with its best figure. The peak is below the 11.0 V to which the kit documents the switch's models. Holding 5.5 V needs the last gate pulse cut short after the carrier goes, which the linear input stage biased just below its trip cannot do at ss without costing the Pout at the bottom of the input range that the offset was chosen for. The datasheet states what the stage does and what the integrator must do when the carrier is lost with VDRAIN up.
+
+**With the blocks drawn.** The drawn input stage puts wiring and device-strip capacitance on MID, which slows MID's climb back after the stop further. With every active block from its extraction (the README's CI run) the worst peaks are 8.67 V at ss_cold (90 degrees; 7.34 V at 135 and 6.46 V at 180) and 8.14 V at ss_cold_rc_low (90 degrees; 8.10 V at 135 and 7.57 V at 180), against 5.97 and 6.21 V with the input stage from its schematic. With the first drawing of the input stage, which carried 28 fF of wiring on MID against 17 fF now, they were 8.63 and 8.89 V (`signoff sim signoff/pintail.toml carrier_stop --corner ss_cold,ss_cold_rc_low`), and a copy of that extraction with all of pa_input's wiring capacitors taken out gave 6.72 V at ss_cold_rc_low. At tt and ff_hot the peaks stay at 5.31 and 5.37 V at worst. The redrawn MID (design note "Drawn input stage: wiring on MID") brought the input-range row back within its limit but left this peak where it was, because what sets it is how long MID takes to pass the second inverter's trip at ss, -40 C, and most of MID's capacitance now belongs to the devices. The row stays open for the same reason as before; the figures are below the 11.0 V to which the kit documents the switch's models.
