@@ -51,14 +51,14 @@ def test_project_values_give_both_tables(stage, core):
 
     # row, figure, unit, limit, tt, ss_cold, ff_hot, ss_cold_rc_low, source
     pout = row_cells(text, "pout")
-    assert pout[2:8] == ["dBm", "at least 10", "12.2 (+2.2)", "11.33 (+1.33)", "12.81 (+2.81)", "11.32 (+1.32)"]
+    assert pout[2:8] == ["dBm", "at least 10", "12.24 (+2.24)", "11.41 (+1.41)", "12.82 (+2.82)", "11.4 (+1.4)"]
     assert pout[8] == "extracted"
     assert "#### pa_core" in text
-    assert row_cells(text, "vds_peak")[4:8] == ["4.718 (+0.782)", "4.201 (+1.3)", "5.093 (+0.407)", "4.21 (+1.29)"]
+    assert row_cells(text, "vds_peak")[4:8] == ["4.716 (+0.784)", "4.213 (+1.29)", "5.092 (+0.408)", "4.222 (+1.28)"]
     assert row_cells(text, "bias_offset")[4:8] == [
-        "22.19 (+7.19), sample 10", "26.06 (+11.1), sample 10", "25.18 (+10.2), sample 10", ""]
+        "25.09 (+10.1), sample 5", "28.75 (+13.8), sample 9", "27.86 (+12.9), sample 5", ""]
     assert row_cells(text, "pae")[3] == "at least 30 (stretch)"
-    assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.582", "", ""]
+    assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.581", "", ""]
     assert row_cells(text, "core_gate_fall")[4:] == ["37.22 (+22.8)", "33.43 (+26.6)", "39.38 (+20.6)", "extracted"]
     assert ("Missed: pae at tt, ss_cold, ff_hot, ss_cold_rc_low (stretch); "
             "carrier_stop_vds_peak at ss_cold, ss_cold_rc_low.") in text
@@ -70,7 +70,7 @@ def without_model(lines):
 
 def test_model_row_of_the_run(stage):
     cells = row_cells(datasheet.table(stage, datasheet.read_values(STAGE_VALUES, stage)), "model_agreement")
-    assert cells[4:] == ["0.06293 (+0.937)", "0.1421 (+0.858)", "0.04812 (+0.952)", "0.1582 (+0.842)", "model"]
+    assert cells[4:] == ["0.05428 (+0.946)", "0.1259 (+0.874)", "0.04584 (+0.954)", "0.1429 (+0.857)", "model"]
 
 
 def test_model_row_without_values_is_not_measured(stage, tmp_path):
@@ -176,10 +176,10 @@ def test_missing_values_file_fails(stage, tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda lines: ["row;where;value;unit;netlist"] + lines[1:], "header"),
     (lambda lines: [], "header"),
-    (lambda lines: [line.replace("pout,tt,12.1989,", "pout,tt,eleven,") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,tt,12.2423,", "pout,tt,eleven,") for line in lines], "not a number"),
     (lambda lines: lines + ["pout,tt,11.6,dBm"], "fields"),
-    (lambda lines: [line.replace("pout,ss_cold,11.3263,", "pout,ss_cold,nan,") for line in lines], "nan"),
-    (lambda lines: [line.replace("pout,ss_cold,11.3263,", "pout,ss_cold,,") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,ss_cold,11.4114,", "pout,ss_cold,nan,") for line in lines], "nan"),
+    (lambda lines: [line.replace("pout,ss_cold,11.4114,", "pout,ss_cold,,") for line in lines], "not a number"),
 ])
 def test_garbled_values_file_fails(stage, tmp_path, change, message):
     with pytest.raises(datasheet.DatasheetError, match=message):

@@ -34,3 +34,5 @@ None is kept, because the last one spends most of the Pout margin at ss. The REA
 With the input step-up, the gate tank and the 560 ohm bias resistor (design notes "Pout margin at the slow corners: attempts" and "Switch on during a 5 ns VDDA fall, after the input step-up"), `make crossings` gives 11.7 mA for a 5 ns fall at ff, 85 C with the rails at 1.62 V (10.3 mA before), and 15.4 mA at ff, 85 C with resistors and capacitors high, which drew 0.17 mA before. A 10 ns fall draws 0.125 and 0.115 mA there, and a 7 ns fall 0.18 mA at the second (`signoff sim build/crossings/crossings.toml idle --corner ff_hot_rc_high --at vdda_fall=10n,7n --samples 0`, and `--corner ff_hot --at vdd=1.62 --at vdrain=1.28 --at vdda_fall=10n`). The supply sequence's 10 ns therefore still holds, and both 5 ns cases are listed in signoff/pending.
 
 With the enable (pa_enable and pa_enable_drv, which also hold the switch gate from the taper once VDDA is below about half of VDRV), `make crossings` gives 15.7 and 16.2 mA for the same two 5 ns falls, and a 10 ns fall draws 0.13 to 0.14 mA there (the same two `signoff sim` commands with `--at vdda_fall=10n`). The enable's hold comes too late in a 5 ns fall to help. Why the current rose from 11.7 and 15.4 mA was not analysed. The 5 ns cases stay in signoff/pending.
+
+With every active block drawn and the drawn hold reworked (design note "Drawn hold too slow in a fast VDDA fall"), `make crossings` gives 0.23 mA for the 5 ns fall at ff, 85 C with the rails at 1.62 V and 2.55 mA at ff, 85 C with resistors and capacitors high (drain peak 1.54 V), and a 10 ns fall draws 0.14 mA at the second (`signoff sim build/crossings/crossings.toml idle --corner ff_hot_rc_high --at vdda_fall=10n,5n --samples 0`). The second 5 ns case stays in signoff/pending.
