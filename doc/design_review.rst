@@ -135,7 +135,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - LR1
      - high
      - The chain had no input margin at the slow corners. At ss_cold_rc_low, -1 dBm available gave 9.60 dBm and -3 dBm no switching at all (-63 dBm); at ss_cold, -3 dBm gave 8.84 dBm.
-     - An input step-up: the kit's 5.8 nH spiral (sky130_fd_pr__ind_05_125) from the pad into a 174 ohm termination with 0.67 pF MIM, which matches 50 ohm and gives the input inverter 1.8 times the carrier, with the idle offset unchanged. With 0.5 mW available Pout is within 0.12 dB of that with 1 mW at every corner and crossing (design note "Pout margin at the slow corners: attempts").
+     - An input step-up: the kit's 5.8 nH spiral (sky130_fd_pr__ind_05_125) from the pad into a 174 ohm termination with 0.67 pF MIM, which matches 50 ohm and gives the input inverter 1.8 times the carrier, with the idle offset unchanged. With 0.5 mW available Pout was within 0.12 dB of that with 1 mW at every corner and crossing (design note "Pout margin at the slow corners: attempts"). With the input stage drawn, the capacitance on its output MID brings that to 0.22 dB at ss_cold_rc_low, and below the range Pout there is 9.1 dBm at -4 dBm and the stage stops switching at -5 dBm (10.7 dBm at -5 dBm with the input stage from its schematic); the margin under -3 dBm is about 1 dB of input power at that corner (design note "Drawn input stage: wiring on MID").
      - Rows pout_input_low and input_range_drop (input_range bench, 1 mW and 0.5 mW available in one deck) at every corner and at ss, 85 C. Row pout_mismatch_input_low, 10 samples at ss_cold_rc_low with 0.5 mW. Row vds_peak_input_high, the drain peak with 2 mW at ff, -40 C.
    * - LR2
      - high

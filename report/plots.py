@@ -103,8 +103,20 @@ def revision():
     return f"{commit} with uncommitted changes" if changed else commit
 
 
-def printed_points(text, corner):
-    """Figures of every line that signoff sim prints for the top bench at the corner, by settings."""
+# What the top bench's measurement says of a run where the switch does not
+# switch in every cycle: the drain draws no power, so there is no efficiency
+# to give, or the gate has too few falling edges in the measured window.
+STOPPED = re.compile(r"the post of bench top exited with \d+: measure\.py: error: top: "
+                     r"(drain supply power is \S+ mW, no efficiency"
+                     r"|found \d+ complete falling edge\(s\) in the window, need at least \d+)(?:; see \S+)?")
+
+
+def printed_points(text, corner, stopped=None):
+    """Figures of every line that signoff sim prints for the top bench at the corner, by settings.
+
+    With a dict for stopped, a run whose measurement found the switch not
+    switching in every cycle goes into it, by settings, with the measurement's
+    words; any other failed line still fails."""
     points = {}
     for line in text.splitlines():
         head, colon, body = line.partition(": ")
@@ -117,6 +129,10 @@ def printed_points(text, corner):
             if not equals:
                 raise PlotError(f"cannot read the setting {word!r} in {line!r}")
             settings.append((key, value))
+        match = STOPPED.fullmatch(body.strip())
+        if stopped is not None and match:
+            stopped[tuple(settings)] = match.group(1)
+            continue
         figures = {}
         for pair in body.split(", "):
             key, equals, value = pair.partition("=")
@@ -124,7 +140,7 @@ def printed_points(text, corner):
                 raise PlotError(f"cannot read {pair!r} in {line!r}")
             figures[key] = float(value)
         points[tuple(settings)] = figures
-    if not points:
+    if not points and not stopped:
         raise PlotError(f"signoff sim printed no figures for top at {corner}")
     return points
 
@@ -137,22 +153,28 @@ def run_folder(out, corner, settings):
     return folder
 
 
-def simulate(corner, settings, name):
-    """Run the top bench at every combination of settings; return [(settings, folder, figures)]."""
+def simulate(corner, settings, name, allow_stopped=False):
+    """Run the top bench at every combination of settings; return [(settings, folder, figures)].
+
+    With allow_stopped, a run where the switch does not switch in every cycle is returned with
+    figures {"stopped": 1.0, "pout_dbm": Pout measured at the carrier}."""
     out = RUNS / name
     command = sim_command(corner, out, settings)
     print(" ".join(command), flush=True)
     # A missed row (the stretch PAE row, say) exits 1 with every figure
     # printed, so the printed lines and the waveform files decide here.
     result = subprocess.run(command, capture_output=True, text=True)
+    stopped = {} if allow_stopped else None
     try:
-        points = printed_points(result.stdout, corner)
+        points = printed_points(result.stdout, corner, stopped)
     except PlotError:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise PlotError(f"top at {corner}: no figures ({' / '.join(tail)})") from None
     wanted = 1
     for values in settings.values():
         wanted *= len(values)
+    for point in stopped or {}:
+        points[point] = {"stopped": 1.0, "pout_dbm": pout_at_carrier_dbm(run_folder(out, corner, point), measure.F0)}
     if len(points) != wanted:
         raise PlotError(f"top at {corner}: {len(points)} points printed, {wanted} asked for")
     return [(dict(point), run_folder(out, corner, point), figures) for point, figures in points.items()]
@@ -440,7 +462,7 @@ def write_points(path, key, curves, names=("pout_dbm", "drain_eff_pct", "pae_pct
     lines = [",".join(["curve", key, *names])]
     for curve, points in curves.items():
         for x, figures in sorted(points, key=lambda point: point[0]):
-            lines.append(",".join([curve, f"{x:g}", *(f"{figures[name]:.4f}" for name in names)]))
+            lines.append(",".join([curve, f"{x:g}", *(f"{figures.get(name, math.nan):.4f}" for name in names)]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -478,31 +500,40 @@ def make_input():
     plot_config()
     levels = {dbm_to_watts_text(dbm): dbm for dbm in INPUT_DBM}
     curves, runs = {}, []
+    stopped = []
     for corner in SWEEP_CORNERS:
         settings = {"pin_avail": list(levels)}
         curves[corner] = [(levels[point["pin_avail"]], figures)
-                          for point, _, figures in simulate(corner, settings, f"input_{corner}")]
+                          for point, _, figures in simulate(corner, settings, f"input_{corner}", allow_stopped=True)]
         runs.append(f"top --corner {corner}")
-    write_points(RUNS.parent / "input_power.csv", "pin_avail_dbm", curves)
-    plot_curves(curves, PLOTS / "input_power.png", "available input power (dBm)",
+        stopped += [f"{corner} at {dbm:+d} dBm" for dbm, figures in sorted(curves[corner]) if "stopped" in figures]
+    write_points(RUNS.parent / "input_power.csv", "pin_avail_dbm", curves, names=("pout_dbm", "drain_eff_pct", "stopped"))
+    switching = {corner: [point for point in points if "stopped" not in point[1]] for corner, points in curves.items()}
+    note = f"; the switch does not switch at {', '.join(stopped)} (not drawn)" if stopped else ""
+    plot_curves(switching, PLOTS / "input_power.png", "available input power (dBm)",
                 [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM), ("drain_eff_pct", "drain efficiency (%)", 35)],
-                f"Pout against available input power, --at pin_avail from {INPUT_DBM[0]:+d} to {INPUT_DBM[-1]:+d} dBm\n"
-                + made_by(runs))
+                f"Pout against available input power, --at pin_avail from {INPUT_DBM[0]:+d} to {INPUT_DBM[-1]:+d} dBm"
+                f"{note}\n" + made_by(runs))
 
 
 def make_vdrv():
     plot_config()
     curves, runs = {}, []
+    stopped = []
     for corner in SWEEP_CORNERS:
         settings = {"vdrv": list(VDRV_LEVELS)}
         curves[corner] = [(float(point["vdrv"]), figures)
-                          for point, _, figures in simulate(corner, settings, f"vdrv_{corner}")]
+                          for point, _, figures in simulate(corner, settings, f"vdrv_{corner}", allow_stopped=True)]
         runs.append(f"top --corner {corner}")
-    write_points(RUNS.parent / "vdrv.csv", "vdrv", curves)
-    plot_curves(curves, PLOTS / "vdrv.png", "VDRV (V), VDDA at the corner's value",
+        stopped += [f"{corner} at {vdrv:g} V" for vdrv, figures in sorted(curves[corner]) if "stopped" in figures]
+    write_points(RUNS.parent / "vdrv.csv", "vdrv", curves,
+                 names=("pout_dbm", "drain_eff_pct", "pae_pct", "gate_fall_ps", "stopped"))
+    switching = {corner: [point for point in points if "stopped" not in point[1]] for corner, points in curves.items()}
+    note = f"; the switch does not switch in every cycle at {', '.join(stopped)} (not drawn)" if stopped else ""
+    plot_curves(switching, PLOTS / "vdrv.png", "VDRV (V), VDDA at the corner's value",
                 [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM), ("drain_eff_pct", "drain efficiency (%)", 35),
                  ("pae_pct", "PAE (%)", None)],
-                f"Pout and efficiency against the driver rail, --at vdrv={VDRV_LEVELS[0]} to {VDRV_LEVELS[-1]} V\n"
+                f"Pout and efficiency against the driver rail, --at vdrv={VDRV_LEVELS[0]} to {VDRV_LEVELS[-1]} V{note}\n"
                 + made_by(runs))
 
 

@@ -71,6 +71,28 @@ def test_missing_or_garbled_printed_line_fails():
         plots.printed_points("top tt f0: pout_dbm=11.6\n", "tt")
 
 
+STOPPED_LINE = ("top ss_cold pin_avail=0.2512m: the post of bench top exited with 1: measure.py: error: "
+                "top: drain supply power is -0.000255396 mW, no efficiency; see build/x/post.log\n")
+
+
+def test_a_run_that_never_switched_is_kept_apart_only_when_asked():
+    stopped = {}
+    points = plots.printed_points(STOPPED_LINE + "top ss_cold pin_avail=0.5m: pout_dbm=11.3\n", "ss_cold", stopped)
+    assert points == {(("pin_avail", "0.5m"),): {"pout_dbm": 11.3}}
+    assert stopped == {(("pin_avail", "0.2512m"),): "drain supply power is -0.000255396 mW, no efficiency"}
+    edges = ("top ss_cold vdrv=1.5: the post of bench top exited with 1: measure.py: error: top: found 4 complete "
+             "falling edge(s) in the window, need at least 5; see build/y/post.log\n")
+    stopped = {}
+    assert plots.printed_points(edges + "top ss_cold vdrv=1.8: pout_dbm=11.4\n", "ss_cold", stopped)
+    assert stopped == {(("vdrv", "1.5"),): "found 4 complete falling edge(s) in the window, need at least 5"}
+    # without the dict, or with any other failure, the line still fails
+    with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.printed_points(STOPPED_LINE, "ss_cold")
+    with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.printed_points("top ss_cold: the post of bench top exited with 1: measure.py: error: top: "
+                             "no carrier in out\n", "ss_cold", {})
+
+
 def test_run_folder_needs_its_waveforms(tmp_path):
     write_top(tmp_path / "spec" / "top" / "tt_f0_1.93g_temp_85.0" / "top.dat", 1.93e9, 11.0, cycles=2)
     folder = plots.run_folder(tmp_path, "tt", (("f0", "1.93g"), ("temp", "85.0")))

@@ -85,7 +85,7 @@ More rows run the top bench at crossings of the corner ranges. At ff, -40 C the 
 
 The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 23 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took @@CI_MIN@@ minutes on 8 cores (revision @@CI_REV@@). Outside CI, `make model` took 14 minutes (on the revision before the enable), `make crossings` 41 minutes (on this revision, beside the four slow-corner runs of `make rc` on 4 cores), `make plots` 6 minutes and `make envelope` 35 s (on the revision before the enable) on 8 cores. The source column says what was simulated. "extracted" is the whole stage with every active block (pa_core, pa_input, pa_taper, pa_hold, pa_enable and pa_enable_drv) from its C-only extraction with its parallel fingers merged (`make extracted`), the decoupling pa_decap and the tank's bypass pa_tank from their schematics, and estimated wire loads on the nets between blocks, which the floorplan has yet to give. "schematic" is the bias loop's copy of the input stage from its schematic, opened at the replica's gates, with the extracted taper as its load. "model" is the Python model against the whole stage at the same corner, and "block alone" is a drawn block's own extraction in its own configuration (signoff/pa_core.toml and the others, doc/blocks.md). doc/datasheet.md gives every row with its margin from the same run.
 
-The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core. On the revision before the other active blocks were drawn, when the core was the only drawn block, the ss, 85 C crossing alone was run that way (its two runs of `make rc`, by hand, 51 minutes on 2 cores beside other work): Pout was 10.44 dBm with 1 mW available and 10.39 dBm with 0.5 mW, and the gate fall 55.6 ps (at most 60). That is 0.44 dB above the specification's 10 dBm, but below the 0.5 dB that the row pout_margin_ss_hot holds on the C-only core; the enable cost 0.06 dB of it. With every active block drawn, the C-only Pout at ss, 85 C rose from 10.90 to 11.02 dBm (design note "Rows moved by drawing the blocks"), but `make rc` was not rerun. On the revision before the enable, `make rc` gave 10.89 dBm at ss_cold and 10.50 dBm at ss, 85 C with 1 mW, 10.81 and 10.45 dBm with 0.5 mW, and a gate fall of 50.7 and 55.0 ps (doc/layout.md). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. Not run for this table: `make rc` on this revision, the RC extraction with mismatch samples or with any bench but the top bench, and an RC extraction of any block but the core.
+The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core. On this revision the slow half of `make rc` was run by hand (`signoff sim build/rc/rc.toml top --corner ss_cold --at temp=-40,85 --at pin_avail=0.5m,1m --samples 0 -j 4`, 56 minutes on 4 cores beside `make crossings`), with the core from its RC extraction and the other drawn blocks C-only: at ss_cold Pout is 10.94 dBm with 1 mW available and 10.84 dBm with 0.5 mW, and at ss, 85 C 10.60 and 10.54 dBm, with the gate fall 51.2 and 55.0 ps (at most 60). That is 0.54 dB above the specification's 10 dBm at its worst, so the 0.5 dB that the row pout_margin_ss_hot holds on the C-only core also holds with the core's resistance. On the revision before the other blocks were drawn it gave 10.44 and 10.39 dBm at ss, 85 C; on the C-only core, Pout at ss, 85 C rose by 0.12 dB with the blocks drawn, 0.1 dB of it with the drawn taper's longer gate high time (design note "Rows moved by drawing the blocks"). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. Not run for this table: `make rc` at tt and ff_hot on this revision, the RC extraction with mismatch samples or with any bench but the top bench, and an RC extraction of any block but the core.
 
 ## Running it
 
@@ -143,7 +143,7 @@ VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes do
 
 The lumped network around the core is solved with the package and the extracted core inside it: the output pad and its wire, and the 0.32 nH of the eight ground wires, sit inside the class-E loop. The switch is 1.2 mm wide in 160 fingers of 7.5 um. Drawn, its drain carries 624 fF at tt, large-signal over the drain swing, of which 470 fF are the devices and 153 fF the wiring (doc/layout.md). The network is solved for that drain: Lfeed 6.24 nH, L0 18.77 nH with C0 0.40 pF, and an L match of Cm 0.714 pF to PGND and Lm 2.199 nH to the pad, so that the series branch shows 90 + j26 ohm at f0. The first match showed 105 + j30 ohm, and the lower resistance gives 0.4 dB more at every corner for 2.4 mW more DC power at tt, which the gate tank pays for. The excess reactance brings the drain down before the switch turns on, as far as the drain peak at ff, -40 C allows (doc/notes/drain-at-turn-on.md, doc/notes/margin-attempts.md). Every inductor has the series resistance of Q 30 and every capacitor that of Q 100 at 1.95 GHz.
 
-The carrier reaches the input stage through a step-up: the kit's spiral sky130_fd_pr__ind_05_125 (5.8 nH and 3.5 ohm in the kit's model) runs from the pad to the input node, which carries a 174 ohm poly termination and 0.67 pF of MIM to AGND. The values come from a hand model of the match (the spiral as 5.8 nH and 3.5 ohm, the pad and its wire), which gives the input inverter 1.8 times the carrier that a 50 ohm termination would give it, about 0.57 V peak with 1 mW available. The hand model put S11 under -25 dB at f0, but the input_match bench, with the kit's full spiral model and the input stage's own load, gives -13.2 dB at f0 at tt and -10.8 dB at worst over the band (design note "Input match of the whole stage"). The kit has the spiral's model but no layout under its name. Its GDS holds a coil of the same turns and inner size (sky130_fd_pr__rf_test_coil2, matched by turns and size), 270 by 265 um, so the two spirals take about 0.14 mm2, far more than the drawn core. The input stage works as a linear amplifier on that carrier. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica, drawn in pa_input as a matched pair with the first inverter, is a copy of that inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. GIN follows BIAS through 560 ohm (design note "Switch on during a 5 ns VDDA fall, after the input step-up"). At the bottom of the input range, 0.5 mW available, the offset still costs at most 0.12 dB of Pout (rows pout_input_low and input_range_drop). The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7, and its first nfet is skewed strong (8 um against a 6 um pfet), which lengthens the gate's high time to 52-56%: the network, tuned with excess reactance, gives about 0.08 dB more at ss for each point of duty. The final inverter is skewed to its 440 um low-Vt pull-down, which sets the switch gate fall time from less DRV load than 560 um of nfet_01v8 would need, and its pull-up is 600 um.
+The carrier reaches the input stage through a step-up: the kit's spiral sky130_fd_pr__ind_05_125 (5.8 nH and 3.5 ohm in the kit's model) runs from the pad to the input node, which carries a 174 ohm poly termination and 0.67 pF of MIM to AGND. The values come from a hand model of the match (the spiral as 5.8 nH and 3.5 ohm, the pad and its wire), which gives the input inverter 1.8 times the carrier that a 50 ohm termination would give it, about 0.57 V peak with 1 mW available. The hand model put S11 under -25 dB at f0, but the input_match bench, with the kit's full spiral model and the input stage's own load, gives -12.1 dB at f0 at tt and -10.8 dB at worst over the band with the input stage drawn (-13.2 dB at tt from its schematic; design notes "Input match of the whole stage" and "Rows moved by drawing the blocks"). The kit has the spiral's model but no layout under its name. Its GDS holds a coil of the same turns and inner size (sky130_fd_pr__rf_test_coil2, matched by turns and size), 270 by 265 um, so the two spirals take about 0.14 mm2, far more than the drawn core. The input stage works as a linear amplifier on that carrier. Its first inverter (18/36 um) is followed by a lighter second one (4/8 um), so that with no carrier its output rests at AGND, and the first taper stage is kept small. The replica, drawn in pa_input as a matched pair with the first inverter, is a copy of that inverter, and a resistor pair sets BIAS 27-31 mV below its trip point, about 12 sigma of the replica-to-input mismatch, which keeps the switch off with no carrier. GIN follows BIAS through 560 ohm (design note "Switch on during a 5 ns VDDA fall, after the input step-up"). At the bottom of the input range, 0.5 mW available, Pout is at most 0.22 dB below its 1 mW figure (ss_cold_rc_low; rows pout_input_low and input_range_drop), but the margin below the range is small there: with the input stage drawn, Pout at ss_cold_rc_low is 9.1 dBm at -4 dBm available and the stage stops switching at -5 dBm, against 10.7 dBm at -5 dBm with the input stage from its schematic, because of the capacitance on the first inverter's output MID (design note "Drawn input stage: wiring on MID"). The odd taper count keeps the switch off while VDDA is down. The taper has five stages of fan-out 2.4-2.7, and its first nfet is skewed strong (8 um against a 6 um pfet), which lengthens the gate's high time to 52-56%: the network, tuned with excess reactance, gives about 0.08 dB more at ss for each point of duty. The final inverter is skewed to its 440 um low-Vt pull-down, which sets the switch gate fall time from less DRV load than 560 um of nfet_01v8 would need, and its pull-up is 600 um.
 
 The gate tank is a second ind_05_125 from GATE to GMEAN, which pa_tank bypasses with 5.4 pF of MIM and a 9 pF bulk behind 30 ohm. GMEAN settles at the gate's mean, and the spiral carries part of the switch gate's charge from one half-cycle to the next, so the final inverter supplies less of it. It also holds GATE within 30 mV of its on-chip rails against the kicks of DRV and the drain, where the stage without it reached 81 mV above VDRV at ff, -40 C. The damped bulk keeps the carrier start inside 50 mV too, because GMEAN starts at 0 V with the gate at rest (design note "Switch gate past its rails when the carrier starts, with the gate tank"). The stretch row for PAE is not met (22.5% at ff_hot). Most of the driver power charges the switch gate and the final inverter's input, and even a driver that charged the switch gate alone would give only 34.1% at ff_hot. The design note "Power-added efficiency: the bound on this circuit" takes the driver's split from the rows driver_* and shows that with the 60 ps fall held at ss, 85 C with the core's resistance, PAE stays near 23% on this circuit. Three earlier attempts are recorded in doc/notes/pae-attempts.md.
 

@@ -161,7 +161,7 @@ The source column says what was simulated:
 
 Every bench of the stage instantiates the whole stage, the bias and offset benches included, so their rows come from the extracted blocks. The one exception is the bias loop's phase margin, which the bias bench takes on its own schematic copy of the input stage, opened at the replica's gates. Note that signoff's own table (spec/table.md in the run folder) and the netlist column of its values.csv say "schematic" for every row of the stage, although the drawn blocks are simulated from their extractions there.
 
-Wire and contact resistance inside the blocks are not in these figures, since the sign-off simulates C-only extractions. `make rc` runs the top bench with an RC extraction of the core. On the revision before the other active blocks were drawn, with the enable, at ss, 85 C, Pout was 10.44 dBm with 1 mW available and 10.39 dBm with 0.5 mW, and the gate fall 55.6 ps, each inside the specification's limit but 0.06 dB short of the project's own 0.5 dB margin, which its rows hold on the C-only core. Before the enable, `make rc` gave 10.89 and 10.50 dBm at ss_cold and ss, 85 C with 1 mW (doc/layout.md, which also gives tt and ff_hot); those four points were not run again. The PAE stretch row is not met, and its three attempts are in the design note "Power-added efficiency: three attempts". `make rc` was not run on this revision. Not run for these tables: the RC extraction with mismatch samples, with any bench other than the top bench, or of any block but the core.
+Wire and contact resistance inside the blocks are not in these figures, since the sign-off simulates C-only extractions. `make rc` runs the top bench with an RC extraction of the core. On this revision its slow half was run (the core from its RC extraction, the other drawn blocks C-only): at ss_cold Pout is 10.94 dBm with 1 mW available and 10.84 dBm with 0.5 mW, and at ss, 85 C 10.60 and 10.54 dBm, with the gate fall 51.2 and 55.0 ps, each inside the specification's limit and, at 1 mW, inside the project's own 0.5 dB margin too (README, "Results"). On the revision before the other blocks were drawn, ss, 85 C gave 10.44 dBm. `make rc` at tt and ff_hot was not run on this revision (doc/layout.md gives them for an earlier one). The PAE stretch row is not met, and its three attempts are in the design note "Power-added efficiency: three attempts". Not run for these tables: the RC extraction with mismatch samples, with any bench other than the top bench, or of any block but the core.
 
 <!-- row tables: written by `make datasheet` (report/datasheet.py) from the last sign-off run; do not edit by hand -->
 
@@ -441,11 +441,11 @@ The other drawn blocks follow, each from its own script and build/layout/BLOCK.g
 
 ![Pout and drain efficiency against VDRAIN, model and transistors](plots/model_vdrain.png)
 
-*Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V at tt, ss_cold and ff_hot: the model on 23 points (line), the Pout parabola and the efficiency from the Pout and current parabolas (dashed), and the whole stage with the extracted core at 0.3, 0.5, 0.8, 1.1 and 1.35 V (dots), from `make model` and `make plot-model`.* Pout agrees within 0.29 dB and the VDRAIN current within 7.3% at every point (doc/model-check.md). The drain efficiency rises above 100% at low VDRAIN in both, because the gate edges push power from VDRV into the load. The shaded range, 0.8 V and up, is where the model's efficiency is within 5 points of the transistors' at every corner. Below it the model misses by up to 10.3 points (ss_cold at 0.3 V), still close in a figure that is 150-200% there.
+*Pout and drain efficiency against VDRAIN from 0.3 to 1.42 V at tt, ss_cold and ff_hot: the model on 23 points (line), the Pout parabola and the efficiency from the Pout and current parabolas (dashed), and the whole stage with the extracted core at 0.3, 0.5, 0.8, 1.1 and 1.35 V (dots), from `make model` and `make plot-model` on the revision before the enable, when the core was the only drawn block; not rerun with the other blocks drawn.* Pout agrees within 0.29 dB and the VDRAIN current within 7.3% at every point (doc/model-check.md). The drain efficiency rises above 100% at low VDRAIN in both, because the gate edges push power from VDRV into the load. The shaded range, 0.8 V and up, is where the model's efficiency is within 5 points of the transistors' at every corner. Below it the model misses by up to 10.3 points (ss_cold at 0.3 V), still close in a figure that is 150-200% there.
 
 ![Phase of the output against VDRAIN, model and transistors](plots/ampm.png)
 
-*AM-PM: the phase of the output's f0 component against VDRAIN, relative to its phase at the corner's VDRAIN, from the model (line) and the stage (dots), from `make model` and `make plot-model`.* The output lags by 47 to 49 degrees at 0.3 V at every corner. The model follows the transistors within 4.6 degrees, the worst at 0.3 V.
+*AM-PM: the phase of the output's f0 component against VDRAIN, relative to its phase at the corner's VDRAIN, from the model (line) and the stage (dots), from `make model` and `make plot-model` on the same earlier revision.* The output lags by 47 to 49 degrees at 0.3 V at every corner. The model follows the transistors within 4.6 degrees, the worst at 0.3 V.
 
 ## Envelope operation
 

@@ -12,4 +12,6 @@ An extraction of a copy of the script with MID's lines and riser taken out leave
 
 **Tried and not kept.** A smaller or larger second inverter, run on copies of the extraction with MP2 and MN2 scaled in it and in the schematic: 6/3 um gave 0.430 dB, 10/5 um 0.349 dB and 12/6 um 0.380 dB, against 0.330 dB at 8/4 um with the layout of step 1. The second inverter drives the taper's first stage as well as loading MID, and 8/4 um stays the best of the four.
 
+**Below the input range.** The row holds at the bottom of the specified range, -3 dBm, but the cliff below it has come closer. With every active block drawn, the top bench at ss_cold_rc_low gives 9.11 dBm with -4 dBm available and no switching at -5 dBm; at ss_cold 11.26 dBm at -4 dBm, 10.98 dBm at -5 dBm and no switching at -6 dBm. With the input stage from its schematic (the rest drawn) ss_cold_rc_low gives 11.17 dBm at -4 dBm, 10.70 dBm at -5 dBm and no switching at -6 dBm, and a copy of the extraction with MID's capacitors taken out gives the same within 0.2 dB, while taking out IN's 48 fF to AGND gives only 9.36 dBm at -4 dBm. So MID's remaining 17 fF costs about 1.5 dB of input power at the cold, low-termination corner: Pout there crosses 10 dBm between -3 and -4 dBm available, where it crossed below -5 dBm. At ss, 85 C the stage still gives 10.82 dBm at -6 dBm. (`signoff sim signoff/pintail.toml top --corner ss_cold,ss_cold_rc_low --at pin_avail=0.3981m,0.3162m,0.2512m --samples 0`, and the same on the copies.) A larger margin there needs the first inverter's gain at f0 back, a larger pair or a smaller second inverter that still drives the taper, and was not attempted here.
+
 The figures of this note come from single runs at ss_cold_rc_low on the extracted stage (every drawn block from its merged C-only extraction) and from Magic extractions of edited copies of layout/pa_input.tcl made outside the repository; the stage's figures now are those of the README's CI run.
