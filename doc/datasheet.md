@@ -399,19 +399,19 @@ The plots are made by `make plots`, which runs the top bench with `signoff sim` 
 
 ![Drain and switch gate at tt and at ff, -40 C](plots/waveforms.png)
 
-*Drain and switch gate over the last four carrier cycles at tt and at ff, -40 C, 1.98 V and VDRAIN 1.42 V, the crossing with the highest drain peak.* The switch turns off on the gate's falling edge, the drain rises to 4.7 V at tt and 5.3 V at ff, -40 C, and comes back down before the gate rises again. It is still at about 0.9 V when the gate crosses 50% (row vds_turn_on), which is as low as the ff, -40 C drain peak lets us tune it (design note "Drain voltage at switch turn-on"). The gate is high for about 53% of the cycle, which the network, tuned with excess reactance, turns into more power at ss.
+*Drain and switch gate over the last four carrier cycles at tt and at ff, -40 C, 1.98 V and VDRAIN 1.42 V, the crossing with the highest drain peak.* The switch turns off on the gate's falling edge, the drain rises to 4.7 V at tt and 5.3 V at ff, -40 C, and comes back down before the gate rises again. It is still at about 0.9 V when the gate crosses 50% (row vds_turn_on, 0.91 V at tt), which is as low as the ff, -40 C drain peak lets us tune it (design note "Drain voltage at switch turn-on"). The gate is high for about 53% of the cycle at tt, which the network, tuned with excess reactance, turns into more power at ss.
 
 ![Pout from 1.92 to 1.98 GHz at every corner and crossing with a Pout row](plots/band.png)
 
-*Pout at seven carriers from 1.92 to 1.98 GHz at tt, ss_cold, ff_hot, ss_cold_rc_low and ss, 85 C, each measured at its own carrier.* Pout falls by 0.17 to 0.24 dB across the band, the same as the flatness row gives from three carriers. The bench's own measurement step takes Pout at 1.95 GHz whatever f0 is set to, so `make plots` measures each run's waveforms again at its own carrier. The ss_cold and ss_cold_rc_low curves lie within 0.01 dB of each other, so one hides the other. The lowest curve, ss at 85 C, stays above 10.8 dBm across the band.
+*Pout at seven carriers from 1.92 to 1.98 GHz at tt, ss_cold, ff_hot, ss_cold_rc_low and ss, 85 C, each measured at its own carrier.* Pout falls by 0.17 to 0.24 dB across the band, the same as the flatness row gives from three carriers. The bench's own measurement step takes Pout at 1.95 GHz whatever f0 is set to, so `make plots` measures each run's waveforms again at its own carrier. The ss_cold and ss_cold_rc_low curves lie within 0.02 dB of each other, so one hides the other. The lowest curve, ss at 85 C, stays above 10.9 dBm across the band. The points are in build/plots/band.csv.
 
 ![Pout and drain efficiency against available input power](plots/input_power.png)
 
-*Pout and drain efficiency against the available input power from -6 to +3 dBm at tt, ss_cold and ff_hot.* Over the specified -3 to +3 dBm Pout moves by at most 0.11 dB (ss_cold), and at -6 dBm the ss_cold curve is 0.37 dB below its 0 dBm figure, because the input stage starts to lose its full swing there. The points are in build/plots/input_power.csv.
+*Pout and drain efficiency against the available input power from -6 to +3 dBm at tt, ss_cold and ff_hot.* Over the specified -3 to +3 dBm Pout moves by at most 0.13 dB (ss_cold). Below the range the ss_cold curve is 0.43 dB under its 0 dBm figure at -5 dBm, and at -6 dBm the switch does not switch at all (Pout -83 dBm, left out of the plot), because the first inverter's output MID, drawn, carries more capacitance than its schematic (design note "Drawn input stage: wiring on MID"; at ss_cold_rc_low, not plotted, Pout is 9.1 dBm at -4 dBm and the switch stops at -5 dBm). The points are in build/plots/input_power.csv.
 
 ![Pout, drain efficiency and PAE against VDRV](plots/vdrv.png)
 
-*Pout, drain efficiency and PAE against the driver rail VDRV from 1.5 to 1.98 V, VDDA at the corner's value.* A lower VDRV saves driver power and raises PAE by 0.5 to 1.3 points for each 0.1 V, but takes Pout down by 0.15 to 0.22 dB for each 0.1 V and slows the gate's fall, from 34 to 46 ps at tt and from 35 to 53 ps at ss_cold between 1.8 and 1.5 V. The rows hold VDRV at 1.62-1.98 V, and the points are in build/plots/vdrv.csv.
+*Pout, drain efficiency and PAE against the driver rail VDRV from 1.5 to 1.98 V, VDDA at the corner's value.* A lower VDRV saves driver power and raises PAE by 0.6 to 1.2 points for each 0.1 V, but takes Pout down by 0.12 to 0.19 dB for each 0.1 V and slows the gate's fall, from 34 to 45 ps at tt between 1.8 and 1.5 V and from 35 to 46 ps at ss_cold between 1.8 and 1.56 V. At ss_cold with 1.5 V the switch no longer switches in every cycle (left out of the plot). The rows hold VDRV at 1.62-1.98 V, and the points are in build/plots/vdrv.csv.
 
 ![pa_core as drawn](plots/pa_core_layout.png)
 
