@@ -83,7 +83,7 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
 
 More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.31 V, at 5.30 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.33 V for a step from a settled 0.3 V in 5.6 ns and at 5.30 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.051 V of the driver's rails over the whole run (row gate_overshoot, at most 0.1 V), and within 0.054 V over an EN toggle (row enable_toggle_gate, 0.049 V at ff, -40 C, 0.044 V at ff_hot and 0.054 V at ff, 85 C with the rails at 1.62 V), and the final inverter's peak VDS and VGS are 2.03 and 2.08 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 11.02 dBm (at least 10.5), 10.97 dBm with 0.5 mW available, and the gate fall 46.0 ps (at most 60). At ff, 85 C with the rails at 1.62 V, the enable's rows hold too: each rail draws under 0.59 uA with EN low, the drain peaks at 4.31 V when VDDA falls after an enable, and an EN toggle leaves the switch off. Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at ff, 85 C with R and C high (2.55 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists, and the carrier-stop peak at the slow, cold crossings (8.67 and 8.14 V), which signoff/pending lists too. Into a 2:1 mismatched load at ff, -40 C (loadpull bench, eight phases) the drain peaks at up to 6.11 V at 135 to 225 degrees, above the specification's 5.5 V, which holds for the 50 ohm port, and below the 11.0 V to which the kit documents the switch's models (datasheet, "Load mismatch").
 
-The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 23 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took @@CI_MIN@@ minutes on 8 cores (revision @@CI_REV@@). Outside CI, `make model` took 14 minutes (on the revision before the enable), `make crossings` 41 minutes (on this revision, beside the four slow-corner runs of `make rc` on 4 cores), `make plots` 6 minutes and `make envelope` 35 s (on the revision before the enable) on 8 cores. The source column says what was simulated. "extracted" is the whole stage with every active block (pa_core, pa_input, pa_taper, pa_hold, pa_enable and pa_enable_drv) from its C-only extraction with its parallel fingers merged (`make extracted`), the decoupling pa_decap and the tank's bypass pa_tank from their schematics, and estimated wire loads on the nets between blocks, which the floorplan has yet to give. "schematic" is the bias loop's copy of the input stage from its schematic, opened at the replica's gates, with the extracted taper as its load. "model" is the Python model against the whole stage at the same corner, and "block alone" is a drawn block's own extraction in its own configuration (signoff/pa_core.toml and the others, doc/blocks.md). doc/datasheet.md gives every row with its margin from the same run.
+The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 23 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took 28.0 minutes on 8 cores (revision 33a35ec), close to its 30-minute budget. Outside CI, `make model` took 14 minutes (on the revision before the enable), `make crossings` 41 minutes (on this revision, beside the four slow-corner runs of `make rc` on 4 cores), `make plots` 6 minutes and `make envelope` 35 s (on the revision before the enable) on 8 cores. The source column says what was simulated. "extracted" is the whole stage with every active block (pa_core, pa_input, pa_taper, pa_hold, pa_enable and pa_enable_drv) from its C-only extraction with its parallel fingers merged (`make extracted`), the decoupling pa_decap and the tank's bypass pa_tank from their schematics, and estimated wire loads on the nets between blocks, which the floorplan has yet to give. "schematic" is the bias loop's copy of the input stage from its schematic, opened at the replica's gates, with the extracted taper as its load. "model" is the Python model against the whole stage at the same corner, and "block alone" is a drawn block's own extraction in its own configuration (signoff/pa_core.toml and the others, doc/blocks.md). doc/datasheet.md gives every row with its margin from the same run.
 
 The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core. On this revision the slow half of `make rc` was run by hand (`signoff sim build/rc/rc.toml top --corner ss_cold --at temp=-40,85 --at pin_avail=0.5m,1m --samples 0 -j 4`, 56 minutes on 4 cores beside `make crossings`), with the core from its RC extraction and the other drawn blocks C-only: at ss_cold Pout is 10.94 dBm with 1 mW available and 10.84 dBm with 0.5 mW, and at ss, 85 C 10.60 and 10.54 dBm, with the gate fall 51.2 and 55.0 ps (at most 60). That is 0.54 dB above the specification's 10 dBm at its worst, so the 0.5 dB that the row pout_margin_ss_hot holds on the C-only core also holds with the core's resistance. On the revision before the other blocks were drawn it gave 10.44 and 10.39 dBm at ss, 85 C; on the C-only core, Pout at ss, 85 C rose by 0.12 dB with the blocks drawn, 0.1 dB of it with the drawn taper's longer gate high time (design note "Rows moved by drawing the blocks"). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. Not run for this table: `make rc` at tt and ff_hot on this revision, the RC extraction with mismatch samples or with any bench but the top bench, and an RC extraction of any block but the core.
 
