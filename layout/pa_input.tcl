@@ -391,7 +391,7 @@ pad_area $x3 [expr {$y - 0.82}] -1
 via_at via1 $en_x [expr {$y + 0.69}] [expr {$y + 0.95}]
 via_at via2 $en_x [expr {$y + 0.66}] [expr {$y + 0.98}]
 
-# P-side lines: MID out to its riser and on to MP2's gate and MPU's drain,
+# P-side lines: MID from its riser to MP2's gate and MPU's drain,
 # VDDA on to MP2 and MPU
 rect m2 [expr {$mid_riser_x - 0.3}] [expr {$y + 3.65}] [expr {$x3 + 0.35}] [expr {$y + 4.35}]
 rect m2 [expr {$p_right + 0.2}] [expr {$y - 2.8}] [expr {$x3 - 0.09}] [expr {$y - 0.8}]

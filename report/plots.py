@@ -466,6 +466,15 @@ def write_points(path, key, curves, names=("pout_dbm", "drain_eff_pct", "pae_pct
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def switching_points(curves, name_point):
+    """The curves without their stopped points (simulate's allow_stopped), and
+    those points named by name_point(curve, x), in order of x."""
+    stopped = [name_point(curve, x) for curve, points in curves.items()
+               for x, figures in sorted(points, key=lambda point: point[0]) if "stopped" in figures]
+    switching = {curve: [point for point in points if "stopped" not in point[1]] for curve, points in curves.items()}
+    return switching, stopped
+
+
 def make_waveforms():
     panels, runs = [], []
     for title, corner, settings in WAVEFORM_RUNS:
@@ -500,15 +509,13 @@ def make_input():
     plot_config()
     levels = {dbm_to_watts_text(dbm): dbm for dbm in INPUT_DBM}
     curves, runs = {}, []
-    stopped = []
     for corner in SWEEP_CORNERS:
         settings = {"pin_avail": list(levels)}
         curves[corner] = [(levels[point["pin_avail"]], figures)
                           for point, _, figures in simulate(corner, settings, f"input_{corner}", allow_stopped=True)]
         runs.append(f"top --corner {corner}")
-        stopped += [f"{corner} at {dbm:+d} dBm" for dbm, figures in sorted(curves[corner]) if "stopped" in figures]
     write_points(RUNS.parent / "input_power.csv", "pin_avail_dbm", curves, names=("pout_dbm", "drain_eff_pct", "stopped"))
-    switching = {corner: [point for point in points if "stopped" not in point[1]] for corner, points in curves.items()}
+    switching, stopped = switching_points(curves, lambda corner, dbm: f"{corner} at {dbm:+d} dBm")
     note = f"; the switch does not switch at {', '.join(stopped)} (not drawn)" if stopped else ""
     plot_curves(switching, PLOTS / "input_power.png", "available input power (dBm)",
                 [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM), ("drain_eff_pct", "drain efficiency (%)", 35)],
@@ -519,16 +526,14 @@ def make_input():
 def make_vdrv():
     plot_config()
     curves, runs = {}, []
-    stopped = []
     for corner in SWEEP_CORNERS:
         settings = {"vdrv": list(VDRV_LEVELS)}
         curves[corner] = [(float(point["vdrv"]), figures)
                           for point, _, figures in simulate(corner, settings, f"vdrv_{corner}", allow_stopped=True)]
         runs.append(f"top --corner {corner}")
-        stopped += [f"{corner} at {vdrv:g} V" for vdrv, figures in sorted(curves[corner]) if "stopped" in figures]
     write_points(RUNS.parent / "vdrv.csv", "vdrv", curves,
                  names=("pout_dbm", "drain_eff_pct", "pae_pct", "gate_fall_ps", "stopped"))
-    switching = {corner: [point for point in points if "stopped" not in point[1]] for corner, points in curves.items()}
+    switching, stopped = switching_points(curves, lambda corner, vdrv: f"{corner} at {vdrv:g} V")
     note = f"; the switch does not switch in every cycle at {', '.join(stopped)} (not drawn)" if stopped else ""
     plot_curves(switching, PLOTS / "vdrv.png", "VDRV (V), VDDA at the corner's value",
                 [("pout_dbm", "Pout into 50 ohm (dBm)", POUT_MIN_DBM), ("drain_eff_pct", "drain efficiency (%)", 35),

@@ -93,6 +93,14 @@ def test_a_run_that_never_switched_is_kept_apart_only_when_asked():
                              "no carrier in out\n", "ss_cold", {})
 
 
+def test_stopped_points_leave_the_curves_and_are_named_in_order():
+    curves = {"ss_cold": [(-5, {"pout_dbm": 10.98}), (-6, {"stopped": 1.0, "pout_dbm": -83.4})],
+              "tt": [(-6, {"pout_dbm": 12.15})]}
+    switching, stopped = plots.switching_points(curves, lambda corner, dbm: f"{corner} at {dbm:+d} dBm")
+    assert switching == {"ss_cold": [(-5, {"pout_dbm": 10.98})], "tt": [(-6, {"pout_dbm": 12.15})]}
+    assert stopped == ["ss_cold at -6 dBm"]
+
+
 def test_run_folder_needs_its_waveforms(tmp_path):
     write_top(tmp_path / "spec" / "top" / "tt_f0_1.93g_temp_85.0" / "top.dat", 1.93e9, 11.0, cycles=2)
     folder = plots.run_folder(tmp_path, "tt", (("f0", "1.93g"), ("temp", "85.0")))
