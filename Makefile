@@ -38,10 +38,22 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@
 
 # One Magic script a drawn block in layout/, each with its own configuration
-# signoff/BLOCK.toml. A GDS is always rebuilt (a second or two), so that a
-# patched script never leaves an older layout in place.
-DRAWN := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
-BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
+# signoff/BLOCK.toml, which make signoff runs. Both lists are named here, and
+# make stops if a script or a configuration is left out of them. A GDS is always
+# rebuilt (a second or two), so that a patched script never leaves an older
+# layout in place.
+DRAWN := pa_core pa_enable pa_enable_drv pa_hold pa_input pa_taper
+BLOCK_CONFIGS := signoff/pa_core.toml signoff/pa_enable.toml signoff/pa_enable_drv.toml \
+                 signoff/pa_hold.toml signoff/pa_input.toml signoff/pa_taper.toml
+ifneq ($(sort $(basename $(notdir $(wildcard layout/*.tcl)))),$(DRAWN))
+  $(error DRAWN names $(DRAWN), but layout/ holds $(sort $(basename $(notdir $(wildcard layout/*.tcl)))))
+endif
+ifneq ($(sort $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))),$(sort $(BLOCK_CONFIGS)))
+  $(error BLOCK_CONFIGS names $(BLOCK_CONFIGS), but signoff/ holds $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) besides $(CONFIG))
+endif
+ifneq ($(BLOCK_CONFIGS),$(DRAWN:%=signoff/%.toml))
+  $(error BLOCK_CONFIGS must be one signoff/BLOCK.toml for each drawn block of DRAWN, in its order)
+endif
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
