@@ -50,6 +50,20 @@ def parse_device(line, where):
     return drain, gate, source, body, model, sizes
 
 
+def finger_key(drain, gate, source, body, model, sizes):
+    """The device that a finger belongs to, and its sizes with the junctions on that device's nets.
+
+    Either S/D orientation is the same device, so the two channel nets are sorted; fingers with
+    the same key are parallel copies of one device.
+    """
+    first, second = sorted((drain, source))
+    sizes = dict(sizes)
+    if first != drain:
+        sizes["ad"], sizes["as"] = sizes["as"], sizes["ad"]
+        sizes["pd"], sizes["ps"] = sizes["ps"], sizes["pd"]
+    return (model, first, gate, second, body, sizes["l"], sizes["w"]), sizes
+
+
 def merge(lines):
     """Lines of the merged netlist, in the order header, devices, capacitors, end."""
     head, devices, rest = [], {}, []
@@ -64,12 +78,7 @@ def merge(lines):
             rest.append(line.rstrip("\n"))
         elif text[0] in "xX":
             drain, gate, source, body, model, sizes = parse_device(text, where)
-            # either S/D orientation is the same device; keep the junctions on their nets
-            first, second = sorted((drain, source))
-            if first != drain:
-                sizes["ad"], sizes["as"] = sizes["as"], sizes["ad"]
-                sizes["pd"], sizes["ps"] = sizes["ps"], sizes["pd"]
-            key = (model, first, gate, second, body, sizes["l"], sizes["w"])
+            key, sizes = finger_key(drain, gate, source, body, model, sizes)
             total = devices.setdefault(key, {"nf": 0, **{k: 0.0 for k in SIZE_KEYS}})
             total["nf"] += 1
             for size in SIZE_KEYS:

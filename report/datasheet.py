@@ -161,9 +161,14 @@ def bench_source(config, bench_name):
     bench = config["benches"].get(bench_name)
     if bench is None:
         raise DatasheetError(f"{config['path']}: no bench {bench_name!r}")
-    if "deck" not in bench:
-        raise DatasheetError(f"{config['path']}: bench {bench_name!r} has no deck, so its source is unknown")
-    cells = instantiated(included_lines(bench["deck"]))
+    if "deck" in bench:
+        cells = instantiated(included_lines(bench["deck"]))
+    elif bench.get("cell"):
+        # a command bench names the cells whose netlists it reads
+        cells = {bench["cell"]} if isinstance(bench["cell"], str) else set(bench["cell"])
+    else:
+        raise DatasheetError(f"{config['path']}: bench {bench_name!r} has neither a deck nor cells, "
+                             "so its source is unknown")
     drawn = [name for name, cell in config["cells"].items() if name in cells and (cell.get("extracted") or cell.get("layout"))]
     return "extracted" if drawn else "schematic"
 

@@ -61,6 +61,7 @@ def test_project_values_give_both_tables(stage, core):
     assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.581", "", ""]
     assert row_cells(text, "core_gate_fall")[4:] == ["37.22 (+22.8)", "33.43 (+26.6)", "39.38 (+20.6)", "extracted"]
     assert ("Missed: pae at tt, ss_cold, ff_hot, ss_cold_rc_low (stretch); "
+            "merged_off_current at tt, ss_cold, ff_hot, ss_cold_rc_low; "
             "carrier_stop_vds_peak at ss_cold, ss_cold_rc_low.") in text
 
 
@@ -91,6 +92,15 @@ def test_model_row_with_values_is_printed(stage, tmp_path):
 def test_every_stage_bench_simulates_the_drawn_blocks(stage):
     for bench in ("top", "band", "driver", "idle", "supply", "offset", "bias"):
         assert datasheet.bench_source(stage, bench) == "extracted"
+
+
+def test_command_bench_takes_its_source_from_its_cells(stage):
+    assert datasheet.bench_source(stage, "fingers") == "extracted"
+    stage["benches"]["alone"] = {"name": "alone", "command": "true", "cell": "pa_decap"}
+    assert datasheet.bench_source(stage, "alone") == "schematic"
+    stage["benches"]["bare"] = {"name": "bare", "command": "true"}
+    with pytest.raises(datasheet.DatasheetError, match="neither a deck nor cells"):
+        datasheet.bench_source(stage, "bare")
 
 
 def test_bias_loop_copy_holds_no_core(stage):
