@@ -63,8 +63,9 @@ build/layout/%.gds: layout/%.tcl FORCE
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# The stage simulates each block's C-only extraction with its parallel fingers
-# merged into one device each, which is the same circuit and ten times faster.
+# The stage simulates each block's C-only extraction with each group of parallel
+# fingers as one finger times their count, which is the same circuit and ten
+# times faster; the fingers bench compares the two.
 extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 
 build/extracted/%.merged.spice: build/layout/%.gds netlists FORCE

@@ -6,39 +6,32 @@
 
 * pa_input with the replica's gates on their own pin, so the loop can be opened there, and EN
 * held high. Keep it equal to cells/pa_input.sch: the control block stops if its DC point drifts
-* from the cell's.
+* from the cell's. Each transistor is written as the stage simulates the drawn cell, one finger
+* times the schematic's nf through mult and m, with the schematic's junctions shared out; the
+* kit's models scale the threshold with a device's own w, so one device of width W and nf would
+* sit about 1 mV off the drawn cell at ff, -40 C.
 .subckt pair_open GATE REP IN BIAS OUT VDDA AGND
 * input stage
 xrt AGND IN sky130_fd_pr__res_generic_po w=10 l=36.2 m=1
 xcx IN AGND sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mf=1 m=1
 xcc GIN IN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 xrb GIN BIAS AGND sky130_fd_pr__res_high_po_1p41 l=2 mult=1 m=1
-xmp1 MID GIN VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmn1 MID GIN FOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmp2 OUT MID VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmn2 OUT MID AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmnf FOOT VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmpu MID VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmp1 MID GIN VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=6 ad=0.87 as=1.16 pd=6.29 ps=8.38667 mult=6 m=6
+xmn1 MID GIN FOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=4.5 ad=0.6525 as=0.97875 pd=4.79 ps=7.185 mult=4 m=4
+xmp2 OUT MID VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
+xmn2 OUT MID AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xmnf FOOT VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=6 ad=0.87 as=0.9425 pd=6.29 ps=6.81417 mult=24 m=24
+xmpu MID VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 
 * replica, its gates on GATE
-xmpr REP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmnr REP GATE RFOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmpr REP GATE VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=6 ad=0.87 as=1.16 pd=6.29 ps=8.38667 mult=6 m=6
+xmnr REP GATE RFOOT AGND sky130_fd_pr__nfet_01v8 l=0.15 w=4.5 ad=0.6525 as=0.97875 pd=4.79 ps=7.185 mult=4 m=4
 xrx BIAS REP AGND sky130_fd_pr__res_high_po_1p41 l=10 mult=1 m=1
 xrd RDF BIAS AGND sky130_fd_pr__res_high_po_0p35 l=80 mult=1 m=1
 xcu VDDA BIAS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 xcr REP AGND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1 m=1
-xmnfr RFOOT VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=144 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmrd RDF VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmnfr RFOOT VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=6 ad=0.87 as=0.9425 pd=6.29 ps=6.81417 mult=24 m=24
+xmrd RDF VDDA AGND AGND sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 .ends pair_open
 
 * loop gain: the open pair, loaded by pa_taper and pa_decap, through the package

@@ -181,7 +181,7 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
      - high
      - PAE at the worst corner is 22.4% (ff_hot): 30% needs at most 60.8 mW of DC power, and VDRV took 46.5 mW, most of it the switch gate and the final inverter's input. The "about 32%" of signoff/pending came from an older circuit.
      - No design time beyond the bound. The driver's split is printed as rows, and the design note "Power-added efficiency: the bound on this circuit" bounds PAE from them: 30% at ff_hot needs the taper's and final inverter's own power under 7.3 mW against 27.4 mW, a final inverter about a quarter of today's, which the 60 ps fall at ss, 85 C with the core's resistance forbids; a driver charging the switch gate alone would give 34.1%. The levers (tank, final inverter, switch width, VDRV level) are weighed there with the attempts made.
-     - Rows driver_stage1 to driver_stage5, driver_final, driver_crowbar, driver_switch_gate_charge, driver_switch_gate_power and driver_vdrv_total (power bench, printed at tt, ss_cold and ff_hot; ``make power`` runs the same). The pae row in signoff/pending cites the note with 21.9% at ff_hot, the figure with every active block drawn (22.5% with the core alone drawn; VDRV's power there rose 2.3 mW, and at tt the drawn taper's wiring accounts for the 2.0 mW rise, design note "Rows moved by drawing the blocks").
+     - Rows driver_stage1 to driver_stage5, driver_final, driver_crowbar, driver_switch_gate_charge, driver_switch_gate_power and driver_vdrv_total (power bench, printed at tt, ss_cold and ff_hot; ``make power`` runs the same). The pae row in signoff/pending cites the note with 22.1% at ff_hot, the figure with every active block drawn (22.5% with the core alone drawn; VDRV's power there rose 2.3 mW, and at tt the drawn taper's wiring accounts for the 2.0 mW rise, design note "Rows moved by drawing the blocks").
    * - MR2
      - medium
      - The datasheet budgeted each spiral at 0.02 mm2 from the model's name; the kit's coil of the same turns and inner size spans 270 x 265 um.
@@ -195,10 +195,15 @@ The plan of the class-E stage was reviewed twice before the first cut. The first
    * - MR4
      - medium
      - The carrier lost with VDRAIN up: no bench stopped the carrier under a settled VDRAIN; a deck outside the project gave up to 6.01 V at ss_cold.
-     - The carrier_stop bench cuts the carrier within 1 ps at eight phases of a cycle at every corner. The drain reaches 8.67 V at ss_cold and 8.14 V at ss_cold_rc_low with every active block drawn (6.21 and 5.97 V with the input stage from its schematic), because the input stage, biased just below its trip, leaves a last gate pulse of up to 0.9 ns at ss, and the drawn MID's capacitance lengthens it. Three attempts (design note "Drain peak when the carrier stops under a settled VDRAIN") either left the peak above 5.5 V or cost the Pout margin at ss, 85 C. The datasheet says what the stage does and that the integrator must take VDRAIN to 0.3 V when the carrier is lost.
+     - The carrier_stop bench cuts the carrier within 1 ps at eight phases of a cycle at every corner. The drain reaches 8.71 V at ss_cold and 8.28 V at ss_cold_rc_low with every active block drawn (6.21 and 5.97 V with the input stage from its schematic), because the input stage, biased just below its trip, leaves a last gate pulse of up to 0.9 ns at ss, and the drawn MID's capacitance lengthens it. Three attempts (design note "Drain peak when the carrier stops under a settled VDRAIN") either left the peak above 5.5 V or cost the Pout margin at ss, 85 C. The datasheet says what the stage does and that the integrator must take VDRAIN to 0.3 V when the carrier is lost.
      - Row carrier_stop_vds_peak (at most 5.5 V, eight phases at every corner), in signoff/pending with its best figure; rows carrier_stop_gate (printed) and carrier_stop_current (at most 1 mA). ``make crossings`` runs the bench at 90 degrees at six crossings.
    * - MR5
      - low
      - A 2:1 load at ff, -40 C drives the drain to about 6.1 V at 135 to 225 degrees, below the 11.0 V to which the kit documents the switch's models.
      - As LR6: the load-pull bench and the datasheet's "Load mismatch" with the rating.
      - Rows loadpull_vds_peak, loadpull_vds_min and loadpull_power (loadpull bench, eight phases at ff, -40 C, printed).
+   * - DS1
+     - medium
+     - The merged enable header drew under 1% of its fingers' off current at the slow corners (gmin counted once a device): EN-low figures read 6 dB low.
+     - Merged as one finger times mult and m.
+     - Row merged_off_current.

@@ -3,8 +3,14 @@
 
 Magic writes every finger of pa_core as a transistor of its own (380 of them),
 which makes the whole-stage benches ten to twenty times slower than the
-schematic. With capacitance only, fingers on the same nets are exactly one
-device with the summed width, finger count and junctions, so we merge them.
+schematic. With capacitance only, fingers on the same nets with the same length
+and width are parallel copies of one finger, so each group becomes one line:
+that finger, with the group's junctions shared out evenly, times the finger
+count through the kit's two multipliers, mult (which scales the mismatch) and
+ngspice's m (which scales every current). A device of summed width and nf
+would not do: ngspice adds its gmin across each junction once a device, so
+held off at the slow corners, where the kit's leakage is below gmin, it drew a
+fraction of its fingers' current (benches/fingers.py compares the two).
 Wiring capacitors and the kit's MIM capacitors and resistors are kept as they are.
 """
 
@@ -79,8 +85,8 @@ def merge(lines):
         elif text[0] in "xX":
             drain, gate, source, body, model, sizes = parse_device(text, where)
             key, sizes = finger_key(drain, gate, source, body, model, sizes)
-            total = devices.setdefault(key, {"nf": 0, **{k: 0.0 for k in SIZE_KEYS}})
-            total["nf"] += 1
+            total = devices.setdefault(key, {"fingers": 0, **{k: 0.0 for k in SIZE_KEYS}})
+            total["fingers"] += 1
             for size in SIZE_KEYS:
                 total[size] += sizes[size]
         elif text[0] in "cC" or text.lower().startswith(".ends"):
@@ -96,10 +102,10 @@ def merge(lines):
     merged = []
     for index, (key, total) in enumerate(devices.items()):
         model, drain, gate, source, body, length, width = key
-        fingers = total["nf"]
-        sizes = " ".join(f"{size}={total[size]:.6g}" for size in SIZE_KEYS)
+        fingers = total["fingers"]
+        sizes = " ".join(f"{size}={total[size] / fingers:.8g}" for size in SIZE_KEYS)
         merged.append(f"XM{index} {drain} {gate} {source} {body} {model} "
-                      f"w={width * fingers:.6g} l={length:.6g} nf={fingers} {sizes}")
+                      f"w={width:.6g} l={length:.6g} {sizes} mult={fingers} m={fingers}")
     return head + merged + rest
 
 

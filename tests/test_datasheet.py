@@ -51,17 +51,16 @@ def test_project_values_give_both_tables(stage, core):
 
     # row, figure, unit, limit, tt, ss_cold, ff_hot, ss_cold_rc_low, source
     pout = row_cells(text, "pout")
-    assert pout[2:8] == ["dBm", "at least 10", "12.24 (+2.24)", "11.41 (+1.41)", "12.82 (+2.82)", "11.4 (+1.4)"]
+    assert pout[2:8] == ["dBm", "at least 10", "12.29 (+2.29)", "11.44 (+1.44)", "12.86 (+2.86)", "11.43 (+1.43)"]
     assert pout[8] == "extracted"
     assert "#### pa_core" in text
-    assert row_cells(text, "vds_peak")[4:8] == ["4.716 (+0.784)", "4.213 (+1.29)", "5.092 (+0.408)", "4.222 (+1.28)"]
+    assert row_cells(text, "vds_peak")[4:8] == ["4.752 (+0.748)", "4.246 (+1.25)", "5.123 (+0.377)", "4.256 (+1.24)"]
     assert row_cells(text, "bias_offset")[4:8] == [
-        "25.09 (+10.1), sample 5", "28.75 (+13.8), sample 9", "27.86 (+12.9), sample 5", ""]
+        "24.97 (+9.97), sample 5", "28.96 (+14), sample 9", "27.72 (+12.7), sample 5", ""]
     assert row_cells(text, "pae")[3] == "at least 30 (stretch)"
-    assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.581", "", ""]
+    assert row_cells(text, "vdrv_min")[3:8] == ["none (stretch)", "", "1.58", "", ""]
     assert row_cells(text, "core_gate_fall")[4:] == ["37.22 (+22.8)", "33.43 (+26.6)", "39.38 (+20.6)", "extracted"]
     assert ("Missed: pae at tt, ss_cold, ff_hot, ss_cold_rc_low (stretch); "
-            "merged_off_current at tt, ss_cold, ff_hot, ss_cold_rc_low; "
             "carrier_stop_vds_peak at ss_cold, ss_cold_rc_low.") in text
 
 
@@ -71,7 +70,7 @@ def without_model(lines):
 
 def test_model_row_of_the_run(stage):
     cells = row_cells(datasheet.table(stage, datasheet.read_values(STAGE_VALUES, stage)), "model_agreement")
-    assert cells[4:] == ["0.05428 (+0.946)", "0.1259 (+0.874)", "0.04584 (+0.954)", "0.1429 (+0.857)", "model"]
+    assert cells[4:] == ["0.005595 (+0.994)", "0.04917 (+0.951)", "0.00157 (+0.998)", "0.06187 (+0.938)", "model"]
 
 
 def test_model_row_without_values_is_not_measured(stage, tmp_path):
@@ -186,10 +185,10 @@ def test_missing_values_file_fails(stage, tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda lines: ["row;where;value;unit;netlist"] + lines[1:], "header"),
     (lambda lines: [], "header"),
-    (lambda lines: [line.replace("pout,tt,12.2423,", "pout,tt,eleven,") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,tt,12.2858,", "pout,tt,eleven,") for line in lines], "not a number"),
     (lambda lines: lines + ["pout,tt,11.6,dBm"], "fields"),
-    (lambda lines: [line.replace("pout,ss_cold,11.4114,", "pout,ss_cold,nan,") for line in lines], "nan"),
-    (lambda lines: [line.replace("pout,ss_cold,11.4114,", "pout,ss_cold,,") for line in lines], "not a number"),
+    (lambda lines: [line.replace("pout,ss_cold,11.4439,", "pout,ss_cold,nan,") for line in lines], "nan"),
+    (lambda lines: [line.replace("pout,ss_cold,11.4439,", "pout,ss_cold,,") for line in lines], "not a number"),
 ])
 def test_garbled_values_file_fails(stage, tmp_path, change, message):
     with pytest.raises(datasheet.DatasheetError, match=message):

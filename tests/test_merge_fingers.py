@@ -32,7 +32,9 @@ def test_swapped_fingers_merge_with_their_junctions_on_their_nets():
     merged = devices(merge_fingers.merge(EXTRACTED))
     pair = next(fields for fields in merged if sizes(fields)["l"] == 0.5)
     assert pair[1:6] == ["D", "G", "S", "S", "nmos"]
-    assert sizes(pair) == {"w": 10, "l": 0.5, "nf": 2, "ad": 31, "as": 13, "pd": 42, "ps": 24}
+    # two copies of the finger, each with half the pair's junctions
+    assert sizes(pair) == {"w": 5, "l": 0.5, "ad": 15.5, "as": 6.5, "pd": 21, "ps": 12,
+                           "mult": 2, "m": 2}
 
 
 def test_other_length_stays_apart_and_capacitors_are_kept():

@@ -26,54 +26,54 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
 
 | figure | limit | tt | ss_cold | ff_hot | ss_cold_rc_low | source |
 |---|---|---|---|---|---|---|
-| Pout at 1.95 GHz into 50 ohm, 1 mW available (dBm) | at least 10 | 12.24 | 11.41 | 12.82 | 11.40 | extracted |
-| Pout, held 0.5 dB above the specification at the slow corners (dBm) | at least 10.5 |  | 11.41 | | 11.40 | extracted |
-| Pout, 0.5 mW (-3 dBm) available (dBm) | at least 10 | 12.21 | 11.33 | 12.80 | 11.18 | extracted |
-| Pout from 1 mW to 0.5 mW available (dB) | at most 0.3 | 0.033 | 0.084 | 0.029 | 0.223 | extracted |
-| Pout, 10 mismatch samples (dBm) | at least 10 | 12.24 to 12.26 | 11.39 to 11.45 | 12.82 to 12.84 | 11.38 to 11.44 | extracted |
-| Pout, 10 mismatch samples, 0.5 mW available (dBm) | at least 10 |  |  |  | 11.07 to 11.28 | extracted |
-| drain efficiency (%) | at least 35 | 63.7 | 62.0 | 64.1 | 61.6 | extracted |
-| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.232 | 0.192 | 0.242 | 0.190 | extracted |
-| switch gate fall, 10-90% (ps) | at most 60 | 34.1 | 43.2 | 31.4 | 43.4 | extracted |
-| peak switch drain voltage, whole run (V) | at most 5.5 | 4.72 | 4.21 | 5.09 | 4.22 | extracted |
+| Pout at 1.95 GHz into 50 ohm, 1 mW available (dBm) | at least 10 | 12.29 | 11.44 | 12.86 | 11.43 | extracted |
+| Pout, held 0.5 dB above the specification at the slow corners (dBm) | at least 10.5 |  | 11.44 |  | 11.43 | extracted |
+| Pout, 0.5 mW (-3 dBm) available (dBm) | at least 10 | 12.26 | 11.36 | 12.84 | 11.20 | extracted |
+| Pout from 1 mW to 0.5 mW available (dB) | at most 0.3 | 0.029 | 0.081 | 0.025 | 0.229 | extracted |
+| Pout, 10 mismatch samples (dBm) | at least 10 | 12.28 to 12.30 | 11.43 to 11.48 | 12.86 to 12.87 | 11.41 to 11.47 | extracted |
+| Pout, 10 mismatch samples, 0.5 mW available (dBm) | at least 10 |  |  |  | 11.07 to 11.32 | extracted |
+| drain efficiency (%) | at least 35 | 64.6 | 62.6 | 65.0 | 62.2 | extracted |
+| Pout flatness over 1.92-1.98 GHz (dB) | at most 1 | 0.230 | 0.189 | 0.242 | 0.186 | extracted |
+| switch gate fall, 10-90% (ps) | at most 60 | 33.9 | 43.4 | 31.0 | 43.6 | extracted |
+| peak switch drain voltage, whole run (V) | at most 5.5 | 4.75 | 4.25 | 5.12 | 4.26 | extracted |
 | total DC power (mW) | at most 65 | 64.1 |  |  |  | extracted |
-| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 53.1 to 53.7 | 56.5 to 57.7 | 51.6 to 52.2 |  | extracted |
-| bias loop phase margin (deg) | at least 60 | 95.5 | 115.5 | 97.7 | 122.8 | schematic |
-| bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.1 | 113.5 | 97.9 | 108.6 | extracted |
-| BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 25.1 to 30.0 | 28.8 to 34.1 | 27.9 to 32.1 |  | extracted |
-| model Pout against the transistors' (dB) | at most 1 | 0.054 | 0.126 | 0.046 | 0.143 | model |
-| model VDRAIN current against the transistors' at VDRAIN 0.3 V (%) | at most 10 | 0.16 | 7.06 | 1.86 | 7.34 | model |
-| model output phase less the transistors', corner's VDRAIN / 0.3 V (deg) | printed | -0.80 / +1.76 | -0.12 / -7.27 | -0.95 / +4.53 | -0.08 / -6.71 | model |
-| PAE (%), stretch | at least 30 | 24.6 | 25.8 | 21.9 | 25.7 | extracted |
-| driver supply: taper stages 1-4 / stage 5 / final inverter / of it the switch gate (mW) | printed | 7.9 / 12.5 / 15.1 / 12.6 | 5.7 / 9.4 / 11.4 / 10.5 | 10.2 / 15.9 / 20.7 / 16.9 |  | extracted |
-| idle VDRAIN current, worst supply order (mA) | at most 1 | 6.0e-06 | 4.6e-06 | 4.0e-05 | 6.6e-06 | extracted |
-| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 7.3e-06 at most |  |  |  | extracted |
+| switch gate duty cycle, 10 mismatch samples (%) | 40 to 60 | 52.8 to 53.4 | 56.1 to 57.3 | 51.4 to 52.0 |  | extracted |
+| bias loop phase margin (deg) | at least 60 | 95.4 | 116.2 | 97.7 | 123.7 | schematic |
+| bias start-up after a 100 ns VDDA ramp (ns) | at most 500 | 98.1 | 113.9 | 97.9 | 108.8 | extracted |
+| BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 25.0 to 30.2 | 29.0 to 34.6 | 27.7 to 32.3 |  | extracted |
+| model Pout against the transistors' (dB) | at most 1 | 0.006 | 0.049 | 0.002 | 0.062 | model |
+| model VDRAIN current against the transistors' at VDRAIN 0.3 V (%) | at most 10 | 0.97 | 3.52 | 2.23 | 4.36 | model |
+| model output phase less the transistors', corner's VDRAIN / 0.3 V (deg) | printed | -0.73 / +3.60 | -0.59 / -5.87 | -0.70 / +6.15 | -0.60 / -5.18 | model |
+| PAE (%), stretch | at least 30 | 24.8 | 25.9 | 22.1 | 25.9 | extracted |
+| driver supply: taper stages 1-4 / stage 5 / final inverter / of it the switch gate (mW) | printed | 7.9 / 12.6 / 15.2 / 12.7 | 5.7 / 9.4 / 11.6 / 10.7 | 10.2 / 15.9 / 20.6 / 16.8 |  | extracted |
+| idle VDRAIN current, worst supply order (mA) | at most 1 | 8.4e-06 | 6.6e-06 | 4.1e-05 | 8.1e-06 | extracted |
+| idle VDRAIN current, 10 mismatch samples (mA) | at most 1 | 8.1e-06 at most |  |  |  | extracted |
 | idle peak drain voltage, every supply order (V) | at most 5.5 | 1.36 | 1.29 | 1.43 | 1.29 | extracted |
 | peak drain voltage, VDDA falling to 0 V in 5 ns under VDRV and VDRAIN (V) | at most 5.5 | 1.35 | 1.28 | 1.42 | 1.28 | extracted |
 | peak VDRAIN current over that fall (mA) | at most 1 | 0.23 | 0.24 | 0.18 | 0.24 | extracted |
-| drain peak, 10 ns VDDA fall with the carrier on, VDRAIN at the corner's value / 0.3 V (V) | at most 5.5 | 4.72 / 1.20 | 4.25 / 1.17 | 5.09 / 1.24 | 4.27 / 1.16 | extracted |
-| VDRAIN current after that fall, VDRAIN at the corner's value / 0.3 V (mA) | at most 1 | 0.098 / 0.098 | 0.100 / 0.100 | 0.115 / 0.115 | 0.115 / 0.115 | extracted |
-| current with EN low, +3 dBm carrier: VDRAIN / VDRV / VDDA (uA) | at most 10 each | 0.0010 / 0.0029 / 0.50 | 0.00 / 0.00 / 0.50 | 0.085 / 0.52 / 0.89 | 0.001 / 0.00 / 0.54 | extracted |
-| the same at ff_hot, 10 mismatch samples (uA) | printed |  |  | 0.086 / 0.58 / 0.94 at most |  | extracted |
-| Pout with EN low, +3 dBm available (dBm) | at most -40 | -52.7 | -53.3 | -51.9 | -52.5 | extracted |
+| drain peak, 10 ns VDDA fall with the carrier on, VDRAIN at the corner's value / 0.3 V (V) | at most 5.5 | 4.76 / 1.22 | 4.29 / 1.19 | 5.12 / 1.24 | 4.30 / 1.19 | extracted |
+| VDRAIN current after that fall, VDRAIN at the corner's value / 0.3 V (mA) | at most 1 | 0.262 / 0.262 | 0.276 / 0.276 | 0.227 / 0.227 | 0.319 / 0.319 | extracted |
+| current with EN low, +3 dBm carrier: VDRAIN / VDRV / VDDA (uA) | at most 10 each | -0.0003 / 0.0098 / 0.48 | -0.0037 / 0.05 / 0.42 | 0.09 / 0.53 / 0.90 | 0.0069 / 0.04 / 0.49 | extracted |
+| the same at ff_hot, 10 mismatch samples (uA) | printed |  |  | 0.09 / 0.59 / 0.94 at most |  | extracted |
+| Pout with EN low, +3 dBm available (dBm) | at most -40 | -50.1 | -46.6 | -50.8 | -46.3 | extracted |
 | ready time after EN rises (ns) | at most 1000 | 92.8 | 114.4 | 71.8 | 110.8 | extracted |
-| Pout once VDRAIN rises 200 ns after EN, against a stage enabled throughout (dB) | at most 0.1 | 0.0003 | 0.0008 | 0.0003 | 0.0003 | extracted |
-| drain peak / VDRAIN current, EN rise then a 10 ns VDDA fall (V / mA) | at most 5.5 / 1 | 4.73 / 0.098 | 4.25 / 0.100 | 5.12 / 0.115 | 4.28 / 0.115 | extracted |
-| drain peak / VDRAIN current 50 ns after EN falls, EN toggled at VDRAIN 0.3 V (V / mA) | at most 5.5 / 1 | 1.40 / 0.119 | 1.37 / 0.128 | 1.32 / 0.106 | 1.42 / 0.157 | extracted |
-| the same, 10 mismatch samples (V / mA) | at most 5.5 / 1 |  | 1.44 / 0.128 at most |  |  | extracted |
-| drain peak, EN toggled at VDRAIN 1.42 V, outside the sequence (V) | printed | 5.08 | 4.71 | 5.20 | 4.76 | extracted |
-| drain peak, carrier stopped under a settled VDRAIN, worst of eight phases (V) | at most 5.5, pending | 5.31 | 8.67 | 5.37 | 8.14 | extracted |
+| Pout once VDRAIN rises 200 ns after EN, against a stage enabled throughout (dB) | at most 0.1 | 0.0003 | 0.0009 | 0.0003 | 0.0003 | extracted |
+| drain peak / VDRAIN current, EN rise then a 10 ns VDDA fall (V / mA) | at most 5.5 / 1 | 4.77 / 0.265 | 4.29 / 0.277 | 5.15 / 0.232 | 4.31 / 0.319 | extracted |
+| drain peak / VDRAIN current 50 ns after EN falls, EN toggled at VDRAIN 0.3 V (V / mA) | at most 5.5 / 1 | 1.42 / 0.106 | 1.40 / 0.316 | 1.32 / 0.100 | 1.45 / 0.406 | extracted |
+| the same, 10 mismatch samples (V / mA) | at most 5.5 / 1 |  | 1.48 / 0.320 at most |  |  | extracted |
+| drain peak, EN toggled at VDRAIN 1.42 V, outside the sequence (V) | printed | 5.12 | 4.75 | 5.23 | 4.80 | extracted |
+| drain peak, carrier stopped under a settled VDRAIN, worst of eight phases (V) | at most 5.5, pending | 5.35 | 8.71 | 5.42 | 8.28 | extracted |
 | GATE's peak over the whole run (V) | printed | 1.85 | 1.64 | 2.02 | 1.65 | extracted |
-| GATE beyond the driver's rails, whole run (V) | printed | 0.050 | 0.132 | 0.053 | 0.124 | extracted |
-| least drain voltage, carrier on, VDRAIN held at 0 V / 0.3 V (V) | printed | -0.73 / -0.61 | -0.75 / -0.56 | -0.70 / -0.61 | -0.75 / -0.56 | extracted |
-| drain-body forward charge per cycle, VDRAIN at 0 V / 0.3 V (pC) | printed | 0.19 / 0.012 | 0.082 / 0.0003 | 0.31 / 0.061 | 0.084 / 0.0002 | extracted |
+| GATE beyond the driver's rails, whole run (V) | printed | 0.064 | 0.132 | 0.063 | 0.126 | extracted |
+| least drain voltage, carrier on, VDRAIN held at 0 V / 0.3 V (V) | printed | -0.67 / -0.67 | -0.69 / -0.68 | -0.63 / -0.63 | -0.69 / -0.68 | extracted |
+| drain-body forward charge per cycle, VDRAIN at 0 V / 0.3 V (pC) | printed | 0.084 / 0.0033 | 0.020 / 0.00004 | 0.21 / 0.028 | 0.021 / 0.00004 | extracted |
 | VDRAIN node impedance at f0, VDRAIN 0.3 V (ohm) | at most 10 | 4.57 | 4.39 | 4.89 | 4.72 | extracted |
 | PGND bounce at f0 (V peak) | at most 0.12 | 0.037 | 0.033 | 0.038 | 0.030 | extracted |
-| switch gate duty cycle, whole stage (%) | printed | 53.4 | 57.1 | 51.9 | 56.4 | extracted |
-| H2 / H3 at the port (dBc) | printed | -17.5 / -38.2 | -18.6 / -38.0 | -17.1 / -36.4 | -18.5 / -37.6 | extracted |
+| switch gate duty cycle, whole stage (%) | printed | 53.1 | 56.6 | 51.7 | 56.0 | extracted |
+| H2 / H3 at the port (dBc) | printed | -17.3 / -38.1 | -18.4 / -37.9 | -17.0 / -36.3 | -18.3 / -37.6 | extracted |
 | S11 at the IN pad, 1.95 GHz / worst over the band (dB) | printed | -12.1 / -11.4 | -12.4 / -11.6 | -12.8 / -12.2 | -11.2 / -10.8 | extracted |
-| VDRAIN / VDRV / VDDA current, carrier on (mA) | printed | 19.5 / 20.0 / 0.96 | 17.4 / 16.6 / 0.38 | 21.0 / 24.2 / 2.66 | 17.5 / 16.5 / 0.38 | extracted |
-| VDRAIN / VDRV / VDDA current, carrier off (mA) | printed | 0.0000006 / 0.035 / 0.96 | 0.00000001 / 0.007 / 0.037 | 0.00004 / 0.098 / 3.44 | 0.00000001 / 0.007 / 0.038 | extracted |
+| VDRAIN / VDRV / VDDA current, carrier on (mA) | printed | 19.4 / 20.1 / 0.96 | 17.4 / 16.7 / 0.38 | 21.0 / 24.1 / 2.67 | 17.5 / 16.6 / 0.38 | extracted |
+| VDRAIN / VDRV / VDDA current, carrier off (mA) | printed | 0.0000008 / 0.035 / 0.96 | 0.0000002 / 0.007 / 0.036 | 0.00004 / 0.098 / 3.46 | 0.0000002 / 0.007 / 0.037 | extracted |
 | drawn core alone: switch gate fall (ps) | at most 60 | 37.2 | 33.4 | 39.4 |  | block alone |
 | drawn input stage alone: BIAS below the input inverter's trip, 10 mismatch samples (mV) | at least 15 | 19.3 to 29.7 | 23.4 to 34.5 | 22.6 to 31.9 |  | block alone |
 | drawn taper alone: output rise into the final inverter, 10-90% (ps) | at most 130 | 78.4 | 110.0 | 66.2 |  | block alone |
@@ -81,11 +81,11 @@ pintail is the driver stage of a UMTS transmit path. It takes a carrier at 1.92-
 | drawn enable alone: ENF's fall behind EN's (ns) | 2 to 12 | 5.92 | 9.09 | 4.62 |  | block alone |
 | drawn enable driver alone: header drop at 20 mA (mV) | at most 40 | 13.0 | 17.0 | 22.3 |  | block alone |
 
-More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.31 V, at 5.30 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.33 V for a step from a settled 0.3 V in 5.6 ns and at 5.30 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.051 V of the driver's rails over the whole run (row gate_overshoot, at most 0.1 V), and within 0.054 V over an EN toggle (row enable_toggle_gate, 0.049 V at ff, -40 C, 0.044 V at ff_hot and 0.054 V at ff, 85 C with the rails at 1.62 V), and the final inverter's peak VDS and VGS are 2.03 and 2.08 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 11.02 dBm (at least 10.5), 10.97 dBm with 0.5 mW available, and the gate fall 46.0 ps (at most 60). At ff, 85 C with the rails at 1.62 V, the enable's rows hold too: each rail draws under 0.59 uA with EN low, the drain peaks at 4.31 V when VDDA falls after an enable, and an EN toggle leaves the switch off. Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). Every row held there except the VDRAIN current in a 5 ns VDDA fall at ff, 85 C with R and C high (2.55 mA against 1 mA), which the supply sequence below excludes and signoff/pending lists, and the carrier-stop peak at the slow, cold crossings (8.67 and 8.14 V), which signoff/pending lists too. Into a 2:1 mismatched load at ff, -40 C (loadpull bench, eight phases) the drain peaks at up to 6.11 V at 135 to 225 degrees, above the specification's 5.5 V, which holds for the 50 ohm port, and below the 11.0 V to which the kit documents the switch's models (datasheet, "Load mismatch").
+More rows run the top bench at crossings of the corner ranges. At ff, -40 C the drain peaks at 5.33 V, at 5.32 V for a VDRAIN rise from 0 V in 7.1 ns, at 5.35 V for a step from a settled 0.3 V in 5.6 ns and at 5.33 V with 2 mW (+3 dBm) available (all at most 5.5). There GATE stays within 0.052 V of the driver's rails over the whole run (row gate_overshoot, at most 0.1 V), and within 0.055 V over an EN toggle (row enable_toggle_gate, 0.050 V at ff, -40 C, 0.054 V at ff_hot and 0.055 V at ff, 85 C with the rails at 1.62 V), and the final inverter's peak VDS and VGS are 2.03 and 2.08 V, printed beside the 1.95 V to which the kit documents its 1.8 V devices. At ss, 85 C Pout is 11.06 dBm (at least 10.5), 11.01 dBm with 0.5 mW available, and the gate fall 45.3 ps (at most 60). At ff, 85 C with the rails at 1.62 V, the enable's rows hold too: each rail draws under 0.59 uA with EN low, the drain peaks at 4.33 V when VDDA falls after an enable, and an EN toggle leaves the switch off. Every bench, the model bench included, was also run once at six crossings, passives against transistors included (doc/crossings.md, `make crossings` on this revision). The bias bench at ff, -40 C, whose operating point needs gmin stepping there, timed out in that run and gave no figures; run alone with `signoff sim build/crossings/crossings.toml bias --corner ff_hot --at temp=-40 --samples 0` it gives a phase margin of 96.6 degrees and a start-up of 100.6 ns. Every other row held there except the VDRAIN current in a 5 ns VDDA fall at ff, 85 C with R and C high (10.9 mA against 1 mA, with the drain at 3.27 V), which the supply sequence below excludes and signoff/pending lists, and the carrier-stop peak at the slow, cold crossings (8.71 and 8.11 V at 90 degrees), which signoff/pending lists too. Into a 2:1 mismatched load at ff, -40 C (loadpull bench, eight phases) the drain peaks at up to 6.13 V at 135 to 225 degrees, above the specification's 5.5 V, which holds for the 50 ohm port, and below the 11.0 V to which the kit documents the switch's models (datasheet, "Load mismatch").
 
-The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 23 minutes on 8 cores. `make test` is what CI runs, and `.ci/run` in a fresh clone took 28.0 minutes on 8 cores (revision 33a35ec), close to its 30-minute budget. Outside CI, `make model` took 14 minutes (on the revision before the enable), `make crossings` 41 minutes (on this revision, beside the four slow-corner runs of `make rc` on 4 cores), `make plots` 6 minutes and `make envelope` 35 s (on the revision before the enable) on 8 cores. The source column says what was simulated. "extracted" is the whole stage with every active block (pa_core, pa_input, pa_taper, pa_hold, pa_enable and pa_enable_drv) from its C-only extraction with its parallel fingers merged (`make extracted`), the decoupling pa_decap and the tank's bypass pa_tank from their schematics, and estimated wire loads on the nets between blocks, which the floorplan has yet to give. "schematic" is the bias loop's copy of the input stage from its schematic, opened at the replica's gates, with the extracted taper as its load. "model" is the Python model against the whole stage at the same corner, and "block alone" is a drawn block's own extraction in its own configuration (signoff/pa_core.toml and the others, doc/blocks.md). doc/datasheet.md gives every row with its margin from the same run.
+The corners are tt (1.8 V, VDRAIN 1.35 V, 27 C), ss_cold (ss, 1.62 V, VDRAIN 1.28 V, -40 C, high R and C), ff_hot (ff, 1.98 V, VDRAIN 1.42 V, 85 C, low R and C) and the project's own ss_cold_rc_low (ss_cold with low R and C, where the poly termination gives the least carrier). Every figure is from `make signoff` on this revision, the sign-off half of `make test`, which took 53 minutes on 8 cores beside `make crossings`. `make test` is what CI runs, and `.ci/run` in a fresh clone took 28.0 minutes on 8 cores (revision 33a35ec), close to its 30-minute budget. Outside CI, `make model` took 14 minutes (on the revision before the enable), `make crossings` 54 minutes (its command, report/crossings.py, with 6 jobs on this revision beside `make signoff`), `make plots` 6 minutes and `make envelope` 35 s (on the revision before the enable) on 8 cores. The source column says what was simulated. "extracted" is the whole stage with every active block (pa_core, pa_input, pa_taper, pa_hold, pa_enable and pa_enable_drv) from its C-only extraction with its parallel fingers merged (`make extracted`), the decoupling pa_decap and the tank's bypass pa_tank from their schematics, and estimated wire loads on the nets between blocks, which the floorplan has yet to give. "schematic" is the bias loop's copy of the input stage from its schematic, opened at the replica's gates, with the extracted taper as its load. "model" is the Python model against the whole stage at the same corner, and "block alone" is a drawn block's own extraction in its own configuration (signoff/pa_core.toml and the others, doc/blocks.md). doc/datasheet.md gives every row with its margin from the same run.
 
-The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core. On this revision the slow half of `make rc` was run by hand (`signoff sim build/rc/rc.toml top --corner ss_cold --at temp=-40,85 --at pin_avail=0.5m,1m --samples 0 -j 4`, 56 minutes on 4 cores beside `make crossings`), with the core from its RC extraction and the other drawn blocks C-only: at ss_cold Pout is 10.94 dBm with 1 mW available and 10.84 dBm with 0.5 mW, and at ss, 85 C 10.60 and 10.54 dBm, with the gate fall 51.2 and 55.0 ps (at most 60). That is 0.54 dB above the specification's 10 dBm at its worst, so the 0.5 dB that the row pout_margin_ss_hot holds on the C-only core also holds with the core's resistance. On the revision before the other blocks were drawn it gave 10.44 and 10.39 dBm at ss, 85 C; on the C-only core, Pout at ss, 85 C rose by 0.12 dB with the blocks drawn, 0.1 dB of it with the drawn taper's longer gate high time (design note "Rows moved by drawing the blocks"). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. Not run for this table: `make rc` at tt and ff_hot on this revision, the RC extraction with mismatch samples or with any bench but the top bench, and an RC extraction of any block but the core.
+The core's wire and contact resistance is not in these figures, since the sign-off simulates a C-only extraction. `make rc` runs the top bench with an RC extraction of the core. On revision d01d369, before the extracted fingers were merged as they are now (which raised the C-only Pout by 0.03 to 0.04 dB at every corner), the slow half of `make rc` was run by hand (`signoff sim build/rc/rc.toml top --corner ss_cold --at temp=-40,85 --at pin_avail=0.5m,1m --samples 0 -j 4`, 56 minutes on 4 cores beside `make crossings`), with the core from its RC extraction and the other drawn blocks C-only: at ss_cold Pout is 10.94 dBm with 1 mW available and 10.84 dBm with 0.5 mW, and at ss, 85 C 10.60 and 10.54 dBm, with the gate fall 51.2 and 55.0 ps (at most 60). That is 0.54 dB above the specification's 10 dBm at its worst, so the 0.5 dB that the row pout_margin_ss_hot holds on the C-only core also holds with the core's resistance. On the revision before the other blocks were drawn it gave 10.44 and 10.39 dBm at ss, 85 C; on the C-only core, Pout at ss, 85 C rose by 0.12 dB with the blocks drawn, 0.1 dB of it with the drawn taper's longer gate high time (design note "Rows moved by drawing the blocks"). The PAE stretch row is printed, not met, with its three attempts in doc/notes/pae-attempts.md. Not run for this table: `make rc` on this revision, the RC extraction with mismatch samples or with any bench but the top bench, and an RC extraction of any block but the core.
 
 ## Running it
 
@@ -131,11 +131,11 @@ which is what CI runs (`.ci/run`, which also installs make and Python's venv mod
 | AGND | ground | | termination, input stage and bias; own pad and wire |
 | EN | logic input | 0 or VDDA | 1.8 V CMOS in the VDDA domain (AGND), high for on; read at one gate input of pa_enable. Changes only with VDRAIN at 0.3 V or below; ready 200 ns after it rises (see below) |
 
-VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At ff, 85 C with R and C high, a crossing outside the corners, a 5 ns fall still turns it partly on (2.55 mA, doc/crossings.md) and a 10 ns fall is clean (0.14 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN. The vdda_fall bench covers a fall with the carrier on: VDRAIN settles at the corner's value or at 0.3 V, then VDDA falls to 0 V in 10 ns and stays down for 110 ns, and its rows hold the drain peak over the whole run and the VDRAIN current over the last 50 ns.
+VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At ff, 85 C with R and C high, a crossing outside the corners, a 5 ns fall still turns it partly on (10.9 mA, doc/crossings.md) and a 10 ns fall is clean (0.14 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN. The vdda_fall bench covers a fall with the carrier on: VDRAIN settles at the corner's value or at 0.3 V, then VDDA falls to 0 V in 10 ns and stays down for 110 ns, and its rows hold the drain peak over the whole run and the VDRAIN current over the last 50 ns.
 
-EN switches the stage on and off, and it changes only while VDRAIN is at 0.3 V or below, the envelope's floor. With VDRAIN up, an enable is an abrupt carrier start on a settled VDRAIN, which overshoots the drain (5.58 V at ff_hot in design note "Drain overshoot when the carrier starts"). To turn the stage on: VDDA and VDRV up, the carrier present, VDRAIN at 0.3 V or below, EN high; then, after the ready time of 200 ns, VDRAIN may rise at up to 0.2 V/ns. To turn it off: VDRAIN down to 0.3 V or below, then EN low. With EN low the bias, the input stage and pa_hold draw nothing, the driver's rail is cut off VDRV by a header, and the switch gate is held low, so each rail draws under 1 uA at every corner with the carrier on at +3 dBm and VDRAIN at its value (rows off_current_*), and Pout at the port is at most -51.9 dBm (row isolation, at most -40 dBm). After EN rises, the switch gate stays low for about 100 ns while BIAS settles and pa_hold is armed again; the gate's duty and pa_hold's sense node are at rest 72 to 114 ns after EN at the corners and 126 ns at ss, 85 C (row enable_ready_time, at most 1 us; doc/crossings.md), and a stage enabled that way gives the same Pout to 0.001 dB as one enabled throughout, once VDRAIN has risen at EN plus 200 ns (row enable_ready_pout, at most 0.1 dB). The enable_ready bench then drops VDDA in 10 ns under the enabled stage, and pa_hold keeps the switch off (rows enable_rearm_*). EN toggled with VDRAIN at 0.3 V keeps the drain under 1.5 V and the switch off after EN falls (rows enable_toggle_*); toggled with VDRAIN at 1.42 V, outside the sequence, the drain reaches 4.7 to 5.2 V (row enable_toggle_high_vds_peak, printed).
+EN switches the stage on and off, and it changes only while VDRAIN is at 0.3 V or below, the envelope's floor. With VDRAIN up, an enable is an abrupt carrier start on a settled VDRAIN, which overshoots the drain (5.58 V at ff_hot in design note "Drain overshoot when the carrier starts"). To turn the stage on: VDDA and VDRV up, the carrier present, VDRAIN at 0.3 V or below, EN high; then, after the ready time of 200 ns, VDRAIN may rise at up to 0.2 V/ns. To turn it off: VDRAIN down to 0.3 V or below, then EN low. With EN low the bias, the input stage and pa_hold draw nothing, the driver's rail is cut off VDRV by a header, and the switch gate is held low, so each rail draws under 1 uA at every corner with the carrier on at +3 dBm and VDRAIN at its value (rows off_current_*), and Pout at the port is at most -46.3 dBm, at ss_cold_rc_low (row isolation, at most -40 dBm). Nothing drives the driver's rail with EN low: it settles where the leakage of the header and that of the taper and final inverter meet, at 0.06 V at ff_hot, 0.46 V at tt and 1.40 V at the slow corners (row driver_rail_off, printed). At the slow corners the kit's leakage is smaller than ngspice's gmin, the 1 pS that it puts across each junction of each of the header's 1200 fingers, so the level there is the simulator's, not the silicon's, and Pout with EN low grows with that level: the -46.3 dBm hold for a rail at 1.40 V, and a rail nearer VDRV passes more carrier. After EN rises, the switch gate stays low for about 100 ns while BIAS settles and pa_hold is armed again; the gate's duty and pa_hold's sense node are at rest 72 to 114 ns after EN at the corners and 126 ns at ss, 85 C (row enable_ready_time, at most 1 us; doc/crossings.md), and a stage enabled that way gives the same Pout to 0.001 dB as one enabled throughout, once VDRAIN has risen at EN plus 200 ns (row enable_ready_pout, at most 0.1 dB). The enable_ready bench then drops VDDA in 10 ns under the enabled stage, and pa_hold keeps the switch off (rows enable_rearm_*). EN toggled with VDRAIN at 0.3 V keeps the drain under 1.5 V and the switch off after EN falls (rows enable_toggle_*); toggled with VDRAIN at 1.42 V, outside the sequence, the drain reaches 4.7 to 5.2 V (row enable_toggle_high_vds_peak, printed).
 
-If the carrier is lost while VDRAIN is up (an upconverter or synthesizer can drop it at any time), the switch stops with the feed's current still flowing. The carrier_stop bench cuts the carrier within 1 ps at eight phases of a cycle: the drain stays under 5.5 V at tt and ff_hot but reaches up to 8.67 V at the slow corners with the blocks drawn (6.21 V with the input stage from its schematic, whose MID carries less capacitance), below the 11.0 V to which the kit documents the switch's models, and the row carrier_stop_vds_peak stays in signoff/pending (design note "Drain peak when the carrier stops under a settled VDRAIN"). After the stop the switch is off and VDRAIN draws under 0.1 uA. The integrator should bring VDRAIN down to 0.3 V when the carrier goes, as the supply sequence asks.
+If the carrier is lost while VDRAIN is up (an upconverter or synthesizer can drop it at any time), the switch stops with the feed's current still flowing. The carrier_stop bench cuts the carrier within 1 ps at eight phases of a cycle: the drain stays under 5.5 V at tt and ff_hot but reaches up to 8.71 V at the slow corners with the blocks drawn (6.21 V with the input stage from its schematic, whose MID carries less capacitance), below the 11.0 V to which the kit documents the switch's models, and the row carrier_stop_vds_peak stays in signoff/pending (design note "Drain peak when the carrier stops under a settled VDRAIN"). After the stop the switch is off and VDRAIN draws under 0.1 uA. The integrator should bring VDRAIN down to 0.3 V when the carrier goes, as the supply sequence asks.
 
 VDRAIN itself must never move faster than 0.2 V/ns, whether it comes up, goes down or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. A faster edge overshoots the drain: at ff and -40 C, a 1 ns step from a settled 0.3 V reaches 5.61 V (design note "Drain overshoot on a fast VDRAIN edge"). The limit still gives the envelope path the bandwidth it needs. The envelope of a W-CDMA carrier (3.84 Mcps in a 5 MHz channel) is several times wider than the channel, so we budget the envelope modulator at four channels, 20 MHz. A single-pole path of 20 MHz has a time constant of 8 ns and a 10-90% rise of 17.5 ns, and on the largest step (0.3 to 1.42 V) its steepest slope is 1.12 V / 8 ns = 0.14 V/ns. The limit leaves room for a path of up to about 28 MHz, and its 5.6 ns step is far inside the 17.5 ns rise that 20 MHz asks for. The top bench can hold VDRAIN at a starting level with the carrier on and then move it at any rate (the parameters vdrain_start, vdrain_edge and vdrain_rise), and two rows hold the drain peak at the fastest allowed rise and step at ff, -40 C.
 

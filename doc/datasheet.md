@@ -81,7 +81,7 @@ EN turns the stage on and off, and changes only while VDRAIN is at 0.3 V or belo
 
 An enable with VDRAIN up is an abrupt carrier start on a settled VDRAIN, which overshoots the drain at the first turn-off, as above. EN toggled with VDRAIN at 1.42 V drives the drain to 4.7 to 5.2 V (row enable_toggle_high_vds_peak), which the rows do not cover against 5.5 V.
 
-VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns). VDDA may fall at any time, also with VDRAIN up, if the fall takes 10 ns or more: the hold pa_hold keeps the switch off while the input stage loses its supply. A 5 ns fall is clean at every corner but partly turns the switch on at ff, 85 C with the rails at 1.62 V. Once VDDA has gone with VDRAIN up, VDRAIN must fall before VDDA returns. An abrupt carrier or a late VDRV on a settled VDRAIN overshoots the drain at the first turn-off (design notes "Switch on during a fast VDDA fall", "Drain overshoot when the carrier starts" and "Drain overshoot on a fast VDRAIN edge"). The benches start the carrier at 1 ns and ramp VDRAIN up over 10 ns from 2 ns.
+VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns). VDDA may fall at any time, also with VDRAIN up, if the fall takes 10 ns or more: the hold pa_hold keeps the switch off while the input stage loses its supply. A 5 ns fall is clean at every corner but partly turns the switch on at ff, 85 C with R and C high (10.9 mA of VDRAIN, doc/crossings.md), where a 10 ns fall draws 0.14 mA. Once VDDA has gone with VDRAIN up, VDRAIN must fall before VDDA returns. An abrupt carrier or a late VDRV on a settled VDRAIN overshoots the drain at the first turn-off (design notes "Switch on during a fast VDDA fall", "Drain overshoot when the carrier starts" and "Drain overshoot on a fast VDRAIN edge"). The benches start the carrier at 1 ns and ramp VDRAIN up over 10 ns from 2 ns.
 
 ## Enable
 
@@ -92,15 +92,16 @@ VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows 
 | ready time after EN rises | | 72 to 114 | 200 | ns | enable_ready_time (at most 1 us), 126 ns at ss, 85 C (doc/crossings.md); 200 ns is the figure the enable_ready bench uses |
 | Pout once ready, against a stage enabled throughout | | | 0.001 | dB | enable_ready_pout (at most 0.1) |
 | current of each rail with EN low | | under 1 | 10 | uA | off_current_* |
-| Pout with EN low and +3 dBm available | | -53 | -40 | dBm | isolation |
+| Pout with EN low and +3 dBm available | | -50 | -40 | dBm | isolation; -46.3 at ss_cold_rc_low, with the driver's rail at 1.40 V (below) |
+| driver's rail with EN low, against PGND | | 0.06 to 1.40 | | V | driver_rail_off, printed; undriven (below) |
 | switch gate held low after EN falls | | at once | | | through the taper's first stage |
 | bias and input stage off after EN falls | | 4 | | ns | after the switch gate is held |
 
-With EN low, the bias, the input stage and pa_hold draw nothing, a header cuts the taper, the final inverter and their decoupling off VDRV, and the switch gate rests low; the gate tank's node GMEAN comes to rest with it. When EN rises, the switch gate is held low from the taper for about 90 ns while BIAS settles, pa_hold's sense node returns to rest and the driver's rail comes up behind the header; then the carrier runs. EN is read by a minimum CMOS inverter on VDDA, so its switching level is near half of VDDA; it was not characterised beyond the benches' EN at 0 V and at VDDA, with 1 ns edges.
+With EN low, the bias, the input stage and pa_hold draw nothing, a header cuts the taper, the final inverter and their decoupling off VDRV, and the switch gate rests low; the gate tank's node GMEAN comes to rest with it. Nothing drives the rail behind the header then: it settles where the leakage of the header and that of the taper and final inverter meet, at 0.06 V at ff_hot, 0.46 V at tt and 1.40 V at ss_cold and ss_cold_rc_low in the stage's runs. At the slow corners the kit's leakage is smaller than ngspice's gmin, the 1 pS that it puts across each junction of each of the header's 1200 fingers, so the level there is the simulator's, not the silicon's. Pout with EN low grows with that level: the -46.3 dBm at ss_cold_rc_low hold for a rail at 1.40 V, and a rail nearer VDRV passes more carrier. When EN rises, the switch gate is held low from the taper for about 90 ns while BIAS settles, pa_hold's sense node returns to rest and the driver's rail comes up behind the header; then the carrier runs. EN is read by a minimum CMOS inverter on VDDA, so its switching level is near half of VDDA; it was not characterised beyond the benches' EN at 0 V and at VDDA, with 1 ns edges.
 
 ## Carrier lost with VDRAIN up
 
-If the carrier stops while VDRAIN is up, the input stage settles at its bias and the switch stops. Where the carrier stops with the switch gate high, the last gate pulse lasts up to 0.9 ns at the slow corners, the feed's current grows in the meantime, and the drain peaks at up to 8.67 V at ss_cold and 8.14 V at ss_cold_rc_low (carrier_stop bench, the carrier cut within 1 ps at eight phases of a cycle, row carrier_stop_vds_peak). That is above the specification's 5.5 V and below the 11.0 V to which the kit documents the switch's models (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET). At tt and ff_hot the peak stays under 5.5 V. After the stop the switch is off, VDRAIN draws under 0.1 uA, and GATE stays within 0.13 V of its rails. The integrator should take VDRAIN down to 0.3 V, at 0.2 V/ns, as soon as the carrier is lost, and hold it there until the carrier is back; EN may then be taken low. The row stays in signoff/pending with its three recorded attempts (design note "Drain peak when the carrier stops under a settled VDRAIN").
+If the carrier stops while VDRAIN is up, the input stage settles at its bias and the switch stops. Where the carrier stops with the switch gate high, the last gate pulse lasts up to 0.9 ns at the slow corners, the feed's current grows in the meantime, and the drain peaks at up to 8.71 V at ss_cold and 8.28 V at ss_cold_rc_low (carrier_stop bench, the carrier cut within 1 ps at eight phases of a cycle, row carrier_stop_vds_peak). That is above the specification's 5.5 V and below the 11.0 V to which the kit documents the switch's models (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET). At tt and ff_hot the peak stays under 5.5 V. After the stop the switch is off, VDRAIN draws under 0.1 uA, and GATE stays within 0.13 V of its rails. The integrator should take VDRAIN down to 0.3 V, at 0.2 V/ns, as soon as the carrier is lost, and hold it there until the carrier is back; EN may then be taken low. The row stays in signoff/pending with its three recorded attempts (design note "Drain peak when the carrier stops under a settled VDRAIN").
 
 ## Absolute maximum ratings
 
@@ -113,7 +114,7 @@ These are the levels up to which the simulations keep every device within the li
 | VDRV | 1.98 V | 1.8 V devices of the taper and final inverter, VDS and VGS 1.95 V | SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET. The top of the range is above it (below) |
 | VDDA | 1.98 V | 1.8 V devices of the input stage and bias, 1.95 V | as VDRV |
 | EN | 0 to 1.98 V | the gate of pa_enable's input inverter, a 1.8 V device, VGS 1.95 V | as VDRV. Only EN at 0 V and at VDDA has been simulated |
-| IN | +3 dBm available from 50 ohm | drain peak at ff, -40 C with 2 mW available, 5.30 V of 5.5 V (row vds_peak_input_high) | the specification |
+| IN | +3 dBm available from 50 ohm | drain peak at ff, -40 C with 2 mW available, 5.33 V of 5.5 V (row vds_peak_input_high) | the specification |
 | temperature | -40 to 85 C | every row | the specification |
 
 ## Stress on the devices
@@ -128,7 +129,7 @@ With the carrier on and VDRAIN at 0 V, as in step 2 of the supply sequence, the 
 
 ## Harmonics
 
-The series resonator has a loaded Q of about 2, so it passes a fair share of the drain's harmonics. At the port H2 is -17.1 to -18.6 dBc and H3 -36.4 to -38.2 dBc over the corners (rows harmonic_h2 and harmonic_h3), and -16.9 and -36.0 dBc at ff, -40 C (doc/crossings.md). The stage drives a further amplifier and a duplexer, whose filtering must bring H2 down to the transmitter's spurious-emission limit. Two changes in the network would lower H2 on this stage, and both cost output power through the Q-30 inductors. A resonator of twice the loaded Q (L0 doubled, C0 retuned) doubles its reactance at 2f0 (about 6 dB less H2), and doubles its series loss from about 10 ohm to 19 ohm against the 90 ohm branch, about 0.4 dB of Pout and 4 points of drain efficiency. A series 2f0 trap from the drain to PGND shorts H2 at the drain, and also adds its own reactance at f0 to the class-E shunt, so the switch's width and the match would have to be solved again. These two figures are estimates by hand from the network's element values, and neither change has been simulated.
+The series resonator has a loaded Q of about 2, so it passes a fair share of the drain's harmonics. At the port H2 is -17.0 to -18.4 dBc and H3 -36.3 to -38.1 dBc over the corners (rows harmonic_h2 and harmonic_h3), and -16.8 and -36.0 dBc at ff, -40 C (doc/crossings.md). The stage drives a further amplifier and a duplexer, whose filtering must bring H2 down to the transmitter's spurious-emission limit. Two changes in the network would lower H2 on this stage, and both cost output power through the Q-30 inductors. A resonator of twice the loaded Q (L0 doubled, C0 retuned) doubles its reactance at 2f0 (about 6 dB less H2), and doubles its series loss from about 10 ohm to 19 ohm against the 90 ohm branch, about 0.4 dB of Pout and 4 points of drain efficiency. A series 2f0 trap from the drain to PGND shorts H2 at the drain, and also adds its own reactance at f0 to the class-E shunt, so the switch's width and the match would have to be solved again. These two figures are estimates by hand from the network's element values, and neither change has been simulated.
 
 ## Load mismatch
 
@@ -137,11 +138,11 @@ The specification's 5.5 V drain peak holds with a 50 ohm port. Into a 2:1 mismat
 | phase of Gamma (deg) | 0 | 45 | 90 | 135 | 180 | 225 | 270 | 315 |
 |---|---|---|---|---|---|---|---|---|
 | load at f0 (ohm) | 100 | 69 + j37 | 40 + j30 | 28 + j15 | 25 | 28 - j15 | 40 - j30 | 69 - j37 |
-| drain peak (V) | 4.41 | 4.84 | 5.40 | 5.81 | 6.11 | 6.06 | 5.37 | 4.52 |
-| least drain voltage (V) | -0.37 | -0.38 | -0.26 | -0.47 | -0.77 | -0.74 | -0.11 | -0.19 |
-| power into the load (dBm) | 12.99 | 11.85 | 11.31 | 11.49 | 12.30 | 13.56 | 14.33 | 14.04 |
+| drain peak (V) | 4.42 | 4.85 | 5.43 | 5.84 | 6.13 | 6.08 | 5.40 | 4.53 |
+| least drain voltage (V) | -0.31 | -0.33 | -0.22 | -0.47 | -0.73 | -0.71 | -0.15 | -0.16 |
+| power into the load (dBm) | 12.99 | 11.86 | 11.34 | 11.52 | 12.33 | 13.59 | 14.36 | 14.04 |
 
-The drain passes 5.5 V at 135, 180 and 225 degrees, the low-impedance side, with at most 6.11 V. That is well below the 11.0 V to which the kit's documentation gives the switch's models as valid (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET), but outside the specification's 5.5 V, which is not claimed for a mismatched load. An integrator who expects such a load (an antenna without an isolator, say) should hold VDRAIN lower there. The power is taken from the port's own voltage and current at f0. The load is a 100 ohm resistor behind a lossless 50 ohm line, so at 2f0 and 3f0 it presents other impedances than a lumped load would.
+The drain passes 5.5 V at 135, 180 and 225 degrees, the low-impedance side, with at most 6.13 V. That is well below the 11.0 V to which the kit's documentation gives the switch's models as valid (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V NMOS FET), but outside the specification's 5.5 V, which is not claimed for a mismatched load. An integrator who expects such a load (an antenna without an isolator, say) should hold VDRAIN lower there. The power is taken from the port's own voltage and current at f0. The load is a 100 ohm resistor behind a lossless 50 ohm line, so at 2f0 and 3f0 it presents other impedances than a lumped load would.
 
 ## Input match
 
@@ -161,7 +162,7 @@ The source column says what was simulated:
 
 Every bench of the stage instantiates the whole stage, the bias and offset benches included, so their rows come from the extracted blocks. The one exception is the bias loop's phase margin, which the bias bench takes on its own schematic copy of the input stage, opened at the replica's gates. Note that signoff's own table (spec/table.md in the run folder) and the netlist column of its values.csv say "schematic" for every row of the stage, although the drawn blocks are simulated from their extractions there.
 
-Wire and contact resistance inside the blocks are not in these figures, since the sign-off simulates C-only extractions. `make rc` runs the top bench with an RC extraction of the core. On this revision its slow half was run (the core from its RC extraction, the other drawn blocks C-only): at ss_cold Pout is 10.94 dBm with 1 mW available and 10.84 dBm with 0.5 mW, and at ss, 85 C 10.60 and 10.54 dBm, with the gate fall 51.2 and 55.0 ps, each inside the specification's limit and, at 1 mW, inside the project's own 0.5 dB margin too (README, "Results"). On the revision before the other blocks were drawn, ss, 85 C gave 10.44 dBm. `make rc` at tt and ff_hot was not run on this revision (doc/layout.md gives them for an earlier one). The PAE stretch row is not met, and its three attempts are in the design note "Power-added efficiency: three attempts". Not run for these tables: the RC extraction with mismatch samples, with any bench other than the top bench, or of any block but the core.
+Wire and contact resistance inside the blocks are not in these figures, since the sign-off simulates C-only extractions. `make rc` runs the top bench with an RC extraction of the core. On revision d01d369, before the extracted fingers were merged as they are now (which raised the C-only Pout by 0.03 to 0.04 dB at every corner), its slow half was run (the core from its RC extraction, the other drawn blocks C-only): at ss_cold Pout is 10.94 dBm with 1 mW available and 10.84 dBm with 0.5 mW, and at ss, 85 C 10.60 and 10.54 dBm, with the gate fall 51.2 and 55.0 ps, each inside the specification's limit and, at 1 mW, inside the project's own 0.5 dB margin too (README, "Results"). On the revision before the other blocks were drawn, ss, 85 C gave 10.44 dBm. `make rc` was not run on this revision (doc/layout.md gives tt and ff_hot for an earlier one). The PAE stretch row is not met, and its three attempts are in the design note "Power-added efficiency: three attempts". Not run for these tables: the RC extraction with mismatch samples, with any bench other than the top bench, or of any block but the core.
 
 <!-- row tables: written by `make datasheet` (report/datasheet.py) from the last sign-off run; do not edit by hand -->
 
@@ -171,123 +172,126 @@ Made by `make signoff`, which runs `signoff run -v signoff/pintail.toml`, and re
 
 | row | figure | unit | limit | tt | ss_cold | ff_hot | ss_cold_rc_low | source |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | output power at 1.95 GHz into 50 ohm, 0 dBm input, typical corner | dBm | at least 10 | 12.24 (+2.24) |  |  |  | extracted |
-| pout | output power at 1.95 GHz into 50 ohm, 0 dBm input | dBm | at least 10 | 12.24 (+2.24) | 11.41 (+1.41) | 12.82 (+2.82) | 11.4 (+1.4) | extracted |
-| drain_efficiency | fundamental output power over drain supply power | % | at least 35 | 63.69 (+28.7) | 62.01 (+27) | 64.15 (+29.1) | 61.64 (+26.6) | extracted |
-| flatness | output power spread over 1.92, 1.95 and 1.98 GHz | dB | at most 1 | 0.2323 (+0.768) | 0.192 (+0.808) | 0.2422 (+0.758) | 0.1904 (+0.81) | extracted |
-| gate_fall | switch gate fall time, 10 to 90% | ps | at most 60 | 34.09 (+25.9) | 43.23 (+16.8) | 31.43 (+28.6) | 43.4 (+16.6) | extracted |
-| vds_peak | peak switch drain-to-source voltage | V | at most 5.5 | 4.716 (+0.784) | 4.213 (+1.29) | 5.092 (+0.408) | 4.222 (+1.28) | extracted |
-| dc_power | drain, driver and bias supply power together | mW | at most 65 | 64.11 (+0.885) |  |  |  | extracted |
-| duty_mismatch | switch gate duty cycle over mismatch samples | % | 40 to 60 | 53.73 (+6.27), sample 5 |  |  |  | extracted |
-| bias_stability | phase margin of the replica bias loop | deg | at least 60 | 95.45 (+35.5) | 115.5 (+55.5) | 97.73 (+37.7) | 122.8 (+62.8) | schematic |
-| bias_startup | bias settled within 1% after the VDDA ramp | ns | at most 500 | 98.1 (+402) | 113.5 (+386) | 97.86 (+402) | 108.6 (+391) | extracted |
-| model_agreement | model output power against the transistors at the same corner | dB | at most 1 | 0.05428 (+0.946) | 0.1259 (+0.874) | 0.04584 (+0.954) | 0.1429 (+0.857) | model |
-| pae | power-added efficiency counting the driver and bias supplies and the 1 mW input | % | at least 30 (stretch) | 24.58 (-5.42) | 25.78 (-4.22) | 21.88 (-8.12) | 25.73 (-4.27) | extracted |
-| idle_current | VDRAIN current with no carrier, after the supplies are ramped in each order | mA | at most 1 | 5.988e-06 (+1) | 4.608e-06 (+1) | 3.98e-05 (+1) | 6.616e-06 (+1) | extracted |
-| idle_current_mismatch | VDRAIN current with no carrier, over mismatch samples | mA | at most 1 | 7.262e-06 (+1), sample 2 |  |  |  | extracted |
-| idle_vds_peak | peak switch drain voltage while the supplies ramp in each order with no carrier | V | at most 5.5 | 1.358 (+4.14) | 1.295 (+4.21) | 1.426 (+4.07) | 1.291 (+4.21) | extracted |
+| function_typical | output power at 1.95 GHz into 50 ohm, 0 dBm input, typical corner | dBm | at least 10 | 12.29 (+2.29) |  |  |  | extracted |
+| pout | output power at 1.95 GHz into 50 ohm, 0 dBm input | dBm | at least 10 | 12.29 (+2.29) | 11.44 (+1.44) | 12.86 (+2.86) | 11.43 (+1.43) | extracted |
+| drain_efficiency | fundamental output power over drain supply power | % | at least 35 | 64.6 (+29.6) | 62.63 (+27.6) | 64.96 (+30) | 62.23 (+27.2) | extracted |
+| flatness | output power spread over 1.92, 1.95 and 1.98 GHz | dB | at most 1 | 0.2304 (+0.77) | 0.1894 (+0.811) | 0.2416 (+0.758) | 0.1865 (+0.814) | extracted |
+| gate_fall | switch gate fall time, 10 to 90% | ps | at most 60 | 33.93 (+26.1) | 43.43 (+16.6) | 30.96 (+29) | 43.6 (+16.4) | extracted |
+| vds_peak | peak switch drain-to-source voltage | V | at most 5.5 | 4.752 (+0.748) | 4.246 (+1.25) | 5.123 (+0.377) | 4.256 (+1.24) | extracted |
+| dc_power | drain, driver and bias supply power together | mW | at most 65 | 64.14 (+0.861) |  |  |  | extracted |
+| duty_mismatch | switch gate duty cycle over mismatch samples | % | 40 to 60 | 53.41 (+6.59), sample 5 |  |  |  | extracted |
+| bias_stability | phase margin of the replica bias loop | deg | at least 60 | 95.37 (+35.4) | 116.2 (+56.2) | 97.69 (+37.7) | 123.7 (+63.7) | schematic |
+| bias_startup | bias settled within 1% after the VDDA ramp | ns | at most 500 | 98.1 (+402) | 113.9 (+386) | 97.87 (+402) | 108.8 (+391) | extracted |
+| model_agreement | model output power against the transistors at the same corner | dB | at most 1 | 0.005595 (+0.994) | 0.04917 (+0.951) | 0.00157 (+0.998) | 0.06187 (+0.938) | model |
+| pae | power-added efficiency counting the driver and bias supplies and the 1 mW input | % | at least 30 (stretch) | 24.83 (-5.17) | 25.91 (-4.09) | 22.12 (-7.88) | 25.86 (-4.14) | extracted |
+| idle_current | VDRAIN current with no carrier, after the supplies are ramped in each order | mA | at most 1 | 8.428e-06 (+1) | 6.603e-06 (+1) | 4.1e-05 (+1) | 8.055e-06 (+1) | extracted |
+| idle_current_mismatch | VDRAIN current with no carrier, over mismatch samples | mA | at most 1 | 8.139e-06 (+1), sample 7 |  |  |  | extracted |
+| idle_vds_peak | peak switch drain voltage while the supplies ramp in each order with no carrier | V | at most 5.5 | 1.356 (+4.14) | 1.293 (+4.21) | 1.426 (+4.07) | 1.289 (+4.21) | extracted |
 | vdda_fall_vds_peak | peak switch drain voltage while VDDA falls to 0 V in 5 ns with VDRV and VDRAIN up and no carrier, and 195 ns after | V | at most 5.5 | 1.352 (+4.15) | 1.282 (+4.22) | 1.422 (+4.08) | 1.282 (+4.22) | extracted |
-| vdda_fall_current | peak VDRAIN current over the same fall | mA | at most 1 | 0.2309 (+0.769) | 0.2358 (+0.764) | 0.1834 (+0.817) | 0.2405 (+0.76) | extracted |
-| supply_impedance | impedance of the on-chip VDRAIN node at 1.95 GHz with the envelope supply at 0.3 V, at vdrain=0.3 | ohm | at most 10 | 4.574 (+5.43) | 4.395 (+5.61) | 4.889 (+5.11) | 4.723 (+5.28) | extracted |
-| supply_impedance_peak | largest impedance of the on-chip VDRAIN node below 1.95 GHz, VDRAIN at 0.3 V, at vdrain=0.3 | ohm | none (stretch) | 21.91 | 18.34 | 25.98 | 28.48 | extracted |
+| vdda_fall_current | peak VDRAIN current over the same fall | mA | at most 1 | 0.231 (+0.769) | 0.2361 (+0.764) | 0.1827 (+0.817) | 0.2408 (+0.759) | extracted |
+| supply_impedance | impedance of the on-chip VDRAIN node at 1.95 GHz with the envelope supply at 0.3 V, at vdrain=0.3 | ohm | at most 10 | 4.571 (+5.43) | 4.39 (+5.61) | 4.886 (+5.11) | 4.718 (+5.28) | extracted |
+| supply_impedance_peak | largest impedance of the on-chip VDRAIN node below 1.95 GHz, VDRAIN at 0.3 V, at vdrain=0.3 | ohm | none (stretch) | 21.93 | 18.35 | 25.99 | 28.52 | extracted |
 | supply_impedance_peak_freq | frequency of that impedance peak, the VDRAIN wire resonance, at vdrain=0.3 | MHz | none (stretch) | 841.5 | 803.6 | 881.1 | 881.1 | extracted |
-| pgnd_bounce | PGND against the board ground at f0, peak | V | at most 0.12 | 0.03689 (+0.0831) | 0.03294 (+0.0871) | 0.03754 (+0.0825) | 0.02983 (+0.0902) | extracted |
-| pgnd_bounce_2f0 | PGND against the board ground at 2f0, peak | V | none (stretch) | 0.0245 | 0.01849 | 0.0288 | 0.01849 | extracted |
-| vdda_ripple | VDDA against AGND on chip at f0, peak | V | none (stretch) | 0.008834 | 0.008779 | 0.008325 | 0.005913 | extracted |
-| gate_duty | switch gate duty cycle in the whole stage | % | none (stretch) | 53.41 | 57.07 | 51.88 | 56.45 | extracted |
-| vdrv_min | least on-chip driver rail (VDRV behind the enable's header) against PGND over the last ten cycles | V | none (stretch) |  | 1.581 |  |  | extracted |
-| vds_peak_vdrain_rise | peak switch drain voltage, VDRAIN rising from 0 to 1.42 V in 7.1 ns, ff, -40 C, at temp=-40, vdrain_rise=7.1n | V | at most 5.5 |  |  | 5.298 (+0.202) |  | extracted |
-| vds_peak_envelope_step | peak switch drain voltage, VDRAIN stepping from 0.3 to 1.42 V in 5.6 ns with the carrier on, ff, -40 C, at temp=-40, vdrain_edge=8n, vdrain_rise=5.6n, vdrain_start=0.3 | V | at most 5.5 |  |  | 5.329 (+0.171) |  | extracted |
-| vds_peak_ff_cold | peak switch drain voltage at ff, -40 C, 1.98 V, VDRAIN 1.42 V, at temp=-40 | V | at most 5.5 |  |  | 5.307 (+0.193) |  | extracted |
-| pout_ss_hot | output power at ss, 85 C, 1.62 V, VDRAIN 1.28 V, at temp=85 | dBm | at least 10 |  | 11.02 (+1.02) |  |  | extracted |
-| gate_fall_ss_hot | switch gate fall time, 10 to 90%, at ss, 85 C, 1.62 V, at temp=85 | ps | at most 60 |  | 45.99 (+14) |  |  | extracted |
-| vds_turn_on | switch drain voltage at the gate's rising 50% crossing, worst cycle of the window | V | none (stretch) | 0.9069 | 0.9909 | 0.8766 | 0.9114 | extracted |
-| gate_overshoot | GATE above the driver's rail (VDRV behind the enable's header) or below PGND over the whole run, the larger of the two, ff, -40 C, at temp=-40 | V | at most 0.1 |  |  | 0.05072 (+0.0493) |  | extracted |
-| final_vds_peak | final inverter's peak drain-source voltage over its nfet and pfet, ff, -40 C, at temp=-40 | V | none (stretch) |  |  | 2.026 |  | extracted |
+| pgnd_bounce | PGND against the board ground at f0, peak | V | at most 0.12 | 0.03707 (+0.0829) | 0.03308 (+0.0869) | 0.03767 (+0.0823) | 0.02998 (+0.09) | extracted |
+| pgnd_bounce_2f0 | PGND against the board ground at 2f0, peak | V | none (stretch) | 0.02476 | 0.01885 | 0.02894 | 0.0189 | extracted |
+| vdda_ripple | VDDA against AGND on chip at f0, peak | V | none (stretch) | 0.008836 | 0.008754 | 0.008337 | 0.005889 | extracted |
+| gate_duty | switch gate duty cycle in the whole stage | % | none (stretch) | 53.08 | 56.63 | 51.71 | 55.95 | extracted |
+| vdrv_min | least on-chip driver rail (VDRV behind the enable's header) against PGND over the last ten cycles | V | none (stretch) |  | 1.58 |  |  | extracted |
+| vds_peak_vdrain_rise | peak switch drain voltage, VDRAIN rising from 0 to 1.42 V in 7.1 ns, ff, -40 C, at temp=-40, vdrain_rise=7.1n | V | at most 5.5 |  |  | 5.324 (+0.176) |  | extracted |
+| vds_peak_envelope_step | peak switch drain voltage, VDRAIN stepping from 0.3 to 1.42 V in 5.6 ns with the carrier on, ff, -40 C, at temp=-40, vdrain_edge=8n, vdrain_rise=5.6n, vdrain_start=0.3 | V | at most 5.5 |  |  | 5.355 (+0.145) |  | extracted |
+| vds_peak_ff_cold | peak switch drain voltage at ff, -40 C, 1.98 V, VDRAIN 1.42 V, at temp=-40 | V | at most 5.5 |  |  | 5.332 (+0.168) |  | extracted |
+| pout_ss_hot | output power at ss, 85 C, 1.62 V, VDRAIN 1.28 V, at temp=85 | dBm | at least 10 |  | 11.06 (+1.06) |  |  | extracted |
+| gate_fall_ss_hot | switch gate fall time, 10 to 90%, at ss, 85 C, 1.62 V, at temp=85 | ps | at most 60 |  | 45.34 (+14.7) |  |  | extracted |
+| vds_turn_on | switch drain voltage at the gate's rising 50% crossing, worst cycle of the window | V | none (stretch) | 0.7816 | 0.87 | 0.7966 | 0.7834 | extracted |
+| gate_overshoot | GATE above the driver's rail (VDRV behind the enable's header) or below PGND over the whole run, the larger of the two, ff, -40 C, at temp=-40 | V | at most 0.1 |  |  | 0.05221 (+0.0478) |  | extracted |
+| final_vds_peak | final inverter's peak drain-source voltage over its nfet and pfet, ff, -40 C, at temp=-40 | V | none (stretch) |  |  | 2.027 |  | extracted |
 | final_vgs_peak | final inverter's peak gate-source voltage over its nfet and pfet, ff, -40 C, at temp=-40 | V | none (stretch) |  |  | 2.076 |  | extracted |
-| gate_peak | highest switch gate voltage against PGND over the whole run | V | none (stretch) | 1.852 | 1.643 | 2.023 | 1.649 | extracted |
-| gate_excursion | GATE above the driver's rail (VDRV behind the enable's header) or below PGND over the whole run, the larger of the two | V | none (stretch) | 0.04972 | 0.1315 | 0.05272 | 0.1242 | extracted |
-| carrier_vdda_fall_vds_peak | peak switch drain voltage over the whole run, carrier start and VDDA fall included | V | at most 5.5 | 4.724 (+0.776) | 4.255 (+1.25) | 5.092 (+0.408) | 4.266 (+1.23) | extracted |
-| carrier_vdda_fall_vds_peak_low | peak switch drain voltage over the same run with VDRAIN at 0.3 V, at vdrain=0.3 | V | at most 5.5 | 1.204 (+4.3) | 1.167 (+4.33) | 1.237 (+4.26) | 1.162 (+4.34) | extracted |
-| carrier_vdda_fall_current | mean magnitude of the VDRAIN current over the last 50 ns of the run, from 60 ns after VDDA is down | mA | at most 1 | 0.09795 (+0.902) | 0.1004 (+0.9) | 0.1147 (+0.885) | 0.1152 (+0.885) | extracted |
-| carrier_vdda_fall_current_low | the same VDRAIN current with VDRAIN at 0.3 V, at vdrain=0.3 | mA | at most 1 | 0.09804 (+0.902) | 0.1005 (+0.9) | 0.1148 (+0.885) | 0.1153 (+0.885) | extracted |
-| carrier_vdda_fall_gate_peak | highest switch gate voltage against PGND over the run with the VDDA fall | V | none (stretch) | 1.852 | 1.733 | 2.023 | 1.711 | extracted |
-| carrier_vdda_fall_gate_peak_low | the same gate peak with VDRAIN at 0.3 V, at vdrain=0.3 | V | none (stretch) | 1.854 | 1.713 | 2.025 | 1.685 | extracted |
-| pout_input_low | output power with 0.5 mW (-3 dBm) available at the input, the bottom of the input range | dBm | at least 10 | 12.21 (+2.21) | 11.33 (+1.33) | 12.8 (+2.8) | 11.18 (+1.18) | extracted |
-| input_range_drop | output power with 0.5 mW available against that with 1 mW, magnitude of the difference | dB | at most 0.3 | 0.0334 (+0.267) | 0.08423 (+0.216) | 0.0288 (+0.271) | 0.2231 (+0.0769) | extracted |
-| pout_input_low_ss_hot | output power with 0.5 mW available, ss, 85 C, 1.62 V, VDRAIN 1.28 V, at temp=85 | dBm | at least 10 |  | 10.97 (+0.973) |  |  | extracted |
-| input_range_drop_ss_hot | output power with 0.5 mW available against that with 1 mW at ss, 85 C, magnitude, at temp=85 | dB | at most 0.3 |  | 0.04839 (+0.252) |  |  | extracted |
+| gate_peak | highest switch gate voltage against PGND over the whole run | V | none (stretch) | 1.853 | 1.644 | 2.024 | 1.65 | extracted |
+| gate_excursion | GATE above the driver's rail (VDRV behind the enable's header) or below PGND over the whole run, the larger of the two | V | none (stretch) | 0.06429 | 0.1324 | 0.0631 | 0.1264 | extracted |
+| carrier_vdda_fall_vds_peak | peak switch drain voltage over the whole run, carrier start and VDDA fall included | V | at most 5.5 | 4.761 (+0.739) | 4.286 (+1.21) | 5.123 (+0.377) | 4.298 (+1.2) | extracted |
+| carrier_vdda_fall_vds_peak_low | peak switch drain voltage over the same run with VDRAIN at 0.3 V, at vdrain=0.3 | V | at most 5.5 | 1.22 (+4.28) | 1.194 (+4.31) | 1.245 (+4.26) | 1.188 (+4.31) | extracted |
+| carrier_vdda_fall_current | mean magnitude of the VDRAIN current over the last 50 ns of the run, from 60 ns after VDDA is down | mA | at most 1 | 0.2623 (+0.738) | 0.2759 (+0.724) | 0.2271 (+0.773) | 0.3185 (+0.681) | extracted |
+| carrier_vdda_fall_current_low | the same VDRAIN current with VDRAIN at 0.3 V, at vdrain=0.3 | mA | at most 1 | 0.2624 (+0.738) | 0.276 (+0.724) | 0.2271 (+0.773) | 0.3188 (+0.681) | extracted |
+| carrier_vdda_fall_gate_peak | highest switch gate voltage against PGND over the run with the VDDA fall | V | none (stretch) | 1.853 | 1.736 | 2.024 | 1.718 | extracted |
+| carrier_vdda_fall_gate_peak_low | the same gate peak with VDRAIN at 0.3 V, at vdrain=0.3 | V | none (stretch) | 1.855 | 1.719 | 2.027 | 1.692 | extracted |
+| pout_input_low | output power with 0.5 mW (-3 dBm) available at the input, the bottom of the input range | dBm | at least 10 | 12.26 (+2.26) | 11.36 (+1.36) | 12.84 (+2.84) | 11.2 (+1.2) | extracted |
+| input_range_drop | output power with 0.5 mW available against that with 1 mW, magnitude of the difference | dB | at most 0.3 | 0.02946 (+0.271) | 0.08117 (+0.219) | 0.02539 (+0.275) | 0.2287 (+0.0713) | extracted |
+| pout_input_low_ss_hot | output power with 0.5 mW available, ss, 85 C, 1.62 V, VDRAIN 1.28 V, at temp=85 | dBm | at least 10 |  | 11.01 (+1.01) |  |  | extracted |
+| input_range_drop_ss_hot | output power with 0.5 mW available against that with 1 mW at ss, 85 C, magnitude, at temp=85 | dB | at most 0.3 |  | 0.04581 (+0.254) |  |  | extracted |
 | pout_mismatch_input_low | output power over mismatch samples with 0.5 mW available, at pin_avail=0.5m | dBm | at least 10 |  |  |  | 11.07 (+1.07), sample 1 | extracted |
-| vds_peak_input_high | peak switch drain voltage with 2 mW (+3 dBm) available, ff, -40 C, 1.98 V, VDRAIN 1.42 V, at pin_avail=2m, temp=-40 | V | at most 5.5 |  |  | 5.305 (+0.195) |  | extracted |
-| pout_margin | output power at the slow corners, held 0.5 dB above the specification's 10 dBm | dBm | at least 10.5 |  | 11.41 (+0.911) |  | 11.4 (+0.898) | extracted |
-| pout_margin_ss_hot | output power at ss, 85 C, 1.62 V, VDRAIN 1.28 V, held 0.5 dB above the specification's 10 dBm, at temp=85 | dBm | at least 10.5 |  | 11.02 (+0.521) |  |  | extracted |
-| bias_offset | BIAS below the input inverter's trip point, no carrier | mV | at least 15 | 25.09 (+10.1), sample 5 | 28.75 (+13.8), sample 9 | 27.86 (+12.9), sample 5 |  | extracted |
-| duty_mismatch_corners | switch gate duty cycle over mismatch samples at the slow and fast corners | % | 40 to 60 |  | 57.68 (+2.32), sample 8 | 52.17 (+7.83), sample 5 |  | extracted |
-| pout_mismatch | output power at 1.95 GHz over mismatch samples | dBm | at least 10 | 12.24 (+2.24), sample 1 | 11.39 (+1.39), sample 7 | 12.82 (+2.82), sample 2 | 11.38 (+1.38), sample 7 | extracted |
-| substrate_vds_min | least switch drain voltage against PGND over the last ten cycles, carrier on, VDRAIN held at 0 V, at vdrain_hold=0 | V | none (stretch) | -0.7265 | -0.747 | -0.7042 | -0.7476 | extracted |
-| substrate_vds_min_run | least switch drain voltage against PGND from the carrier's start to the end of the run, VDRAIN held at 0 V, at vdrain_hold=0 | V | none (stretch) | -0.7494 | -0.7641 | -0.7342 | -0.7621 | extracted |
-| substrate_charge | drain-body forward charge per cycle over the last ten cycles, from the switch's DC diode current at the drain voltage, VDRAIN held at 0 V, at vdrain_hold=0 | pC | none (stretch) | 0.1883 | 0.08226 | 0.3072 | 0.08361 | extracted |
-| substrate_vds_min_floor | least switch drain voltage against PGND over the last ten cycles, carrier on, VDRAIN held at 0.3 V, the envelope's floor, at vdrain_hold=0.3 | V | none (stretch) | -0.6074 | -0.5635 | -0.6065 | -0.5617 | extracted |
-| substrate_vds_min_run_floor | least switch drain voltage against PGND from the carrier's start to the end of the run, VDRAIN held at 0.3 V, at vdrain_hold=0.3 | V | none (stretch) | -0.7494 | -0.7475 | -0.7342 | -0.7453 | extracted |
-| substrate_charge_floor | drain-body forward charge per cycle over the last ten cycles, from the switch's DC diode current at the drain voltage, VDRAIN held at 0.3 V, at vdrain_hold=0.3 | pC | none (stretch) | 0.01241 | 0.0002503 | 0.06053 | 0.0002366 | extracted |
-| harmonic_h2 | second harmonic at the 50 ohm port against the carrier, over the last ten cycles | dBc | none (stretch) | -17.46 | -18.62 | -17.06 | -18.52 | extracted |
-| harmonic_h3 | third harmonic at the 50 ohm port against the carrier, over the last ten cycles | dBc | none (stretch) | -38.23 | -38 | -36.37 | -37.6 | extracted |
-| supply_current_vdrain | mean VDRAIN current with the carrier on, over the last ten cycles | mA | none (stretch) | 19.49 | 17.44 | 21.03 | 17.49 | extracted |
-| supply_current_vdrv | mean VDRV current with the carrier on, over the last ten cycles | mA | none (stretch) | 20.04 | 16.58 | 24.18 | 16.51 | extracted |
-| supply_current_vdda | mean VDDA current with the carrier on, over the last ten cycles | mA | none (stretch) | 0.9579 | 0.3782 | 2.656 | 0.376 | extracted |
-| rest_current_vdrain | mean VDRAIN current with every supply up and no carrier, over the last 100 ns of each power-up run, largest of the six supply orders | mA | none (stretch) | 5.85e-07 | 8.189e-09 | 3.98e-05 | 1.247e-08 | extracted |
-| rest_current_vdrv | mean VDRV current with every supply up and no carrier, over the last 100 ns of each power-up run, largest of the six supply orders | mA | none (stretch) | 0.03501 | 0.007214 | 0.09789 | 0.006911 | extracted |
-| rest_current_vdda | mean VDDA current with every supply up and no carrier, over the last 100 ns of each power-up run, largest of the six supply orders | mA | none (stretch) | 0.9632 | 0.03744 | 3.435 | 0.03839 | extracted |
-| loadpull_vds_peak | peak switch drain voltage over the whole run into a 2:1 load (|Gamma| 1/3 against 50 ohm) at the phase load_phase, ff, -40 C, at load_phase=[0, 45, 90, 135, 180, 225, 270, 315], temp=-40 | V | none (stretch) |  |  | 4.411 to 6.107 |  | extracted |
-| loadpull_vds_min | least switch drain voltage over the last ten cycles into the same 2:1 load, ff, -40 C, at load_phase=[0, 45, 90, 135, 180, 225, 270, 315], temp=-40 | V | none (stretch) |  |  | -0.7662 to -0.11 |  | extracted |
-| loadpull_power | power delivered into the same 2:1 load, 0.5 Re(V I*) of the f0 components of the port's voltage and current over the last ten cycles, ff, -40 C, at load_phase=[0, 45, 90, 135, 180, 225, 270, 315], temp=-40 | dBm | none (stretch) |  |  | 11.31 to 14.33 |  | extracted |
-| input_match_worst | largest S11 at the IN pad against 50 ohm over 1.92-1.98 GHz, whole stage at its operating point with no carrier | dB | none (stretch) | -11.43 | -11.58 | -12.22 | -10.79 | extracted |
-| input_match_f0 | S11 at the IN pad against 50 ohm at 1.95 GHz, whole stage at its operating point with no carrier | dB | none (stretch) | -12.1 | -12.37 | -12.81 | -11.2 | extracted |
-| model_current_agreement | model VDRAIN current against the transistors' at VDRAIN 0.3 V, magnitude of the difference over the transistors' current | % | at most 10 | 0.1589 (+9.84) | 7.056 (+2.94) | 1.861 (+8.14) | 7.343 (+2.66) | model |
-| model_phase_error | phase of the model's output at f0 less the transistors', at the corner's VDRAIN, wrapped to +-180 | deg | none (stretch) | -0.804 | -0.1192 | -0.9452 | -0.07881 | model |
-| model_phase_error_low | model's output phase at VDRAIN 0.3 V relative to the corner's VDRAIN, less the transistors' relative phase | deg | none (stretch) | 1.764 | -7.271 | 4.532 | -6.711 | model |
-| model_pout_fit_residual | worst residual of the Pout parabola against the model over VDRAIN 0.3-1.42 V | mW | none (stretch) | 0.05639 | 0.036 | 0.02552 | 0.0409 | model |
-| model_current_fit_residual | worst residual of the VDRAIN current parabola against the model over VDRAIN 0.3-1.42 V | mA | none (stretch) | 0.01709 | 0.03689 | 0.01591 | 0.04008 | model |
-| model_efficiency_fit_error | worst difference of the efficiency from the two parabolas against the model's own, over VDRAIN 0.3-1.42 V, in points | % | none (stretch) | 7.522 | 1.507 | 3.764 | 1.229 | model |
-| off_current_vdrain | mean VDRAIN current with EN low, the carrier on at 2 mW (+3 dBm) available and VDRAIN at the corner's value, over the last ten cycles (aim 1 uA) | uA | at most 10 | 0.00101 (+10) | 0.0001248 (+10) | 0.08499 (+9.92) | 0.0007155 (+10) | extracted |
-| off_current_vdrv | mean VDRV current with EN low, the carrier on at 2 mW available, over the last ten cycles (aim 1 uA) | uA | at most 10 | 0.002866 (+10) | -0.003049 (+10) | 0.5227 (+9.48) | -0.002154 (+10) | extracted |
-| off_current_vdda | mean VDDA current with EN low, the carrier on at 2 mW available, over the last ten cycles (aim 1 uA) | uA | at most 10 | 0.5038 (+9.5) | 0.496 (+9.5) | 0.8949 (+9.11) | 0.5438 (+9.46) | extracted |
-| off_current_vdrain_fast_low | mean VDRAIN current with EN low at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | uA | at most 10 |  |  | 0.06286 (+9.94) |  | extracted |
-| off_current_vdrv_fast_low | mean VDRV current with EN low at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | uA | at most 10 |  |  | 0.2581 (+9.74) |  | extracted |
-| off_current_vdda_fast_low | mean VDDA current with EN low at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | uA | at most 10 |  |  | 0.581 (+9.42) |  | extracted |
-| off_current_vdrain_mismatch | mean VDRAIN current with EN low over mismatch samples at ff_hot | uA | none (stretch) |  |  | 0.08435 to 0.08632 |  | extracted |
-| off_current_vdrv_mismatch | mean VDRV current with EN low over mismatch samples at ff_hot | uA | none (stretch) |  |  | 0.5078 to 0.5848 |  | extracted |
-| off_current_vdda_mismatch | mean VDDA current with EN low over mismatch samples at ff_hot | uA | none (stretch) |  |  | 0.8457 to 0.9385 |  | extracted |
-| isolation | Pout at 1.95 GHz at the 50 ohm port with EN low and 2 mW (+3 dBm) available: at least 50 dB below 10 dBm, since the transmitter's off power at the antenna is -56 dBm (3GPP TS 25.101, "Transmit OFF power") | dBm | at most -40 | -52.7 (+12.7) | -53.31 (+13.3) | -51.95 (+11.9) | -52.48 (+12.5) | extracted |
-| enable_ready_pout | Pout of a stage enabled at t_en against one enabled throughout, once VDRAIN has risen at 0.2 V/ns from 0.3 V at t_en plus the datasheet's ready time of 200 ns, magnitude | dB | at most 0.1 | 0.000302 (+0.0997) | 0.0008205 (+0.0992) | 0.0003074 (+0.0997) | 0.0003167 (+0.0997) | extracted |
+| vds_peak_input_high | peak switch drain voltage with 2 mW (+3 dBm) available, ff, -40 C, 1.98 V, VDRAIN 1.42 V, at pin_avail=2m, temp=-40 | V | at most 5.5 |  |  | 5.33 (+0.17) |  | extracted |
+| pout_margin | output power at the slow corners, held 0.5 dB above the specification's 10 dBm | dBm | at least 10.5 |  | 11.44 (+0.944) |  | 11.43 (+0.931) | extracted |
+| pout_margin_ss_hot | output power at ss, 85 C, 1.62 V, VDRAIN 1.28 V, held 0.5 dB above the specification's 10 dBm, at temp=85 | dBm | at least 10.5 |  | 11.06 (+0.556) |  |  | extracted |
+| bias_offset | BIAS below the input inverter's trip point, no carrier | mV | at least 15 | 24.97 (+9.97), sample 5 | 28.96 (+14), sample 9 | 27.72 (+12.7), sample 5 |  | extracted |
+| duty_mismatch_corners | switch gate duty cycle over mismatch samples at the slow and fast corners | % | 40 to 60 |  | 57.25 (+2.75), sample 8 | 52.02 (+7.98), sample 5 |  | extracted |
+| pout_mismatch | output power at 1.95 GHz over mismatch samples | dBm | at least 10 | 12.28 (+2.28), sample 1 | 11.43 (+1.43), sample 7 | 12.86 (+2.86), sample 2 | 11.41 (+1.41), sample 1 | extracted |
+| substrate_vds_min | least switch drain voltage against PGND over the last ten cycles, carrier on, VDRAIN held at 0 V, at vdrain_hold=0 | V | none (stretch) | -0.6536 | -0.675 | -0.618 | -0.676 | extracted |
+| substrate_vds_min_run | least switch drain voltage against PGND from the carrier's start to the end of the run, VDRAIN held at 0 V, at vdrain_hold=0 | V | none (stretch) | -0.673 | -0.6914 | -0.6307 | -0.6901 | extracted |
+| substrate_charge | drain-body forward charge per cycle over the last ten cycles, from the switch's DC diode current at the drain voltage, VDRAIN held at 0 V, at vdrain_hold=0 | pC | none (stretch) | 0.08417 | 0.02001 | 0.2051 | 0.02067 | extracted |
+| substrate_vds_min_floor | least switch drain voltage against PGND over the last ten cycles, carrier on, VDRAIN held at 0.3 V, the envelope's floor, at vdrain_hold=0.3 | V | none (stretch) | -0.5408 | -0.5006 | -0.5437 | -0.4992 | extracted |
+| substrate_vds_min_run_floor | least switch drain voltage against PGND from the carrier's start to the end of the run, VDRAIN held at 0.3 V, at vdrain_hold=0.3 | V | none (stretch) | -0.673 | -0.6816 | -0.6307 | -0.6841 | extracted |
+| substrate_charge_floor | drain-body forward charge per cycle over the last ten cycles, from the switch's DC diode current at the drain voltage, VDRAIN held at 0.3 V, at vdrain_hold=0.3 | pC | none (stretch) | 0.00326 | 4.011e-05 | 0.02849 | 3.826e-05 | extracted |
+| harmonic_h2 | second harmonic at the 50 ohm port against the carrier, over the last ten cycles | dBc | none (stretch) | -17.32 | -18.44 | -16.97 | -18.33 | extracted |
+| harmonic_h3 | third harmonic at the 50 ohm port against the carrier, over the last ten cycles | dBc | none (stretch) | -38.14 | -37.95 | -36.33 | -37.55 | extracted |
+| supply_current_vdrain | mean VDRAIN current with the carrier on, over the last ten cycles | mA | none (stretch) | 19.41 | 17.39 | 20.95 | 17.46 | extracted |
+| supply_current_vdrv | mean VDRV current with the carrier on, over the last ten cycles | mA | none (stretch) | 20.12 | 16.72 | 24.14 | 16.64 | extracted |
+| supply_current_vdda | mean VDDA current with the carrier on, over the last ten cycles | mA | none (stretch) | 0.9578 | 0.3775 | 2.67 | 0.3753 | extracted |
+| rest_current_vdrain | mean VDRAIN current with every supply up and no carrier, over the last 100 ns of each power-up run, largest of the six supply orders | mA | none (stretch) | 8.016e-07 | 2.098e-07 | 4.1e-05 | 2.18e-07 | extracted |
+| rest_current_vdrv | mean VDRV current with every supply up and no carrier, over the last 100 ns of each power-up run, largest of the six supply orders | mA | none (stretch) | 0.03501 | 0.007202 | 0.09841 | 0.006898 | extracted |
+| rest_current_vdda | mean VDDA current with every supply up and no carrier, over the last 100 ns of each power-up run, largest of the six supply orders | mA | none (stretch) | 0.9632 | 0.03618 | 3.455 | 0.03714 | extracted |
+| loadpull_vds_peak | peak switch drain voltage over the whole run into a 2:1 load (|Gamma| 1/3 against 50 ohm) at the phase load_phase, ff, -40 C, at load_phase=[0, 45, 90, 135, 180, 225, 270, 315], temp=-40 | V | none (stretch) |  |  | 4.424 to 6.126 |  | extracted |
+| loadpull_vds_min | least switch drain voltage over the last ten cycles into the same 2:1 load, ff, -40 C, at load_phase=[0, 45, 90, 135, 180, 225, 270, 315], temp=-40 | V | none (stretch) |  |  | -0.7295 to -0.1481 |  | extracted |
+| loadpull_power | power delivered into the same 2:1 load, 0.5 Re(V I*) of the f0 components of the port's voltage and current over the last ten cycles, ff, -40 C, at load_phase=[0, 45, 90, 135, 180, 225, 270, 315], temp=-40 | dBm | none (stretch) |  |  | 11.34 to 14.36 |  | extracted |
+| input_match_worst | largest S11 at the IN pad against 50 ohm over 1.92-1.98 GHz, whole stage at its operating point with no carrier | dB | none (stretch) | -11.42 | -11.59 | -12.22 | -10.79 | extracted |
+| input_match_f0 | S11 at the IN pad against 50 ohm at 1.95 GHz, whole stage at its operating point with no carrier | dB | none (stretch) | -12.1 | -12.38 | -12.81 | -11.21 | extracted |
+| model_current_agreement | model VDRAIN current against the transistors' at VDRAIN 0.3 V, magnitude of the difference over the transistors' current | % | at most 10 | 0.9654 (+9.03) | 3.515 (+6.48) | 2.23 (+7.77) | 4.365 (+5.64) | model |
+| model_phase_error | phase of the model's output at f0 less the transistors', at the corner's VDRAIN, wrapped to +-180 | deg | none (stretch) | -0.7331 | -0.595 | -0.6998 | -0.6039 | model |
+| model_phase_error_low | model's output phase at VDRAIN 0.3 V relative to the corner's VDRAIN, less the transistors' relative phase | deg | none (stretch) | 3.604 | -5.872 | 6.146 | -5.179 | model |
+| model_pout_fit_residual | worst residual of the Pout parabola against the model over VDRAIN 0.3-1.42 V | mW | none (stretch) | 0.05888 | 0.03504 | 0.02687 | 0.04047 | model |
+| model_current_fit_residual | worst residual of the VDRAIN current parabola against the model over VDRAIN 0.3-1.42 V | mA | none (stretch) | 0.0174 | 0.037 | 0.01637 | 0.04069 | model |
+| model_efficiency_fit_error | worst difference of the efficiency from the two parabolas against the model's own, over VDRAIN 0.3-1.42 V, in points | % | none (stretch) | 8.269 | 2.102 | 4.113 | 1.765 | model |
+| off_current_vdrain | mean VDRAIN current with EN low, the carrier on at 2 mW (+3 dBm) available and VDRAIN at the corner's value, over the last ten cycles (aim 1 uA) | uA | at most 10 | -0.0002962 (+10) | -0.003706 (+10) | 0.09038 (+9.91) | 0.00688 (+9.99) | extracted |
+| off_current_vdrv | mean VDRV current with EN low, the carrier on at 2 mW available, over the last ten cycles (aim 1 uA) | uA | at most 10 | 0.009834 (+9.99) | 0.05174 (+9.95) | 0.5268 (+9.47) | 0.04009 (+9.96) | extracted |
+| off_current_vdda | mean VDDA current with EN low, the carrier on at 2 mW available, over the last ten cycles (aim 1 uA) | uA | at most 10 | 0.4819 (+9.52) | 0.4178 (+9.58) | 0.8992 (+9.1) | 0.4904 (+9.51) | extracted |
+| off_current_vdrain_fast_low | mean VDRAIN current with EN low at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | uA | at most 10 |  |  | 0.06739 (+9.93) |  | extracted |
+| off_current_vdrv_fast_low | mean VDRV current with EN low at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | uA | at most 10 |  |  | 0.2641 (+9.74) |  | extracted |
+| off_current_vdda_fast_low | mean VDDA current with EN low at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | uA | at most 10 |  |  | 0.5811 (+9.42) |  | extracted |
+| off_current_vdrain_mismatch | mean VDRAIN current with EN low over mismatch samples at ff_hot | uA | none (stretch) |  |  | 0.08953 to 0.09169 |  | extracted |
+| off_current_vdrv_mismatch | mean VDRV current with EN low over mismatch samples at ff_hot | uA | none (stretch) |  |  | 0.5117 to 0.589 |  | extracted |
+| off_current_vdda_mismatch | mean VDDA current with EN low over mismatch samples at ff_hot | uA | none (stretch) |  |  | 0.8488 to 0.942 |  | extracted |
+| driver_rail_off | driver's rail behind the enable's header against PGND at the end of the run with EN low | V | none (stretch) | 0.4598 | 1.4 | 0.05756 | 1.4 | extracted |
+| isolation | Pout at 1.95 GHz at the 50 ohm port with EN low and 2 mW (+3 dBm) available: at least 50 dB below 10 dBm, since the transmitter's off power at the antenna is -56 dBm (3GPP TS 25.101, "Transmit OFF power") | dBm | at most -40 | -50.09 (+10.1) | -46.63 (+6.63) | -50.8 (+10.8) | -46.33 (+6.33) | extracted |
+| merged_off_current | largest difference of a terminal current between a merged device and its fingers as Magic writes them, each held off with its drain at the other rail and 0.2 V from its own, in percent of the fingers' largest terminal current | % | at most 1 | 0.01832 (+0.982) | 0.02659 (+0.973) | 0.001478 (+0.999) | 0.02659 (+0.973) | extracted |
+| merged_on_current | largest difference of a terminal current between a merged device and its fingers as Magic writes them, each turned on with 0.1 V across its channel, in percent of the fingers' largest terminal current | % | at most 1 | 4.43e-08 (+1) | 4.805e-08 (+1) | 5.927e-08 (+1) | 4.805e-08 (+1) | extracted |
+| enable_ready_pout | Pout of a stage enabled at t_en against one enabled throughout, once VDRAIN has risen at 0.2 V/ns from 0.3 V at t_en plus the datasheet's ready time of 200 ns, magnitude | dB | at most 0.1 | 0.0003112 (+0.0997) | 0.0008739 (+0.0991) | 0.0003135 (+0.0997) | 0.0003278 (+0.0997) | extracted |
 | enable_ready_time | time from EN's rise until the switch gate's duty stays within 1 point of the stage enabled throughout and pa_hold's sense node within 5 mV of its rest, the later of the two (aim 200 ns) | ns | at most 1000 | 92.82 (+907) | 114.4 (+886) | 71.79 (+928) | 110.8 (+889) | extracted |
-| enable_rearm_vds_peak | peak switch drain voltage over the enabled stage's whole run: EN rising, VDRAIN rising at the ready time, then VDDA falling in 10 ns | V | at most 5.5 | 4.732 (+0.768) | 4.253 (+1.25) | 5.115 (+0.385) | 4.278 (+1.22) | extracted |
-| enable_rearm_current | mean magnitude of the enabled stage's VDRAIN current over the last 50 ns, from 60 ns after its VDDA is down: pa_hold, armed again, has kept the switch off | mA | at most 1 | 0.09811 (+0.902) | 0.1004 (+0.9) | 0.115 (+0.885) | 0.1153 (+0.885) | extracted |
-| enable_rearm_vds_peak_fast_low | the same drain peak at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | V | at most 5.5 |  |  | 4.306 (+1.19) |  | extracted |
-| enable_rearm_current_fast_low | the same VDRAIN current after the VDDA fall at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | mA | at most 1 |  |  | 0.1235 (+0.876) |  | extracted |
-| enable_toggle_vds_peak | peak switch drain voltage over the whole toggle, VDRAIN at 0.3 V | V | at most 5.5 | 1.404 (+4.1) | 1.37 (+4.13) | 1.316 (+4.18) | 1.416 (+4.08) | extracted |
-| enable_toggle_current | mean magnitude of the VDRAIN current over ten cycles from 50 ns after EN falls, VDRAIN at 0.3 V | mA | at most 1 | 0.1193 (+0.881) | 0.1275 (+0.872) | 0.1061 (+0.894) | 0.1571 (+0.843) | extracted |
-| enable_toggle_vds_peak_fast_low | the same drain peak at ff, 85 C, 1.62 V, at vdd=1.62 | V | at most 5.5 |  |  | 1.3 (+4.2) |  | extracted |
-| enable_toggle_current_fast_low | the same VDRAIN current after EN falls at ff, 85 C, 1.62 V, at vdd=1.62 | mA | at most 1 |  |  | 0.124 (+0.876) |  | extracted |
-| enable_toggle_vds_peak_mismatch | the same drain peak over mismatch samples at ss_cold | V | at most 5.5 |  | 1.439 (+4.06), sample 8 |  |  | extracted |
-| enable_toggle_current_mismatch | the same VDRAIN current after EN falls over mismatch samples at ss_cold | mA | at most 1 |  | 0.1281 (+0.872), sample 2 |  |  | extracted |
-| enable_toggle_gate | GATE above the driver's rail or below PGND over the whole toggle, the larger, at ff_hot and ff, -40 C: every EN rise restarts the gate tank from GMEAN at rest, at temp=[85, -40] | V | at most 0.1 |  |  | 0.04917 (+0.0508), temp=-40 |  | extracted |
-| enable_toggle_gate_fast_low | GATE beyond its rails over the whole toggle at ff, 85 C, 1.62 V, at vdd=1.62 | V | at most 0.1 |  |  | 0.05383 (+0.0462) |  | extracted |
-| enable_toggle_gate_slow | GATE beyond its rails over the whole toggle at the ss corners | V | none (stretch) |  | 0.1811 |  | 0.1507 | extracted |
-| enable_toggle_high_vds_peak | peak switch drain voltage over the same toggle with VDRAIN at 1.42 V, outside the supply sequence, at toggle_vdrain=1.42 | V | none (stretch) | 5.081 | 4.71 | 5.201 | 4.763 | extracted |
-| carrier_stop_vds_peak | peak switch drain voltage over the whole run, the carrier stopping within 1 ps at stop_phase degrees of a cycle, at stop_phase=[0, 45, 90, 135, 180, 225, 270, 315] | V | at most 5.5 | 5.308 (+0.192), stop_phase=45 | 8.673 (-3.17), stop_phase=90 | 5.365 (+0.135), stop_phase=0 | 8.141 (-2.64), stop_phase=90 | extracted |
-| carrier_stop_gate | GATE above the driver's rail or below PGND over the whole run with the carrier stop, at stop_phase=[0, 45, 90, 135, 180, 225, 270, 315] | V | none (stretch) | 0.04972 to 0.04972 | 0.1315 to 0.1315 | 0.05272 to 0.05272 | 0.1242 to 0.1242 | extracted |
-| carrier_stop_current | mean magnitude of the VDRAIN current over ten cycles from 100 ns after the carrier stops, at stop_phase=[0, 45, 90, 135, 180, 225, 270, 315] | mA | at most 1 | 5.823e-07 (+1), stop_phase=270 | 5.17e-10 (+1), stop_phase=45 | 3.979e-05 (+1), stop_phase=0 | 6.807e-10 (+1), stop_phase=45 | extracted |
-| driver_stage1 | taper stage 1, the NAND with the enable, into stage 2's input, mean over the last ten cycles | mW | none (stretch) | 0.3113 | 0.2361 | 0.3831 |  | extracted |
-| driver_stage2 | taper stage 2, mean over the last ten cycles | mW | none (stretch) | 0.7112 | 0.5295 | 0.9093 |  | extracted |
-| driver_stage3 | taper stage 3, mean over the last ten cycles | mW | none (stretch) | 1.924 | 1.391 | 2.478 |  | extracted |
-| driver_stage4 | taper stage 4, mean over the last ten cycles | mW | none (stretch) | 4.984 | 3.543 | 6.412 |  | extracted |
-| driver_stage5 | taper stage 5, into the final inverter's input, mean over the last ten cycles | mW | none (stretch) | 12.55 | 9.389 | 15.87 |  | extracted |
-| driver_final | the final inverter, from VDRV through its pull-up, mean over the last ten cycles | mW | none (stretch) | 15.07 | 11.43 | 20.75 |  | extracted |
-| driver_crowbar | the part of the final inverter's power that flows through both halves at once, mean over the last ten cycles | mW | none (stretch) | 0.05857 | 0.03101 | 0.1858 |  | extracted |
-| driver_switch_gate_charge | charge into the switch gate while GATE rises, per cycle, mean over the last ten cycles | pC | none (stretch) | 3.62 | 3.342 | 4.434 |  | extracted |
-| driver_switch_gate_power | power of that charge at the driver's rail, mean over the last ten cycles | mW | none (stretch) | 12.6 | 10.46 | 16.87 |  | extracted |
-| driver_vdrv_total | the whole VDRV supply, mean over the last ten cycles | mW | none (stretch) | 36.08 | 26.87 | 47.88 |  | extracted |
+| enable_rearm_vds_peak | peak switch drain voltage over the enabled stage's whole run: EN rising, VDRAIN rising at the ready time, then VDDA falling in 10 ns | V | at most 5.5 | 4.769 (+0.731) | 4.287 (+1.21) | 5.146 (+0.354) | 4.311 (+1.19) | extracted |
+| enable_rearm_current | mean magnitude of the enabled stage's VDRAIN current over the last 50 ns, from 60 ns after its VDDA is down: pa_hold, armed again, has kept the switch off | mA | at most 1 | 0.2652 (+0.735) | 0.2772 (+0.723) | 0.2321 (+0.768) | 0.3189 (+0.681) | extracted |
+| enable_rearm_vds_peak_fast_low | the same drain peak at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | V | at most 5.5 |  |  | 4.334 (+1.17) |  | extracted |
+| enable_rearm_current_fast_low | the same VDRAIN current after the VDDA fall at ff, 85 C, 1.62 V, VDRAIN 1.28 V, at vdd=1.62, vdrain=1.28 | mA | at most 1 |  |  | 0.2766 (+0.723) |  | extracted |
+| enable_toggle_vds_peak | peak switch drain voltage over the whole toggle, VDRAIN at 0.3 V | V | at most 5.5 | 1.425 (+4.08) | 1.404 (+4.1) | 1.324 (+4.18) | 1.449 (+4.05) | extracted |
+| enable_toggle_current | mean magnitude of the VDRAIN current over ten cycles from 50 ns after EN falls, VDRAIN at 0.3 V | mA | at most 1 | 0.1064 (+0.894) | 0.3158 (+0.684) | 0.09975 (+0.9) | 0.4062 (+0.594) | extracted |
+| enable_toggle_vds_peak_fast_low | the same drain peak at ff, 85 C, 1.62 V, at vdd=1.62 | V | at most 5.5 |  |  | 1.315 (+4.19) |  | extracted |
+| enable_toggle_current_fast_low | the same VDRAIN current after EN falls at ff, 85 C, 1.62 V, at vdd=1.62 | mA | at most 1 |  |  | 0.1043 (+0.896) |  | extracted |
+| enable_toggle_vds_peak_mismatch | the same drain peak over mismatch samples at ss_cold | V | at most 5.5 |  | 1.477 (+4.02), sample 8 |  |  | extracted |
+| enable_toggle_current_mismatch | the same VDRAIN current after EN falls over mismatch samples at ss_cold | mA | at most 1 |  | 0.3202 (+0.68), sample 4 |  |  | extracted |
+| enable_toggle_gate | GATE above the driver's rail or below PGND over the whole toggle, the larger, at ff_hot and ff, -40 C: every EN rise restarts the gate tank from GMEAN at rest, at temp=[85, -40] | V | at most 0.1 |  |  | 0.05365 (+0.0463), temp=85 |  | extracted |
+| enable_toggle_gate_fast_low | GATE beyond its rails over the whole toggle at ff, 85 C, 1.62 V, at vdd=1.62 | V | at most 0.1 |  |  | 0.05536 (+0.0446) |  | extracted |
+| enable_toggle_gate_slow | GATE beyond its rails over the whole toggle at the ss corners | V | none (stretch) |  | 0.1768 |  | 0.1462 | extracted |
+| enable_toggle_high_vds_peak | peak switch drain voltage over the same toggle with VDRAIN at 1.42 V, outside the supply sequence, at toggle_vdrain=1.42 | V | none (stretch) | 5.117 | 4.748 | 5.233 | 4.802 | extracted |
+| carrier_stop_vds_peak | peak switch drain voltage over the whole run, the carrier stopping within 1 ps at stop_phase degrees of a cycle, at stop_phase=[0, 45, 90, 135, 180, 225, 270, 315] | V | at most 5.5 | 5.351 (+0.149), stop_phase=45 | 8.706 (-3.21), stop_phase=90 | 5.423 (+0.0773), stop_phase=0 | 8.279 (-2.78), stop_phase=135 | extracted |
+| carrier_stop_gate | GATE above the driver's rail or below PGND over the whole run with the carrier stop, at stop_phase=[0, 45, 90, 135, 180, 225, 270, 315] | V | none (stretch) | 0.06429 to 0.06429 | 0.1324 to 0.1324 | 0.0631 to 0.0631 | 0.1264 to 0.1264 | extracted |
+| carrier_stop_current | mean magnitude of the VDRAIN current over ten cycles from 100 ns after the carrier stops, at stop_phase=[0, 45, 90, 135, 180, 225, 270, 315] | mA | at most 1 | 7.969e-07 (+1), stop_phase=270 | 2.04e-07 (+1), stop_phase=45 | 4.099e-05 (+1), stop_phase=45 | 2.042e-07 (+1), stop_phase=45 | extracted |
+| driver_stage1 | taper stage 1, the NAND with the enable, into stage 2's input, mean over the last ten cycles | mW | none (stretch) | 0.3114 | 0.2358 | 0.3835 |  | extracted |
+| driver_stage2 | taper stage 2, mean over the last ten cycles | mW | none (stretch) | 0.7113 | 0.529 | 0.91 |  | extracted |
+| driver_stage3 | taper stage 3, mean over the last ten cycles | mW | none (stretch) | 1.924 | 1.388 | 2.479 |  | extracted |
+| driver_stage4 | taper stage 4, mean over the last ten cycles | mW | none (stretch) | 4.989 | 3.538 | 6.414 |  | extracted |
+| driver_stage5 | taper stage 5, into the final inverter's input, mean over the last ten cycles | mW | none (stretch) | 12.58 | 9.426 | 15.88 |  | extracted |
+| driver_final | the final inverter, from VDRV through its pull-up, mean over the last ten cycles | mW | none (stretch) | 15.16 | 11.6 | 20.65 |  | extracted |
+| driver_crowbar | the part of the final inverter's power that flows through both halves at once, mean over the last ten cycles | mW | none (stretch) | 0.05302 | 0.02401 | 0.1022 |  | extracted |
+| driver_switch_gate_charge | charge into the switch gate while GATE rises, per cycle, mean over the last ten cycles | pC | none (stretch) | 3.648 | 3.412 | 4.409 |  | extracted |
+| driver_switch_gate_power | power of that charge at the driver's rail, mean over the last ten cycles | mW | none (stretch) | 12.7 | 10.68 | 16.78 |  | extracted |
+| driver_vdrv_total | the whole VDRV supply, mean over the last ten cycles | mW | none (stretch) | 36.21 | 27.08 | 47.8 |  | extracted |
 
 ### Supply current
 
@@ -295,15 +299,15 @@ Mean current of each rail in mA, from the same run. With the carrier on it is ta
 
 | rail | state | tt | ss_cold | ff_hot | ss_cold_rc_low |
 |---|---|---|---|---|---|
-| VDRAIN | carrier on | 19.49 | 17.44 | 21.03 | 17.49 |
-| VDRAIN | carrier off | 5.85e-07 | 8.189e-09 | 3.98e-05 | 1.247e-08 |
-| VDRAIN | EN low, +3 dBm carrier | 1.01e-06 | 1.248e-07 | 8.499e-05 | 7.155e-07 |
-| VDRV | carrier on | 20.04 | 16.58 | 24.18 | 16.51 |
-| VDRV | carrier off | 0.03501 | 0.007214 | 0.09789 | 0.006911 |
-| VDRV | EN low, +3 dBm carrier | 2.866e-06 | -3.049e-06 | 0.0005227 | -2.154e-06 |
-| VDDA | carrier on | 0.9579 | 0.3782 | 2.656 | 0.376 |
-| VDDA | carrier off | 0.9632 | 0.03744 | 3.435 | 0.03839 |
-| VDDA | EN low, +3 dBm carrier | 0.0005038 | 0.000496 | 0.0008949 | 0.0005438 |
+| VDRAIN | carrier on | 19.41 | 17.39 | 20.95 | 17.46 |
+| VDRAIN | carrier off | 8.016e-07 | 2.098e-07 | 4.1e-05 | 2.18e-07 |
+| VDRAIN | EN low, +3 dBm carrier | -2.962e-07 | -3.706e-06 | 9.038e-05 | 6.88e-06 |
+| VDRV | carrier on | 20.12 | 16.72 | 24.14 | 16.64 |
+| VDRV | carrier off | 0.03501 | 0.007202 | 0.09841 | 0.006898 |
+| VDRV | EN low, +3 dBm carrier | 9.834e-06 | 5.174e-05 | 0.0005268 | 4.009e-05 |
+| VDDA | carrier on | 0.9578 | 0.3775 | 2.67 | 0.3753 |
+| VDDA | carrier off | 0.9632 | 0.03618 | 3.455 | 0.03714 |
+| VDDA | EN low, +3 dBm carrier | 0.0004819 | 0.0004178 | 0.0008992 | 0.0004904 |
 
 ### The drawn blocks alone
 

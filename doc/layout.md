@@ -112,7 +112,7 @@ Most of GATE's wiring is again inside the devices: the S/D strips of the inverte
 
 ## The stage with the drawn core
 
-signoff/pintail.toml gives pa_core its layout with `parasitics = "c"`, and cw_gate and cw_drain are gone from netlist/pa_top.spice (cw_drv stays for the taper's side). Magic writes each of the core's 380 fingers as a transistor of its own, which made a top run take about 30 s and an idle run 16 minutes, against 3 s and 80 s on the schematic. With capacitance only, fingers on the same nets are one device with the summed width, finger count and junctions, so `make extracted` takes the extraction of `signoff extract` and merges them (layout/merge_fingers.py), keeping every wiring capacitor. The configuration simulates that netlist (`extracted` in its [[cell]] entry). A top run at tt on both netlists gave 11.56 and 11.61 dBm, 63.04 and 63.14 mW of DC power, and a gate fall of 38.9 and 38.1 ps, which is within the bench's 2 ps time step. A DC and AC check of a merged switch against 160 single fingers, run once outside the repository, gave the same on-current and the same off-state drain admittance to within 0.02%.
+signoff/pintail.toml gives pa_core its layout with `parasitics = "c"`, and cw_gate and cw_drain are gone from netlist/pa_top.spice (cw_drv stays for the taper's side). Magic writes each of the core's 380 fingers as a transistor of its own, which made a top run take about 30 s and an idle run 16 minutes, against 3 s and 80 s on the schematic. With capacitance only, fingers on the same nets with the same length and width are parallel copies of one finger, so `make extracted` takes the extraction of `signoff extract` and writes each such group as one line (layout/merge_fingers.py): the finger, with the group's junction areas and perimeters shared out evenly, times the finger count through the kit's two multipliers, `mult` (which scales the mismatch) and ngspice's `m` (which scales every current). Every wiring capacitor is kept. The configuration simulates that netlist (`extracted` in its [[cell]] entry). A device of summed width and `nf` would not be the same circuit: the kit's models scale the threshold and the S/D resistance with the device's own w, and ngspice adds its gmin (1 pS) across each junction once a device, which at the slow corners is more than the kit's leakage. The fingers bench (benches/fingers.py) simulates each merged device and each of its fingers alone at every corner, held off with its drain at the other rail and 0.2 V from its own, and turned on with 0.1 V across it, and the rows merged_off_current and merged_on_current hold the largest difference of a terminal current to 1% of the fingers' largest.
 
 With the first drawing (1.44 mm switch) the top bench gave 65.78 mW of DC power at tt, over the dc_power row, because GATE's wiring raised the driver power from 37.8 to 44.1 mW, and the drain carried 184 fF more than the network was solved for. The switch is now 1.2 mm and the network is solved for the drawn drain (doc/notes/extracted-core-dc-power.md and doc/notes/drain-at-turn-on.md). The README's results table gives the stage's figures with this core at every corner.
 

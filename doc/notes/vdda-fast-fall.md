@@ -36,3 +36,5 @@ With the input step-up, the gate tank and the 560 ohm bias resistor (design note
 With the enable (pa_enable and pa_enable_drv, which also hold the switch gate from the taper once VDDA is below about half of VDRV), `make crossings` gives 15.7 and 16.2 mA for the same two 5 ns falls, and a 10 ns fall draws 0.13 to 0.14 mA there (the same two `signoff sim` commands with `--at vdda_fall=10n`). The enable's hold comes too late in a 5 ns fall to help. Why the current rose from 11.7 and 15.4 mA was not analysed. The 5 ns cases stay in signoff/pending.
 
 With every active block drawn and the drawn hold reworked (design note "Drawn hold too slow in a fast VDDA fall"), `make crossings` gives 0.23 mA for the 5 ns fall at ff, 85 C with the rails at 1.62 V and 2.55 mA at ff, 85 C with resistors and capacitors high (drain peak 1.54 V), and a 10 ns fall draws 0.14 mA at the second (`signoff sim build/crossings/crossings.toml idle --corner ff_hot_rc_high --at vdda_fall=10n,5n --samples 0`). The second 5 ns case stays in signoff/pending.
+
+With each group of extracted fingers simulated as its fingers (one finger times its count through mult and m, where one device of summed width and nf stood before; doc/layout.md), `make crossings` gives 0.24 mA for the 5 ns fall at ff, 85 C with the rails at 1.62 V and 10.9 mA at ff, 85 C with resistors and capacitors high (drain peak 3.27 V), and a 10 ns fall draws 0.14 mA at the second (`signoff sim build/crossings/crossings.toml idle --corner ff_hot_rc_high --at vdda_fall=10n --samples 0`). The kit's models give each device a threshold that depends on its own width, so the drawn hold's fingers do not act as the summed device did; which of its devices moves the 5 ns case was not analysed. The second 5 ns case stays in signoff/pending, and the supply sequence's 10 ns holds.
