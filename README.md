@@ -126,12 +126,12 @@ which is what CI runs (`.ci/run`, which also installs make and Python's venv mod
 | DRAIN | RF output | swings to about 3.7 x VDRAIN | switch drain, to the lumped network only |
 | VDRAIN | supply | 1.28-1.42 V, later 0.3-1.42 V from an envelope modulator | must rise only once the carrier is present, and never moves faster than 0.2 V/ns (see below) |
 | VDRV | supply | 1.62-1.98 V | taper, final inverter and pa_hold; never faster than 0.02 V/ns while VDRAIN is up |
-| VDDA | supply | 1.62-1.98 V | input stage and bias; may fall in 10 ns or more, also with VDRAIN up (see below) |
+| VDDA | supply | 1.62-1.98 V | input stage and bias; may fall in 10 ns or more, also with VDRAIN up (see below). VDDA must be held steady while VDRAIN is up. pa_hold takes a quick drop of about 50 mV within VDDA's range for the start of a fall, and stops the switch for several carrier cycles. |
 | PGND | ground | | switch source, taper, final inverter, substrate; eight bond wires |
 | AGND | ground | | termination, input stage and bias; own pad and wire |
 | EN | logic input | 0 or VDDA | 1.8 V CMOS in the VDDA domain (AGND), high for on; read at one gate input of pa_enable. Changes only with VDRAIN at 0.3 V or below; ready 200 ns after it rises (see below) |
 
-VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At ff, 85 C with R and C high, a crossing outside the corners, a 5 ns fall still turns it partly on (10.9 mA, doc/crossings.md) and a 10 ns fall is clean (0.14 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN. The vdda_fall bench covers a fall with the carrier on: VDRAIN settles at the corner's value or at 0.3 V, then VDDA falls to 0 V in 10 ns and stays down for 110 ns, and its rows hold the drain peak over the whole run and the VDRAIN current over the last 50 ns.
+VDRAIN is an envelope supply and the last to come up. It must rise only once VDDA, VDRV and the carrier are present, and it must fall before VDRV or the carrier goes away. An abrupt carrier on a settled VDRAIN overshoots the drain at the first turn-off, and so does a late VDRV (doc/notes/carrier-start-peak.md). While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns), because no bench covers a faster VDRV edge under a settled VDRAIN. VDDA may fall at any time, also with VDRAIN up, as long as the fall takes 10 ns or more. The input stage would then turn the switch on, and pa_hold pulls the taper input low until VDDA is down. In a 5 ns fall the switch stays off at every corner (rows vdda_fall_vds_peak and vdda_fall_current). At ff, 85 C with R and C high, a crossing outside the corners, a 5 ns fall still turns it partly on (10.9 mA, doc/crossings.md) and a 10 ns fall is clean (0.14 mA). So a fall faster than 10 ns is outside the sequence (design note "Switch on during a fast VDDA fall"). VDDA must be held steady while VDRAIN is up. pa_hold takes a quick drop of about 50 mV within VDDA's range for the start of a fall, and stops the switch for several carrier cycles. Once VDDA has gone away under a settled VDRAIN, VDRAIN must fall before VDDA comes back, because a VDDA rise under a settled VDRAIN has not been simulated. With VDRAIN down, VDDA and VDRV may come and go in any order. The benches bring VDRAIN up over 10 ns, 1 ns after the carrier starts. The idle bench ramps every supply up and down in each order over 100 ns, and then drops VDDA to 0 V in 5 ns under a settled VDRV and VDRAIN. The vdda_fall bench covers a fall with the carrier on: VDRAIN settles at the corner's value or at 0.3 V, then VDDA falls to 0 V in 10 ns and stays down for 110 ns, and its rows hold the drain peak over the whole run and the VDRAIN current over the last 50 ns.
 
 EN switches the stage on and off, and it changes only while VDRAIN is at 0.3 V or below, the envelope's floor. With VDRAIN up, an enable is an abrupt carrier start on a settled VDRAIN, which overshoots the drain (5.58 V at ff_hot in design note "Drain overshoot when the carrier starts"). To turn the stage on: VDDA and VDRV up, the carrier present, VDRAIN at 0.3 V or below, EN high; then, after the ready time of 200 ns, VDRAIN may rise at up to 0.2 V/ns. To turn it off: VDRAIN down to 0.3 V or below, then EN low. With EN low the bias, the input stage and pa_hold draw nothing, the driver's rail is cut off VDRV by a header, and the switch gate is held low, so each rail draws under 1 uA at every corner with the carrier on at +3 dBm and VDRAIN at its value (rows off_current_*), and Pout at the port is at most -46.3 dBm, at ss_cold_rc_low (row isolation, at most -40 dBm). Nothing drives the driver's rail with EN low: it settles where the leakage of the header and that of the taper and final inverter meet, at 0.06 V at ff_hot, 0.46 V at tt and 1.40 V at the slow corners (row driver_rail_off, printed). At the slow corners the kit's leakage is smaller than ngspice's gmin, the 1 pS that it puts across each junction of each of the header's 1200 fingers, so the level there is the simulator's, not the silicon's, and Pout with EN low grows with that level: the -46.3 dBm hold for a rail at 1.40 V, and a rail nearer VDRV passes more carrier. After EN rises, the switch gate stays low for about 100 ns while BIAS settles and pa_hold is armed again; the gate's duty and pa_hold's sense node are at rest 72 to 114 ns after EN at the corners and 126 ns at ss, 85 C (row enable_ready_time, at most 1 us; doc/crossings.md), and a stage enabled that way gives the same Pout to 0.001 dB as one enabled throughout, once VDRAIN has risen at EN plus 200 ns (row enable_ready_pout, at most 0.1 dB). The enable_ready bench then drops VDDA in 10 ns under the enabled stage, and pa_hold keeps the switch off (rows enable_rearm_*). EN toggled with VDRAIN at 0.3 V keeps the drain under 1.5 V and the switch off after EN falls (rows enable_toggle_*); toggled with VDRAIN at 1.42 V, outside the sequence, the drain reaches 4.7 to 5.2 V (row enable_toggle_high_vds_peak, printed).
 

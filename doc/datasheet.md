@@ -10,7 +10,7 @@ pintail is the class-E driver stage of a UMTS transmit path on SKY130. It takes 
 | DRAIN | RF output | | 3.7 x VDRAIN | 5.5 | V peak | switch drain, into the lumped network and the 50 ohm port. The 5.5 V holds with a 50 ohm port |
 | VDRAIN | supply | 0.3 | 1.35 | 1.42 | V | 1.28-1.42 V for the rows, down to 0.3 V under an envelope modulator. At most 0.2 V/ns. MIM decoupling on chip |
 | VDRV | supply | 1.62 | 1.8 | 1.98 | V | taper and final inverter (behind the enable's header), pa_hold and pa_enable_drv. At most 0.02 V/ns while VDRAIN is up |
-| VDDA | supply | 1.62 | 1.8 | 1.98 | V | input stage and bias. May fall in 10 ns or more, also with VDRAIN up |
+| VDDA | supply | 1.62 | 1.8 | 1.98 | V | input stage and bias. May fall in 10 ns or more, also with VDRAIN up. VDDA must be held steady while VDRAIN is up. pa_hold takes a quick drop of about 50 mV within VDDA's range for the start of a fall, and stops the switch for several carrier cycles. |
 | PGND | ground | | 0 | | V | switch source, taper, final inverter, substrate. Eight bond wires |
 | AGND | ground | | 0 | | V | termination, input stage and bias. Own pad and wire |
 | EN | logic input | 0 | | VDDA | V | 1.8 V CMOS in the VDDA domain (AGND), high for on, read at one gate input. Changes only with VDRAIN at 0.3 V or below; the stage is ready 200 ns after it rises |
@@ -81,7 +81,7 @@ EN turns the stage on and off, and changes only while VDRAIN is at 0.3 V or belo
 
 An enable with VDRAIN up is an abrupt carrier start on a settled VDRAIN, which overshoots the drain at the first turn-off, as above. EN toggled with VDRAIN at 1.42 V drives the drain to 4.7 to 5.2 V (row enable_toggle_high_vds_peak), which the rows do not cover against 5.5 V.
 
-VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns). VDDA may fall at any time, also with VDRAIN up, if the fall takes 10 ns or more: the hold pa_hold keeps the switch off while the input stage loses its supply. A 5 ns fall is clean at every corner but partly turns the switch on at ff, 85 C with R and C high (10.9 mA of VDRAIN, doc/crossings.md), where a 10 ns fall draws 0.14 mA. Once VDDA has gone with VDRAIN up, VDRAIN must fall before VDDA returns. An abrupt carrier or a late VDRV on a settled VDRAIN overshoots the drain at the first turn-off (design notes "Switch on during a fast VDDA fall", "Drain overshoot when the carrier starts" and "Drain overshoot on a fast VDRAIN edge"). The benches start the carrier at 1 ns and ramp VDRAIN up over 10 ns from 2 ns.
+VDRAIN must never move faster than 0.2 V/ns, whether it rises, falls or follows the envelope. A rise from 0 to 1.42 V therefore takes at least 7.1 ns, and a step from 0.3 to 1.42 V at least 5.6 ns. While VDRAIN is up, VDRV must not move faster than 0.02 V/ns (a full swing in 100 ns). VDDA may fall at any time, also with VDRAIN up, if the fall takes 10 ns or more: the hold pa_hold keeps the switch off while the input stage loses its supply. A 5 ns fall is clean at every corner but partly turns the switch on at ff, 85 C with R and C high (10.9 mA of VDRAIN, doc/crossings.md), where a 10 ns fall draws 0.14 mA. VDDA must be held steady while VDRAIN is up. pa_hold takes a quick drop of about 50 mV within VDDA's range for the start of a fall, and stops the switch for several carrier cycles. Once VDDA has gone with VDRAIN up, VDRAIN must fall before VDDA returns. An abrupt carrier or a late VDRV on a settled VDRAIN overshoots the drain at the first turn-off (design notes "Switch on during a fast VDDA fall", "Drain overshoot when the carrier starts" and "Drain overshoot on a fast VDRAIN edge"). The benches start the carrier at 1 ns and ramp VDRAIN up over 10 ns from 2 ns.
 
 ## Enable
 
