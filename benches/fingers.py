@@ -82,34 +82,35 @@ def transistor_lines(text, name):
     return found
 
 
-def device_key(nets, model, sizes, width):
+def device_key(model, first, gate, second, body, length, width):
     """Model, sorted channel nets, gate, body, length and total width: one device's identity."""
-    drain, gate, source, body = nets
-    first, second = sorted((drain, source))
-    return (model, first, gate, second, body, round(sizes["l"], 6), round(width, 6))
+    return (model, first, gate, second, body, round(length, 6), round(width, 6))
 
 
 def pair_devices(written, merged, cell="cell"):
     """Each merged device with its fingers: a list of (key, merged line, finger lines).
 
-    Fingers group as the merge groups them, by nets, model, length and their own width; a
-    merged device finds its group by nets, model, length and total width, which is its w
-    times its multiplier (w alone where nf counts the fingers).
+    Fingers are read and grouped by the merge's own rules (merge_fingers.parse_device and
+    finger_key); a merged device finds its group by nets, model, length and total width,
+    which is its w times its multiplier (w alone where nf counts the fingers).
     """
     groups = {}
     for where, line in transistor_lines(written, f"{cell} as written"):
-        nets, model, sizes = fields_of(line, where)
-        key = device_key(nets, model, sizes, sizes["w"])
+        try:
+            key, _ = merge_fingers.finger_key(*merge_fingers.parse_device(line, where))
+        except merge_fingers.MergeError as error:
+            raise BenchError(str(error)) from None
         group = groups.setdefault(key, {"width": 0.0, "lines": []})
-        group["width"] += sizes["w"] * sizes.get("m", 1.0)
+        group["width"] += key[-1]
         group["lines"].append(line)
     by_total = {}
     for key, group in groups.items():
-        by_total.setdefault(key[:-1] + (round(group["width"], 6),), []).append(group)
+        by_total.setdefault(device_key(*key[:-1], group["width"]), []).append(group)
     pairs = []
     for where, line in transistor_lines(merged, f"{cell} merged"):
-        nets, model, sizes = fields_of(line, where)
-        key = device_key(nets, model, sizes, sizes["w"] * sizes.get("m", 1.0))
+        (drain, gate, source, body), model, sizes = fields_of(line, where)
+        first, second = sorted((drain, source))
+        key = device_key(model, first, gate, second, body, sizes["l"], sizes["w"] * sizes.get("m", 1.0))
         found = by_total.get(key)
         if not found:
             raise BenchError(f"{where}: no fingers of the same nets, length and total width in the "

@@ -188,3 +188,9 @@ def test_subcircuits_split_a_netlist_and_an_open_one_fails():
 def test_missing_environment_stops_the_bench(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert fingers.main(["pa_core"]) == 2
+
+
+def test_finger_the_merge_would_refuse_fails():
+    written = "X0 D G S B sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=3 ps=4 w=5 l=0.15 m=2\n"
+    with pytest.raises(fingers.BenchError, match="cannot merge"):
+        fingers.pair_devices(written, MERGED_NF.splitlines()[1])
